@@ -1,0 +1,56 @@
+# DOSE library build
+
+CELLS := dose_stinv_1
+PDK ?= sky130A
+PYTHON_EXE ?= python3
+VIEWS := build/views
+GDS := build/gds
+PLATFORM = $(FLOW_HOME)/platforms/sky130hs
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+VIEW_DIRS := cdl mag lef verilog
+
+.PHONY: all views build-views rules build-rules test unit signoff kit-check clean
+
+all: views
+
+kit-check:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	@test -f "$(MAGICRC)" || { echo "Magic set-up not found: $(MAGICRC)"; exit 1; }
+
+# build every view into build/, then copy the committed ones
+views: build-views
+	for dir in $(VIEW_DIRS); do mkdir -p $$dir && cp $(VIEWS)/$$dir/* $$dir/; done
+
+build-views: kit-check
+	rm -rf $(VIEWS) $(GDS)
+	tclsh tcl/views.tcl $(VIEWS) $(CELLS)
+	DOSE_OUT=$(VIEWS) DOSE_GDS=$(GDS) DOSE_CELLS="$(CELLS)" \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl </dev/null
+
+# the rule table is committed; build-rules writes a fresh copy for comparison
+rules: build-rules
+	cp build/rules.tcl layout/rules.tcl
+
+build-rules: kit-check
+	mkdir -p build
+	$(PYTHON_EXE) layout/make_rules.py --lef $(PLATFORM)/lef/sky130_fd_sc_hs_merged.lef \
+	    --tlef $(PLATFORM)/lef/sky130_fd_sc_hs.tlef --gds $(PLATFORM)/gds/sky130_fd_sc_hs.gds \
+	    --out build/rules.tcl
+
+unit:
+	tclsh tests/all.tcl
+
+signoff:
+	signoff run signoff/dose.toml -v
+
+# the README's test command; CI runs it
+test:
+	@rm -f build/stages.txt
+	@tests/stage rules $(MAKE) --no-print-directory build-rules
+	@tests/stage views $(MAKE) --no-print-directory build-views
+	@tests/stage unit tclsh tests/all.tcl
+	@tests/stage signoff signoff run signoff/dose.toml -v
+
+clean:
+	rm -rf build

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed once, before any design work, by readers who had only the requirements and the plan. They worked concrete cases through it and reported only faults that they could show with a failing case. The table keeps each finding, its severity, the fix now in the plan and the test or run that covers it. Where that test is not written yet, the row names the part that will bring it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - ``lsweep -dev nfet_01v8 -corner tt -temp 27`` at 1.8 V. With equal sigma and noise on both margins, balance needs a mean Vth of 0.9 V, but the nfet's Vth lies between 0.52 and 0.60 V at every L. The command could only end as not balanced.
+     - high
+     - The criterion is mean Vth = VDD/2. No crossing is a normal result with exit 0. The closest L is chosen, with a 5 mV tie band that prefers the shorter L, and twice the Vth is printed as the supply that would balance.
+     - Not written yet. ``lsweep`` brings a test of this exact command and tests of the crossing and no-crossing cases.
+   * - R2
+     - Normalising over the whole VDD sweep. Power and delay span five decades there, so nSNM carried under 1e-4 of FoM1 and FoM1 to FoM3 ranked designs alike. ``size`` and ``report`` also used different bases, so the start-versus-result check depended on the base.
+     - high
+     - Each parameter is normalised at each operating point (corner, temperature, VDD) over the family's designs that switch there. One procedure serves ``report``, ``size`` and the tests. Start and result are compared on one common base, and a miss is listed.
+     - Not written yet. ``report`` and the FoM procedure bring a hand calculation with unequal nPWR and nDLY, and a test that ``report`` orders a planted pair as ``size`` did.
+   * - R3
+     - ss, 125 C, VDD 0.2 V. No standard-Vt gate regenerates (the output low of an hs-sized inverter stays at 0.19 V), so thresholds, hysteresis and delay do not exist and nSNM divides by zero.
+     - high
+     - A defined "does not switch" result: SNM 0, no thresholds and no delay. Such a design is left out of the base and listed. No figure of merit is given where no design switches. Spec rows bind only at 1.8 V and at the measured low CI supply.
+     - Not written yet. The VTC/SNM bench brings tests of a flat VTC and of a butterfly with one lobe missing.
+   * - R4
+     - The hs reference cells extract as nfet_01v8_lvt, while DOSE cells use nfet_01v8. An SNM floor set by the hs cell compares unlike devices.
+     - medium
+     - Every comparison states the Vt. The SNM row against hs is a stretch row. A standard-Vt classical inverter, painted by the dose_inv_opt_1 procedure at L = 0.15 um, separates sizing from Vt.
+     - Not written yet. ``make corners`` brings the study tables, which name the devices of each design.
+   * - R5
+     - A 1 ms input ramp at ff, -40 C, 0.4 V. The 6T Schmitt inverter showed 309 mV of hysteresis against 25 mV on a 10 s ramp, and a plain inverter showed 306 mV at ss, -40 C. The numpy check agreed because it read the same lagging data.
+     - high
+     - The ramp is the longer of 1 ms and 1000 times the family's slowest FO4 delay at that point, with a fixed number of time points. One vector per point is rerun ten times slower, and a threshold that moves by 1 mV or more fails the point. A DC sweep up and down is the second estimate of hysteresis.
+     - Not written yet. The VTC/SNM bench brings the slow rerun at every point and the DC comparison at tt, 1.8 V.
+   * - R6
+     - The FO4 period rule (the shortest decade up to 1 ms that is at least 20 times the delay) has no answer at 0.2 and 0.3 V, where 20 times the delay is 14 to 75 ms.
+     - medium
+     - The period is 20 times the slowest switching delay, rounded up to a 1-2-5 step, with no cap.
+     - Not written yet. The FO4 bench brings a test of the period rule past 1 ms.
+   * - R7
+     - Two builds of the views give .mag files that differ only in Magic's save timestamp, so the rebuilt check would fail on every landing.
+     - medium
+     - The drawing script sets every timestamp to 0 after saving.
+     - ``tests/rebuild.test``, which builds the views twice, compares them byte for byte and checks that every .mag timestamp is 0.
+   * - R8
+     - An nfet_01v8 at W = 0.36 or 0.415 um. ngspice stops with "could not find a valid modelname" because the kit's nfet_01v8 models start at 0.42 um, so the sizing loop would crash there.
+     - high
+     - The proposed 0.42 um floor was not taken. Inside 81/4 the kit names a narrower nfet sky130_fd_pr__special_nfet_01v8, which Magic extracts there and whose models cover 0.36 to 0.415 um at tt, ss and ff. The CDL writer names that device below 0.42 um, so the 0.36 um floor stands. Any ngspice error rejects a sizing candidate.
+     - The CDL tests in ``tests/cdl.test``. The loop test that an ngspice error rejects a candidate is not written yet and comes with ``size``. The special device's models cover L from 0.15 to 0.18 um only, and ``tests/table.test`` checks that a narrow nfet at L = 0.185 um is refused.
+   * - R9
+     - CI on 2 cores. About 8,000 characterisation transients and 168 SNM bench runs over 8 supplies took 67 to 98 minutes, and over 140 minutes with three temperatures, against a limit of 60.
+     - high
+     - CI benches run at 1.8 V and at the low CI supply only, and the full sweep moves to ``make corners``. One bench prints SNM and hysteresis. Vectors share one ngspice process, bisections run inside ngspice, and the time step is set by measurement.
+     - The stage wall times that ``.ci/run`` prints. They cover only the parts built so far. The benches and the characteriser are not built, and no run under ``taskset -c 0,1`` has been made.
+   * - R10
+     - Sizing dose_maj3_1 (about 28 devices) at 12 evaluations per device needs at least 336, past the cap of 200, at 70 to 110 s each. Parallel candidates in one folder overwrote each other's .mag and netlist.
+     - medium
+     - One folder per candidate, one accepted move per pass, a cap of 12 times the device count plus 24, and an evaluation budget of 60 to 110 s.
+     - Not written yet. ``size`` brings a run on dose_stnand2_1 with its log of evaluations.

@@ -1,0 +1,342 @@
+# Device table reader
+
+package require Tcl 8.6
+package provide dose::table 0.1
+
+namespace eval dose::table {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable grid 0.005
+    variable lmin 0.15
+    variable wmin {nfet_01v8 0.36 pfet_01v8 0.42}
+    variable bulks {nfet_01v8 VNB pfet_01v8 VPB}
+    variable supplies {VGND VNB VPB VPWR}
+    variable fields {name type drain gate source bulk w l}
+    variable state {}
+}
+
+proc dose::table::load {path} {
+    variable state
+
+    if {![file isfile $path]} {
+        error "table file $path does not exist"
+    }
+    set channel [open $path r]
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+
+    set state [dict create cell {} reference {} pins {} functions {} \
+        devices {} lines {} seen {}]
+    set child [Sandbox]
+    try {
+        set chunk {}
+        set start 0
+        set number 0
+        foreach line [split $text \n] {
+            incr number
+            if {$chunk eq {}} {
+                set start $number
+            }
+            append chunk $line \n
+            if {![info complete $chunk]} {
+                continue
+            }
+            dict set state line $start
+            try {
+                interp eval $child $chunk
+            } on error {message} {
+                if {[regexp {^invalid command name "(.*)"$} $message -> name]} {
+                    set message "unknown command \"$name\""
+                }
+                error "$path line $start: $message"
+            }
+            set chunk {}
+        }
+        if {[string trim $chunk] ne {}} {
+            error "$path line $start: unterminated command"
+        }
+    } finally {
+        interp delete $child
+    }
+
+    # check the table as a whole
+    foreach {key label} {cell cell pins pins functions function devices device} {
+        if {[dict get $state $key] eq {}} {
+            error "$path: no $label command"
+        }
+    }
+    set pins [dict get $state pins]
+    set signals [lrange $pins 0 end-4]
+    dict for {output expression} [dict get $state functions] {
+        set where "$path line [dict get $state lines function $output]: function $output"
+        if {$output ni $signals} {
+            error "$where: output $output is not a signal pin"
+        }
+        CheckExpression $where $expression $signals
+    }
+
+    return [dict create \
+        cell [dict get $state cell] \
+        reference [dict get $state reference] \
+        pins $pins \
+        functions [dict get $state functions] \
+        devices [dict get $state devices] \
+        file [file normalize $path]]
+}
+
+# Build a child interpreter that knows only the table commands
+proc dose::table::Sandbox {} {
+    set child [interp create -safe]
+    set commands [interp eval $child {info commands}]
+    interp eval $child [list namespace delete \
+        {*}[interp eval $child {namespace children ::}]]
+    foreach command $commands {
+        if {$command ne "rename"} {
+            catch {interp eval $child [list rename $command {}]}
+        }
+    }
+    interp eval $child {rename rename {}}
+
+    foreach command {cell reference pins function device} {
+        interp alias $child $command {} [namespace current]::Command $command
+    }
+    return $child
+}
+
+proc dose::table::Command {command args} {
+    variable state
+    variable fields
+    variable supplies
+
+    set once {cell reference pins}
+    set counts {cell 1 reference 1 function 2 device 8}
+    if {$command eq "device" && [llength $args] > 0} {
+        set prefix "device [lindex $args 0]: "
+    } else {
+        set prefix "$command: "
+    }
+
+    # check the field count
+    if {$command eq "pins"} {
+        if {[llength $args] == 0} {
+            error "${prefix}no pins given"
+        }
+    } elseif {[llength $args] != [dict get $counts $command]} {
+        set expected [dict get $counts $command]
+        set got [llength $args]
+        set problem [expr {$got < $expected ? "missing field" : "extra field"}]
+        if {$command eq "device"} {
+            error "$prefix$problem, expected $expected ($fields), got $got"
+        }
+        error "$prefix$problem, expected $expected, got $got"
+    }
+
+    # refuse repeated commands
+    if {$command in $once} {
+        if {$command in [dict get $state seen]} {
+            error "${prefix}given twice"
+        }
+        dict lappend state seen $command
+    }
+
+    switch -- $command {
+        cell - reference {
+            dict set state $command [lindex $args 0]
+        }
+        pins {
+            set seen {}
+            foreach pin $args {
+                if {$pin in $seen} {
+                    error "${prefix}duplicate pin $pin"
+                }
+                lappend seen $pin
+            }
+            if {[lrange $args end-3 end] ne $supplies || [llength $args] < 5} {
+                error "${prefix}signal pins must be followed by exactly\
+                    $supplies, got $args"
+            }
+            dict set state pins $args
+        }
+        function {
+            lassign $args output expression
+            if {[dict exists $state functions $output]} {
+                error "${prefix}output $output given twice"
+            }
+            dict set state functions $output $expression
+            dict set state lines function $output [dict get $state line]
+        }
+        device {
+            set device [CheckDevice $prefix $args]
+            dict lappend state devices $device
+        }
+    }
+    return
+}
+
+proc dose::table::CheckDevice {prefix values} {
+    variable state
+    variable fields
+    variable grid
+    variable lmin
+    variable wmin
+    variable bulks
+
+    lassign $values name type drain gate source bulk w l
+    if {![string match X* $name]} {
+        error "${prefix}name must start with X for a subcircuit instance"
+    }
+    foreach device [dict get $state devices] {
+        if {[dict get $device name] eq $name} {
+            error "${prefix}duplicate device name"
+        }
+    }
+    if {![dict exists $wmin $type]} {
+        error "${prefix}unknown type $type, expected one of [dict keys $wmin]"
+    }
+    foreach {label value} [list W $w L $l] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "${prefix}$label $value is not a positive number"
+        }
+        if {![OnGrid $value]} {
+            error "${prefix}$label $value is off the $grid um grid"
+        }
+    }
+    if {$l < $lmin - 1e-9} {
+        error "${prefix}L $l is under the minimum of $lmin um"
+    }
+    set minimum [dict get $wmin $type]
+    if {$w < $minimum - 1e-9} {
+        error "${prefix}W $w is under the $type minimum of $minimum um"
+    }
+    set expected [dict get $bulks $type]
+    if {$bulk ne $expected} {
+        error "${prefix}bulk $bulk, expected $expected for $type"
+    }
+
+    set device {}
+    foreach field $fields value $values {
+        dict set device $field $value
+    }
+    return $device
+}
+
+proc dose::table::OnGrid {value} {
+    variable grid
+    set steps [expr {$value / $grid}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
+}
+
+# Accept pin names, ! & | ^ and parentheses only
+proc dose::table::CheckExpression {where expression signals} {
+    if {[string trim $expression] eq {}} {
+        error "$where: empty expression"
+    }
+    set rest $expression
+    while {[regexp {^\s*(\S)(.*)$} $rest -> first rest]} {
+        if {[string first $first "!&|^()"] >= 0} {
+            continue
+        }
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)(.*)$} $first$rest -> name rest]} {
+            error "$where: unexpected character \"$first\" in \"$expression\""
+        }
+        if {$name ni $signals} {
+            error "$where: $name in \"$expression\" is not a signal pin"
+        }
+    }
+}
+
+proc dose::table::rules {path} {
+    if {![file isfile $path]} {
+        error "rule table $path does not exist"
+    }
+    set channel [open $path r]
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+
+    set child [interp create -safe]
+    try {
+        interp eval $child $text
+        if {![interp eval $child {array exists rule}]} {
+            error "sets no rule() entries"
+        }
+        set values [interp eval $child {array get rule}]
+    } on error {message} {
+        error "rule table $path: $message"
+    } finally {
+        interp delete $child
+    }
+    return [dict create {*}[lsort -stride 2 $values]]
+}
+
+proc dose::table::fingers {type w rules} {
+    variable grid
+    variable wmin
+
+    if {![dict exists $wmin $type]} {
+        error "unknown type $type, expected one of [dict keys $wmin]"
+    }
+    if {![string is double -strict $w] || $w <= 0} {
+        error "W $w is not a positive number"
+    }
+    set key band_[lindex [split $type _] 0]
+    if {![dict exists $rules $key]} {
+        error "rule $key is missing"
+    }
+    set band [dict get $rules $key]
+    if {![string is double -strict $band] || $band <= 0} {
+        error "rule $key = $band is not a positive number"
+    }
+
+    # Allow 1e-9 of rounding so that W equal to the band stays one finger.
+    set count [expr {max(1, int(ceil($w / $band - 1e-9)))}]
+    set finger [expr {$w / $count}]
+    if {![OnGrid $finger]} {
+        error "W $w in $count fingers gives [format %.6g $finger] um,\
+            off the $grid um grid"
+    }
+    return $count
+}
+
+proc dose::table::model {type w l} {
+    variable wmin
+
+    if {![dict exists $wmin $type]} {
+        error "unknown type $type, expected one of [dict keys $wmin]"
+    }
+    if {![string is double -strict $w]} {
+        error "finger width $w is not a number"
+    }
+    set minimum [dict get $wmin $type]
+    if {$w < $minimum - 1e-9} {
+        error "finger width $w is under the $type minimum of $minimum um"
+    }
+
+    # The full nfet_01v8 bins start at 0.42 um. Narrower nfets inside the
+    # standard-cell area marker are the kit's special_nfet_01v8.
+    # Its models stop at L = 0.18 um.
+    if {$type eq "nfet_01v8" && $w < 0.42 - 1e-9} {
+        if {$l > 0.18 + 1e-9} {
+            error "an nfet finger of $w um at L = $l um has no model:\
+                sky130_fd_pr__special_nfet_01v8 covers L from 0.15 to 0.18 um"
+        }
+        return sky130_fd_pr__special_nfet_01v8
+    }
+    return sky130_fd_pr__$type
+}
+
+# Give the table file relative to the project root
+proc dose::table::origin {table} {
+    variable root
+    set path [file normalize [dict get $table file]]
+    set parts [file split $path]
+    set base [file split $root]
+    if {[lrange $parts 0 [llength $base]-1] eq $base} {
+        return [join [lrange $parts [llength $base] end] /]
+    }
+    return $path
+}

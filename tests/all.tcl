@@ -1,0 +1,140 @@
+# Test suite runner
+
+# Another folder of .test files can be given, which the runner tests use.
+set here [file dirname [file normalize [info script]]]
+if {$argc > 0} {
+    set here [file normalize [lindex $argv 0]]
+}
+set misses_path [file join $here misses]
+
+# read the listed misses
+set misses {}
+if {![file isfile $misses_path]} {
+    puts "$misses_path does not exist"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+set channel [open $misses_path r]
+set number 0
+while {[gets $channel line] >= 0} {
+    incr number
+    set line [string trim $line]
+    if {$line eq {} || [string index $line 0] eq "#"} {
+        continue
+    }
+    if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
+        puts "$misses_path line $number: expected TESTNAME and a reason, got \"$line\""
+        puts "0 passed, 1 failed"
+        exit 1
+    }
+    if {[dict exists $misses $name]} {
+        puts "$misses_path line $number: $name is listed twice"
+        puts "0 passed, 1 failed"
+        exit 1
+    }
+    dict set misses $name $reason
+}
+close $channel
+
+set passed 0
+set failed 0
+set broken 0
+set skipped {}
+set seen {}
+
+proc fail {name detail} {
+    global misses failed broken
+    incr failed
+    if {[dict exists $misses $name]} {
+        puts "  listed miss $name: [dict get $misses $name]"
+        return
+    }
+    incr broken
+    puts "  FAILED $name"
+    foreach line $detail {
+        puts "    $line"
+    }
+}
+
+# Give the suites a private scratch folder, because tcltest would otherwise
+# write its temporary files into the working tree.
+set base /tmp
+if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
+    set base $env(TMPDIR)
+}
+set scratch [file join $base dose-tests-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# run each file in its own process
+foreach file [lsort [glob -nocomplain -directory $here *.test]] {
+    set label [file tail $file]
+    puts "$label"
+    set command [list [info nameofexecutable] $file \
+        -verbose {pass skip body error} -tmpdir $scratch]
+    set pipe [open |[concat $command [list 2>@1]] r]
+    set total {}
+    set detail {}
+    set current {}
+    set output {}
+    while {[gets $pipe line] >= 0} {
+        lappend output $line
+        if {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> name]} {
+            dict set seen $name 1
+            incr passed
+            if {[dict exists $misses $name]} {
+                incr broken
+                puts "  LISTED MISS NOW PASSES $name"
+            } else {
+                puts "  passed $name"
+            }
+        } elseif {[regexp {^\+\+\+\+ (\S+) SKIPPED: (.*)$} $line -> name why]} {
+            dict set seen $name 1
+            lappend skipped $name
+            puts "  skipped $name (constraint $why)"
+        } elseif {[regexp {^==== (\S+) FAILED$} $line -> name]} {
+            dict set seen $name 1
+            fail $name $detail
+            set current {}
+            set detail {}
+        } elseif {[regexp {^==== (\S+) .*FAILED$} $line -> name]} {
+            set current $name
+            set detail {}
+        } elseif {$current ne {}} {
+            lappend detail $line
+        } elseif {[regexp {^\S+:\tTotal\t(\d+)\tPassed\t(\d+)\tSkipped\t(\d+)\tFailed\t(\d+)} $line -> all]} {
+            set total $all
+        }
+    }
+
+    # A file that crashes or whose counts do not add up is one failure.
+    set status [catch {close $pipe} message]
+    if {$status || $total eq {}} {
+        fail $label [concat [lrange $output end-9 end] [list $message]]
+    }
+    set seen_in_file [llength [lsearch -all -regexp $output {^(\+\+\+\+ \S+ (PASSED|SKIPPED)|==== \S+ FAILED$)}]]
+    if {$total ne {} && $seen_in_file != $total} {
+        fail $label [list "tcltest counted $total tests, the runner saw $seen_in_file"]
+    }
+}
+
+file delete -force $scratch
+
+# fail listed misses that never ran
+dict for {name reason} $misses {
+    if {![dict exists $seen $name] || $name in $skipped} {
+        incr failed
+        incr broken
+        puts "listed miss $name did not run"
+    }
+}
+
+if {[llength $skipped]} {
+    puts "skipped, not counted: [join $skipped {, }]"
+}
+set listed [expr {$failed - $broken}]
+if {$listed > 0} {
+    puts "$listed of the failures are listed misses"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$broken > 0}]

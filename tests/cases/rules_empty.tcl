@@ -1,0 +1,2 @@
+# Rule table without rules
+set band_nfet 0.92

@@ -1,0 +1,5 @@
+# No pins command
+cell dose_case_1
+function Y {!A}
+device XP0 pfet_01v8 Y A VPWR VPB 1.12 0.15
+device XN0 nfet_01v8 Y A VGND VNB 0.74 0.15

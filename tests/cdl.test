@@ -1,0 +1,76 @@
+# CDL writer tests
+
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+lappend auto_path [file join $root tcl]
+package require dose::cdl
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set rules [dose::table::rules [file join $cases rules.tcl]]
+set stinv [dose::table::load [file join $root cells dose_stinv_1.tcl]]
+
+# compare the whole netlist
+test cdl-stinv {dose_stinv_1 netlist matches the checked copy} -body {
+    dose::cdl::text $stinv $rules
+} -result [slurp [file join $cases dose_stinv_1.cdl]]
+
+test cdl-write {the written file holds the same text} -setup {
+    set path [file join [temporaryDirectory] cdl out dose_stinv_1.cdl]
+} -body {
+    dose::cdl::write $stinv $rules $path
+    expr {[slurp $path] eq [dose::cdl::text $stinv $rules]}
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] cdl]
+} -result 1
+
+# name models at each boundary
+test cdl-models {narrow nfets are written as the special nfet} -body {
+    set table [dose::table::load [file join $cases tables widths.tcl]]
+    lrange [split [dose::cdl::text $table $rules] \n] 2 5
+} -result {{XN36 Y A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15} {XN415 Y A VGND VNB sky130_fd_pr__special_nfet_01v8 w=0.415 l=0.15} {XN42 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15} {XP42 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15}}
+
+test cdl-nfet-narrow {an nfet finger of 0.355 um is refused} -body {
+    set table $stinv
+    set devices [dict get $table devices]
+    lset devices 5 [dict replace [lindex $devices 5] w 0.355]
+    dict set table devices $devices
+    dose::cdl::text $table $rules
+} -returnCodes error -result {cells/dose_stinv_1.tcl: device XN2: finger width 0.355 is under the nfet_01v8 minimum of 0.36 um}
+
+# split wide devices
+test cdl-band {W equal to the band is one device line without m=} -body {
+    set table [dose::table::load [file join $cases tables fingers.tcl]]
+    lrange [split [dose::cdl::text $table $rules] \n] 2 3
+} -result {{XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.14 l=0.15} {XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.92 l=0.15}}
+
+test cdl-past-band {band plus 0.005 um is two fingers with m=2} -body {
+    set table [dose::table::load [file join $cases tables fingers.tcl]]
+    lrange [split [dose::cdl::text $table {band_nfet 0.915 band_pfet 1.135}] \n] 2 3
+} -result {{XP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.57 l=0.15 m=2} {XN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 m=2}}
+
+test cdl-split-off-grid {a split off the grid names the device} -body {
+    set table [dose::table::load [file join $cases tables widths.tcl]]
+    dose::cdl::text $table {band_nfet 0.4 band_pfet 1.14}
+} -returnCodes error -match glob -result {*widths.tcl: device XN415: W 0.415 in 2 fingers gives 0.2075 um, off the 0.005 um grid}
+
+test cdl-no-rules {a rule table without the band names the device} -body {
+    dose::cdl::text $stinv {band_nfet 0.92}
+} -returnCodes error -result {cells/dose_stinv_1.tcl: device XP0: rule band_pfet is missing}
+
+# format numbers
+test cdl-numbers {lengths are written without trailing zeros} -body {
+    lmap value {1.12 0.150 0.5 1.0 0.4625 2} {dose::cdl::Number $value}
+} -result {1.12 0.15 0.5 1 0.4625 2}
+
+cleanupTests

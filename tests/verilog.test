@@ -1,0 +1,42 @@
+# Verilog model writer tests
+
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+lappend auto_path [file join $root tcl]
+package require dose::verilog
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set stinv [dose::table::load [file join $root cells dose_stinv_1.tcl]]
+
+test verilog-stinv {dose_stinv_1 model matches the checked copy} -body {
+    dose::verilog::text $stinv
+} -result [slurp [file join $cases dose_stinv_1.v]]
+
+test verilog-write {the written file holds the same text} -setup {
+    set path [file join [temporaryDirectory] verilog out dose_stinv_1.v]
+} -body {
+    dose::verilog::write $stinv $path
+    expr {[slurp $path] eq [dose::verilog::text $stinv]}
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] verilog]
+} -result 1
+
+test verilog-operators {every operator maps and inputs keep their order} -body {
+    set table [dict create cell dose_case_2 file /nowhere/case.tcl \
+        pins {B A X Y VGND VNB VPB VPWR} \
+        functions {X {!(A & B) | (A ^ B)} Y {!A}}]
+    lrange [split [dose::verilog::text $table] \n] 4 end
+} -result {{    input  B,} {    input  A,} {    output X,} {    output Y} {`ifdef USE_POWER_PINS} {  , inout  VGND} {  , inout  VNB} {  , inout  VPB} {  , inout  VPWR} `endif {);} {} {    assign X = ~(A & B) | (A ^ B);} {    assign Y = ~A;} {} endmodule {}}
+
+cleanupTests

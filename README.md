@@ -1,0 +1,112 @@
+# DOSE
+
+DOSE is a library of Schmitt-trigger and upset-tolerant standard cells for SkyWater SKY130. The cells are drawn on 3.33 um rows that abut sky130_fd_sc_hs in any order and flip, and they share that library's taps, ties and fill. Each cell is painted by a Magic Tcl procedure that takes W and L, so the Tcl tools can size a cell, redraw it, extract it with parasitics and score it on the figures of merit of "Reliability and performance of optimised Schmitt trigger gates" (Section 5). Every figure is taken after extraction in SKY130, and the figures of that document serve as context only.
+
+## Setting up
+
+You need these tools on your PATH and the kit sky130A under `$PDK_ROOT`:
+
+| tool | used for |
+|---|---|
+| tclsh 8.6 with tcllib | the DOSE packages, the view writers and the test suites |
+| Magic 8.3 | painting, GDS output and extraction |
+| Netgen | LVS, through `signoff` |
+| ngspice 45 | simulation |
+| KLayout with its Python module | reading the hs LEF and GDS for the rule table, and DRC through `signoff` |
+| OpenROAD flow (`$FLOW_HOME`) | the hs platform files, and later the routed block |
+| `signoff` | sign-off of the library |
+
+Run every command from the repository root.
+
+| command | what it does |
+|---|---|
+| `make` | builds every view of the library from source |
+| `make views` | writes `cdl/`, `mag/`, `lef/`, `verilog/` and `build/gds/` |
+| `make test` | runs the test suites and the whole sign-off |
+| `tclsh tests/all.tcl` | runs the tcltest suites alone |
+| `make rules` | rewrites `layout/rules.tcl` from the hs LEF and GDS |
+
+`make views` sets the timestamp line of every .mag to 0 after Magic saves it, because Magic writes the save time into the file. A rebuilt view is therefore identical to the committed one.
+
+## Cells
+
+Pin names, pin order and power pins (VGND, VNB, VPB, VPWR) follow the hs reference cell, so a netlist written for hs can swap cells by name.
+
+| cell | function | hs reference | status |
+|---|---|---|---|
+| dose_stinv_1 | Y = !A, 6T Schmitt inverter | inv_1 | drawn at L = 0.15 um, with CDL, .mag, LEF and Verilog (function only) |
+| dose_stnand2_1 | Y = !(A & B) | nand2_1 | not drawn yet |
+| dose_stnor2_1 | Y = !(A \| B) | nor2_1 | not drawn yet |
+| dose_maj3_1 | X = maj(A, B, C), Schmitt inputs | maj3_1 | not drawn yet |
+| dose_dlxtp_st_1 | latch with Schmitt feedback | dlxtp_1 | not drawn yet |
+| dose_stinv_2 | Y = !A | inv_2 | not drawn yet |
+| dose_stbuf_2 | X = A | buf_2 | not drawn yet |
+| dose_maj3_2 | X = maj(A, B, C) | maj3_2 | not drawn yet |
+| dose_dlxtp_dice_1 | DICE latch | dlxtp_1 | not drawn yet |
+| dose_inv_opt_1 | long-L conventional inverter | inv_1 | not drawn yet |
+
+No cell has Liberty, a Verilog specify block or a datasheet yet. The commands `lsweep`, `size`, `report` and `bench`, and the targets `make lib`, `make block` and `make corners`, do not exist yet. `signoff/pending` lists every open item.
+
+## Repository layout
+
+| path | contents |
+|---|---|
+| `cells/` | one device table per cell (pins, function, each device with its W and L) |
+| `layout/` | `rules.tcl` (written by `make_rules.py`), `common.tcl`, the drawing script `draw.tcl` and one Magic procedure file per cell |
+| `tcl/` | the packages dose::table, dose::cdl and dose::verilog |
+| `cdl/`, `mag/`, `lef/`, `verilog/` | committed views, rebuilt by `make views` |
+| `signoff/` | `dose.toml`, `dose.limits.toml` and `pending` |
+| `tests/` | tcltest suites (`all.tcl`), own inputs in `cases/`, files taken from elsewhere in `fixtures/`, planted faults in `faults/`, and `misses`, the known failing cases, which do not fail CI |
+| `doc/` | the design review |
+| `.ci/run` | the CI script, which calls `make test` |
+| `build/` | GDS, extractions and sign-off reports, never committed |
+
+`layout/rules.tcl` is generated, so edit `make_rules.py` instead and run `make rules`.
+
+## Sign-off
+
+Sign-off is the `signoff` command. Run it from the repository root:
+
+    signoff run signoff/dose.toml
+
+A whole run takes minutes, so start it in the background. Its last line decides. Only SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It exits 0, but the library is not signed off. SIGNOFF FAIL fails CI.
+
+`signoff/dose.toml` configures the command for kind cells on kit sky130 and includes `signoff/dose.limits.toml`, which holds the corners:
+
+| corner | process | temperature | VDD |
+|---|---|---|---|
+| tt | tt | 25 C | 1.80 V |
+| ss | ss | 125 C | 1.60 V |
+| ff | ff | -40 C | 1.95 V |
+
+To get the extracted netlist of one cell, run `signoff extract signoff/dose.toml dose_stinv_1`, which writes `build/extracted/dose_stinv_1.spice`. Characterise and simulate only this netlist.
+
+The planted fault `tests/faults/cut_nfb.patch` cuts the XN2 feedback node of dose_stinv_1 and must fail lvs. Its second half, a hysteresis test on the cut layout, waits for the bench.
+
+Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged by `signoff`. A row under which nothing fails makes the run fail, so remove a row as soon as its item passes. Rows with keys that start with `library:` are the project's own open work, which `signoff` does not judge. Until the TMR block and the Liberty files exist, the checks routed, liberty and arcs stand on the list. The logic check needs no Liberty, because it compares the transistors with the Verilog model.
+
+## Deviations from the requirements
+
+**Well and implant edges.** The requirements have the rail width and the well and implant edges read from the hs LEF. The hs LEF holds no well or implant layers, so `make_rules.py` reads those edges from the hs GDS and the rail width from the LEF. Both go into the one rule table, `layout/rules.tcl`.
+
+**Narrow nfets.** The requirements allow nfets down to 0.36 um under the standard-cell area marker (81/4) and name nfet_01v8 as the device. The kit's nfet_01v8 models start at 0.42 um, and ngspice stops below that with "could not find a valid modelname". The kit's name for a narrower nfet inside 81/4 is sky130_fd_pr__special_nfet_01v8, which Magic extracts there and whose models cover it from 0.36 um at every corner. The CDL writer therefore names that device for an nfet from 0.36 to 0.415 um and refuses anything narrower, so the 0.36 um minimum holds with that device name. Note that the models of that device cover L from 0.15 to 0.18 um only, so the CDL writer also refuses an nfet under 0.42 um at a longer L. If `lsweep` chooses a longer nfet length, the nfet minimum is therefore 0.42 um.
+
+**Threshold voltage of the references.** The hs cells use low-Vt nfets (nfet_01v8_lvt, under lvtn) while DOSE uses nfet_01v8. Every comparison with an hs cell states the Vt of each design, and the SNM row against the hs reference is a stretch row that gates nothing.
+
+**Channel length.** The requirements have L chosen by `lsweep`. Until `lsweep` lands, dose_stinv_1 is drawn at L = 0.15 um, and its figures will move once the lengths are chosen.
+
+## Measured
+
+The figures below come from run `<run>`. Areas are the LEF size. CI stage times are the wall times printed by `.ci/run`.
+
+| figure | value |
+|---|---|
+| dose_stinv_1 area | `<area>` um2 (`<sites>` sites) |
+| sky130_fd_sc_hs__inv_1 area | 4.80 um2 (3 sites) |
+| dose_stinv_1 against inv_1 | `<ratio>` |
+| CI stage rules | `<time>` |
+| CI stage views | `<time>` |
+| CI stage unit | `<time>` |
+| CI stage signoff | `<time>` |
+| CI in all | `<time>` |
+| CI machine | `<cores>` cores |
