@@ -97,16 +97,17 @@ Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged
 
 ## Measured
 
-The figures below come from run `<run>`. Areas are the LEF size. CI stage times are the wall times printed by `.ci/run`.
+The figures below come from `.ci/run` on a clean clone of commit c040e36 with an empty HOME, run once on all 8 cores of the build machine and once under `taskset -c 0,1`. Areas are the LEF size, and dose_stinv_1 uses nfet_01v8 where inv_1 uses nfet_01v8_lvt.
 
-| figure | value |
-|---|---|
-| dose_stinv_1 area | `<area>` um2 (`<sites>` sites) |
-| sky130_fd_sc_hs__inv_1 area | 4.80 um2 (3 sites) |
-| dose_stinv_1 against inv_1 | `<ratio>` |
-| CI stage rules | `<time>` |
-| CI stage views | `<time>` |
-| CI stage unit | `<time>` |
-| CI stage signoff | `<time>` |
-| CI in all | `<time>` |
-| CI machine | `<cores>` cores |
+| cell | size | area | against inv_1 |
+|---|---|---|---|
+| dose_stinv_1 | 6 sites, 2.88 by 3.33 um | 9.59 um2 | 2.00 |
+| sky130_fd_sc_hs__inv_1 | 3 sites, 1.44 by 3.33 um | 4.80 um2 | 1.00 |
+
+| CI stage | 8 cores | 2 cores |
+|---|---|---|
+| rules | 0.5 s | 0.4 s |
+| views | 0.8 s | 0.9 s |
+| unit | 2.8 s | 2.8 s |
+| signoff | 15.9 s | 19.3 s |
+| in all, with package installation | 27 s | 28 s |
