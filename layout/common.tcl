@@ -28,10 +28,6 @@ proc dose::snap {value} {
     return [expr {round($value / $grid) * $grid}]
 }
 
-proc dose::um {value} {
-    return "[format %.3f [dose::snap $value]]um"
-}
-
 proc dose::internal {value} {
     variable grid
     return [expr {round($value / $grid)}]
@@ -186,7 +182,6 @@ proc dose::polycon {x y} {
 proc dose::island_x {x0 columns} {
     set xs {}
     set x $x0
-    set previous ""
     foreach column $columns {
         if {[lindex $column 0] eq "gate"} {
             set x [expr {$x + [contact_to_gate [lindex $column 1]]}]
