@@ -3,6 +3,8 @@ Design review
 
 The plan was reviewed once, before any design work, by readers who had only the requirements and the plan. They worked concrete cases through it and reported only faults that they could show with a failing case. The table keeps each finding, its severity, the fix now in the plan and the test or run that covers it. Where that test is not written yet, the row names the part that will bring it.
 
+Rows R11 to R13 come from a second reading of the plan against the specification. They were worked by hand on the plan's own definitions and not simulated, because the SNM measure, the sizing loop and the maj3 bench do not exist yet. Each case holds for the plan, and the plan now carries its fix.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 8 32 20
@@ -16,7 +18,7 @@ The plan was reviewed once, before any design work, by readers who had only the 
      - ``lsweep -dev nfet_01v8 -corner tt -temp 27`` at 1.8 V. With equal sigma and noise on both margins, balance needs a mean Vth of 0.9 V, but the nfet's Vth lies between 0.52 and 0.60 V at every L. The command could only end as not balanced.
      - high
      - The criterion is mean Vth = VDD/2. No crossing is a normal result with exit 0. The closest L is chosen, with a 5 mV tie band that prefers the shorter L, and twice the Vth is printed as the supply that would balance.
-     - Not written yet. ``lsweep`` brings a test of this exact command and tests of the crossing and no-crossing cases.
+     - ``tests/lsweep.test``, which runs this exact command and the pfet one, and tests the crossing with Vth rising and falling with L, the no-crossing case and the edges of the 5 mV tie band.
    * - R2
      - Normalising over the whole VDD sweep. Power and delay span five decades there, so nSNM carried under 1e-4 of FoM1 and FoM1 to FoM3 ranked designs alike. ``size`` and ``report`` also used different bases, so the start-versus-result check depended on the base.
      - high
@@ -62,3 +64,18 @@ The plan was reviewed once, before any design work, by readers who had only the 
      - medium
      - One folder per candidate, one accepted move per pass, a cap of 12 times the device count plus 24, and an evaluation budget of 60 to 110 s.
      - Not written yet. ``size`` brings a run on dose_stnand2_1 with its log of evaluations.
+   * - R11
+     - A loop of two non-inverting Schmitt cells (dose_maj3_1, dose_maj3_2, dose_stbuf_2) at 1.8 V with thresholds of 1.1 V rising and 0.7 V falling. Both gates sit at the same level and move on the same branch, so each true lobe is 1.1 V. Pairing the rising VTC with the mirror of the falling one reports 0.7 V, while a plain gate switching at 0.9 V scores 0.9 V, so ``size`` would be rewarded for removing the voter's hysteresis. A numpy check of the same definition agrees with it.
+     - high
+     - For a non-inverting cell the low lobe is bounded by the rising VTC and its own mirror, and the high lobe by the falling VTC and its own mirror. Inverting cells keep the crossed pairing.
+     - Not written yet. The SNM measure brings a test on a synthetic Schmitt buffer with known thresholds, in Tcl and in the numpy check. The case stands on the pending list.
+   * - R12
+     - ``size`` on dose_stnand2_1 (10 devices, 20 candidates a pass). The six step sizes from 0.16 to 0.005 um each need a pass without gain, 120 evaluations against a cap of 144, so the run could accept about one move. A 24-device maj3 could accept none, and the not-worse check would still pass on a cell that was hardly sized.
+     - high
+     - Width groups are the variables. Each pass also tries every improving move together. The cap is 8 passes per step size, and a run that reaches it is reported as not converged and listed as a miss.
+     - Not written yet. ``size`` brings a run on dose_stnand2_1 whose log shows moves at several step sizes, and a test that a capped run is reported as not converged. The case stands on the pending list.
+   * - R13
+     - maj3 hysteresis with each pair ramped with the third input "at the value that makes the pair decide". Both 0 and 1 qualify. With C = 1 the rising threshold is lowest (for example 0.95 V), with C = 0 the falling threshold is highest (0.80 V), so the worst pair is 0.15 V, but C = 0 alone reports 0.35 V.
+     - medium
+     - The maj3 vectors are listed in full: each input alone with the other two at 0,1 and at 1,0, each pair with the third input at 0 and at 1, and all three together, 13 vectors.
+     - Not written yet. The bench brings a test that all 13 vectors run, and the worst-pair test on unequal thresholds in both orders. The case stands on the pending list.

@@ -166,6 +166,7 @@ proc dose::mcon {x y} {
 
 # Poly contact centred on x y, with its poly pad and li1 pad
 proc dose::polycon {x y} {
+    set x [snap $x]
     set half [expr {[r licon_size] / 2.0}]
     set side [expr {$half + [r licon_poly_enclosure]}]
     set end [expr {$half + [r licon_poly_enclosure_end]}]
@@ -181,17 +182,28 @@ proc dose::polycon {x y} {
 # Returns the x centre of every column.
 proc dose::island_x {x0 columns} {
     set xs {}
-    set x $x0
+    set x [snap $x0]
     foreach column $columns {
         if {[lindex $column 0] eq "gate"} {
-            set x [expr {$x + [contact_to_gate [lindex $column 1]]}]
-            lappend xs [snap $x]
-            set x [expr {$x + [contact_to_gate [lindex $column 1]]}]
+            # A gate whose length is an odd number of grid steps has its
+            # centre between grid points, so that both edges land on the grid.
+            set length [lindex $column 1]
+            set reach [contact_to_gate $length]
+            lappend xs [expr {[snap [expr {$x + $reach - $length / 2.0}]] + $length / 2.0}]
+            set x [snap [expr {$x + 2 * $reach}]]
         } else {
-            lappend xs [snap $x]
+            lappend xs $x
         }
     }
     return $xs
+}
+
+# Left and right edges of a gate of length L centred near x, both on the
+# grid. A gate narrower than its column may move half a grid step left.
+proc dose::gate_edges {x length} {
+    variable grid
+    set left [expr {floor(($x - $length / 2.0) / $grid + 1e-6) * $grid}]
+    return [list $left [expr {$left + $length}]]
 }
 
 # Paint the diffusion, gates and contacts of one island in one band.
@@ -219,9 +231,8 @@ proc dose::island_band {region xs columns widths lengths contact_limit} {
         set left [expr {[lindex $xs [expr {$i - 1}]] - $extent}]
         set right [expr {[lindex $xs [expr {$i + 1}]] + $extent}]
         rect $diff $left $y0 $right $y1
-        set half [expr {$length / 2.0}]
-        set x [lindex $xs $i]
-        rect $fet [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+        lassign [gate_edges [lindex $xs $i] $length] x0 x1
+        rect $fet $x0 $y0 $x1 $y1
         foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
             if {[dict exists $span $j]} {
                 lassign [dict get $span $j] a b
@@ -251,10 +262,10 @@ proc dose::island_band {region xs columns widths lengths contact_limit} {
 # each half at its own band's length, meeting in the poly contact row
 proc dose::gate_poly {x n_length p_length} {
     set middle [r polycon_y]
-    set half [expr {$n_length / 2.0}]
-    rect poly [expr {$x - $half}] [expr {[r ndiff_bottom] - [r poly_endcap]}] [expr {$x + $half}] $middle
-    set half [expr {$p_length / 2.0}]
-    rect poly [expr {$x - $half}] $middle [expr {$x + $half}] [expr {[r pdiff_top] + [r poly_endcap]}]
+    lassign [gate_edges $x $n_length] x0 x1
+    rect poly $x0 [expr {[r ndiff_bottom] - [r poly_endcap]}] $x1 $middle
+    lassign [gate_edges $x $p_length] x0 x1
+    rect poly $x0 $middle $x1 [expr {[r pdiff_top] + [r poly_endcap]}]
 }
 
 # Save the open cell as .mag with its timestamps set to 0, and write GDS and LEF

@@ -1,0 +1,42 @@
+# DOSE command line
+
+set root [file dirname [file normalize [info script]]]
+lappend auto_path [file join $root tcl]
+
+# name, package and one line of help
+set commands {
+    lsweep      {dose::lsweep      "mean and sigma of Vth against L, and the length that balances the failure margins"}
+    thresholds  {dose::thresholds  "DC switching thresholds, up and down, of a cell's schematic"}
+}
+
+proc overview {} {
+    global commands
+    set lines {"usage: tclsh dose.tcl COMMAND [options]" "" "commands:"}
+    dict for {name entry} $commands {
+        lassign $entry package text
+        lappend lines [format "  %-11s %s" $name $text]
+    }
+    lappend lines "" "tclsh dose.tcl COMMAND -help lists the options of a command."
+    return [join $lines \n]
+}
+
+set command [lindex $argv 0]
+if {$command in {{} -help -h help}} {
+    puts [overview]
+    exit [expr {$command eq {} ? 2 : 0}]
+}
+if {![dict exists $commands $command]} {
+    puts stderr "dose: unknown command $command, expected one of [join [dict keys $commands] {, }]"
+    exit 2
+}
+
+# Every error exits 2: a bad argument, a missing input or a failed simulation.
+set package [lindex [dict get $commands $command] 0]
+try {
+    package require $package
+    set status [${package}::main {*}[lrange $argv 1 end]]
+} on error {message options} {
+    puts stderr $message
+    exit 2
+}
+exit $status

@@ -1,0 +1,70 @@
+# Command-line options
+
+package require Tcl 8.6
+package provide dose::cli 0.1
+
+namespace eval dose::cli {}
+
+# Parse "-name value" pairs against a spec of {name default kind help}.
+# A kind is double, integer (at least 1), word or a list of choices.
+# Errors carry the code DOSE USAGE, which dose.tcl turns into exit status 2.
+proc dose::cli::options {command spec arguments} {
+    set values {}
+    foreach entry $spec {
+        lassign $entry name default
+        dict set values $name $default
+    }
+    if {[llength $arguments] % 2} {
+        usage $command "option [lindex $arguments end] has no value"
+    }
+    foreach {option value} $arguments {
+        set name [string range $option 1 end]
+        if {[string index $option 0] ne "-" || ![dict exists $values $name]} {
+            usage $command "unknown option $option, expected one of\
+                [join [lmap entry $spec {string cat - [lindex $entry 0]}] {, }]"
+        }
+        set kind [lindex [lsearch -inline -index 0 $spec $name] 2]
+        switch -- $kind {
+            double {
+                if {![string is double -strict $value]} {
+                    usage $command "-$name $value is not a number"
+                }
+            }
+            integer {
+                if {![string is integer -strict $value] || $value < 1} {
+                    usage $command "-$name $value is not a positive integer"
+                }
+            }
+            word {}
+            default {
+                if {$value ni $kind} {
+                    usage $command "unknown -$name $value, expected one of [join $kind {, }]"
+                }
+            }
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc dose::cli::usage {command message} {
+    return -code error -errorcode {DOSE USAGE} "$command: $message"
+}
+
+# Help text from the same spec
+proc dose::cli::help {command summary spec} {
+    set lines [list "usage: tclsh dose.tcl $command \[options\]" $summary {}]
+    foreach entry $spec {
+        lassign $entry name default kind text
+        if {$kind ni {double integer word}} {
+            set kind [join $kind |]
+        }
+        if {$default eq {}} {
+            set default required
+        } else {
+            set default "default $default"
+        }
+        lappend lines [format "  -%-10s %-22s %s (%s)" $name $kind $text $default]
+    }
+    return [join $lines \n]
+}

@@ -1,0 +1,217 @@
+# ngspice runner
+
+package require Tcl 8.6
+package provide dose::spice 0.1
+
+namespace eval dose::spice {
+    variable corners {tt ss ff sf fs}
+    variable pdk sky130A
+}
+
+# Model and temperature lines for a deck
+proc dose::spice::header {corner temp {mismatch 0}} {
+    variable corners
+    variable pdk
+    global env
+
+    if {$corner ni $corners} {
+        error "unknown corner $corner, expected one of [join $corners {, }]"
+    }
+    if {![string is double -strict $temp]} {
+        error "temperature $temp is not a number"
+    }
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq {}} {
+        error "PDK_ROOT is not set"
+    }
+    set kit $pdk
+    if {[info exists env(PDK)] && $env(PDK) ne {}} {
+        set kit $env(PDK)
+    }
+    set library [file join $env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
+    if {![file isfile $library]} {
+        error "model library not found: $library"
+    }
+    set section $corner
+    if {$mismatch} {
+        append section _mm
+    }
+    return [list ".lib $library $section" ".temp $temp"]
+}
+
+# Read "name = number" lines and check that every expected name is there
+proc dose::spice::parse {text names} {
+    set values {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s+=\s+(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {$name ni $names} {
+            continue
+        }
+        if {[dict exists $values $name]} {
+            error "$name is printed twice"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "$name = $value is not a number"
+        }
+        dict set values $name $value
+    }
+    set missing {}
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            lappend missing $name
+        }
+    }
+    if {[llength $missing]} {
+        set shown [lrange $missing 0 4]
+        if {[llength $missing] > 5} {
+            lappend shown "and [expr {[llength $missing] - 5}] more"
+        }
+        error "missing [join $shown {, }]"
+    }
+    return $values
+}
+
+# Write a deck and its .spiceinit into its own folder
+proc dose::spice::prepare {folder deck} {
+    file delete -force $folder
+    file mkdir $folder
+    foreach {name text} [list deck.sp $deck .spiceinit "set num_threads=1\n"] {
+        set channel [open [file join $folder $name] w]
+        fconfigure $channel -translation lf
+        puts -nonewline $channel $text
+        close $channel
+    }
+}
+
+# Worker count: DOSE_WORKERS, else every core
+proc dose::spice::workers {} {
+    global env
+    if {[info exists env(DOSE_WORKERS)]} {
+        set count $env(DOSE_WORKERS)
+        if {![string is integer -strict $count] || $count < 1} {
+            error "DOSE_WORKERS = $count is not a positive integer"
+        }
+        return $count
+    }
+    return [exec nproc]
+}
+
+# Run decks, each in its own folder, on a pool of single-thread ngspice
+# processes. A job is {folder deck names}; the result is one dict of
+# measurements a job, in order. Any failure stops with the job's folder named.
+proc dose::spice::run {jobs {workers {}}} {
+    variable pending
+    variable running
+    variable outcome
+
+    if {$workers eq {}} {
+        set workers [workers]
+    }
+    if {[auto_execok ngspice] eq {}} {
+        error "ngspice is not on the PATH"
+    }
+    set pending {}
+    set index 0
+    foreach job $jobs {
+        if {[llength $job] != 3} {
+            error "a job is {folder deck names}, got [llength $job] fields"
+        }
+        lassign $job folder deck names
+        prepare $folder $deck
+        lappend pending [list $index $folder $names]
+        incr index
+    }
+
+    # start up to the worker count, then one more as each ends
+    set running 0
+    set outcome [dict create]
+    set failures {}
+    while {[llength $pending] || $running} {
+        while {[llength $pending] && $running < $workers} {
+            set pending [lassign $pending job]
+            Start {*}$job
+        }
+        vwait [namespace current]::running
+    }
+
+    set results {}
+    for {set k 0} {$k < $index} {incr k} {
+        lassign [dict get $outcome $k] status value
+        if {$status ne "ok"} {
+            lappend failures $value
+        }
+        lappend results $value
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return $results
+}
+
+proc dose::spice::Start {index folder names} {
+    variable running
+    variable output
+    global env
+
+    # Keep ngspice to one thread, and start it in its own folder so that it
+    # reads that folder's .spiceinit and writes its files there.
+    set saved [array get env OMP_NUM_THREADS]
+    set env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $folder
+    try {
+        set pipe [open |[list {*}[auto_execok ngspice] -b deck.sp 2>@1] r]
+    } finally {
+        cd $here
+        unset env(OMP_NUM_THREADS)
+        array set env $saved
+    }
+    fconfigure $pipe -blocking 0
+    set output($pipe) {}
+    fileevent $pipe readable [list [namespace current]::Finish $pipe $index $folder $names]
+    incr running
+}
+
+proc dose::spice::Finish {pipe index folder names} {
+    variable running
+    variable outcome
+    variable output
+
+    append output($pipe) [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    set text $output($pipe)
+    unset output($pipe)
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe} message options]
+    set channel [open [file join $folder run.log] w]
+    puts -nonewline $channel $text
+    close $channel
+
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set reason "ngspice exited with status [lindex $code 2]"
+        } else {
+            set reason "ngspice failed: $message"
+        }
+        dict set outcome $index [list fail "$folder: $reason[Errors $text]"]
+    } elseif {[catch {parse $text $names} values]} {
+        dict set outcome $index [list fail "$folder: $values[Errors $text]"]
+    } else {
+        dict set outcome $index [list ok $values]
+    }
+    incr running -1
+}
+
+# The first error lines of a log, for the message
+proc dose::spice::Errors {text} {
+    set lines [lsearch -all -inline -regexp [split $text \n] {(?i)error|failed|could not}]
+    if {![llength $lines]} {
+        return {}
+    }
+    return "\n  [join [lrange $lines 0 2] "\n  "]"
+}

@@ -25,6 +25,10 @@ Run every command from the repository root.
 | `make test` | runs the test suites and the whole sign-off |
 | `tclsh tests/all.tcl` | runs the tcltest suites alone |
 | `make rules` | rewrites `layout/rules.tcl` from the hs LEF and GDS |
+| `tclsh dose.tcl lsweep -dev nfet_01v8 -corner tt -temp 27` | prints mean and sigma of Vth against L and the length that balances the failure margins (doc/lsweep.md) |
+| `tclsh dose.tcl thresholds -cell dose_stinv_1 -vdd 0.4` | prints the DC switching thresholds, up and down, of a single-input cell's schematic |
+
+`tclsh dose.tcl -help` lists the commands, and `tclsh dose.tcl COMMAND -help` the options of one. A bad argument or a failed simulation exits with status 2. Each ngspice process runs on one thread in its own folder under `build/`, and as many run at once as `nproc` gives, or `DOSE_WORKERS` if you set it.
 
 `make views` sets the timestamp line of every .mag to 0 after Magic saves it, because Magic writes the save time into the file. A rebuilt view is therefore identical to the committed one.
 
@@ -34,7 +38,7 @@ Pin names, pin order and power pins (VGND, VNB, VPB, VPWR) follow the hs referen
 
 | cell | function | hs reference | status |
 |---|---|---|---|
-| dose_stinv_1 | Y = !A, 6T Schmitt inverter | inv_1 | drawn at L = 0.15 um, with CDL, .mag, LEF and Verilog (function only) |
+| dose_stinv_1 | Y = !A, 6T Schmitt inverter | inv_1 | drawn at the lsweep lengths (pfet 0.545 um, nfet 0.15 um), with CDL, .mag, LEF and Verilog (function only) |
 | dose_stnand2_1 | Y = !(A & B) | nand2_1 | not drawn yet |
 | dose_stnor2_1 | Y = !(A \| B) | nor2_1 | not drawn yet |
 | dose_maj3_1 | X = maj(A, B, C), Schmitt inputs | maj3_1 | not drawn yet |
@@ -45,19 +49,20 @@ Pin names, pin order and power pins (VGND, VNB, VPB, VPWR) follow the hs referen
 | dose_dlxtp_dice_1 | DICE latch | dlxtp_1 | not drawn yet |
 | dose_inv_opt_1 | long-L conventional inverter | inv_1 | not drawn yet |
 
-No cell has Liberty, a Verilog specify block or a datasheet yet. The commands `lsweep`, `size`, `report` and `bench`, and the targets `make lib`, `make block` and `make corners`, do not exist yet. `signoff/pending` lists every open item.
+No cell has Liberty, a Verilog specify block or a datasheet yet. The commands `size`, `report` and `bench`, and the targets `make lib`, `make block` and `make corners`, do not exist yet. `signoff/pending` lists every open item.
 
 ## Repository layout
 
 | path | contents |
 |---|---|
+| `dose.tcl` | the command line (`lsweep`, `thresholds`) |
 | `cells/` | one device table per cell (pins, function, each device with its W and L) |
 | `layout/` | `rules.tcl` (written by `make_rules.py`), `common.tcl`, the drawing script `draw.tcl` and one Magic procedure file per cell |
-| `tcl/` | the packages dose::table, dose::cdl and dose::verilog |
+| `tcl/` | the packages dose::table, dose::cdl, dose::verilog, the ngspice runner dose::spice, dose::cli, dose::lsweep, dose::vtc and dose::thresholds |
 | `cdl/`, `mag/`, `lef/`, `verilog/` | committed views, rebuilt by `make views` |
 | `signoff/` | `dose.toml`, `dose.limits.toml` and `pending` |
 | `tests/` | tcltest suites (`all.tcl`), own inputs in `cases/`, files taken from elsewhere in `fixtures/`, planted faults in `faults/`, and `misses`, the known failing cases, which do not fail CI |
-| `doc/` | the design review |
+| `doc/` | the design review and the lsweep results |
 | `.ci/run` | the CI script, which calls `make test` |
 | `build/` | GDS, extractions and sign-off reports, never committed |
 
@@ -93,7 +98,7 @@ Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged
 
 **Threshold voltage of the references.** The hs cells use low-Vt nfets (nfet_01v8_lvt, under lvtn) while DOSE uses nfet_01v8. Every comparison with an hs cell states the Vt of each design, and the SNM row against the hs reference is a stretch row that gates nothing.
 
-**Channel length.** The requirements have L chosen by `lsweep`. Until `lsweep` lands, dose_stinv_1 is drawn at L = 0.15 um, and its figures will move once the lengths are chosen.
+**Channel length.** The lengths are the `lsweep` choice at tt, 27 C and 1.8 V (doc/lsweep.md). The pfet balances at 0.545 um. The nfet's Vth never reaches VDD/2, so its length is the closest one, 0.15 um. The nfets therefore stay inside the L range of the special nfet's models. Note that at 0.545 um the pfet's |Vth| is near 0.9 V, and doc/lsweep.md gives the supplies at which dose_stinv_1 still switches.
 
 ## Measured
 
