@@ -76,7 +76,7 @@ Sign-off is the `signoff` command. Run it from the repository root:
 
 A whole run takes minutes, so start it in the background. Its last line decides. Only SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It exits 0, but the library is not signed off. SIGNOFF FAIL fails CI.
 
-`signoff/dose.toml` configures the command for kind cells on kit sky130 and includes `signoff/dose.limits.toml`, which holds the corners:
+`signoff/dose.toml` configures the command for kind cells on kit sky130 and includes `signoff/dose.limits.toml`. That file is the specification's locked copy and is never edited here. `signoff run` compares it with the lock and fails when they differ. It holds the corners below and, for every Schmitt cell, rows for hysteresis and SNM at the corner supply, SNM at 0.4 V and a stretch row for SNM against the hs reference, plus a single-node upset row for dose_dlxtp_dice_1.
 
 | corner | process | temperature | VDD |
 |---|---|---|---|
@@ -88,7 +88,7 @@ To get the extracted netlist of one cell, run `signoff extract signoff/dose.toml
 
 The planted fault `tests/faults/cut_nfb.patch` cuts the XN2 feedback node of dose_stinv_1 and must fail lvs. Its second half, a hysteresis test on the cut layout, waits for the bench.
 
-Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged by `signoff`. A row under which nothing fails makes the run fail, so remove a row as soon as its item passes. Rows with keys that start with `library:` are the project's own open work, which `signoff` does not judge. Until the TMR block and the Liberty files exist, the checks routed, liberty and arcs stand on the list. The logic check needs no Liberty, because it compares the transistors with the Verilog model.
+Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged by `signoff`. A row under which nothing fails makes the run fail, so remove a row as soon as its item passes. Rows with keys that start with `library:` are the project's own open work, which `signoff` does not judge. Until the TMR block and the Liberty files exist, the checks routed, liberty and arcs stand on the list, and every spec row stands there until its bench exists. The logic check needs no Liberty, because it compares the transistors with the Verilog model.
 
 ## Deviations from the requirements
 
@@ -102,17 +102,19 @@ Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged
 
 ## Measured
 
-The figures below come from `.ci/run` on a clean clone of commit c040e36 with an empty HOME, run once on all 8 cores of the build machine and once under `taskset -c 0,1`. Areas are the LEF size, and dose_stinv_1 uses nfet_01v8 where inv_1 uses nfet_01v8_lvt.
+The figures below come from `.ci/run` on a clean clone of commit 1eac9ee with an empty HOME, run once on all 8 cores of the build machine and once under `taskset -c 0,1`. Areas are the LEF size. dose_stinv_1 uses nfet_01v8 at 0.15 um and pfet_01v8 at 0.545 um, where inv_1 uses nfet_01v8_lvt and pfet_01v8 at 0.15 um.
 
 | cell | size | area | against inv_1 |
 |---|---|---|---|
-| dose_stinv_1 | 6 sites, 2.88 by 3.33 um | 9.59 um2 | 2.00 |
+| dose_stinv_1 | 8 sites, 3.84 by 3.33 um | 12.79 um2 | 2.67 |
 | sky130_fd_sc_hs__inv_1 | 3 sites, 1.44 by 3.33 um | 4.80 um2 | 1.00 |
 
 | CI stage | 8 cores | 2 cores |
 |---|---|---|
-| rules | 0.5 s | 0.4 s |
-| views | 0.8 s | 0.9 s |
-| unit | 2.8 s | 2.8 s |
-| signoff | 15.9 s | 19.3 s |
-| in all, with package installation | 27 s | 28 s |
+| rules | 0.5 s | 0.3 s |
+| views | 0.9 s | 1.0 s |
+| unit | 85.6 s | 164.5 s |
+| signoff | 16.7 s | 21.9 s |
+| in all, with package installation | 110 s | 193 s |
+
+Most of the unit stage is `tests/lsweep.test`, which runs both lsweep commands of the requirements (20 ngspice processes).
