@@ -12,16 +12,15 @@ namespace eval dose::lsweep {
     variable tie 0.005
     variable grid 0.005
     variable step 0.001
-    variable spec {
-        {dev     nfet_01v8 {nfet_01v8 pfet_01v8} "device"}
-        {corner  tt        {tt ss ff sf fs}      "process corner"}
-        {temp    27        double                "temperature in C"}
-        {vdd     1.8       double                "supply in V, also |Vds|"}
-        {vnoise  0.05      double                "noise on the gate in V"}
-        {w       1.0       double                "width in um"}
-        {samples 100       integer               "mismatch samples at each L"}
-        {seed    1         integer               "ngspice random seed"}
-    }
+    variable spec [list \
+        {dev     nfet_01v8 {nfet_01v8 pfet_01v8} "device"} \
+        [list corner tt $dose::spice::corners "process corner"] \
+        {temp    27        double                "temperature in C"} \
+        {vdd     1.8       double                "supply in V, also |Vds|"} \
+        {vnoise  0.05      double                "noise on the gate in V"} \
+        {w       1.0       double                "width in um"} \
+        {samples 100       integer               "mismatch samples at each L"} \
+        {seed    1         integer               "ngspice random seed"}]
 }
 
 proc dose::lsweep::main {args} {
@@ -185,7 +184,7 @@ proc dose::lsweep::margins {dev rows vdd vnoise} {
 # Natural log of the upper normal tail Q(x), which stays finite where Q
 # itself would underflow (x past about 38)
 proc dose::lsweep::tail {x} {
-    if {![string is double -strict $x] || [regexp -nocase {nan|inf} $x]} {
+    if {![dose::spice::finite $x]} {
         error "margin $x is not a number"
     }
     set x [expr {double($x)}]

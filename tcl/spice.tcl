@@ -38,6 +38,14 @@ proc dose::spice::header {corner temp {mismatch 0}} {
     return [list ".lib $library $section" ".temp $temp"]
 }
 
+# Accept finite decimal numbers only, so nan, inf and hex are refused
+proc dose::spice::finite {value} {
+    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
+        return 0
+    }
+    return [expr {abs(double($value)) < Inf}]
+}
+
 # Read "name = number" lines and check that every expected name is there
 proc dose::spice::parse {text names} {
     set values {}
@@ -51,8 +59,7 @@ proc dose::spice::parse {text names} {
         if {[dict exists $values $name]} {
             error "$name is printed twice"
         }
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]
-                || [string match -nocase *inf* $value]} {
+        if {![finite $value]} {
             error "$name = $value is not a number"
         }
         dict set values $name $value

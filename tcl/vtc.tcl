@@ -1,6 +1,7 @@
 # Transfer curve helpers
 
 package require Tcl 8.6
+package require dose::spice 0.1
 package provide dose::vtc 0.1
 
 namespace eval dose::vtc {}
@@ -30,7 +31,7 @@ proc dose::vtc::read {path} {
             error "$path line $number: expected 2 columns, got [llength $fields]"
         }
         foreach value $fields {
-            if {![Number $value]} {
+            if {![dose::spice::finite $value]} {
                 error "$path line $number: \"$value\" is not a number"
             }
         }
@@ -68,12 +69,4 @@ proc dose::vtc::crossing {xs ys level} {
         set y0 $y1
     }
     return {}
-}
-
-# Accept finite decimal numbers only, so nan, inf and hex are refused
-proc dose::vtc::Number {value} {
-    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value]} {
-        return 0
-    }
-    return [expr {abs(double($value)) < Inf}]
 }
