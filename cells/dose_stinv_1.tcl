@@ -3,6 +3,7 @@ cell dose_stinv_1
 reference sky130_fd_sc_hs__inv_1
 pins A Y VGND VNB VPB VPWR
 function Y {!A}
+sites 8
 
 # Stacks start at the hs inv_1 widths (p 1.12 um, n 0.74 um), so the cell has
 # inv_1's input load and about half its drive. Feedback devices start at

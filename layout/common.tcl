@@ -327,3 +327,520 @@ proc dose::strap_y {region spans} {
     }
     return [snap $centre]
 }
+
+# ---------------------------------------------------------------------------
+# Column plans
+#
+# A cell procedure describes its devices left to right as a list of columns:
+#   {node PNET NNET}        contacts or bare diffusion, one net per band, - for none
+#   {gate NET PDEVICE NDEVICE}  a gate and the device of each band, - for none
+#   {gap}                   a diffusion break in both bands
+# A series stack is a run of gates whose nodes between are used nowhere else,
+# so they are left bare. A shared diffusion is a node column between two
+# gates. A feedback device whose outer node is the other band's supply
+# (VGND in the p band, VPWR in the n band) goes last, at the right edge:
+# VGND reaches its rail on an li1 strip along the edge and VPWR on a met1
+# riser. dose::plan paints the devices, connects the supplies to their
+# rails, joins each other net with one met1 track, and labels the pins.
+# W and L come from the device table; the wiring comes only from the plan.
+# ---------------------------------------------------------------------------
+
+namespace eval dose {
+    variable plan
+}
+
+# Tracks on which an internal met1 strap may run: the hs met1 tracks clear
+# of both rails
+proc dose::plan_tracks {} {
+    set half [expr {[r mcon_size] / 2.0 + [r met1_mcon_enclosure]}]
+    set low [expr {[r rail_width] / 2.0 + [r met1_space] + $half}]
+    set high [expr {[r row_height] - $low}]
+    set tracks {}
+    for {set y [r met1_offset]} {$y <= $high + 1e-9} {set y [expr {$y + [r met1_pitch]}]} {
+        if {$y >= $low - 1e-9} {
+            lappend tracks [snap $y]
+        }
+    }
+    return $tracks
+}
+
+# Read a plan against the device table: devices, nets and which nodes take contacts
+proc dose::plan_read {cell table columns} {
+    set devices {}
+    foreach device [dict get $table devices] {
+        dict set devices [dict get $device name] $device
+    }
+    set supplies {VGND VNB VPB VPWR}
+    set pins [dict get $table pins]
+
+    # count every use of each net
+    set uses {}
+    set used {}
+    set index 0
+    foreach column $columns {
+        switch -- [lindex $column 0] {
+            node {
+                if {[llength $column] != 3} {
+                    error "$cell: column $index: a node column is {node PNET NNET}, got {$column}"
+                }
+                foreach net [lrange $column 1 2] {
+                    if {$net ne "-"} {
+                        dict incr uses $net
+                    }
+                }
+            }
+            gate {
+                if {[llength $column] != 4} {
+                    error "$cell: column $index: a gate column is {gate NET PDEVICE NDEVICE}, got {$column}"
+                }
+                lassign $column kind net p n
+                dict incr uses $net 2
+                foreach name [list $p $n] region {p n} {
+                    if {$name eq "-"} {
+                        continue
+                    }
+                    if {![dict exists $devices $name]} {
+                        error "$cell: column $index: device $name is not in the table"
+                    }
+                    if {$name in $used} {
+                        error "$cell: column $index: device $name is drawn twice"
+                    }
+                    set type [dict get $devices $name type]
+                    if {[string index $type 0] ne $region} {
+                        error "$cell: column $index: device $name is a $type, not in the $region band"
+                    }
+                    lappend used $name
+                }
+            }
+            gap {}
+            default {
+                error "$cell: column $index: unknown column kind [lindex $column 0]"
+            }
+        }
+        incr index
+    }
+    foreach name [dict keys $devices] {
+        if {$name ni $used} {
+            error "$cell: device $name of the table is not in the plan"
+        }
+    }
+    if {[lindex $columns 0 0] ne "node" || [lindex $columns end 0] ne "node"} {
+        error "$cell: a plan starts and ends with a node column"
+    }
+
+    # a node net used once, and neither a pin nor a supply, is bare diffusion
+    set contacted {}
+    dict for {net count} $uses {
+        dict set contacted $net [expr {$count > 1 || $net in $pins || $net in $supplies}]
+    }
+    return [list $devices $contacted]
+}
+
+# Paint a cell from its column plan. Returns the cell width.
+proc dose::plan {cell table columns} {
+    lassign [plan_read $cell $table $columns] devices contacted
+    set half [expr {[r licon_size] / 2.0}]
+    set extent [expr {$half + [r licon_diff_enclosure]}]
+
+    # gate lengths of each column, and each device's finger
+    set lengths {}
+    set index 0
+    foreach column $columns {
+        if {[lindex $column 0] eq "gate"} {
+            set length 0
+            foreach name [lrange $column 2 3] region {p n} {
+                if {$name eq "-"} {
+                    continue
+                }
+                set w [dict get $devices $name w]
+                set l [dict get $devices $name l]
+                band $region $w
+                set length [expr {max($length, $l)}]
+            }
+            if {$length == 0} {
+                error "$cell: column $index: a gate with no device"
+            }
+            dict set lengths $index $length
+        }
+        incr index
+    }
+
+    # x of each column; a bare node sits between its gates at poly spacing
+    set is_contacted {}
+    set index 0
+    foreach column $columns {
+        set flag 0
+        if {[lindex $column 0] eq "node"} {
+            foreach net [lrange $column 1 2] {
+                if {$net ne "-" && [dict get $contacted $net]} {
+                    set flag 1
+                }
+            }
+        }
+        dict set is_contacted $index $flag
+        incr index
+    }
+    set xs {}
+    set x [snap [expr {[r diff_space] / 2.0 + $extent}]]
+    set count [llength $columns]
+    for {set index 0} {$index < $count} {incr index} {
+        set column [lindex $columns $index]
+        switch -- [lindex $column 0] {
+            node {
+                lappend xs $x
+            }
+            gap {
+                lappend xs {}
+                set x [snap [expr {$x + [island_gap]}]]
+            }
+            gate {
+                set length [dict get $lengths $index]
+                set before [Reach [dict get $is_contacted [expr {$index - 1}]] $length]
+                set after [Reach [dict get $is_contacted [expr {$index + 1}]] $length]
+                set centre [expr {[snap [expr {$x + $before - $length / 2.0}]] + $length / 2.0}]
+                lappend xs $centre
+                set x [snap [expr {$x + $before + $after}]]
+            }
+        }
+    }
+
+    # edge: an li1 strip for VGND of the p band, or the diffusion margin
+    set last [lindex $xs end]
+    lassign [lrange [lindex $columns end] 1 2] last_p last_n
+    set cross_p [expr {$last_p eq "VGND"}]
+    set cross_n [expr {$last_n eq "VPWR"}]
+    if {$cross_p} {
+        set needed [expr {$last + $half + [r li1_space] + [r li1_width] + [r li1_space] / 2.0}]
+    } else {
+        set needed [expr {$last + $extent + [r diff_space] / 2.0}]
+    }
+    set site [r site_width]
+    set sites [expr {int(ceil($needed / $site - 1e-9))}]
+    if {[dict exists $table sites] && [dict get $table sites] ne {}} {
+        set limit [dict get $table sites]
+        if {$sites > $limit} {
+            error "$cell: the drawn cell needs $sites sites ([format %.3f $needed] um), more than the $limit sites of its table"
+        }
+    }
+    set width [snap [expr {$sites * $site}]]
+    set shift [snap [expr {($width - $needed) / 2.0}]]
+    set moved {}
+    foreach x $xs {
+        lappend moved [expr {$x eq {} ? {} : $x + $shift}]
+    }
+    set xs $moved
+    set last [lindex $xs end]
+
+    # the other band's supply may only appear in the last column
+    set index 0
+    foreach column $columns {
+        if {[lindex $column 0] eq "node" && $index != $count - 1} {
+            if {[lindex $column 1] eq "VGND" || [lindex $column 2] eq "VPWR"} {
+                error "$cell: column $index: VGND in the p band or VPWR in the n band must be the last column"
+            }
+        }
+        incr index
+    }
+
+    template $cell $width
+
+    # rows: the poly contact row and the contact limits of each band
+    set y [r polycon_y]
+    set pad_half [expr {$half + [r li1_licon_enclosure_end]}]
+    set pad_bottom [expr {$y - $pad_half}]
+    set pad_top [expr {$y + $pad_half}]
+    set tracks [plan_tracks]
+    foreach track $tracks {
+        if {$track > $y && $track - $half < $pad_top + 1e-9} {
+            set pad_top [expr {max($pad_top, $track + $half)}]
+        }
+    }
+    set n_limit [expr {$pad_bottom - [r li1_space] - [r li1_licon_enclosure_end]}]
+    set p_limit [expr {$pad_top + [r li1_space] + [r li1_licon_enclosure_end]}]
+
+    # diffusion and gates of each band
+    set li1 {}
+    foreach region {p n} slot {2 3} node_slot {1 2} limit [list $p_limit $n_limit] {
+        set fet [expr {$region eq "n" ? "scnfet" : "scpfet"}]
+        set diff [expr {$region eq "n" ? "ndiff" : "pdiff"}]
+        set spans {}
+        for {set index 0} {$index < $count} {incr index} {
+            set column [lindex $columns $index]
+            if {[lindex $column 0] ne "gate" || [lindex $column $slot] eq "-"} {
+                continue
+            }
+            set name [lindex $column $slot]
+            set w [dict get $devices $name w]
+            set l [dict get $devices $name l]
+            lassign [band $region $w] y0 y1
+            set sides {}
+            foreach side [list [expr {$index - 1}] [expr {$index + 1}]] sign {-1 1} {
+                set node [lindex $columns $side]
+                set net [lindex $node $node_slot]
+                if {[lindex $node 0] ne "node" || $net eq "-"} {
+                    error "$cell: column $index: device $name has no $region diffusion node beside it"
+                }
+                set reach [expr {[dict get $contacted $net] ? $extent : 0}]
+                lappend sides [expr {[lindex $xs $side] + $sign * $reach}]
+                if {[dict get $contacted $net]} {
+                    if {[dict exists $spans $side]} {
+                        lassign [dict get $spans $side] a b
+                        if {abs($a - $y0) > 1e-9 || abs($b - $y1) > 1e-9} {
+                            error "$cell: column $side: devices sharing the $net contacts differ in width"
+                        }
+                    }
+                    dict set spans $side [list $y0 $y1]
+                }
+            }
+            rect $diff {*}[lrange $sides 0 0] $y0 {*}[lrange $sides 1 1] $y1
+            lassign [gate_edges [lindex $xs $index] $l] x0 x1
+            rect $fet $x0 $y0 $x1 $y1
+            if {$region eq "n"} {
+                rect poly $x0 [expr {[r ndiff_bottom] - [r poly_endcap]}] $x1 $y
+            } else {
+                rect poly $x0 $y $x1 [expr {[r pdiff_top] + [r poly_endcap]}]
+            }
+        }
+        dict for {index extent_y} $spans {
+            lassign $extent_y y0 y1
+            if {$region eq "n"} {
+                set y1 [expr {min($y1, $limit + [r licon_diff_enclosure_end])}]
+            } else {
+                set y0 [expr {max($y0, $limit - [r licon_diff_enclosure_end])}]
+            }
+            set net [lindex $columns $index $node_slot]
+            set span [contact_column $region [lindex $xs $index] $y0 $y1]
+            dict lappend li1 $index [list $net {*}$span]
+        }
+        # a contacted node with no device beside it
+        for {set index 0} {$index < $count} {incr index} {
+            set column [lindex $columns $index]
+            set net [lindex $column $node_slot]
+            if {[lindex $column 0] eq "node" && $net ne "-" && [dict get $contacted $net] && ![dict exists $spans $index]} {
+                error "$cell: column $index: $net in the $region band has no device beside it"
+            }
+        }
+    }
+
+    # poly contacts, one on every gate
+    for {set index 0} {$index < $count} {incr index} {
+        set column [lindex $columns $index]
+        if {[lindex $column 0] eq "gate"} {
+            polycon [lindex $xs $index] $y
+            dict lappend li1 $index [list [lindex $column 1] $pad_bottom [expr {$y + $pad_half}]]
+        }
+    }
+
+    # supplies in their own band run straight to the rail
+    set height [r row_height]
+    set edge_low [expr {[r li1_rail_width] / 2.0}]
+    set edge_high [expr {$height - $edge_low}]
+    set cross_riser {}
+    dict for {index items} $li1 {
+        set x [lindex $xs $index]
+        set kept {}
+        foreach item $items {
+            lassign $item net y0 y1
+            if {[lindex $columns $index 0] eq "node" && $net eq "VPWR" && $y0 > $y} {
+                rect locali [expr {$x - $half}] $y1 [expr {$x + $half}] $height
+                set item [list $net $y0 $edge_high]
+            } elseif {[lindex $columns $index 0] eq "node" && $net eq "VGND" && $y1 < $y} {
+                rect locali [expr {$x - $half}] 0 [expr {$x + $half}] $y0
+                set item [list $net $edge_low $y1]
+            }
+            lappend kept $item
+        }
+        dict set li1 $index $kept
+    }
+
+    # a column with one net in both bands is joined by li1 across the middle
+    dict for {index items} $li1 {
+        if {[lindex $columns $index 0] ne "node" || [llength $items] != 2} {
+            continue
+        }
+        lassign $items first second
+        if {[lindex $first 0] eq [lindex $second 0]} {
+            set low [expr {min([lindex $first 2], [lindex $second 2])}]
+            set high [expr {max([lindex $first 1], [lindex $second 1])}]
+            set x [lindex $xs $index]
+            rect locali [expr {$x - $half}] $low [expr {$x + $half}] $high
+            dict set li1 $index [list [list [lindex $first 0] \
+                [expr {min([lindex $first 1], [lindex $second 1])}] \
+                [expr {max([lindex $first 2], [lindex $second 2])}]]]
+        }
+    }
+
+    # the last column: VGND of the p band on an li1 strip, VPWR of the n band on a met1 riser
+    set occupied {}
+    set last_index [expr {$count - 1}]
+    if {$cross_p} {
+        set strip [expr {$last + $half + [r li1_space]}]
+        set items [dict get $li1 $last_index]
+        foreach item $items {
+            lassign $item net y0 y1
+            if {$net eq "VGND" && $y0 > $y} {
+                rect locali [expr {$last - $half}] [expr {$y1 - [r li1_width]}] [expr {$strip + [r li1_width]}] $y1
+                rect locali $strip 0 [expr {$strip + [r li1_width]}] $y1
+            }
+        }
+    }
+    if {$cross_n} {
+        foreach item [dict get $li1 $last_index] {
+            lassign $item net y0 y1
+            if {$net eq "VPWR" && $y1 < $y} {
+                set riser_y [snap [expr {($y0 + $y1) / 2.0}]]
+                foreach track $tracks {
+                    if {$track - $half >= $y0 - 1e-9 && $track + $half <= $y1 + 1e-9} {
+                        set riser_y $track
+                        break
+                    }
+                }
+                set side [expr {$half + [r met1_mcon_enclosure]}]
+                set end [expr {$half + [r met1_mcon_enclosure_end]}]
+                rect viali [expr {$last - $half}] [expr {$riser_y - $half}] [expr {$last + $half}] [expr {$riser_y + $half}]
+                rect metal1 [expr {$last - $side}] [expr {$riser_y - $end}] [expr {$last + $side}] $height
+                foreach track $tracks {
+                    dict lappend occupied $track [list riser [expr {$last - $side}] [expr {$last + $side}]]
+                }
+            }
+        }
+    }
+
+    # every other net with points in more than one place gets one met1 track
+    set nets {}
+    dict for {index items} $li1 {
+        foreach item $items {
+            set net [lindex $item 0]
+            if {$net in {VGND VPWR}} {
+                continue
+            }
+            dict lappend nets $net $index
+        }
+    }
+    set order {}
+    dict for {net points} $nets {
+        set points [lsort -integer -unique $points]
+        dict set nets $net $points
+        if {[llength $points] > 1} {
+            set span [snap [expr {[lindex $xs [lindex $points end]] - [lindex $xs [lindex $points 0]]}]]
+            lappend order [list $net $span]
+        }
+    }
+    set order [lsort -real -decreasing -index 1 [lsort -index 0 $order]]
+    set strap_end [expr {$half + [r met1_mcon_enclosure_end]}]
+    set strap_side [expr {$half + [r met1_mcon_enclosure]}]
+    set low_li1 [expr {$edge_low + [r li1_space]}]
+    set high_li1 [expr {$edge_high - [r li1_space]}]
+    foreach entry $order {
+        set net [lindex $entry 0]
+        set points [dict get $nets $net]
+        set x0 [expr {[snap [lindex $xs [lindex $points 0]]] - $strap_end}]
+        set x1 [expr {[snap [lindex $xs [lindex $points end]]] + $strap_end}]
+        set best {}
+        foreach track $tracks {
+            # the track must be free along the strap
+            set free 1
+            if {[dict exists $occupied $track]} {
+                foreach taken [dict get $occupied $track] {
+                    lassign $taken other a b
+                    if {$x0 < $b + [r met1_space] - 1e-9 && $x1 > $a - [r met1_space] + 1e-9} {
+                        set free 0
+                    }
+                }
+            }
+            if {!$free} {
+                continue
+            }
+            # each point must reach the track in li1, clear of other nets in its column
+            set cost 0
+            set reach {}
+            foreach index $points {
+                set mine {}
+                set others {}
+                foreach item [dict get $li1 $index] {
+                    if {[lindex $item 0] eq $net} {
+                        set mine $item
+                    } else {
+                        lappend others $item
+                    }
+                }
+                lassign $mine - y0 y1
+                set new0 [expr {min($y0, $track - $half)}]
+                set new1 [expr {max($y1, $track + $half)}]
+                if {$new0 < $low_li1 - 1e-9 || $new1 > $high_li1 + 1e-9} {
+                    set free 0
+                }
+                foreach item $others {
+                    lassign $item - a b
+                    if {$new0 < $b + [r li1_space] - 1e-9 && $new1 > $a - [r li1_space] + 1e-9} {
+                        set free 0
+                    }
+                }
+                set cost [expr {$cost + ($y0 - $new0) + ($new1 - $y1)}]
+                lappend reach $index $new0 $new1
+            }
+            if {$free && ($best eq {} || $cost < [lindex $best 1] - 1e-9)} {
+                set best [list $track $cost $reach]
+            }
+        }
+        if {$best eq {}} {
+            error "$cell: no free met1 track for net $net"
+        }
+        lassign $best track cost reach
+        foreach {index new0 new1} $reach {
+            set x [snap [lindex $xs $index]]
+            set items {}
+            foreach item [dict get $li1 $index] {
+                if {[lindex $item 0] eq $net} {
+                    lassign $item - y0 y1
+                    if {$new0 < $y0 - 1e-9} {
+                        rect locali [expr {$x - $half}] $new0 [expr {$x + $half}] $y0
+                    }
+                    if {$new1 > $y1 + 1e-9} {
+                        rect locali [expr {$x - $half}] $y1 [expr {$x + $half}] $new1
+                    }
+                    set item [list $net $new0 $new1]
+                }
+                lappend items $item
+            }
+            dict set li1 $index $items
+            rect viali [expr {$x - $half}] [expr {$track - $half}] [expr {$x + $half}] [expr {$track + $half}]
+        }
+        rect metal1 $x0 [expr {$track - $strap_side}] $x1 [expr {$track + $strap_side}]
+        dict lappend occupied $track [list $net $x0 $x1]
+    }
+
+    # pins in the table's order, each on the li1 of its first point
+    set index 1
+    foreach pin [dict get $table pins] {
+        if {$pin in {VGND VNB VPB VPWR}} {
+            dict set indices $pin $index
+            incr index
+            continue
+        }
+        if {![dict exists $nets $pin]} {
+            error "$cell: pin $pin is not in the plan"
+        }
+        set column [lindex [dict get $nets $pin] 0]
+        foreach item [dict get $li1 $column] {
+            if {[lindex $item 0] eq $pin} {
+                lassign $item - y0 y1
+            }
+        }
+        set x [snap [lindex $xs $column]]
+        set direction [expr {[dict exists [dict get $table functions] $pin] ? "output" : "input"}]
+        port $pin locali $index $direction signal [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+        incr index
+    }
+    supply_ports $width $indices
+    return $width
+}
+
+# Distance from a node column to a gate of length L: a contact column keeps
+# licon.11 clear, a bare node keeps poly spacing between the two gates
+proc dose::Reach {contacted length} {
+    if {$contacted} {
+        return [contact_to_gate $length]
+    }
+    return [expr {([r poly_space] + $length) / 2.0}]
+}

@@ -28,7 +28,7 @@ proc dose::table::load {path} {
     }
 
     set state [dict create cell {} reference {} pins {} functions {} \
-        devices {} lines {} seen {}]
+        devices {} sites {} lines {} seen {}]
     set child [Sandbox]
     try {
         set chunk {}
@@ -83,6 +83,7 @@ proc dose::table::load {path} {
         pins $pins \
         functions [dict get $state functions] \
         devices [dict get $state devices] \
+        sites [dict get $state sites] \
         file [file normalize $path]]
 }
 
@@ -99,7 +100,7 @@ proc dose::table::Sandbox {} {
     }
     interp eval $child {rename rename {}}
 
-    foreach command {cell reference pins function device} {
+    foreach command {cell reference pins function device sites} {
         interp alias $child $command {} [namespace current]::Command $command
     }
     return $child
@@ -110,8 +111,8 @@ proc dose::table::Command {command args} {
     variable fields
     variable supplies
 
-    set once {cell reference pins}
-    set counts {cell 1 reference 1 function 2 device 8}
+    set once {cell reference pins sites}
+    set counts {cell 1 reference 1 function 2 device 8 sites 1}
     if {$command eq "device" && [llength $args] > 0} {
         set prefix "device [lindex $args 0]: "
     } else {
@@ -144,6 +145,13 @@ proc dose::table::Command {command args} {
     switch -- $command {
         cell - reference {
             dict set state $command [lindex $args 0]
+        }
+        sites {
+            set count [lindex $args 0]
+            if {![string is integer -strict $count] || $count < 1} {
+                error "${prefix}$count is not a positive whole number"
+            }
+            dict set state sites $count
         }
         pins {
             set seen {}

@@ -34,6 +34,47 @@ test cdl-write {the written file holds the same text} -setup {
     file delete -force [file join [temporaryDirectory] cdl]
 } -result 1
 
+# each cell's netlist: device count, and the nets of each terminal
+proc summary {cell} {
+    set table [dose::table::load [file join $::root cells $cell.tcl]]
+    set lines [lrange [split [string trim [dose::cdl::text $table $::rules]] \n] 2 end-1]
+    set nets {}
+    set models {}
+    foreach line $lines {
+        lassign $line name drain gate source bulk model
+        lappend nets $drain $gate $source
+        dict incr models [string map {sky130_fd_pr__ {}} $model]
+    }
+    list [llength $lines] [lsort -unique $nets] $models
+}
+
+test cdl-stnand2 {dose_stnand2_1: 10 devices on the nand nets} -body {
+    summary dose_stnand2_1
+} -result {10 {A B VGND VPWR Y n0 n1 nfb pfb} {nfet_01v8 5 pfet_01v8 5}}
+
+test cdl-stnor2 {dose_stnor2_1: 10 devices on the nor nets} -body {
+    summary dose_stnor2_1
+} -result {10 {A B VGND VPWR Y nfb p0 p1 pfb} {pfet_01v8 5 nfet_01v8 5}}
+
+test cdl-maj3 {dose_maj3_1: 28 devices, a pair node each, and the stage output S} -body {
+    summary dose_maj3_1
+} -result {28 {A B C S VGND VPWR X n01 n02 n03 n11 n12 n13 nfb p01 p02 p03 p11 p12 p13 pfb} {nfet_01v8 14 pfet_01v8 14}}
+
+# every series pair node joins exactly two devices of one pair
+test cdl-maj3-pairs {each pair node of dose_maj3_1 has two devices, on two inputs} -body {
+    set table [dose::table::load [file join $root cells dose_maj3_1.tcl]]
+    set gates {}
+    foreach line [lrange [split [string trim [dose::cdl::text $table $rules]] \n] 2 end-1] {
+        lassign $line name drain gate source
+        foreach node [list $drain $source] {
+            if {[regexp {^[np][01][123]$} $node]} {
+                dict lappend gates $node $gate
+            }
+        }
+    }
+    lmap {node inputs} $gates {list $node [lsort $inputs]}
+} -result {{n01 {A B}} {n02 {B C}} {n03 {A C}} {n11 {A B}} {n12 {B C}} {n13 {A C}} {p01 {A B}} {p02 {B C}} {p03 {A C}} {p11 {A B}} {p12 {B C}} {p13 {A C}}}
+
 # name models at each boundary
 test cdl-models {narrow nfets are written as the special nfet} -body {
     set table [dose::table::load [file join $cases tables widths.tcl]]

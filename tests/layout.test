@@ -69,4 +69,146 @@ test layout-odd-other {0.155 and 1.005 um gates also land on the grid} -body {
     concat [island 0.155] [island 1.005 0.15]
 } -result {}
 
+# Column plans. The painting commands of Magic are stood in for by procedures
+# that record each rectangle, so a plan runs here without Magic.
+lappend auto_path [file join $root tcl]
+package require dose::table
+namespace eval stub {
+    variable box {}
+    variable painted {}
+}
+proc property {args} {}
+proc box {values x0 y0 x1 y1} {
+    set ::stub::box [list $x0 $y0 $x1 $y1]
+}
+proc paint {layer} {
+    lappend ::stub::painted $layer $::stub::box
+}
+namespace eval ::magic {
+    proc label {args} {}
+    proc port {args} {}
+}
+
+proc table {name} {
+    dose::table::load [file join $::root cells $name.tcl]
+}
+
+proc plan_of {cell} {
+    source [file join $::root layout $cell.tcl]
+    set ::stub::painted {}
+    $cell [table $cell]
+}
+
+proc count {layer} {
+    set total 0
+    foreach {painted box} $::stub::painted {
+        if {$painted eq $layer} {
+            incr total
+        }
+    }
+    return $total
+}
+
+test layout-tracks {seven met1 tracks lie clear of both rails} -body {
+    lmap track [dose::plan_tracks] {format %.3f $track}
+} -result {0.555 0.925 1.295 1.665 2.035 2.405 2.775}
+
+test layout-plan-nand2 {dose_stnand2_1 is drawn 12 sites wide} -body {
+    plan_of dose_stnand2_1
+} -result 5.76
+
+test layout-plan-contacts {dose_stnand2_1 has 5 poly contacts and a licon row under every contacted node} -body {
+    plan_of dose_stnand2_1
+    list [count pc] [expr {[count pdc] > 0}] [expr {[count ndc] > 0}]
+} -result {5 1 1}
+
+test layout-plan-maj3 {dose_maj3_1 is drawn 27 sites wide} -body {
+    plan_of dose_maj3_1
+} -result 12.96
+
+# the site count of the table is a hard limit
+test layout-sites-at {a table of exactly the drawn 12 sites is drawn} -body {
+    source [file join $root layout dose_stnand2_1.tcl]
+    set cell [table dose_stnand2_1]
+    dict set cell sites 12
+    dose_stnand2_1 $cell
+} -result 5.76
+
+test layout-sites-past {a cell that needs one site more than its table is refused} -body {
+    source [file join $root layout dose_stnand2_1.tcl]
+    set cell [table dose_stnand2_1]
+    dict set cell sites 11
+    dose_stnand2_1 $cell
+} -returnCodes error -result {dose_stnand2_1: the drawn cell needs 12 sites (5.415 um), more than the 11 sites of its table}
+
+test layout-sites-wider {a wider device that grows the cell past its sites is refused} -body {
+    source [file join $root layout dose_stnand2_1.tcl]
+    set cell [table dose_stnand2_1]
+    set devices {}
+    foreach device [dict get $cell devices] {
+        if {[dict get $device name] in {XP2 XN2}} {
+            dict set device l 1.0
+        }
+        lappend devices $device
+    }
+    dict set cell devices $devices
+    dose_stnand2_1 $cell
+} -returnCodes error -match glob -result {dose_stnand2_1: the drawn cell needs 13 sites (*um), more than the 12 sites of its table}
+
+# plans that do not fit their table
+proc nand2_plan {columns} {
+    dose::plan dose_stnand2_1 [table dose_stnand2_1] $columns
+}
+set nand2 {
+    {node VPWR VGND} {gate A XP0A XN0A} {node pfb n0} {gate B XP1B XN0B}
+    {node Y nfb} {gate A XP1A XN1A} {node pfb n1} {gate B XP0B XN1B}
+    {node VPWR Y} {gap} {node pfb nfb} {gate Y XP2 XN2} {node VGND VPWR}
+}
+
+test layout-plan-missing-device {a table device left out of the plan is named} -body {
+    nand2_plan [lreplace $nand2 11 11 {gate Y XP2 -}]
+} -returnCodes error -result {dose_stnand2_1: device XN2 of the table is not in the plan}
+
+test layout-plan-twice {a device drawn twice is refused} -body {
+    nand2_plan [lreplace $nand2 3 3 {gate B XP0A XN0B}]
+} -returnCodes error -result {dose_stnand2_1: column 3: device XP0A is drawn twice}
+
+test layout-plan-unknown {a device that is not in the table is refused} -body {
+    nand2_plan [lreplace $nand2 1 1 {gate A XP9 XN0A}]
+} -returnCodes error -result {dose_stnand2_1: column 1: device XP9 is not in the table}
+
+test layout-plan-band {an nfet in the p band is refused} -body {
+    nand2_plan [lreplace $nand2 1 1 {gate A XN0A XP0A}]
+} -returnCodes error -result {dose_stnand2_1: column 1: device XN0A is a nfet_01v8, not in the p band}
+
+test layout-plan-kind {an unknown column kind is refused} -body {
+    nand2_plan [lreplace $nand2 9 9 {space}]
+} -returnCodes error -result {dose_stnand2_1: column 9: unknown column kind space}
+
+test layout-plan-ends {a plan that starts with a gate is refused} -body {
+    nand2_plan [lrange $nand2 1 end]
+} -returnCodes error -result {dose_stnand2_1: a plan starts and ends with a node column}
+
+test layout-plan-cross {VPWR in the n band before the last column is refused} -body {
+    nand2_plan [lreplace $nand2 0 0 {node VPWR VPWR}]
+} -returnCodes error -result {dose_stnand2_1: column 0: VGND in the p band or VPWR in the n band must be the last column}
+
+test layout-plan-widths {devices of unequal width on one contact are refused} -body {
+    nand2_plan [lreplace $nand2 9 11 {gate Y XP2 XN2}]
+} -returnCodes error -result {dose_stnand2_1: column 8: devices sharing the VPWR contacts differ in width}
+
+test layout-plan-no-node {a device with no diffusion beside it is refused} -body {
+    nand2_plan [lreplace $nand2 10 10 {node - nfb}]
+} -returnCodes error -result {dose_stnand2_1: column 11: device XP2 has no p diffusion node beside it}
+
+test layout-plan-track-count {eight nets that all overlap find no eighth track} -body {
+    set case [dose::table::load [file join $here cases tables plan_tracks.tcl]]
+    set columns {{node VPWR -}}
+    for {set i 1} {$i <= 16} {incr i} {
+        lappend columns [list gate [string index ABCDEFGH [expr {($i - 1) % 8}]] XP$i -] {node VPWR -}
+    }
+    lappend columns {gap} {node - Y} {gate A - XN0} {node - VGND}
+    dose::plan dose_case_1 $case $columns
+} -returnCodes error -result {dose_case_1: no free met1 track for net H}
+
 cleanupTests

@@ -22,6 +22,11 @@ test table-load-stinv {dose_stinv_1 loads with every field} -body {
         [llength [dict get $table devices]] [lindex [dict get $table devices] 5]
 } -result {dose_stinv_1 sky130_fd_sc_hs__inv_1 {A Y VGND VNB VPB VPWR} {Y !A} 6 {name XN2 type nfet_01v8 drain VPWR gate Y source nfb bulk VNB w 0.42 l 0.15}}
 
+test table-load-sites {a table gives its site count, and one without it gives none} -body {
+    list [dict get [dose::table::load [file join $root cells dose_stinv_1.tcl]] sites] \
+        [dict get [dose::table::load [case widths]] sites]
+} -result {8 {}}
+
 test table-load-file {the dict names the normalised table file} -body {
     dict get [dose::table::load [case widths]] file
 } -result [file normalize [case widths]]
@@ -64,6 +69,9 @@ foreach {name pattern} {
     bad_function_operator {*bad_function_operator.tcl line 4: function Y: unexpected character "~" in "~A"}
     bad_unterminated     {*bad_unterminated.tcl line 4: unterminated command}
     bad_cell_twice       {*bad_cell_twice.tcl line 3: cell: given twice}
+    bad_sites_twice      {*bad_sites_twice.tcl line 6: sites: given twice}
+    bad_sites_zero       {*bad_sites_zero.tcl line 5: sites: 0 is not a positive whole number}
+    bad_sites_text       {*bad_sites_text.tcl line 5: sites: 8.5 is not a positive whole number}
 } {
     test table-refuse-$name "[string map {_ { }} $name] is refused" -body {
         dose::table::load [case $name]

@@ -1,0 +1,28 @@
+# dose_stnand2_1 device table
+cell dose_stnand2_1
+reference sky130_fd_sc_hs__nand2_1
+pins A B Y VGND VNB VPB VPWR
+function Y {!(A & B)}
+sites 12
+
+# Topology: the Schmitt inverter with each half of its stacks made a NAND2.
+#   half     pull-down (series)       pull-up (parallel)     feedback
+#   outer    XN0A, XN0B  VGND-nfb     XP0A, XP0B  VPWR-pfb   XN2 nfb-VPWR
+#   inner    XN1A, XN1B  nfb-Y        XP1A, XP1B  pfb-Y      XP2 pfb-VGND
+# Each input has a device in both halves, so A alone, B alone and both
+# together all see hysteresis. The pull-down is four nfets in series; that is
+# the price of the feedback node. Stack widths start at the hs nand2_1 widths
+# (p 1.12 um, n 0.74 um), so A and B each load like two hs inputs.
+# Feedback devices start at 0.42 um, as in dose_stinv_1. Lengths are the
+# lsweep choice at tt, 27 C, 1.8 V (pfet 0.545 um, nfet 0.15 um).
+#      name  type       drain gate source bulk  w     l
+device XN0A  nfet_01v8  n0    A    VGND   VNB   0.74  0.15
+device XN0B  nfet_01v8  nfb   B    n0     VNB   0.74  0.15
+device XN1A  nfet_01v8  n1    A    nfb    VNB   0.74  0.15
+device XN1B  nfet_01v8  Y     B    n1     VNB   0.74  0.15
+device XP0A  pfet_01v8  pfb   A    VPWR   VPB   1.12  0.545
+device XP0B  pfet_01v8  pfb   B    VPWR   VPB   1.12  0.545
+device XP1A  pfet_01v8  Y     A    pfb    VPB   1.12  0.545
+device XP1B  pfet_01v8  Y     B    pfb    VPB   1.12  0.545
+device XP2   pfet_01v8  VGND  Y    pfb    VPB   0.42  0.545
+device XN2   nfet_01v8  VPWR  Y    nfb    VNB   0.42  0.15

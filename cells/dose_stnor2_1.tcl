@@ -1,0 +1,27 @@
+# dose_stnor2_1 device table
+cell dose_stnor2_1
+reference sky130_fd_sc_hs__nor2_1
+pins A B Y VGND VNB VPB VPWR
+function Y {!(A | B)}
+sites 12
+
+# Topology: the Schmitt inverter with each half of its stacks made a NOR2.
+#   half     pull-up (series)         pull-down (parallel)   feedback
+#   outer    XP0A, XP0B  VPWR-pfb     XN0A, XN0B  VGND-nfb   XP2 pfb-VGND
+#   inner    XP1A, XP1B  pfb-Y        XN1A, XN1B  nfb-Y      XN2 nfb-VPWR
+# Each input has a device in both halves, so every input vector sees
+# hysteresis. The pull-up is four pfets in series at L = 0.545 um, so the
+# rising output is the slow edge; the widths start at the hs nor2_1 widths
+# (p 1.12 um, n 0.74 um) and are left to the sizing loop. Feedback devices
+# start at 0.42 um. Lengths are the lsweep choice at tt, 27 C, 1.8 V.
+#      name  type       drain gate source bulk  w     l
+device XP0A  pfet_01v8  p0    A    VPWR   VPB   1.12  0.545
+device XP0B  pfet_01v8  pfb   B    p0     VPB   1.12  0.545
+device XP1A  pfet_01v8  p1    A    pfb    VPB   1.12  0.545
+device XP1B  pfet_01v8  Y     B    p1     VPB   1.12  0.545
+device XN0A  nfet_01v8  nfb   A    VGND   VNB   0.74  0.15
+device XN0B  nfet_01v8  nfb   B    VGND   VNB   0.74  0.15
+device XN1A  nfet_01v8  Y     A    nfb    VNB   0.74  0.15
+device XN1B  nfet_01v8  Y     B    nfb    VNB   0.74  0.15
+device XP2   pfet_01v8  VGND  Y    pfb    VPB   0.42  0.545
+device XN2   nfet_01v8  VPWR  Y    nfb    VNB   0.42  0.15

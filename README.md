@@ -32,6 +32,18 @@ Run every command from the repository root.
 
 `make views` sets the timestamp line of every .mag to 0 after Magic saves it, because Magic writes the save time into the file. A rebuilt view is therefore identical to the committed one.
 
+## Drawing a cell
+
+dose_stinv_1 has its own drawing code. Every later cell is a column plan, which `dose::plan` in `layout/common.tcl` paints. You list the columns left to right: a node column gives the net of the p band and of the n band, a gate column gives the gate net and the device in each band, and a gap breaks the diffusion. For example, the first columns of dose_stnand2_1 are:
+
+    {node VPWR VGND} {gate A XP0A XN0A} {node pfb n0} {gate B XP1B XN0B} ...
+
+- **Series stack.** A run of gates whose nodes between them are used nowhere else. Those nodes are left as bare diffusion, and gates beside a bare node sit at poly spacing.
+- **Shared diffusion.** A node column between two gates. The two devices must have equal widths there.
+- **Feedback device.** A gate column whose outer node is VGND in the p band and VPWR in the n band. It must be the last column. VGND then reaches its rail on an li1 strip along the right edge, and VPWR reaches its rail on a met1 riser.
+
+Supplies in their own band run straight to the rail in li1. A column with one net in both bands is joined in li1. Every other net with more than one point gets one of the seven hs met1 tracks, which it reaches in li1. W and L come from the device table, while the wiring comes only from the plan, so LVS still compares two separate descriptions. The table's `sites` line is the most the cell may take, and a plan that needs more sites is refused.
+
 ## Cells
 
 Pin names, pin order and power pins (VGND, VNB, VPB, VPWR) follow the hs reference cell, so a netlist written for hs can swap cells by name.
@@ -39,15 +51,17 @@ Pin names, pin order and power pins (VGND, VNB, VPB, VPWR) follow the hs referen
 | cell | function | hs reference | status |
 |---|---|---|---|
 | dose_stinv_1 | Y = !A, 6T Schmitt inverter | inv_1 | drawn at the lsweep lengths (pfet 0.545 um, nfet 0.15 um), with CDL, .mag, LEF and Verilog (function only) |
-| dose_stnand2_1 | Y = !(A & B) | nand2_1 | not drawn yet |
-| dose_stnor2_1 | Y = !(A \| B) | nor2_1 | not drawn yet |
-| dose_maj3_1 | X = maj(A, B, C), Schmitt inputs | maj3_1 | not drawn yet |
+| dose_stnand2_1 | Y = !(A & B), 10T Schmitt NAND2 | nand2_1 | drawn, with CDL, .mag, LEF and Verilog (function only) |
+| dose_stnor2_1 | Y = !(A \| B), 10T Schmitt NOR2 | nor2_1 | drawn, with CDL, .mag, LEF and Verilog (function only) |
+| dose_maj3_1 | X = maj(A, B, C), Schmitt majority stage and output inverter, 28T | maj3_1 | drawn, with CDL, .mag, LEF and Verilog (function only); too slow for the logic check at ss (see signoff/pending) |
 | dose_dlxtp_st_1 | latch with Schmitt feedback | dlxtp_1 | not drawn yet |
 | dose_stinv_2 | Y = !A | inv_2 | not drawn yet |
 | dose_stbuf_2 | X = A | buf_2 | not drawn yet |
 | dose_maj3_2 | X = maj(A, B, C) | maj3_2 | not drawn yet |
 | dose_dlxtp_dice_1 | DICE latch | dlxtp_1 | not drawn yet |
 | dose_inv_opt_1 | long-L conventional inverter | inv_1 | not drawn yet |
+
+The device table of each cell gives its topology in a comment table, and the reasons for its starting widths.
 
 No cell has Liberty, a Verilog specify block or a datasheet yet. The commands `size`, `report` and `bench`, and the targets `make lib`, `make block` and `make corners`, do not exist yet. `signoff/pending` lists every open item.
 
@@ -56,8 +70,9 @@ No cell has Liberty, a Verilog specify block or a datasheet yet. The commands `s
 | path | contents |
 |---|---|
 | `dose.tcl` | the command line (`lsweep`, `thresholds`) |
-| `cells/` | one device table per cell (pins, function, each device with its W and L) |
+| `cells/` | one device table per cell (pins, function, site count, each device with its W and L) |
 | `layout/` | `rules.tcl` (written by `make_rules.py`), `common.tcl`, the drawing script `draw.tcl` and one Magic procedure file per cell |
+| `bench/` | hand-written SPICE benches |
 | `tcl/` | the packages dose::table, dose::cdl, dose::verilog, the ngspice runner dose::spice, dose::cli, dose::lsweep, dose::vtc and dose::thresholds |
 | `cdl/`, `mag/`, `lef/`, `verilog/` | committed views, rebuilt by `make views` |
 | `signoff/` | `dose.toml`, `dose.limits.toml` and `pending` |
