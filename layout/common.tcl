@@ -155,6 +155,17 @@ proc dose::contact_column {region x y0 y1} {
     return [list [expr {$start - $end}] [expr {$top + $end}]]
 }
 
+# A contact column over diffusion from y0 to y1, kept on its side of the
+# contact limit: the highest contact edge in the n band, the lowest in the p band
+proc dose::band_contacts {region x y0 y1 limit} {
+    if {$region eq "n"} {
+        set y1 [expr {min($y1, $limit + [r licon_diff_enclosure_end])}]
+    } else {
+        set y0 [expr {max($y0, $limit - [r licon_diff_enclosure_end])}]
+    }
+    return [contact_column $region $x $y0 $y1]
+}
+
 # Contact from li1 to met1 with its met1 pad, centred on x y
 proc dose::mcon {x y} {
     set half [expr {[r mcon_size] / 2.0}]
@@ -247,13 +258,7 @@ proc dose::island_band {region xs columns widths lengths contact_limit} {
     # contacts, kept clear of the poly contact row
     set li {}
     dict for {j extent_y} $span {
-        lassign $extent_y y0 y1
-        if {$region eq "n"} {
-            set y1 [expr {min($y1, $contact_limit + [r licon_diff_enclosure_end])}]
-        } else {
-            set y0 [expr {max($y0, $contact_limit - [r licon_diff_enclosure_end])}]
-        }
-        dict set li $j [contact_column $region [lindex $xs $j] $y0 $y1]
+        dict set li $j [band_contacts $region [lindex $xs $j] {*}$extent_y $contact_limit]
     }
     return $li
 }
@@ -602,14 +607,8 @@ proc dose::plan {cell table columns} {
             }
         }
         dict for {index extent_y} $spans {
-            lassign $extent_y y0 y1
-            if {$region eq "n"} {
-                set y1 [expr {min($y1, $limit + [r licon_diff_enclosure_end])}]
-            } else {
-                set y0 [expr {max($y0, $limit - [r licon_diff_enclosure_end])}]
-            }
             set net [lindex $columns $index $node_slot]
-            set span [contact_column $region [lindex $xs $index] $y0 $y1]
+            set span [band_contacts $region [lindex $xs $index] {*}$extent_y $limit]
             dict lappend li1 $index [list $net {*}$span]
         }
         # a contacted node with no device beside it
