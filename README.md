@@ -117,19 +117,23 @@ Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged
 
 ## Measured
 
-The figures below come from `.ci/run` on a clean clone of commit 1eac9ee with an empty HOME, run once on all 8 cores of the build machine and once under `taskset -c 0,1`. Areas are the LEF size. dose_stinv_1 uses nfet_01v8 at 0.15 um and pfet_01v8 at 0.545 um, where inv_1 uses nfet_01v8_lvt and pfet_01v8 at 0.15 um.
+Areas are the LEF size, from `signoff run` at commit a451785 (figure area_um2). DOSE cells use nfet_01v8 at 0.15 um and pfet_01v8 at 0.545 um, where the hs cells use nfet_01v8_lvt and pfet_01v8 at 0.15 um.
 
-| cell | size | area | against inv_1 |
+| cell | size | area | hs reference | its area | ratio |
+|---|---|---|---|---|---|
+| dose_stinv_1 | 8 sites, 3.84 by 3.33 um | 12.79 um2 | inv_1, 3 sites | 4.80 um2 | 2.67 |
+| dose_stnand2_1 | 12 sites, 5.76 by 3.33 um | 19.18 um2 | nand2_1, 3 sites | 4.80 um2 | 4.00 |
+| dose_stnor2_1 | 12 sites, 5.76 by 3.33 um | 19.18 um2 | nor2_1, 3 sites | 4.80 um2 | 4.00 |
+| dose_maj3_1 | 27 sites, 12.96 by 3.33 um | 43.16 um2 | maj3_1, 8 sites | 12.79 um2 | 3.38 |
+
+The CI times come from `.ci/run` on a clean clone with an empty HOME, on all 8 cores of the build machine: at commit 1eac9ee once more under `taskset -c 0,1`, and at commit a451785, which added three cells.
+
+| CI stage | 1eac9ee, 8 cores | 1eac9ee, 2 cores | a451785, 8 cores |
 |---|---|---|---|
-| dose_stinv_1 | 8 sites, 3.84 by 3.33 um | 12.79 um2 | 2.67 |
-| sky130_fd_sc_hs__inv_1 | 3 sites, 1.44 by 3.33 um | 4.80 um2 | 1.00 |
-
-| CI stage | 8 cores | 2 cores |
-|---|---|---|
-| rules | 0.5 s | 0.3 s |
-| views | 0.9 s | 1.0 s |
-| unit | 85.6 s | 164.5 s |
-| signoff | 16.7 s | 21.9 s |
-| in all, with package installation | 110 s | 193 s |
+| rules | 0.5 s | 0.3 s | 0.4 s |
+| views | 0.9 s | 1.0 s | 1.2 s |
+| unit | 85.6 s | 164.5 s | 91.7 s |
+| signoff | 16.7 s | 21.9 s | 22.2 s |
+| in all, with package installation | 110 s | 193 s | 121 s |
 
 Most of the unit stage is `tests/lsweep.test`, which runs both lsweep commands of the requirements (20 ngspice processes).
