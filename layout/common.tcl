@@ -597,7 +597,8 @@ proc dose::plan {cell table columns} {
                     dict set spans $side [list $y0 $y1]
                 }
             }
-            rect $diff {*}[lrange $sides 0 0] $y0 {*}[lrange $sides 1 1] $y1
+            lassign $sides left right
+            rect $diff $left $y0 $right $y1
             lassign [gate_edges [lindex $xs $index] $l] x0 x1
             rect $fet $x0 $y0 $x1 $y1
             if {$region eq "n"} {
@@ -634,7 +635,6 @@ proc dose::plan {cell table columns} {
     set height [r row_height]
     set edge_low [expr {[r li1_rail_width] / 2.0}]
     set edge_high [expr {$height - $edge_low}]
-    set cross_riser {}
     dict for {index items} $li1 {
         set x [lindex $xs $index]
         set kept {}
