@@ -155,6 +155,24 @@ proc dose::contact_column {region x y0 y1} {
     return [list [expr {$start - $end}] [expr {$top + $end}]]
 }
 
+# VPWR from an n-band contact column at x to the top rail: an mcon at y and
+# a met1 riser. Returns the riser's half width.
+proc dose::riser {x y} {
+    mcon $x $y
+    set side [expr {[r mcon_size] / 2.0 + [r met1_mcon_enclosure]}]
+    rect metal1 [expr {$x - $side}] $y [expr {$x + $side}] [r row_height]
+    return $side
+}
+
+# VGND from a p-band contact column at x, whose li1 tops out at y1, to the
+# bottom rail on an li1 strip one li1 space right of the column
+proc dose::ground_strip {x y1} {
+    set half [expr {[r licon_size] / 2.0}]
+    set strip [expr {$x + $half + [r li1_space]}]
+    rect locali [expr {$x - $half}] [expr {$y1 - [r li1_width]}] [expr {$strip + [r li1_width]}] $y1
+    rect locali $strip 0 [expr {$strip + [r li1_width]}] $y1
+}
+
 # A contact column over diffusion from y0 to y1, kept on its side of the
 # contact limit: the highest contact edge in the n band, the lowest in the p band
 proc dose::band_contacts {region x y0 y1 limit} {
@@ -673,13 +691,10 @@ proc dose::plan {cell table columns} {
     set occupied {}
     set last_index [expr {$count - 1}]
     if {$cross_p} {
-        set strip [expr {$last + $half + [r li1_space]}]
-        set items [dict get $li1 $last_index]
-        foreach item $items {
+        foreach item [dict get $li1 $last_index] {
             lassign $item net y0 y1
             if {$net eq "VGND" && $y0 > $y} {
-                rect locali [expr {$last - $half}] [expr {$y1 - [r li1_width]}] [expr {$strip + [r li1_width]}] $y1
-                rect locali $strip 0 [expr {$strip + [r li1_width]}] $y1
+                ground_strip $last $y1
             }
         }
     }
@@ -694,10 +709,7 @@ proc dose::plan {cell table columns} {
                         break
                     }
                 }
-                set side [expr {$half + [r met1_mcon_enclosure]}]
-                set end [expr {$half + [r met1_mcon_enclosure_end]}]
-                rect viali [expr {$last - $half}] [expr {$riser_y - $half}] [expr {$last + $half}] [expr {$riser_y + $half}]
-                rect metal1 [expr {$last - $side}] [expr {$riser_y - $end}] [expr {$last + $side}] $height
+                set side [riser $last $riser_y]
                 foreach track $tracks {
                     dict lappend occupied $track [list riser [expr {$last - $side}] [expr {$last + $side}]]
                 }

@@ -77,7 +77,6 @@ proc dose_stinv_1 {table} {
     }
     set feedback_xs $moved
     set outer [lindex $feedback_xs end]
-    set strip [expr {$outer + [dose::r licon_size] / 2.0 + [dose::r li1_space]}]
 
     dose::template $cell $cell_width
 
@@ -166,14 +165,11 @@ proc dose_stinv_1 {table} {
     }
 
     # VPWR to the n band of the outer column, on met1
-    dose::mcon $outer $strap(n)
-    set side [expr {$half + [dose::r met1_mcon_enclosure]}]
-    dose::rect metal1 [expr {$outer - $side}] $strap(n) [expr {$outer + $side}] $height
+    dose::riser $outer $strap(n)
 
     # VGND to the p band of the outer column, on li1 along the right edge
     lassign [dict get $feedback_li_p 2] y0 y1
-    dose::rect locali [expr {$outer - $half}] [expr {$y1 - [dose::r li1_width]}] [expr {$strip + [dose::r li1_width]}] $y1
-    dose::rect locali $strip 0 [expr {$strip + [dose::r li1_width]}] $y1
+    dose::ground_strip $outer $y1
 
     # ports in the hs order
     set indices {}
