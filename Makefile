@@ -1,6 +1,6 @@
 # DOSE library build
 
-CELLS := dose_stinv_1 dose_stnand2_1 dose_stnor2_1 dose_maj3_1
+CELLS := dose_stinv_1 dose_stnand2_1 dose_stnor2_1 dose_maj3_1 dose_dlxtp_st_1
 PDK ?= sky130A
 PYTHON_EXE ?= python3
 VIEWS := build/views

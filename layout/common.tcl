@@ -357,14 +357,19 @@ proc dose::strap_y {region spans} {
 # A cell procedure describes its devices left to right as a list of columns:
 #   {node PNET NNET}        contacts or bare diffusion, one net per band, - for none
 #   {gate NET PDEVICE NDEVICE}  a gate and the device of each band, - for none
+#   {gate {PNET NNET} PDEVICE NDEVICE}  a split gate: the p and n devices on
+#                           their own nets, each with its own poly contact
 #   {gap}                   a diffusion break in both bands
 # A series stack is a run of gates whose nodes between are used nowhere else,
 # so they are left bare. A shared diffusion is a node column between two
 # gates. A feedback device whose outer node is the other band's supply
 # (VGND in the p band, VPWR in the n band) goes last, at the right edge:
 # VGND reaches its rail on an li1 strip along the edge and VPWR on a met1
-# riser. dose::plan paints the devices, connects the supplies to their
-# rails, joins each other net with one met1 track, and labels the pins.
+# riser. A split gate cuts its poly between the bands, as the pass gate and
+# the clocked keeper of a latch need: the n contact sits just above the n
+# diffusion and the p contact just below the p diffusion. dose::plan paints
+# the devices, connects the supplies to their rails, joins each other net
+# with one met1 track, and labels the pins.
 # W and L come from the device table; the wiring comes only from the plan.
 # ---------------------------------------------------------------------------
 
@@ -417,7 +422,15 @@ proc dose::plan_read {cell table columns} {
                     error "$cell: column $index: a gate column is {gate NET PDEVICE NDEVICE}, got {$column}"
                 }
                 lassign $column kind net p n
-                dict incr uses $net 2
+                if {[llength $net] == 2 && ($p eq "-" || $n eq "-")} {
+                    error "$cell: column $index: a split gate needs a device in each band"
+                }
+                if {[llength $net] ni {1 2}} {
+                    error "$cell: column $index: a gate has one net, or a p and an n net, got {$net}"
+                }
+                foreach name $net {
+                    dict incr uses $name 2
+                }
                 foreach name [list $p $n] region {p n} {
                     if {$name eq "-"} {
                         continue
@@ -518,8 +531,9 @@ proc dose::plan {cell table columns} {
             }
             gate {
                 set length [dict get $lengths $index]
-                set before [Reach [dict get $is_contacted [expr {$index - 1}]] $length]
-                set after [Reach [dict get $is_contacted [expr {$index + 1}]] $length]
+                set split [expr {[llength [lindex $column 1]] == 2}]
+                set before [Reach [dict get $is_contacted [expr {$index - 1}]] $length $split]
+                set after [Reach [dict get $is_contacted [expr {$index + 1}]] $length $split]
                 set centre [expr {[snap [expr {$x + $before - $length / 2.0}]] + $length / 2.0}]
                 lappend xs $centre
                 set x [snap [expr {$x + $before + $after}]]
@@ -581,6 +595,17 @@ proc dose::plan {cell table columns} {
     set n_limit [expr {$pad_bottom - [r li1_space] - [r li1_licon_enclosure_end]}]
     set p_limit [expr {$pad_top + [r li1_space] + [r li1_licon_enclosure_end]}]
 
+    # the poly contact rows of each split gate
+    set rows {}
+    for {set index 0} {$index < $count} {incr index} {
+        set column [lindex $columns $index]
+        if {[lindex $column 0] eq "gate" && [llength [lindex $column 1]] == 2} {
+            lassign [lrange $column 2 3] p n
+            dict set rows $index [split_rows $cell $index \
+                [dict get $devices $n w] [dict get $devices $p w]]
+        }
+    }
+
     # diffusion and gates of each band
     set li1 {}
     foreach region {p n} slot {2 3} node_slot {1 2} limit [list $p_limit $n_limit] {
@@ -619,10 +644,14 @@ proc dose::plan {cell table columns} {
             rect $diff $left $y0 $right $y1
             lassign [gate_edges [lindex $xs $index] $l] x0 x1
             rect $fet $x0 $y0 $x1 $y1
+            set row $y
+            if {[dict exists $rows $index]} {
+                set row [lindex [dict get $rows $index] [expr {$region eq "n" ? 0 : 1}]]
+            }
             if {$region eq "n"} {
-                rect poly $x0 [expr {[r ndiff_bottom] - [r poly_endcap]}] $x1 $y
+                rect poly $x0 [expr {[r ndiff_bottom] - [r poly_endcap]}] $x1 $row
             } else {
-                rect poly $x0 $y $x1 [expr {[r pdiff_top] + [r poly_endcap]}]
+                rect poly $x0 $row $x1 [expr {[r pdiff_top] + [r poly_endcap]}]
             }
         }
         dict for {index extent_y} $spans {
@@ -640,11 +669,21 @@ proc dose::plan {cell table columns} {
         }
     }
 
-    # poly contacts, one on every gate
+    # poly contacts, one on every gate and two on a split gate
     for {set index 0} {$index < $count} {incr index} {
         set column [lindex $columns $index]
-        if {[lindex $column 0] eq "gate"} {
-            polycon [lindex $xs $index] $y
+        if {[lindex $column 0] ne "gate"} {
+            continue
+        }
+        set x [lindex $xs $index]
+        if {[dict exists $rows $index]} {
+            lassign [lindex $column 1] p_net n_net
+            foreach net [list $n_net $p_net] row [dict get $rows $index] {
+                polycon $x $row
+                dict lappend li1 $index [list $net [expr {$row - $pad_half}] [expr {$row + $pad_half}]]
+            }
+        } else {
+            polycon $x $y
             dict lappend li1 $index [list [lindex $column 1] $pad_bottom [expr {$y + $pad_half}]]
         }
     }
@@ -717,7 +756,8 @@ proc dose::plan {cell table columns} {
         }
     }
 
-    # every other net with points in more than one place gets one met1 track
+    # every other net with points in more than one place gets one met1 track,
+    # or, where no one track reaches them all, one strap from a hub to each point
     set nets {}
     dict for {index items} $li1 {
         foreach item $items {
@@ -745,80 +785,42 @@ proc dose::plan {cell table columns} {
     foreach entry $order {
         set net [lindex $entry 0]
         set points [dict get $nets $net]
-        set x0 [expr {[snap [lindex $xs [lindex $points 0]]] - $strap_end}]
-        set x1 [expr {[snap [lindex $xs [lindex $points end]]] + $strap_end}]
-        set best {}
-        foreach track $tracks {
-            # the track must be free along the strap
-            set free 1
-            if {[dict exists $occupied $track]} {
-                foreach taken [dict get $occupied $track] {
-                    lassign $taken other a b
-                    if {$x0 < $b + [r met1_space] - 1e-9 && $x1 > $a - [r met1_space] + 1e-9} {
-                        set free 0
-                    }
-                }
-            }
-            if {!$free} {
+        set best [StrapTrack $net $points]
+        if {$best ne {}} {
+            Strap $net $points $best
+            continue
+        }
+        # no one track reaches every point: straps from a node column whose
+        # li1 crosses the middle, one to each other point, farthest first
+        set hub {}
+        foreach index $points {
+            if {[lindex $columns $index 0] ne "node"} {
                 continue
             }
-            # each point must reach the track in li1, clear of other nets in its column
-            set cost 0
-            set reach {}
-            foreach index $points {
-                set mine {}
-                set others {}
-                foreach item [dict get $li1 $index] {
-                    if {[lindex $item 0] eq $net} {
-                        set mine $item
-                    } else {
-                        lappend others $item
-                    }
+            foreach item [dict get $li1 $index] {
+                lassign $item other y0 y1
+                if {$other eq $net && $y0 < $y && $y1 > $y} {
+                    set hub $index
                 }
-                lassign $mine - y0 y1
-                set new0 [expr {min($y0, $track - $half)}]
-                set new1 [expr {max($y1, $track + $half)}]
-                if {$new0 < $low_li1 - 1e-9 || $new1 > $high_li1 + 1e-9} {
-                    set free 0
-                }
-                foreach item $others {
-                    lassign $item - a b
-                    if {$new0 < $b + [r li1_space] - 1e-9 && $new1 > $a - [r li1_space] + 1e-9} {
-                        set free 0
-                    }
-                }
-                set cost [expr {$cost + ($y0 - $new0) + ($new1 - $y1)}]
-                lappend reach $index $new0 $new1
-            }
-            if {$free && ($best eq {} || $cost < [lindex $best 1] - 1e-9)} {
-                set best [list $track $cost $reach]
             }
         }
-        if {$best eq {}} {
+        if {$hub eq {}} {
             error "$cell: no free met1 track for net $net"
         }
-        lassign $best track cost reach
-        foreach {index new0 new1} $reach {
-            set x [snap [lindex $xs $index]]
-            set items {}
-            foreach item [dict get $li1 $index] {
-                if {[lindex $item 0] eq $net} {
-                    lassign $item - y0 y1
-                    if {$new0 < $y0 - 1e-9} {
-                        rect locali [expr {$x - $half}] $new0 [expr {$x + $half}] $y0
-                    }
-                    if {$new1 > $y1 + 1e-9} {
-                        rect locali [expr {$x - $half}] $y1 [expr {$x + $half}] $new1
-                    }
-                    set item [list $net $new0 $new1]
-                }
-                lappend items $item
+        set others {}
+        foreach index $points {
+            if {$index != $hub} {
+                lappend others [list $index [expr {abs([lindex $xs $index] - [lindex $xs $hub])}]]
             }
-            dict set li1 $index $items
-            rect viali [expr {$x - $half}] [expr {$track - $half}] [expr {$x + $half}] [expr {$track + $half}]
         }
-        rect metal1 $x0 [expr {$track - $strap_side}] $x1 [expr {$track + $strap_side}]
-        dict lappend occupied $track [list $net $x0 $x1]
+        foreach other [lsort -real -decreasing -index 1 $others] {
+            set pair [lsort -integer [list $hub [lindex $other 0]]]
+            set best [StrapTrack $net $pair]
+            if {$best eq {}} {
+                error "$cell: no free met1 track for net $net"
+            }
+            Strap $net $pair $best
+        }
     }
 
     # pins in the table's order, each on the li1 of its first point
@@ -839,7 +841,9 @@ proc dose::plan {cell table columns} {
             }
         }
         set x [snap [lindex $xs $column]]
-        set direction [expr {[dict exists [dict get $table functions] $pin] ? "output" : "input"}]
+        set output [expr {[dict exists [dict get $table functions] $pin] ||
+            ([dict exists $table latches] && [dict exists [dict get $table latches] $pin])}]
+        set direction [expr {$output ? "output" : "input"}]
         port $pin locali $index $direction signal [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
         incr index
     }
@@ -847,11 +851,128 @@ proc dose::plan {cell table columns} {
     return $width
 }
 
-# Distance from a node column to a gate of length L: a contact column keeps
-# licon.11 clear, a bare node keeps poly spacing between the two gates
-proc dose::Reach {contacted length} {
-    if {$contacted} {
-        return [contact_to_gate $length]
+# The cheapest met1 track for a strap of net joining the points (column
+# indices), free of other nets along the strap and reachable in li1 from
+# each point. Works on the variables of dose::plan. Returns {track cost
+# reach}, where reach lists index y0 y1 of each point's li1, or {} if no
+# track serves.
+proc dose::StrapTrack {net points} {
+    foreach name {li1 occupied xs tracks half strap_end low_li1 high_li1} {
+        upvar 1 $name $name
     }
-    return [expr {([r poly_space] + $length) / 2.0}]
+    set x0 [expr {[snap [lindex $xs [lindex $points 0]]] - $strap_end}]
+    set x1 [expr {[snap [lindex $xs [lindex $points end]]] + $strap_end}]
+    set best {}
+    foreach track $tracks {
+        # the track must be free of other nets along the strap
+        set free 1
+        if {[dict exists $occupied $track]} {
+            foreach taken [dict get $occupied $track] {
+                lassign $taken other a b
+                if {$other ne $net && $x0 < $b + [r met1_space] - 1e-9 && $x1 > $a - [r met1_space] + 1e-9} {
+                    set free 0
+                }
+            }
+        }
+        if {!$free} {
+            continue
+        }
+        # each point must reach the track in li1, clear of other nets in its column
+        set cost 0
+        set reach {}
+        foreach index $points {
+            set mine {}
+            set others {}
+            foreach item [dict get $li1 $index] {
+                if {[lindex $item 0] eq $net} {
+                    set mine $item
+                } else {
+                    lappend others $item
+                }
+            }
+            lassign $mine - y0 y1
+            set new0 [expr {min($y0, $track - $half)}]
+            set new1 [expr {max($y1, $track + $half)}]
+            if {$new0 < $low_li1 - 1e-9 || $new1 > $high_li1 + 1e-9} {
+                set free 0
+            }
+            foreach item $others {
+                lassign $item - a b
+                if {$new0 < $b + [r li1_space] - 1e-9 && $new1 > $a - [r li1_space] + 1e-9} {
+                    set free 0
+                }
+            }
+            set cost [expr {$cost + ($y0 - $new0) + ($new1 - $y1)}]
+            lappend reach $index $new0 $new1
+        }
+        if {$free && ($best eq {} || $cost < [lindex $best 1] - 1e-9)} {
+            set best [list $track $cost $reach]
+        }
+    }
+    return $best
+}
+
+# Paint a strap chosen by dose::StrapTrack: li1 out to the track, an mcon
+# on each point, and the met1 along the track
+proc dose::Strap {net points best} {
+    foreach name {li1 occupied xs half strap_end strap_side} {
+        upvar 1 $name $name
+    }
+    lassign $best track cost reach
+    foreach {index new0 new1} $reach {
+        set x [snap [lindex $xs $index]]
+        set items {}
+        foreach item [dict get $li1 $index] {
+            if {[lindex $item 0] eq $net} {
+                lassign $item - y0 y1
+                if {$new0 < $y0 - 1e-9} {
+                    rect locali [expr {$x - $half}] $new0 [expr {$x + $half}] $y0
+                }
+                if {$new1 > $y1 + 1e-9} {
+                    rect locali [expr {$x - $half}] $y1 [expr {$x + $half}] $new1
+                }
+                set item [list $net $new0 $new1]
+            }
+            lappend items $item
+        }
+        dict set li1 $index $items
+        rect viali [expr {$x - $half}] [expr {$track - $half}] [expr {$x + $half}] [expr {$track + $half}]
+    }
+    set x0 [expr {[snap [lindex $xs [lindex $points 0]]] - $strap_end}]
+    set x1 [expr {[snap [lindex $xs [lindex $points end]]] + $strap_end}]
+    rect metal1 $x0 [expr {$track - $strap_side}] $x1 [expr {$track + $strap_side}]
+    dict lappend occupied $track [list $net $x0 $x1]
+}
+
+# Distance from a node column to a gate of length L: a contact column keeps
+# licon.11 clear, a bare node keeps poly spacing between the two gates. The
+# poly contacts of a split gate sit beside the bands, so they also keep li1
+# spacing to a contact column and licon.14 to a bare node's diffusion.
+proc dose::Reach {contacted length {split 0}} {
+    if {$contacted} {
+        set reach [contact_to_gate $length]
+        if {$split} {
+            set reach [expr {max($reach, [r licon_size] + [r li1_space])}]
+        }
+        return $reach
+    }
+    set reach [expr {([r poly_space] + $length) / 2.0}]
+    if {$split} {
+        set reach [expr {max($reach, [r licon_size] / 2.0 + [r polycon_diff_space])}]
+    }
+    return $reach
+}
+
+# Poly contact rows of a split gate: the n contact as low as licon.14 allows
+# above an n finger of width wn, the p contact as high as licon.9 and psdm.5a
+# allow below a p finger of width wp. The two poly pads keep poly spacing.
+proc dose::split_rows {cell index wn wp} {
+    set half [expr {[r licon_size] / 2.0}]
+    set pad [expr {$half + [r licon_poly_enclosure_end]}]
+    set low [snap [expr {[r ndiff_bottom] + $wn + [r polycon_diff_space] + $half}]]
+    set high [snap [expr {[r pdiff_top] - $wp - [r polycon_pdiff_space] - $half}]]
+    if {$high - $low < 2 * $pad + [r poly_space] - 1e-9} {
+        error "$cell: column $index: a split gate with fingers of n $wn um and p $wp um leaves no room for its two poly contacts"
+    }
+    return [list $low $high]
 }

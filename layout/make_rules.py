@@ -26,6 +26,7 @@ KIT_RULES = [
     ("licon_poly_enclosure_end", 0.08, "licon.8a"),
     ("licon_gate_space", 0.055, "licon.11"),
     ("polycon_diff_space", 0.19, "licon.14"),
+    ("polycon_pdiff_space", 0.235, "licon.9 + psdm.5a"),
     ("nwell_pdiff_enclosure", 0.18, "diff/tap.8"),
     ("nwell_ndiff_space", 0.34, "diff/tap.9"),
     ("li1_licon_enclosure_end", 0.08, "li.5"),
@@ -162,8 +163,11 @@ def main():
                         - kit["licon_diff_enclosure_end"])
     pdiff_top = snap(row_height - ndiff_bottom)
     pdiff_bottom = snap(nwell[1] + kit["nwell_pdiff_enclosure"])
-    # poly contacts sit between the bands, one row, clear of the p band
+    # poly contacts sit between the bands, one row, clear of the p band; a
+    # poly contact keeps out of psdm, so p diffusion stays further from it
     polycon_y = snap(pdiff_bottom - kit["polycon_diff_space"] - kit["licon_size"] / 2)
+    pdiff_bottom = max(pdiff_bottom, snap(polycon_y + kit["licon_size"] / 2
+                                          + kit["polycon_pdiff_space"]))
     ndiff_top = snap(polycon_y - kit["licon_size"] / 2 - kit["polycon_diff_space"])
     if ndiff_top > nwell[1] - kit["nwell_ndiff_space"]:
         ndiff_top = snap(nwell[1] - kit["nwell_ndiff_space"])
@@ -198,7 +202,7 @@ def main():
     rows += [
         ("ndiff_bottom", ndiff_bottom, "derived: clear of the li1 rail"),
         ("ndiff_top", ndiff_top, "derived: clear of the poly contact row"),
-        ("pdiff_bottom", pdiff_bottom, "derived: inside the nwell"),
+        ("pdiff_bottom", pdiff_bottom, "derived: inside the nwell, clear of the poly contact row"),
         ("pdiff_top", pdiff_top, "derived: clear of the li1 rail"),
         ("polycon_y", polycon_y, "derived: poly contact row centre"),
         ("band_nfet", snap(ndiff_top - ndiff_bottom), "derived: widest nfet finger"),

@@ -39,13 +39,14 @@ set rule(licon_poly_enclosure)        0.05  ;# kit rule licon.8
 set rule(licon_poly_enclosure_end)    0.08  ;# kit rule licon.8a
 set rule(licon_gate_space)           0.055  ;# kit rule licon.11
 set rule(polycon_diff_space)          0.19  ;# kit rule licon.14
+set rule(polycon_pdiff_space)        0.235  ;# kit rule licon.9 + psdm.5a
 set rule(nwell_pdiff_enclosure)       0.18  ;# kit rule diff/tap.8
 set rule(nwell_ndiff_space)           0.34  ;# kit rule diff/tap.9
 set rule(li1_licon_enclosure_end)     0.08  ;# kit rule li.5
 set rule(ndiff_bottom)               0.275  ;# derived: clear of the li1 rail
 set rule(ndiff_top)                   1.29  ;# derived: clear of the poly contact row
-set rule(pdiff_bottom)                1.84  ;# derived: inside the nwell
+set rule(pdiff_bottom)               1.885  ;# derived: inside the nwell, clear of the poly contact row
 set rule(pdiff_top)                  3.055  ;# derived: clear of the li1 rail
 set rule(polycon_y)                  1.565  ;# derived: poly contact row centre
 set rule(band_nfet)                  1.015  ;# derived: widest nfet finger
-set rule(band_pfet)                  1.215  ;# derived: widest pfet finger
+set rule(band_pfet)                   1.17  ;# derived: widest pfet finger

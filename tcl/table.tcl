@@ -28,7 +28,7 @@ proc dose::table::load {path} {
     }
 
     set state [dict create cell {} reference {} pins {} functions {} \
-        devices {} sites {} lines {} seen {}]
+        latches {} devices {} sites {} lines {} seen {}]
     set child [Sandbox]
     try {
         set chunk {}
@@ -62,13 +62,30 @@ proc dose::table::load {path} {
     }
 
     # check the table as a whole
-    foreach {key label} {cell cell pins pins functions function devices device} {
+    foreach {key label} {cell cell pins pins devices device} {
         if {[dict get $state $key] eq {}} {
             error "$path: no $label command"
         }
     }
+    if {[dict get $state functions] eq {} && [dict get $state latches] eq {}} {
+        error "$path: no function or latch command"
+    }
     set pins [dict get $state pins]
     set signals [lrange $pins 0 end-4]
+    dict for {output latch} [dict get $state latches] {
+        set where "$path line [dict get $state lines latch $output]: latch $output"
+        if {[dict exists $state functions $output]} {
+            error "$where: output $output also has a function"
+        }
+        foreach {role pin} [list output $output enable [dict get $latch enable] data [dict get $latch data]] {
+            if {$pin ni $signals} {
+                error "$where: $role $pin is not a signal pin"
+            }
+        }
+        if {[llength [lsort -unique [list $output {*}[dict values $latch]]]] != 3} {
+            error "$where: output, enable and data must be three different pins"
+        }
+    }
     dict for {output expression} [dict get $state functions] {
         set where "$path line [dict get $state lines function $output]: function $output"
         if {$output ni $signals} {
@@ -82,6 +99,7 @@ proc dose::table::load {path} {
         reference [dict get $state reference] \
         pins $pins \
         functions [dict get $state functions] \
+        latches [dict get $state latches] \
         devices [dict get $state devices] \
         sites [dict get $state sites] \
         file [file normalize $path]]
@@ -100,7 +118,7 @@ proc dose::table::Sandbox {} {
     }
     interp eval $child {rename rename {}}
 
-    foreach command {cell reference pins function device sites} {
+    foreach command {cell reference pins function latch device sites} {
         interp alias $child $command {} [namespace current]::Command $command
     }
     return $child
@@ -112,7 +130,7 @@ proc dose::table::Command {command args} {
     variable supplies
 
     set once {cell reference pins sites}
-    set counts {cell 1 reference 1 function 2 device 8 sites 1}
+    set counts {cell 1 reference 1 function 2 latch 3 device 8 sites 1}
     if {$command eq "device" && [llength $args] > 0} {
         set prefix "device [lindex $args 0]: "
     } else {
@@ -174,6 +192,15 @@ proc dose::table::Command {command args} {
             }
             dict set state functions $output $expression
             dict set state lines function $output [dict get $state line]
+        }
+        latch {
+            # OUTPUT follows DATA while ENABLE is high, and holds while it is low
+            lassign $args output enable data
+            if {[dict exists $state latches $output]} {
+                error "${prefix}output $output given twice"
+            }
+            dict set state latches $output [dict create enable $enable data $data]
+            dict set state lines latch $output [dict get $state line]
         }
         device {
             set device [CheckDevice $prefix $args]

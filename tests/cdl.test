@@ -26,12 +26,12 @@ test cdl-stinv {dose_stinv_1 netlist matches the checked copy} -body {
 } -result [slurp [file join $cases dose_stinv_1.cdl]]
 
 test cdl-write {the written file holds the same text} -setup {
-    set path [file join [temporaryDirectory] cdl out dose_stinv_1.cdl]
+    set path [file join [temporaryDirectory] cdl_write dose_stinv_1.cdl]
 } -body {
     dose::cdl::write $stinv $rules $path
     expr {[slurp $path] eq [dose::cdl::text $stinv $rules]}
 } -cleanup {
-    file delete -force [file join [temporaryDirectory] cdl]
+    file delete -force [file join [temporaryDirectory] cdl_write]
 } -result 1
 
 # each cell's netlist: device count, and the nets of each terminal
@@ -74,6 +74,23 @@ test cdl-maj3-pairs {each pair node of dose_maj3_1 has two devices, on two input
     }
     lmap {node inputs} $gates {list $node [lsort $inputs]}
 } -result {{n01 {A B}} {n02 {B C}} {n03 {A C}} {n11 {A B}} {n12 {B C}} {n13 {A C}} {p01 {A B}} {p02 {B C}} {p03 {A C}} {p11 {A B}} {p12 {B C}} {p13 {A C}}}
+
+test cdl-latch {dose_dlxtp_st_1: 20 devices on the latch nets} -body {
+    summary dose_dlxtp_st_1
+} -result {20 {D DN GATE GN GP M Q QI VGND VPWR nclk nfb pclk pfb} {pfet_01v8 10 nfet_01v8 10}}
+
+# the pass gate conducts while GATE is high and the keeper's clock devices while it is low
+test cdl-latch-clocks {the pass gate and the keeper's clock devices take opposite clocks} -body {
+    set table [dose::table::load [file join $root cells dose_dlxtp_st_1.tcl]]
+    set found {}
+    foreach line [lrange [split [string trim [dose::cdl::text $table $rules]] \n] 2 end-1] {
+        lassign $line name drain gate source
+        if {$name in {XPT XNT XP3 XN3 XPG0 XPG1}} {
+            lappend found [list $name $gate [lsort [list $drain $source]]]
+        }
+    }
+    lsort -index 0 $found
+} -result {{XN3 GN {M nclk}} {XNT GP {DN M}} {XP3 GP {M pclk}} {XPG0 GATE {GN VPWR}} {XPG1 GN {GP VPWR}} {XPT GN {DN M}}}
 
 # name models at each boundary
 test cdl-models {narrow nfets are written as the special nfet} -body {

@@ -211,4 +211,42 @@ test layout-plan-track-count {eight nets that all overlap find no eighth track} 
     dose::plan dose_case_1 $case $columns
 } -returnCodes error -result {dose_case_1: no free met1 track for net H}
 
+# the latch: split gates, and nets on two straps
+test layout-plan-latch {dose_dlxtp_st_1 is drawn 21 sites wide} -body {
+    plan_of dose_dlxtp_st_1
+} -result 10.08
+
+test layout-plan-latch-contacts {dose_dlxtp_st_1 has 12 poly contacts: 8 gates and 2 split gates} -body {
+    plan_of dose_dlxtp_st_1
+    count pc
+} -result 12
+
+test layout-split-rows {a split gate at n 0.64 um and p 1.0 um puts its contacts at 1.19 and 1.735 um} -body {
+    lmap y [dose::split_rows dose_case_1 3 0.64 1.0] {format %.3f $y}
+} -result {1.190 1.735}
+
+test layout-split-at {fingers of n 0.645 um and p 1.0 um just fit a split gate} -body {
+    lmap y [dose::split_rows dose_case_1 3 0.645 1.0] {format %.3f $y}
+} -result {1.195 1.735}
+
+test layout-split-past {fingers of n 0.65 um and p 1.0 um do not fit a split gate} -body {
+    dose::split_rows dose_case_1 3 0.65 1.0
+} -returnCodes error -result {dose_case_1: column 3: a split gate with fingers of n 0.65 um and p 1.0 um leaves no room for its two poly contacts}
+
+proc split_plan {columns} {
+    dose::plan dose_case_1 [dose::table::load [file join $::here cases tables plan_split.tcl]] $columns
+}
+
+test layout-split-one-band {a split gate with one device is refused} -body {
+    split_plan {{node Y Y} {gate {A B} XP0 -} {node VPWR VGND} {gate {B A} XP1 XN1} {node Y Y}}
+} -returnCodes error -result {dose_case_1: column 1: a split gate needs a device in each band}
+
+test layout-split-three-nets {a gate with three nets is refused} -body {
+    split_plan {{node Y Y} {gate {A B Y} XP0 XN0} {node VPWR VGND} {gate {B A} XP1 XN1} {node Y Y}}
+} -returnCodes error -result {dose_case_1: column 1: a gate has one net, or a p and an n net, got {A B Y}}
+
+test layout-split-no-hub {crossed split gates on nets with no node column find no track} -body {
+    split_plan {{node Y Y} {gate {A B} XP0 XN0} {node VPWR VGND} {gate {B A} XP1 XN1} {node Y Y}}
+} -returnCodes error -result {dose_case_1: no free met1 track for net A}
+
 cleanupTests

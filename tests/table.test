@@ -22,6 +22,11 @@ test table-load-stinv {dose_stinv_1 loads with every field} -body {
         [llength [dict get $table devices]] [lindex [dict get $table devices] 5]
 } -result {dose_stinv_1 sky130_fd_sc_hs__inv_1 {A Y VGND VNB VPB VPWR} {Y !A} 6 {name XN2 type nfet_01v8 drain VPWR gate Y source nfb bulk VNB w 0.42 l 0.15}}
 
+test table-load-latch {the latch table gives its latch and no function} -body {
+    set table [dose::table::load [file join $root cells dose_dlxtp_st_1.tcl]]
+    list [dict get $table pins] [dict get $table functions] [dict get $table latches]
+} -result {{D GATE Q VGND VNB VPB VPWR} {} {Q {enable GATE data D}}}
+
 test table-load-sites {a table gives its site count, and one without it gives none} -body {
     list [dict get [dose::table::load [file join $root cells dose_stinv_1.tcl]] sites] \
         [dict get [dose::table::load [case widths]] sites]
@@ -61,7 +66,7 @@ foreach {name pattern} {
     bad_duplicate_pin    {*bad_duplicate_pin.tcl line 3: pins: duplicate pin A}
     bad_no_cell          {*bad_no_cell.tcl: no cell command}
     bad_no_pins          {*bad_no_pins.tcl: no pins command}
-    bad_no_function      {*bad_no_function.tcl: no function command}
+    bad_no_function      {*bad_no_function.tcl: no function or latch command}
     bad_no_device        {*bad_no_device.tcl: no device command}
     bad_function_output  {*bad_function_output.tcl line 4: function Z: output Z is not a signal pin}
     bad_function_supply  {*bad_function_supply.tcl line 4: function VPWR: output VPWR is not a signal pin}
@@ -72,6 +77,12 @@ foreach {name pattern} {
     bad_sites_twice      {*bad_sites_twice.tcl line 6: sites: given twice}
     bad_sites_zero       {*bad_sites_zero.tcl line 5: sites: 0 is not a positive whole number}
     bad_sites_text       {*bad_sites_text.tcl line 5: sites: 8.5 is not a positive whole number}
+    bad_latch_output     {*bad_latch_output.tcl line 6: latch Z: output Z is not a signal pin}
+    bad_latch_supply     {*bad_latch_supply.tcl line 6: latch Q: enable VPWR is not a signal pin}
+    bad_latch_same       {*bad_latch_same.tcl line 6: latch Q: output, enable and data must be three different pins}
+    bad_latch_function   {*bad_latch_function.tcl line 7: latch Q: output Q also has a function}
+    bad_latch_twice      {*bad_latch_twice.tcl line 7: latch: output Q given twice}
+    bad_latch_field      {*bad_latch_field.tcl line 6: latch: missing field, expected 3, got 2}
 } {
     test table-refuse-$name "[string map {_ { }} $name] is refused" -body {
         dose::table::load [case $name]

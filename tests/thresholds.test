@@ -36,7 +36,7 @@ proc values {output} {
 # refuse bad options before any simulation
 test thresholds-unknown-cell {a made-up cell exits 2 and is named} -body {
     dose -cell dose_nocell_1
-} -result {2 {thresholds: unknown cell dose_nocell_1, expected one of dose_maj3_1, dose_stinv_1, dose_stnand2_1, dose_stnor2_1}}
+} -result {2 {thresholds: unknown cell dose_nocell_1, expected one of dose_dlxtp_st_1, dose_maj3_1, dose_stinv_1, dose_stnand2_1, dose_stnor2_1}}
 
 test thresholds-unknown-corner {corner nokit exits 2 and lists the corners} -body {
     dose -cell dose_stinv_1 -corner nokit
@@ -71,6 +71,10 @@ test thresholds-relength {-lengths sets L of the named type only} -body {
         list [dict get $device name] [expr {[dict get $device type] eq "pfet_01v8" ? [dict get $device l] : "kept"}]
     }
 } -result {{XP0 0.5} {XP1 0.5} {XP2 0.5} {XN0 kept} {XN1 kept} {XN2 kept}}
+
+test thresholds-latch {the latch is refused with its two inputs, and Q is its output} -body {
+    dose::thresholds::ports [dose::table::load [file join $root cells dose_dlxtp_st_1.tcl]]
+} -returnCodes error -result {thresholds: dose_dlxtp_st_1 has 2 inputs (D, GATE), and thresholds needs a cell with exactly one input}
 
 test thresholds-two-inputs {a cell with two inputs is refused} -body {
     dose::thresholds::ports [dose::table::load [file join $cases two_inputs.tcl]]

@@ -24,12 +24,12 @@ test verilog-stinv {dose_stinv_1 model matches the checked copy} -body {
 } -result [slurp [file join $cases dose_stinv_1.v]]
 
 test verilog-write {the written file holds the same text} -setup {
-    set path [file join [temporaryDirectory] verilog out dose_stinv_1.v]
+    set path [file join [temporaryDirectory] verilog_write dose_stinv_1.v]
 } -body {
     dose::verilog::write $stinv $path
     expr {[slurp $path] eq [dose::verilog::text $stinv]}
 } -cleanup {
-    file delete -force [file join [temporaryDirectory] verilog]
+    file delete -force [file join [temporaryDirectory] verilog_write]
 } -result 1
 
 test verilog-operators {every operator maps and inputs keep their order} -body {
@@ -38,5 +38,16 @@ test verilog-operators {every operator maps and inputs keep their order} -body {
         functions {X {!(A & B) | (A ^ B)} Y {!A}}]
     lrange [split [dose::verilog::text $table] \n] 4 end
 } -result {{    input  B,} {    input  A,} {    output X,} {    output Y} {`ifdef USE_POWER_PINS} {  , inout  VGND} {  , inout  VNB} {  , inout  VPB} {  , inout  VPWR} `endif {);} {} {    assign X = ~(A & B) | (A ^ B);} {    assign Y = ~A;} {} endmodule {}}
+
+test verilog-latch {dose_dlxtp_st_1 model matches the checked copy} -body {
+    dose::verilog::text [dose::table::load [file join $root cells dose_dlxtp_st_1.tcl]]
+} -result [slurp [file join $cases dose_dlxtp_st_1.v]]
+
+test verilog-latch-beside-function {a latch and a function in one cell both get their lines} -body {
+    set table [dict create cell dose_case_3 file /nowhere/case.tcl \
+        pins {EN D Q Y VGND VNB VPB VPWR} \
+        functions {Y {!D}} latches {Q {enable EN data D}}]
+    lrange [split [dose::verilog::text $table] \n] 4 end
+} -result {{    input  EN,} {    input  D,} {    output Q,} {    output Y} {`ifdef USE_POWER_PINS} {  , inout  VGND} {  , inout  VNB} {  , inout  VPB} {  , inout  VPWR} `endif {);} {} {    assign Y = ~D;} {    reg Q_stored;} {    always @(EN or D)} {        if (EN)} {            Q_stored = D;} {    assign Q = Q_stored;} {} endmodule {}}
 
 cleanupTests

@@ -41,8 +41,9 @@ dose_stinv_1 has its own drawing code. Every later cell is a column plan, which 
 - **Series stack.** A run of gates whose nodes between them are used nowhere else. Those nodes are left as bare diffusion, and gates beside a bare node sit at poly spacing.
 - **Shared diffusion.** A node column between two gates. The two devices must have equal widths there.
 - **Feedback device.** A gate column whose outer node is VGND in the p band and VPWR in the n band. It must be the last column. VGND then reaches its rail on an li1 strip along the right edge, and VPWR reaches its rail on a met1 riser.
+- **Split gate.** A gate column whose net is a pair, `{gate {GN GP} XPT XNT}`: the p device is on the first net and the n device on the second. The poly is cut between the bands, and each half has its own poly contact beside its band. The two fingers must fit the contacts between them: p + n is at most 1.645 um.
 
-Supplies in their own band run straight to the rail in li1. A column with one net in both bands is joined in li1. Every other net with more than one point gets one of the seven hs met1 tracks, which it reaches in li1. W and L come from the device table, while the wiring comes only from the plan, so LVS still compares two separate descriptions. The table's `sites` line is the most the cell may take, and a plan that needs more sites is refused.
+Supplies in their own band run straight to the rail in li1. A column with one net in both bands is joined in li1. Every other net with more than one point gets one of the seven hs met1 tracks, which it reaches in li1. Where no single track reaches every point, as for GN and GP of the latch, each of which is above the other in one split gate and below it in the next, the net gets one strap from its node column to each other point. W and L come from the device table, while the wiring comes only from the plan, so LVS still compares two separate descriptions. The table's `sites` line is the most the cell may take, and a plan that needs more sites is refused.
 
 ## Cells
 
@@ -54,14 +55,14 @@ Pin names, pin order and power pins (VGND, VNB, VPB, VPWR) follow the hs referen
 | dose_stnand2_1 | Y = !(A & B), 10T Schmitt NAND2 | nand2_1 | drawn, with CDL, .mag, LEF and Verilog (function only) |
 | dose_stnor2_1 | Y = !(A \| B), 10T Schmitt NOR2 | nor2_1 | drawn, with CDL, .mag, LEF and Verilog (function only) |
 | dose_maj3_1 | X = maj(A, B, C), Schmitt majority stage and output inverter, 28T | maj3_1 | drawn, with CDL, .mag, LEF and Verilog (function only); too slow for the logic check at ss (see signoff/pending) |
-| dose_dlxtp_st_1 | latch with Schmitt feedback | dlxtp_1 | not drawn yet |
+| dose_dlxtp_st_1 | Q follows D while GATE is high, pass-gate latch with a clocked Schmitt keeper, 20T | dlxtp_1 | drawn, with CDL, .mag, LEF and Verilog (function only); no Liberty yet |
 | dose_stinv_2 | Y = !A | inv_2 | not drawn yet |
 | dose_stbuf_2 | X = A | buf_2 | not drawn yet |
 | dose_maj3_2 | X = maj(A, B, C) | maj3_2 | not drawn yet |
 | dose_dlxtp_dice_1 | DICE latch | dlxtp_1 | not drawn yet |
 | dose_inv_opt_1 | long-L conventional inverter | inv_1 | not drawn yet |
 
-The device table of each cell gives its topology in a comment table, and the reasons for its starting widths.
+The device table of each cell gives its topology in a comment table, and the reasons for its starting widths. A latch has a `latch Q GATE D` line in place of a function: Q follows D while GATE is high.
 
 No cell has Liberty, a Verilog specify block or a datasheet yet. The commands `size`, `report` and `bench`, and the targets `make lib`, `make block` and `make corners`, do not exist yet. `signoff/pending` lists every open item.
 
@@ -101,7 +102,9 @@ A whole run takes minutes, so start it in the background. Its last line decides.
 
 To get the extracted netlist of one cell, run `signoff extract signoff/dose.toml dose_stinv_1`, which writes `build/extracted/dose_stinv_1.spice`. Characterise and simulate only this netlist.
 
-The planted fault `tests/faults/cut_nfb.patch` cuts the XN2 feedback node of dose_stinv_1 and must fail lvs. Its second half, a hysteresis test on the cut layout, waits for the bench.
+The planted fault `tests/faults/cut_nfb.patch` cuts the XN2 feedback node of dose_stinv_1 and must fail lvs. Its second half, a hysteresis test on the cut layout, waits for the bench. The planted fault `tests/faults/swap_d_gate.patch` swaps D and GATE of dose_dlxtp_st_1 in both its device table and its layout, so LVS still passes, and must fail logic.
+
+`bench/dose_dlxtp_st_1_write.sp` drives the extracted latch as a user would: 1 ns GATE pulses that write a 1 and a 0, D changing while GATE is high, and D changing again after GATE falls. It prints Q after each step, and five rows of `signoff/dose.toml` (not of the locked file) judge it at every corner. By hand, run `signoff sim signoff/dose.toml dose_dlxtp_st_1_write --corner ss`.
 
 Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged by `signoff`. A row under which nothing fails makes the run fail, so remove a row as soon as its item passes. Rows with keys that start with `library:` are the project's own open work, which `signoff` does not judge. Until the TMR block and the Liberty files exist, the checks routed, liberty and arcs stand on the list, and every spec row stands there until its bench exists. The logic check needs no Liberty, because it compares the transistors with the Verilog model.
 
