@@ -128,15 +128,28 @@ Areas are the LEF size, from `signoff run` at commit a451785 (figure area_um2). 
 | dose_stnand2_1 | 12 sites, 5.76 by 3.33 um | 19.18 um2 | nand2_1, 3 sites | 4.80 um2 | 4.00 |
 | dose_stnor2_1 | 12 sites, 5.76 by 3.33 um | 19.18 um2 | nor2_1, 3 sites | 4.80 um2 | 4.00 |
 | dose_maj3_1 | 27 sites, 12.96 by 3.33 um | 43.16 um2 | maj3_1, 8 sites | 12.79 um2 | 3.38 |
+| dose_dlxtp_st_1 | 21 sites, 10.08 by 3.33 um | 33.57 um2 | dlxtp_1, 16 sites | 25.57 um2 | 1.31 |
 
-The CI times come from `.ci/run` on a clean clone with an empty HOME, on all 8 cores of the build machine: at commit 1eac9ee once more under `taskset -c 0,1`, and at commit a451785, which added three cells.
+The latch row is from `signoff run` at commit fc3189b. At that commit the write bench gave Q, in % of VDD, at each corner of the locked limits (extracted netlist, 2 fF on Q):
 
-| CI stage | 1eac9ee, 8 cores | 1eac9ee, 2 cores | a451785, 8 cores |
+| step | tt | ss | ff |
 |---|---|---|---|
-| rules | 0.5 s | 0.3 s | 0.4 s |
-| views | 0.9 s | 1.0 s | 1.2 s |
-| unit | 85.6 s | 164.5 s | 91.7 s |
-| signoff | 16.7 s | 21.9 s | 22.2 s |
-| in all, with package installation | 110 s | 193 s | 121 s |
+| 0 held while D rose | 0.00001 | 0.0001 | 0.000003 |
+| 1 written by a 1 ns pulse, then held | 100.0 | 100.0 | 100.0 |
+| 0 written by a 1 ns pulse, then held | 0.00002 | 0.00005 | 0.000007 |
+| 0 taken 1 ns before GATE fell, then held | 0.000007 | 0.00002 | 0.000008 |
+| 1 taken 1 ns before GATE fell, then held | 100.0 | 100.0 | 100.0 |
+
+By hand at ss, 125 C, 1.60 V on the same netlist, a GATE pulse of 0.4 ns writes a 1 and one of 0.8 ns writes a 0, and pulses 0.1 ns shorter do not (the device table of dose_dlxtp_st_1 gives the settings; these decks are not committed, and the characteriser will measure the pulse width). So a 1 ns pulse has about 0.2 ns to spare.
+
+The CI times come from `.ci/run` on a clean clone with an empty HOME, on all 8 cores of the build machine: at commit 1eac9ee once more under `taskset -c 0,1`, at commit a451785, which added three cells, and at commit fc3189b, which added the latch.
+
+| CI stage | 1eac9ee, 8 cores | 1eac9ee, 2 cores | a451785, 8 cores | fc3189b, 8 cores |
+|---|---|---|---|---|
+| rules | 0.5 s | 0.3 s | 0.4 s | 0.3 s |
+| views | 0.9 s | 1.0 s | 1.2 s | 0.8 s |
+| unit | 85.6 s | 164.5 s | 91.7 s | 79.6 s |
+| signoff | 16.7 s | 21.9 s | 22.2 s | 27.1 s |
+| in all, with package installation | 110 s | 193 s | 121 s | 112 s |
 
 Most of the unit stage is `tests/lsweep.test`, which runs both lsweep commands of the requirements (20 ngspice processes).
