@@ -501,6 +501,18 @@ proc dose::plan {cell table columns} {
         incr index
     }
 
+    # the poly contact rows of each split gate
+    set rows {}
+    set index 0
+    foreach column $columns {
+        if {[lindex $column 0] eq "gate" && [llength [lindex $column 1]] == 2} {
+            lassign [lrange $column 2 3] p n
+            dict set rows $index [split_rows $cell $index \
+                [dict get $devices $n w] [dict get $devices $p w]]
+        }
+        incr index
+    }
+
     # x of each column; a bare node sits between its gates at poly spacing
     set is_contacted {}
     set index 0
@@ -531,7 +543,7 @@ proc dose::plan {cell table columns} {
             }
             gate {
                 set length [dict get $lengths $index]
-                set split [expr {[llength [lindex $column 1]] == 2}]
+                set split [dict exists $rows $index]
                 set before [Reach [dict get $is_contacted [expr {$index - 1}]] $length $split]
                 set after [Reach [dict get $is_contacted [expr {$index + 1}]] $length $split]
                 set centre [expr {[snap [expr {$x + $before - $length / 2.0}]] + $length / 2.0}]
@@ -594,17 +606,6 @@ proc dose::plan {cell table columns} {
     }
     set n_limit [expr {$pad_bottom - [r li1_space] - [r li1_licon_enclosure_end]}]
     set p_limit [expr {$pad_top + [r li1_space] + [r li1_licon_enclosure_end]}]
-
-    # the poly contact rows of each split gate
-    set rows {}
-    for {set index 0} {$index < $count} {incr index} {
-        set column [lindex $columns $index]
-        if {[lindex $column 0] eq "gate" && [llength [lindex $column 1]] == 2} {
-            lassign [lrange $column 2 3] p n
-            dict set rows $index [split_rows $cell $index \
-                [dict get $devices $n w] [dict get $devices $p w]]
-        }
-    }
 
     # diffusion and gates of each band
     set li1 {}
@@ -860,8 +861,7 @@ proc dose::StrapTrack {net points} {
     foreach name {li1 occupied xs tracks half strap_end low_li1 high_li1} {
         upvar 1 $name $name
     }
-    set x0 [expr {[snap [lindex $xs [lindex $points 0]]] - $strap_end}]
-    set x1 [expr {[snap [lindex $xs [lindex $points end]]] + $strap_end}]
+    lassign [StrapEnds $xs $points $strap_end] x0 x1
     set best {}
     foreach track $tracks {
         # the track must be free of other nets along the strap
@@ -912,6 +912,12 @@ proc dose::StrapTrack {net points} {
     return $best
 }
 
+# Left and right ends of the met1 of a strap over the points
+proc dose::StrapEnds {xs points reach} {
+    return [list [expr {[snap [lindex $xs [lindex $points 0]]] - $reach}] \
+        [expr {[snap [lindex $xs [lindex $points end]]] + $reach}]]
+}
+
 # Paint a strap chosen by dose::StrapTrack: li1 out to the track, an mcon
 # on each point, and the met1 along the track
 proc dose::Strap {net points best} {
@@ -938,8 +944,7 @@ proc dose::Strap {net points best} {
         dict set li1 $index $items
         rect viali [expr {$x - $half}] [expr {$track - $half}] [expr {$x + $half}] [expr {$track + $half}]
     }
-    set x0 [expr {[snap [lindex $xs [lindex $points 0]]] - $strap_end}]
-    set x1 [expr {[snap [lindex $xs [lindex $points end]]] + $strap_end}]
+    lassign [StrapEnds $xs $points $strap_end] x0 x1
     rect metal1 $x0 [expr {$track - $strap_side}] $x1 [expr {$track + $strap_side}]
     dict lappend occupied $track [list $net $x0 $x1]
 }

@@ -249,4 +249,10 @@ test layout-split-no-hub {crossed split gates on nets with no node column find n
     split_plan {{node Y Y} {gate {A B} XP0 XN0} {node VPWR VGND} {gate {B A} XP1 XN1} {node Y Y}}
 } -returnCodes error -result {dose_case_1: no free met1 track for net A}
 
+test layout-split-reach {a split gate at L = 0.15 um keeps its contacts clear of the node columns} -body {
+    lmap reach [list [dose::Reach 1 0.15] [dose::Reach 1 0.15 1] [dose::Reach 0 0.15] [dose::Reach 0 0.15 1] [dose::Reach 1 0.545 1]] {
+        format %.4f $reach
+    }
+} -result {0.2150 0.3400 0.1800 0.2750 0.4125}
+
 cleanupTests
