@@ -842,9 +842,7 @@ proc dose::plan {cell table columns} {
             }
         }
         set x [snap [lindex $xs $column]]
-        set output [expr {[dict exists [dict get $table functions] $pin] ||
-            ([dict exists $table latches] && [dict exists [dict get $table latches] $pin])}]
-        set direction [expr {$output ? "output" : "input"}]
+        set direction [expr {$pin in [dose::table::outputs $table] ? "output" : "input"}]
         port $pin locali $index $direction signal [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
         incr index
     }

@@ -364,6 +364,15 @@ proc dose::table::model {type w l} {
     return sky130_fd_pr__$type
 }
 
+# Output pins of a table: those with a function, then those of a latch
+proc dose::table::outputs {table} {
+    set outputs [dict keys [dict get $table functions]]
+    if {[dict exists $table latches]} {
+        lappend outputs {*}[dict keys [dict get $table latches]]
+    }
+    return $outputs
+}
+
 # Give the table file relative to the project root
 proc dose::table::origin {table} {
     variable root

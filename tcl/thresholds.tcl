@@ -116,10 +116,7 @@ proc dose::thresholds::relength {table lengths} {
 proc dose::thresholds::ports {table} {
     set cell [dict get $table cell]
     set signals [lrange [dict get $table pins] 0 end-4]
-    set outputs [dict keys [dict get $table functions]]
-    if {[dict exists $table latches]} {
-        lappend outputs {*}[dict keys [dict get $table latches]]
-    }
+    set outputs [dose::table::outputs $table]
     set inputs [lmap pin $signals {
         if {$pin in $outputs} continue
         set pin

@@ -27,6 +27,13 @@ test table-load-latch {the latch table gives its latch and no function} -body {
     list [dict get $table pins] [dict get $table functions] [dict get $table latches]
 } -result {{D GATE Q VGND VNB VPB VPWR} {} {Q {enable GATE data D}}}
 
+test table-outputs {outputs are the function pins, then the latch pins} -body {
+    list [dose::table::outputs [dose::table::load [file join $root cells dose_maj3_1.tcl]]] \
+        [dose::table::outputs [dose::table::load [file join $root cells dose_dlxtp_st_1.tcl]]] \
+        [dose::table::outputs [dict create functions {Y {!D}} latches {Q {enable EN data D}}]] \
+        [dose::table::outputs [dict create functions {Y {!A}}]]
+} -result {X Q {Y Q} Y}
+
 test table-load-sites {a table gives its site count, and one without it gives none} -body {
     list [dict get [dose::table::load [file join $root cells dose_stinv_1.tcl]] sites] \
         [dict get [dose::table::load [case widths]] sites]
