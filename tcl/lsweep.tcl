@@ -7,13 +7,14 @@ package provide dose::lsweep 0.1
 
 namespace eval dose::lsweep {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable devices {nfet_01v8 pfet_01v8}
     variable lengths {0.15 0.18 0.25 0.35 0.5 0.75 1.0 1.5 2.0}
     variable current 100e-9
-    variable tie 0.005
+    variable tie 0.010
     variable grid 0.005
     variable step 0.001
     variable spec [list \
-        {dev     nfet_01v8 {nfet_01v8 pfet_01v8} "device"} \
+        {dev     nfet_01v8 {nfet_01v8 pfet_01v8} "device whose length in the pair is the result"} \
         [list corner tt $dose::spice::corners "process corner"] \
         {temp    27        double                "temperature in C"} \
         {vdd     1.8       double                "supply in V, also |Vds|"} \
@@ -25,11 +26,13 @@ namespace eval dose::lsweep {
 
 proc dose::lsweep::main {args} {
     variable spec
+    variable devices
     variable lengths
 
     if {$args in {-help -h}} {
-        puts [dose::cli::help lsweep "Sweeps L and prints mean and sigma of Vth, the failure\
-            margins at Vnoise, and the L whose mean Vth is closest to VDD/2." $spec]
+        puts [dose::cli::help lsweep "Sweeps L for both devices and prints mean and sigma of Vth,\
+            the failure margins at Vnoise, each device's own balanced L and the\
+            gate's pair of lengths." $spec]
         return 0
     }
     set options [dose::cli::options lsweep $spec $args]
@@ -41,57 +44,85 @@ proc dose::lsweep::main {args} {
         dose::cli::usage lsweep "-vnoise $vnoise must lie from 0 to under VDD/2"
     }
     if {$w < 0.42 - 1e-9} {
-        dose::cli::usage lsweep "-w $w is under the $dev model minimum of 0.42 um"
+        dose::cli::usage lsweep "-w $w is under the model minimum of 0.42 um"
     }
     if {$samples < 2} {
         dose::cli::usage lsweep "-samples $samples gives no sigma, use 2 or more"
     }
 
-    # simulate every length
+    # simulate every length of both devices
     set folder [file join $dose::lsweep::root build lsweep \
-        [join [list $dev $corner ${temp}C ${vdd}V w$w n$samples s$seed p[pid]] -]]
-    puts "lsweep $dev at $corner, $temp C, VDD $vdd V, Vnoise $vnoise V, W $w um,\
-        $samples samples, seed $seed"
-    puts "running [expr {[llength $lengths] + 1}] ngspice processes in $folder"
-    set rows [measure $dev $corner $temp $vdd $w $samples $seed $folder]
+        [join [list $corner ${temp}C ${vdd}V w$w n$samples s$seed p[pid]] -]]
+    puts "lsweep [join $devices { and }] at $corner, $temp C, VDD $vdd V, Vnoise $vnoise V,\
+        W $w um, $samples samples, seed $seed"
+    puts "running [expr {[llength $devices] * ([llength $lengths] + 1)}] ngspice processes in $folder"
+    set sweeps [measure $devices $corner $temp $vdd $w $samples $seed $folder]
 
-    # margins and the balance point
-    set rows [margins $dev $rows $vdd $vnoise]
-    puts [table $rows]
-    puts [result $dev [balance [lmap row $rows {list [dict get $row l] [dict get $row vth]}] \
-        [expr {$vdd / 2.0}]]]
+    # each device's table and its own balance
+    set mid [expr {$vdd / 2.0}]
+    set points {}
+    foreach device $devices {
+        set rows [margins $device [dict get $sweeps $device] $vdd $vnoise]
+        puts "\n$device"
+        puts [table $rows]
+        dict set points $device [lmap row $rows {list [dict get $row l] [dict get $row vth]}]
+        puts [result $device [balance [dict get $points $device] $mid]]
+    }
+
+    # the gate's pair, with a measurement at each length the bisection tries
+    puts ""
+    set probe [list [namespace current]::Probe $corner $temp $vdd $w [file join $folder pair]]
+    set outcome [pair $points $mid $probe]
+    puts [join [report $outcome $vdd $vnoise] \n]
+    puts "result: $dev L = [dict get $outcome devices $dev l] um in the gate's pair"
     return 0
 }
 
-# One deck per length for the mismatch samples, and one nominal deck that
-# holds every length and asks BSIM for its own vth.
-proc dose::lsweep::measure {dev corner temp vdd w samples seed folder} {
+# One deck per device and length for the mismatch samples, and one nominal
+# deck per device that holds every length and asks BSIM for its own vth.
+# The result maps each device to its rows.
+proc dose::lsweep::measure {devices corner temp vdd w samples seed folder} {
     variable lengths
 
     set jobs {}
-    set names {}
-    foreach l $lengths index [Indices [llength $lengths]] {
-        lappend names vth_$index bsim_$index
-    }
-    lappend jobs [list [file join $folder nominal] \
-        [deck $dev $corner $temp $vdd $w $lengths 1 0 0] $names]
-    foreach l $lengths {
-        set names [lmap index [Indices $samples] {string cat vth_ $index}]
-        lappend jobs [list [file join $folder l$l] \
-            [deck $dev $corner $temp $vdd $w [lrepeat $samples $l] 0 1 $seed] $names]
+    foreach dev $devices {
+        set names {}
+        foreach index [Indices [llength $lengths]] {
+            lappend names vth_$index bsim_$index
+        }
+        lappend jobs [list [file join $folder $dev nominal] \
+            [deck $dev $corner $temp $vdd $w $lengths 1 0 0] $names]
+        foreach l $lengths {
+            set names [lmap index [Indices $samples] {string cat vth_ $index}]
+            lappend jobs [list [file join $folder $dev l$l] \
+                [deck $dev $corner $temp $vdd $w [lrepeat $samples $l] 0 1 $seed] $names]
+        }
     }
     set results [dose::spice::run $jobs]
 
     # mean from the nominal device, sigma from the samples
-    set nominal [lindex $results 0]
-    set rows {}
-    foreach l $lengths index [Indices [llength $lengths]] values [lrange $results 1 end] {
-        lappend rows [dict create l $l \
-            vth [dict get $nominal vth_$index] \
-            bsim [dict get $nominal bsim_$index] \
-            sigma [sigma [dict values $values]]]
+    set sweeps {}
+    foreach dev $devices {
+        set results [lassign $results nominal]
+        set rows {}
+        foreach l $lengths index [Indices [llength $lengths]] values [lrange $results 0 [llength $lengths]-1] {
+            lappend rows [dict create l $l \
+                vth [dict get $nominal vth_$index] \
+                bsim [dict get $nominal bsim_$index] \
+                sigma [sigma [dict values $values]]]
+        }
+        set results [lrange $results [llength $lengths] end]
+        dict set sweeps $dev $rows
     }
-    return $rows
+    return $sweeps
+}
+
+# Vth of one nominal device at one length, in its own ngspice process
+proc dose::lsweep::Probe {corner temp vdd w folder dev l} {
+    set job [list [file join $folder $dev-l$l] [deck $dev $corner $temp $vdd $w [list $l] 0 0 0] vth_0]
+    set vth [dict get [lindex [dose::spice::run [list $job]] 0] vth_0]
+    puts [format "measured %s at L = %s um: |Vth| %.4f V" $dev $l $vth]
+    return $vth
 }
 
 proc dose::lsweep::deck {dev corner temp vdd w lengths bsim mismatch seed} {
@@ -276,9 +307,137 @@ proc dose::lsweep::balance {points target {band {}}} {
 proc dose::lsweep::result {dev outcome} {
     dict with outcome {}
     if {$balanced} {
-        return "result: $dev balanced at L = $l um"
+        return "own balance: $dev balanced at L = $l um"
     }
-    return "result: $dev unbalanced, closest L = $l um (Vth [format %.3f $vth] V)"
+    return "own balance: $dev unbalanced, closest L = $l um (Vth [format %.3f $vth] V)"
+}
+
+# The gate's pair. The device whose Vth at its own closest L lies farther
+# from VDD/2 limits the gate and keeps that L. The other device takes the
+# shortest L that comes as close to VDD/2, which balances the gate's two
+# margins. Where both lie equally far, both keep their own L.
+proc dose::lsweep::pair {points target probe} {
+    variable devices
+
+    foreach dev $devices {
+        if {![dict exists $points $dev]} {
+            error "no sweep of $dev"
+        }
+        set own($dev) [balance [dict get $points $dev] $target]
+        set distance($dev) [expr {abs([dict get $own($dev) vth] - $target)}]
+    }
+    lassign $devices first second
+    if {abs($distance($first) - $distance($second)) <= 1e-12} {
+        set limiting {}
+    } elseif {$distance($first) > $distance($second)} {
+        set limiting $first
+    } else {
+        set limiting $second
+    }
+
+    set outcome [dict create limiting $limiting own {} devices {}]
+    foreach dev $devices {
+        dict set outcome own $dev $own($dev)
+        if {$limiting in [list {} $dev]} {
+            dict set outcome devices $dev [dict create l [dict get $own($dev) l] \
+                vth [dict get $own($dev) vth] reached 1 tries {}]
+        } else {
+            dict set outcome devices $dev \
+                [reach $dev [dict get $points $dev] $target $distance($limiting) $probe]
+        }
+    }
+    return $outcome
+}
+
+# Shortest grid L whose |Vth| lies within the limiting distance of VDD/2,
+# bisected between the first sweep point that does and the one before it,
+# with one measurement at each L tried. A device that never comes that
+# close keeps its own closest L.
+proc dose::lsweep::reach {dev points target distance probe} {
+    variable grid
+
+    set own [balance $points $target]
+    set points [lsort -real -index 0 $points]
+    set first -1
+    foreach point $points index [Indices [llength $points]] {
+        if {[Reaches [lindex $point 1] $target $distance]} {
+            set first $index
+            break
+        }
+    }
+    if {$first < 0} {
+        return [dict create l [dict get $own l] vth [dict get $own vth] reached 0 tries {}]
+    }
+    lassign [lindex $points $first] l vth
+    if {$first == 0} {
+        return [dict create l $l vth $vth reached 1 tries {}]
+    }
+
+    # bisect on the grid
+    set low [expr {round([lindex $points $first-1 0] / $grid)}]
+    set high [expr {round($l / $grid)}]
+    set tries {}
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        set length [Snap [expr {$middle * $grid}]]
+        set value [{*}$probe $dev $length]
+        if {![dose::spice::finite $value]} {
+            error "$dev at L = $length um: Vth \"$value\" is not a number"
+        }
+        lappend tries [list $length $value]
+        if {[Reaches $value $target $distance]} {
+            set high $middle
+            set l $length
+            set vth $value
+        } else {
+            set low $middle
+        }
+    }
+    return [dict create l $l vth $vth reached 1 tries $tries]
+}
+
+proc dose::lsweep::Reaches {vth target distance} {
+    expr {abs($vth - $target) <= $distance + 1e-12}
+}
+
+# Margins of a gate in V: a low input fails when the nfet conducts or the
+# pfet does not, a high input when the pfet conducts or the nfet does not
+proc dose::lsweep::gate_margins {nfet pfet vdd vnoise} {
+    set low [expr {min($nfet - $vnoise, $vdd - $vnoise - $pfet)}]
+    set high [expr {min($vdd - $vnoise - $nfet, $pfet - $vnoise)}]
+    return [dict create low $low high $high worst [expr {min($low, $high)}]]
+}
+
+proc dose::lsweep::report {outcome vdd vnoise} {
+    variable devices
+    lassign $devices nfet pfet
+
+    set lines [list "own pair: [join [lmap dev $devices {
+        string cat $dev " " [dict get $outcome own $dev l] " um"
+    }] {, }]"]
+    set limiting [dict get $outcome limiting]
+    if {$limiting eq {}} {
+        lappend lines "limiting: neither, both lie equally far from VDD/2"
+    } else {
+        set vth [dict get $outcome devices $limiting vth]
+        lappend lines [format "limiting: %s at %s um, |Vth| %.3f V, %.1f mV from VDD/2" \
+            $limiting [dict get $outcome devices $limiting l] $vth \
+            [expr {1000 * abs($vth - $vdd / 2.0)}]]
+    }
+    foreach dev $devices {
+        if {![dict get $outcome devices $dev reached]} {
+            lappend lines "$dev comes that close at no length and keeps its own closest L"
+        }
+    }
+    lappend lines "gate pair: [join [lmap dev $devices {
+        format "%s %s um (|Vth| %.3f V)" $dev [dict get $outcome devices $dev l] \
+            [dict get $outcome devices $dev vth]
+    }] {, }]"
+    set margins [gate_margins [dict get $outcome devices $nfet vth] \
+        [dict get $outcome devices $pfet vth] $vdd $vnoise]
+    lappend lines [format "gate margins: low input %.3f V, high input %.3f V, worst %.3f V" \
+        {*}[dict values $margins]]
+    return $lines
 }
 
 proc dose::lsweep::table {rows} {

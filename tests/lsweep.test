@@ -25,15 +25,23 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-# Table rows of an lsweep output as lists of cells
-proc rows {output} {
+# Table rows of one device's sweep in an lsweep output, as lists of cells
+proc rows {output dev} {
     set result {}
+    set inside 0
     foreach line [split $output \n] {
-        if {[regexp {^\| [0-9.]+ \|} $line]} {
+        if {[regexp {^(nfet_01v8|pfet_01v8)$} $line -> heading]} {
+            set inside [expr {$heading eq $dev}]
+        } elseif {$inside && [regexp {^\| [0-9.]+ \|} $line]} {
             lappend result [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
         }
     }
     return $result
+}
+
+# Lines of an output that start with a label
+proc lines {output label} {
+    lsearch -all -inline [split $output \n] "$label*"
 }
 
 # crossing of VDD/2, both slopes
@@ -65,7 +73,7 @@ test lsweep-cross-unsorted {points are sorted by L first} -body {
     dict get [dose::lsweep::balance {{0.75 0.93} {0.15 0.5} {0.5 0.88}} 0.9] l
 } -result 0.6
 
-# no crossing and the 5 mV tie band
+# no crossing and the 10 mV tie band
 set nfet {{0.15 0.5979} {0.18 0.5962} {0.25 0.6024} {0.35 0.5769} {0.5 0.5745}
           {0.75 0.5472} {1.0 0.5334} {1.5 0.5240} {2.0 0.5197}}
 
@@ -73,19 +81,19 @@ test lsweep-tie-inside {a shorter L 4.5 mV short of the closest wins} -body {
     dose::lsweep::balance $nfet 0.9
 } -result {balanced 0 l 0.15 vth 0.5979}
 
-test lsweep-tie-inside-edge {4.9 mV short still ties} -body {
-    set points [lreplace $nfet 0 0 {0.15 0.5975}]
+test lsweep-tie-inside-edge {9.9 mV short still ties} -body {
+    set points [lreplace $nfet 0 0 {0.15 0.5925}]
     dict get [dose::lsweep::balance $points 0.9] l
 } -result 0.15
 
-test lsweep-tie-outside {5.1 mV short no longer ties} -body {
-    set points [lreplace $nfet 0 0 {0.15 0.5973}]
+test lsweep-tie-outside {10.1 mV short no longer ties, so 0.18 um, 6.2 mV short, wins} -body {
+    set points [lreplace $nfet 0 0 {0.15 0.5923}]
     dict get [dose::lsweep::balance $points 0.9] l
-} -result 0.25
+} -result 0.18
 
 test lsweep-tie-above {closest from above, the shortest in the band wins} -body {
-    dose::lsweep::balance {{0.15 0.52} {0.5 0.4651} {1.0 0.464} {2.0 0.46}} 0.4
-} -result {balanced 0 l 1.0 vth 0.464}
+    dose::lsweep::balance {{0.15 0.52} {0.5 0.4751} {1.0 0.469} {2.0 0.46}} 0.4
+} -result {balanced 0 l 1.0 vth 0.469}
 
 test lsweep-tie-longer-closest {closest at the shorter L with a longer L in the band} -body {
     dose::lsweep::balance {{0.15 0.46} {0.5 0.463} {1.0 0.47}} 0.4
@@ -147,6 +155,107 @@ test lsweep-sigma-one {one sample gives no sigma} -body {
     dose::lsweep::sigma {0.5}
 } -returnCodes error -result {sigma needs two or more samples, got 1}
 
+# the gate's pair on synthetic sweeps, with a straight-line probe that logs
+# every length it is asked for
+proc line {tables dev l} {
+    lappend ::asked $l
+    set points [lsort -real -index 0 [dict get $tables $dev]]
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lassign $a l0 v0
+        lassign $b l1 v1
+        if {$l >= $l0 && $l <= $l1} {
+            return [expr {$v0 + ($v1 - $v0) * ($l - $l0) / ($l1 - $l0)}]
+        }
+    }
+    error "L = $l lies outside the table"
+}
+
+# limiting device, both lengths and the lengths measured, with the sweeps
+# given in one order and then in the other
+proc pair {nfet pfet target} {
+    set result {}
+    foreach tables [list [list nfet_01v8 $nfet pfet_01v8 $pfet] [list pfet_01v8 $pfet nfet_01v8 $nfet]] {
+        set ::asked {}
+        set outcome [dose::lsweep::pair $tables $target [list line $tables]]
+        lappend result [list [dict get $outcome limiting] \
+            [dict get $outcome devices nfet_01v8 l] [dict get $outcome devices pfet_01v8 l] $::asked]
+    }
+    return $result
+}
+
+set tt_nfet $nfet
+set tt_pfet {{0.15 0.5151} {0.18 0.6736} {0.25 0.7812} {0.35 0.8611} {0.5 0.8951}
+             {0.75 0.9219} {1.0 0.9313} {1.5 0.9428} {2.0 0.9487}}
+
+# The straight line from 0.15 um (0.5151 V) to 0.18 um (0.6736 V) reaches
+# 0.5979 V at 0.1657 um, so 0.165 falls short and 0.17 is the pair.
+test lsweep-pair-nfet-limits {only the nfet is unbalanced: it keeps 0.15 um, the pfet bisects to 0.17 um} -body {
+    pair $tt_nfet $tt_pfet 0.9
+} -result {{nfet_01v8 0.15 0.17 {0.165 0.17}} {nfet_01v8 0.15 0.17 {0.165 0.17}}}
+
+# The pfet's closest |Vth| is 0.605 V, which the nfet's line from 0.15 um
+# (0.5 V) to 0.25 um (0.7 V) reaches at 0.2025 um.
+test lsweep-pair-pfet-limits {only the pfet is unbalanced: the nfet bisects to 0.205 um} -body {
+    pair {{0.15 0.5} {0.25 0.7} {0.5 0.95} {1.0 1.0}} \
+        {{0.15 0.55} {0.18 0.605} {0.25 0.58} {0.5 0.57} {1.0 0.56}} 0.9
+} -result {{pfet_01v8 0.205 0.18 {0.2 0.225 0.21 0.205}} {pfet_01v8 0.205 0.18 {0.2 0.225 0.21 0.205}}}
+
+test lsweep-pair-both-balanced {both devices cross VDD/2 and keep their own balance} -body {
+    pair {{0.15 0.8} {0.5 1.0}} {{0.15 0.6} {0.35 1.0}} 0.9
+} -result {{{} 0.325 0.3 {}} {{} 0.325 0.3 {}}}
+
+# nfet 0.561 V is 339 mV from VDD/2, the pfet's closest 0.75 V only 150 mV,
+# and the pfet's line reaches 0.561 V at 0.2568 um.
+test lsweep-pair-both-nfet-farther {both unbalanced, the nfet farther} -body {
+    pair {{0.15 0.561} {0.25 0.555} {1.0 0.52}} {{0.15 0.5} {0.5 0.7} {1.0 0.75}} 0.9
+} -result {{nfet_01v8 0.15 0.26 {0.325 0.235 0.28 0.255 0.265 0.26}} {nfet_01v8 0.15 0.26 {0.325 0.235 0.28 0.255 0.265 0.26}}}
+
+# pfet 0.521 V is 379 mV from VDD/2, the nfet's closest 0.65 V only 250 mV,
+# and the nfet's line reaches 0.521 V at 0.2235 um.
+test lsweep-pair-both-pfet-farther {both unbalanced, the pfet farther} -body {
+    pair {{0.15 0.5} {0.5 0.6} {1.0 0.65}} {{0.15 0.45} {0.5 0.5} {1.0 0.521}} 0.9
+} -result {{pfet_01v8 0.225 1.0 {0.325 0.235 0.19 0.21 0.22 0.225}} {pfet_01v8 0.225 1.0 {0.325 0.235 0.19 0.21 0.22 0.225}}}
+
+test lsweep-pair-first-point {a partner whose shortest sweep point already reaches takes it unmeasured} -body {
+    pair {{0.15 0.56} {1.0 0.52}} {{0.15 0.62} {1.0 0.7}} 0.9
+} -result {{nfet_01v8 0.15 0.15 {}} {nfet_01v8 0.15 0.15 {}}}
+
+test lsweep-pair-equal {equally far devices both keep their own closest L} -body {
+    pair {{0.15 0.6} {1.0 0.55}} {{0.15 1.2} {1.0 1.3}} 0.9
+} -result {{{} 0.15 0.15 {}} {{} 0.15 0.15 {}}}
+
+test lsweep-reach-never {a partner that never comes within the distance keeps its closest L} -body {
+    set ::asked {}
+    set tables {pfet_01v8 {{0.15 0.5} {0.5 0.7} {1.0 0.75}}}
+    list [dose::lsweep::reach pfet_01v8 [dict get $tables pfet_01v8] 0.9 0.1 [list line $tables]] $::asked
+} -result {{l 1.0 vth 0.75 reached 0 tries {}} {}}
+
+test lsweep-reach-garbled {a measurement that is not a number is refused} -body {
+    dose::lsweep::reach pfet_01v8 {{0.15 0.5} {0.18 0.7}} 0.9 0.3 {apply {{dev l} {return 0.6x}}}
+} -returnCodes error -result {pfet_01v8 at L = 0.165 um: Vth "0.6x" is not a number}
+
+test lsweep-reach-empty {a measurement that returns nothing is refused} -body {
+    dose::lsweep::reach pfet_01v8 {{0.15 0.5} {0.18 0.7}} 0.9 0.3 {apply {{dev l} {return {}}}}
+} -returnCodes error -result {pfet_01v8 at L = 0.165 um: Vth "" is not a number}
+
+test lsweep-pair-missing {a pair without the pfet sweep is refused} -body {
+    dose::lsweep::pair [list nfet_01v8 $tt_nfet] 0.9 {apply {{dev l} {return 0.6}}}
+} -returnCodes error -result {no sweep of pfet_01v8}
+
+test lsweep-pair-garbled {a pair with a garbled sweep point is refused} -body {
+    dose::lsweep::pair [list nfet_01v8 $tt_nfet pfet_01v8 {{0.15 0.5} {0.18 x}}] 0.9 {apply {{dev l} {return 0.6}}}
+} -returnCodes error -result {point "0.18 x" is not a pair of numbers}
+
+# gate margins by hand: nfet 0.598 V and pfet 0.609 V at 1.8 V and 50 mV give
+# a low input min(0.548, 1.141) and a high input min(1.152, 0.559)
+test lsweep-gate-margins {the gate's margins in V} -body {
+    lmap value [dict values [dose::lsweep::gate_margins 0.598 0.609 1.8 0.05]] {format %.3f $value}
+} -result {0.548 0.559 0.548}
+
+test lsweep-gate-margins-swapped {swapping the two Vths swaps the low and high margins} -body {
+    lmap value [dict values [dose::lsweep::gate_margins 0.609 0.598 1.8 0.05]] {format %.3f $value}
+} -result {0.559 0.548 0.548}
+
 # bad arguments exit 2
 foreach {name arguments pattern} {
     device      {-dev nokit}            {lsweep: unknown -dev nokit, expected one of nfet_01v8, pfet_01v8}
@@ -154,7 +263,7 @@ foreach {name arguments pattern} {
     temperature {-temp warm}            {lsweep: -temp warm is not a number}
     samples     {-samples 1}            {lsweep: -samples 1 gives no sigma, use 2 or more}
     vnoise      {-vnoise 0.9}           {lsweep: -vnoise 0.9 must lie from 0 to under VDD/2}
-    width       {-w 0.415}              {lsweep: -w 0.415 is under the nfet_01v8 model minimum of 0.42 um}
+    width       {-w 0.415}              {lsweep: -w 0.415 is under the model minimum of 0.42 um}
     option      {-length 0.5}           {lsweep: unknown option -length, *}
     value       {-dev}                  {lsweep: option -dev has no value}
 } {
@@ -173,27 +282,101 @@ test lsweep-help {-help lists the options and exits 0} -body {
     list $status [regexp -- {-samples\s+integer} $output]
 } -result {0 1}
 
+# The length of each device in a "gate pair:" line
+proc gate_lengths {output} {
+    set line [lindex [lines $output "gate pair: "] 0]
+    regexp {nfet_01v8 (\S+) um .*pfet_01v8 (\S+) um} $line -> nfet pfet
+    return [dict create nfet_01v8 $nfet pfet_01v8 $pfet]
+}
+
+# Both commands at one corner: the exit status, the limiting, pair and margin
+# lines, and whether each run ends with its own device's length in that pair
+proc both {arguments} {
+    set result {}
+    foreach dev {nfet_01v8 pfet_01v8} {
+        lassign [dose lsweep -dev $dev {*}$arguments] status output
+        set pair [gate_lengths $output]
+        set last [lindex [split $output \n] end]
+        lappend result [list $status \
+            [concat [lines $output "limiting: "] [lines $output "gate "]] \
+            [expr {$last eq "result: $dev L = [dict get $pair $dev] um in the gate's pair"}]]
+    }
+    return $result
+}
+
 # the commands of the requirements, at tt and 27 C
-puts "running lsweep on nfet_01v8, about ten ngspice processes"
+puts "running lsweep -dev nfet_01v8 at tt, 27 C: 20 sweep processes and the bisection"
 set nfet_run [dose lsweep -dev nfet_01v8 -corner tt -temp 27]
-puts "running lsweep on pfet_01v8"
+puts "running lsweep -dev pfet_01v8 at tt, 27 C"
 set pfet_run [dose lsweep -dev pfet_01v8 -corner tt -temp 27]
 
-test lsweep-nfet-command {the nfet run prints nine lengths and stays unbalanced} -body {
+test lsweep-nfet-command {the nfet run sweeps nine lengths of each device and ends with the nfet's L in the pair} -body {
     lassign $nfet_run status output
-    list $status [lmap row [rows $output] {lindex $row 0}] [lindex [split $output \n] end]
-} -result {0 {0.15 0.18 0.25 0.35 0.5 0.75 1.0 1.5 2.0} {result: nfet_01v8 unbalanced, closest L = 0.15 um (Vth 0.598 V)}}
+    list $status [lmap row [rows $output nfet_01v8] {lindex $row 0}] \
+        [llength [rows $output pfet_01v8]] [lindex [split $output \n] end]
+} -result {0 {0.15 0.18 0.25 0.35 0.5 0.75 1.0 1.5 2.0} 9 {result: nfet_01v8 L = 0.15 um in the gate's pair}}
 
-test lsweep-pfet-command {the pfet run balances between 0.5 and 0.75 um} -body {
+test lsweep-pfet-command {the pfet run prints each own balance and ends with the pfet's L in the pair} -body {
     lassign $pfet_run status output
-    list $status [llength [rows $output]] [lindex [split $output \n] end]
-} -result {0 9 {result: pfet_01v8 balanced at L = 0.545 um}}
+    list $status [lines $output "own "] [lindex [split $output \n] end]
+} -result {0 {{own balance: nfet_01v8 unbalanced, closest L = 0.15 um (Vth 0.598 V)} {own balance: pfet_01v8 balanced at L = 0.545 um} {own pair: nfet_01v8 0.15 um, pfet_01v8 0.545 um}} {result: pfet_01v8 L = 0.165 um in the gate's pair}}
+
+test lsweep-tt-pair {both runs at tt, 27 C print the same pair, the nfet limiting} -body {
+    set pairs [lmap run [list $nfet_run $pfet_run] {
+        concat [lines [lindex $run 1] "limiting: "] [lines [lindex $run 1] "gate "]
+    }]
+    list [llength [lsort -unique $pairs]] [lindex $pairs 0]
+} -result {1 {{limiting: nfet_01v8 at 0.15 um, |Vth| 0.598 V, 302.1 mV from VDD/2} {gate pair: nfet_01v8 0.15 um (|Vth| 0.598 V), pfet_01v8 0.165 um (|Vth| 0.609 V)} {gate margins: low input 0.548 V, high input 0.559 V, worst 0.548 V}}}
+
+test lsweep-tt-bisection {the pfet's pair length is measured, and the grid length below it falls short} -body {
+    lines [lindex $pfet_run 1] "measured "
+} -result {{measured pfet_01v8 at L = 0.165 um: |Vth| 0.6089 V} {measured pfet_01v8 at L = 0.155 um: |Vth| 0.5504 V} {measured pfet_01v8 at L = 0.16 um: |Vth| 0.5815 V}}
+
+# Both devices are unbalanced at ss, 125 C, 1.6 V, and both lie far from
+# VDD/2 at 0.4 V, where the named device once decided the pair.
+foreach {label arguments} {
+    ss-125C-1.6V {-corner ss -temp 125 -vdd 1.6}
+    tt-27C-0.4V  {-corner tt -temp 27 -vdd 0.4}
+} {
+    puts "running lsweep -dev nfet_01v8 and -dev pfet_01v8 at $label"
+    set runs($label) [both $arguments]
+    test lsweep-same-pair-$label "-dev nfet_01v8 and -dev pfet_01v8 print the same pair at $label" -body {
+        lassign $runs($label) nfet pfet
+        list [lindex $nfet 0] [lindex $pfet 0] [expr {[lindex $nfet 1] eq [lindex $pfet 1]}] \
+            [llength [lindex $nfet 1]] [lindex $nfet 2] [lindex $pfet 2]
+    } -result {0 0 1 3 1 1}
+}
+
+# At tt, 125 C the nfet's 0.25 um point lies 5.1 mV above its 0.15 um point,
+# inside the tie band, so the nfet keeps the special nfet's L range.
+puts "running lsweep -dev nfet_01v8 at tt, 125 C"
+set hot_run [dose lsweep -dev nfet_01v8 -corner tt -temp 125]
+test lsweep-tt-125C {the nfet's closest L at tt, 125 C is 0.15 um} -body {
+    lassign $hot_run status output
+    list $status [lindex [lines $output "own balance: nfet_01v8"] 0]
+} -result {0 {own balance: nfet_01v8 unbalanced, closest L = 0.15 um (Vth 0.523 V)}}
+
+# a stand-in ngspice on the PATH gives a missing or garbled sweep result
+foreach {name pattern} {
+    missing {*nominal: missing vth_0, bsim_0, vth_1, bsim_1, vth_2, and 13 more*}
+    garbled {*vth_0 = 0.6x is not a number*}
+} {
+    test lsweep-sweep-$name "a $name sweep result exits 2 with the reason" -setup {
+        set saved $env(PATH)
+        set env(PATH) [file join $here cases lsweep $name]:$env(PATH)
+    } -body {
+        lassign [dose lsweep -dev pfet_01v8] status output
+        list $status [string match $pattern $output]
+    } -cleanup {
+        set env(PATH) $saved
+    } -result {2 1}
+}
 
 # BSIM's own vth at 2 um, where the current criterion and the model agree
 # best, as the second estimate
 foreach {device run} [list nfet_01v8 $nfet_run pfet_01v8 $pfet_run] {
     test lsweep-bsim-$device "$device Vth at 2 um is within 15 % of BSIM's vth" -body {
-        set row [lindex [rows [lindex $run 1]] end]
+        set row [lindex [rows [lindex $run 1] $device] end]
         lassign $row l vth
         set bsim [lindex $row end]
         list $l [expr {$bsim > 0 && abs($vth - $bsim) <= 0.15 * $bsim}]
@@ -206,13 +389,13 @@ foreach {device run} [list nfet_01v8 $nfet_run pfet_01v8 $pfet_run] {
 # 100 samples leave about 7 % of scatter.
 foreach {device run expected} [list nfet_01v8 $nfet_run 3.02 pfet_01v8 $pfet_run 4.14] {
     test lsweep-sigma-hand-$device "$device sigma at 2 um is within 15 % of the hand value" -body {
-        set sigma [lindex [rows [lindex $run 1]] end 2]
+        set sigma [lindex [rows [lindex $run 1] $device] end 2]
         expr {abs($sigma - $expected) <= 0.15 * $expected}
     } -result 1
 }
 
 test lsweep-sigma-falls {sigma falls from 0.15 to 2 um, as 1/sqrt(L) would} -body {
-    set rows [rows [lindex $nfet_run 1]]
+    set rows [rows [lindex $nfet_run 1] nfet_01v8]
     set first [lindex $rows 0 2]
     set last [lindex $rows end 2]
     expr {$first > 2.5 * $last && $first < 6 * $last}
