@@ -3,7 +3,7 @@ cell dose_dlxtp_st_1
 reference sky130_fd_sc_hs__dlxtp_1
 pins D GATE Q VGND VNB VPB VPWR
 latch Q GATE D
-sites 21
+sites 18
 
 # Topology: a transmission-gate latch with a clocked Schmitt keeper.
 #   input      XPI XNI    DN = !D, so the storage node never sees the wire outside
@@ -24,37 +24,41 @@ sites 21
 # one width, as do XPF/XNF with XP0/XN0 and XP1/XN1. The keeper stacks stay
 # at those widths: the keeper is off while M is written, so its stacks cost
 # no write time. The feedback devices XP2 and XN2 have their own island and
-# take 0.42 um, as in dose_stinv_1, because they load M and slow the
-# writing of a 0 (table below).
+# take 0.42 um, as in dose_stinv_1. At p 1.0 um and n 0.64 um they write
+# no faster (table below).
 # The first clock inverter and the output inverter take the hs output
-# widths (p 1.12 um, n 0.74 um). Lengths are the lsweep choice, as in
-# dose_stinv_1: pfets at 0.545 um, nfets at 0.15 um.
+# widths (p 1.12 um, n 0.74 um). Lengths are the gate's pair from lsweep at
+# tt, 27 C, 1.8 V, as in dose_stinv_1 (nfet 0.15 um, the limiting device,
+# and pfet 0.165 um, the shortest length whose |Vth| reaches the nfet's).
 #
-# Write time at ss, 125 C, 1.60 V, extracted, 2 fF on Q, D set 3 ns or more before
-# GATE rises (pulse widths tried in steps of 0.1 ns):
-#   feedback widths       a 1 is written by   a 0 is written by
-#   p 1.0, n 0.64         0.4 ns, not 0.3     0.9 ns, not 0.8
-#   p 0.42, n 0.42        0.4 ns, not 0.3     0.8 ns, not 0.7
-# so a 1 ns GATE pulse writes either value. A wider pass pfet (p 1.14 um,
-# n 0.5 um) left no met1 track for GP.
+# Write time at ss, 125 C, 1.60 V, extracted with pfets at 0.165 um, 2 fF
+# on Q. D is set 3 ns before GATE rises and changed back 3 ns after, and Q
+# is read 9.9 ns after GATE rose. Pulse widths were tried in steps of
+# 0.01 ns, with the 50 ps edges of bench/dose_dlxtp_st_1_write.sp.
+#   feedback widths       a 1 is written by     a 0 is written by
+#   p 1.0, n 0.64         0.16 ns, not 0.15     0.26 ns, not 0.25
+#   p 0.42, n 0.42        0.16 ns, not 0.15     0.26 ns, not 0.25
+# So a 1 ns GATE pulse writes either value. With every p 1.0 um device at
+# 1.14 um and every n 0.64 um device at 0.5 um, the plan finds no met1 track
+# for GP.
 #      name   type       drain  gate  source bulk  w     l
-device XPI    pfet_01v8  DN     D     VPWR   VPB   1.0   0.545
+device XPI    pfet_01v8  DN     D     VPWR   VPB   1.0   0.165
 device XNI    nfet_01v8  DN     D     VGND   VNB   0.64  0.15
-device XPG0   pfet_01v8  GN     GATE  VPWR   VPB   1.12  0.545
+device XPG0   pfet_01v8  GN     GATE  VPWR   VPB   1.12  0.165
 device XNG0   nfet_01v8  GN     GATE  VGND   VNB   0.74  0.15
-device XPG1   pfet_01v8  GP     GN    VPWR   VPB   1.0   0.545
+device XPG1   pfet_01v8  GP     GN    VPWR   VPB   1.0   0.165
 device XNG1   nfet_01v8  GP     GN    VGND   VNB   0.64  0.15
-device XPT    pfet_01v8  M      GN    DN     VPB   1.0   0.545
+device XPT    pfet_01v8  M      GN    DN     VPB   1.0   0.165
 device XNT    nfet_01v8  M      GP    DN     VNB   0.64  0.15
-device XP0    pfet_01v8  pfb    QI    VPWR   VPB   1.0   0.545
-device XP1    pfet_01v8  pclk   QI    pfb    VPB   1.0   0.545
-device XP3    pfet_01v8  M      GP    pclk   VPB   1.0   0.545
-device XP2    pfet_01v8  VGND   M     pfb    VPB   0.42  0.545
+device XP0    pfet_01v8  pfb    QI    VPWR   VPB   1.0   0.165
+device XP1    pfet_01v8  pclk   QI    pfb    VPB   1.0   0.165
+device XP3    pfet_01v8  M      GP    pclk   VPB   1.0   0.165
+device XP2    pfet_01v8  VGND   M     pfb    VPB   0.42  0.165
 device XN0    nfet_01v8  nfb    QI    VGND   VNB   0.64  0.15
 device XN1    nfet_01v8  nclk   QI    nfb    VNB   0.64  0.15
 device XN3    nfet_01v8  M      GN    nclk   VNB   0.64  0.15
 device XN2    nfet_01v8  VPWR   M     nfb    VNB   0.42  0.15
-device XPF    pfet_01v8  QI     M     VPWR   VPB   1.0   0.545
+device XPF    pfet_01v8  QI     M     VPWR   VPB   1.0   0.165
 device XNF    nfet_01v8  QI     M     VGND   VNB   0.64  0.15
-device XPO    pfet_01v8  Q      M     VPWR   VPB   1.12  0.545
+device XPO    pfet_01v8  Q      M     VPWR   VPB   1.12  0.165
 device XNO    nfet_01v8  Q      M     VGND   VNB   0.74  0.15

@@ -3,7 +3,7 @@ cell dose_stnand2_1
 reference sky130_fd_sc_hs__nand2_1
 pins A B Y VGND VNB VPB VPWR
 function Y {!(A & B)}
-sites 12
+sites 10
 
 # Topology: the Schmitt inverter with each half of its stacks made a NAND2.
 #   half     pull-down (series)       pull-up (parallel)     feedback
@@ -14,15 +14,17 @@ sites 12
 # the price of the feedback node. Stack widths start at the hs nand2_1 widths
 # (p 1.12 um, n 0.74 um), so A and B each load like two hs inputs.
 # Feedback devices start at 0.42 um, as in dose_stinv_1. Lengths are the
-# lsweep choice at tt, 27 C, 1.8 V (pfet 0.545 um, nfet 0.15 um).
+# gate's pair from lsweep at tt, 27 C, 1.8 V, as in dose_stinv_1 (nfet
+# 0.15 um, the limiting device, and pfet 0.165 um, the shortest length whose
+# |Vth| reaches the nfet's).
 #      name  type       drain gate source bulk  w     l
 device XN0A  nfet_01v8  n0    A    VGND   VNB   0.74  0.15
 device XN0B  nfet_01v8  nfb   B    n0     VNB   0.74  0.15
 device XN1A  nfet_01v8  n1    A    nfb    VNB   0.74  0.15
 device XN1B  nfet_01v8  Y     B    n1     VNB   0.74  0.15
-device XP0A  pfet_01v8  pfb   A    VPWR   VPB   1.12  0.545
-device XP0B  pfet_01v8  pfb   B    VPWR   VPB   1.12  0.545
-device XP1A  pfet_01v8  Y     A    pfb    VPB   1.12  0.545
-device XP1B  pfet_01v8  Y     B    pfb    VPB   1.12  0.545
-device XP2   pfet_01v8  VGND  Y    pfb    VPB   0.42  0.545
+device XP0A  pfet_01v8  pfb   A    VPWR   VPB   1.12  0.165
+device XP0B  pfet_01v8  pfb   B    VPWR   VPB   1.12  0.165
+device XP1A  pfet_01v8  Y     A    pfb    VPB   1.12  0.165
+device XP1B  pfet_01v8  Y     B    pfb    VPB   1.12  0.165
+device XP2   pfet_01v8  VGND  Y    pfb    VPB   0.42  0.165
 device XN2   nfet_01v8  VPWR  Y    nfb    VNB   0.42  0.15

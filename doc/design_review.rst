@@ -5,6 +5,8 @@ The plan was reviewed once, before any design work, by readers who had only the 
 
 Rows R11 to R13 come from a second reading of the plan against the specification. They were worked by hand on the plan's own definitions and not simulated, because the SNM measure, the sizing loop and the maj3 bench do not exist yet. Each case holds for the plan, and the plan now carries its fix.
 
+Rows R19 to R23 come from a fourth reading, after the first cells had been drawn at the pfet's own balanced length (0.545 um) and measured after extraction (R19). The plan then moved to the gate's balance, and one reader who had only the requirements and the changed plan simulated schematic cases against it (R20 to R23). The third reading (R14 to R18) is not in this table yet.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 8 32 20
@@ -17,8 +19,8 @@ Rows R11 to R13 come from a second reading of the plan against the specification
    * - R1
      - ``lsweep -dev nfet_01v8 -corner tt -temp 27`` at 1.8 V. With equal sigma and noise on both margins, balance needs a mean Vth of 0.9 V, but the nfet's Vth lies between 0.52 and 0.60 V at every L. The command could only end as not balanced.
      - high
-     - The criterion is mean Vth = VDD/2. No crossing is a normal result with exit 0. The closest L is chosen, with a 5 mV tie band that prefers the shorter L, and twice the Vth is printed as the supply that would balance.
-     - ``tests/lsweep.test``, which runs this exact command and the pfet one, and tests the crossing with Vth rising and falling with L, the no-crossing case and the edges of the 5 mV tie band.
+     - The criterion is mean Vth = VDD/2. No crossing is a normal result with exit 0. The closest L is chosen, with a tie band that prefers the shorter L (10 mV since R20), and twice the Vth is printed as the supply that would balance.
+     - ``tests/lsweep.test``, which runs this exact command and the pfet one, and tests the crossing with Vth rising and falling with L, the no-crossing case and the edges of the 10 mV tie band.
    * - R2
      - Normalising over the whole VDD sweep. Power and delay span five decades there, so nSNM carried under 1e-4 of FoM1 and FoM1 to FoM3 ranked designs alike. ``size`` and ``report`` also used different bases, so the start-versus-result check depended on the base.
      - high
@@ -79,3 +81,28 @@ Rows R11 to R13 come from a second reading of the plan against the specification
      - medium
      - The maj3 vectors are listed in full: each input alone with the other two at 0,1 and at 1,0, each pair with the third input at 0 and at 1, and all three together, 13 vectors.
      - Not written yet. The bench brings a test that all 13 vectors run, and the worst-pair test on unequal thresholds in both orders. The case stands on the pending list.
+   * - R19
+     - The five central cells at the pfet's own balance (0.545 um) and nfet 0.15 um, extracted. At FO4, tt, 1.8 V, the four Schmitt gates took 1412 to 3607 ps, 3.4 to 5.2 times their delay with the pfet at 0.165 um in the same netlists. dose_stinv_1, dose_stnand2_1 and dose_stnor2_1 had no SNM left at 0.4 V, ff, -40 C, dose_maj3_1 missed the logic check at ss (X fell in 5.93 ns), and the 1.8 V SNM of dose_stinv_1 was no better (58.1 % against 60.1 %). The nfet limits the gate, so the longer pfet buys no margin.
+     - high
+     - The cells take the gate's balance. The limiting device keeps its closest L, and the other takes the shortest L whose \|Vth\| reaches the limiting Vth. At tt, 27 C, 1.8 V that is nfet 0.15 um and pfet 0.165 um, and all five cells are redrawn there.
+     - The pair cases of ``tests/lsweep.test`` (``lsweep-pair-*``, ``lsweep-tt-pair``, ``lsweep-pfet-command``), and the logic check of dose_maj3_1 at ss in ``signoff run``, which passes. The SNM rows at 0.4 V and every corner are not run yet. The VTC bench brings them, and they stand on the pending list.
+   * - R20
+     - The nfet's closest L rested on a 5 mV tie. At tt, 27 C its 0.25 um point lies 4.5 mV above 0.15 um, and at tt, 125 C 5.1 mV above, so there the nfet would take 0.25 um, outside the 0.15 to 0.18 um model range of the special nfet that narrow nfets need.
+     - medium
+     - The tie band is 10 mV, under 2 % of the gate's worst margin. The CDL writer keeps refusing a narrow nfet at a longer L.
+     - ``lsweep-tt-125C``, which runs lsweep at tt, 125 C and finds the nfet at 0.15 um, the tie cases 9.9 mV inside and 10.1 mV past the band, and ``table-model-special-long`` in ``tests/table.test``.
+   * - R21
+     - The balance holds only at the sweep's corner. At ss, 125 C, 1.6 V the pfet at 0.165 um limits the gate (\|Vth\| 0.475 V against the nfet's 0.565 V), and the reader's 10T NAND2 schematic dropped from 59.1 % to 52.5 % SNM and from 20.0 % to 15.5 % hysteresis against a pfet near 0.5 um.
+     - medium
+     - The cells take the lengths of tt, 27 C, 1.8 V, the requirements' corner, and the channel-length study says so. The locked rows bound the loss at every corner, and ``size`` will hold them as constraints.
+     - The pair table of the channel-length study, with the gate's worst margin at ss (0.425 V at the cells' pair against 0.515 V at the ss pair). The spec rows of dose_stnand2_1 at ss are not run yet. The VTC bench brings them, and they stand on the pending list.
+   * - R22
+     - dose_inv_opt_1, the long-L conventional reference, was "at the lsweep lengths", which are now nfet 0.15 and pfet 0.165 um. It would differ from the standard-Vt classical inverter by 15 nm of pfet, and the study could no longer tell OPT from classical sizing.
+     - medium
+     - dose_inv_opt_1 takes each device's own balanced L (pfet 0.545, nfet 0.15 um). lsweep prints both pairs.
+     - ``lsweep-pfet-command``, which checks the ``own pair:`` line at tt, 27 C. The check of the inv_opt device table against that pair comes with the cell, which is not drawn yet and stands on the pending list.
+   * - R23
+     - With both devices unbalanced the result depended on the device named. At ss, 125 C, 1.6 V, ``-dev nfet_01v8`` gave a pfet of about 0.195 um and ``-dev pfet_01v8`` one of 2.0 um. At 0.4 V the two gave nfet 1.5 um and about 0.32 um.
+     - medium
+     - lsweep computes one pair from both sweeps. The limiting device is the one whose closest Vth lies farther from VDD/2. Both commands print the same pair.
+     - ``lsweep-same-pair-ss-125C-1.6V`` and ``lsweep-same-pair-tt-27C-0.4V``, which run both commands, and the synthetic pair cases, each with the sweeps in both orders.

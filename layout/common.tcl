@@ -474,6 +474,7 @@ proc dose::plan_read {cell table columns} {
 
 # Paint a cell from its column plan. Returns the cell width.
 proc dose::plan {cell table columns} {
+    variable grid
     lassign [plan_read $cell $table $columns] devices contacted
     set half [expr {[r licon_size] / 2.0}]
     set extent [expr {$half + [r licon_diff_enclosure]}]
@@ -528,6 +529,11 @@ proc dose::plan {cell table columns} {
         dict set is_contacted $index $flag
         incr index
     }
+    lassign [lrange [lindex $columns end] 1 2] last_p last_n
+    set cross_p [expr {$last_p eq "VGND"}]
+    set cross_n [expr {$last_n eq "VPWR"}]
+    set riser_clear [expr {$half + [r met1_mcon_enclosure_end] + [r met1_space] \
+        + [r mcon_size] / 2.0 + [r met1_mcon_enclosure]}]
     set xs {}
     set x [snap [expr {[r diff_space] / 2.0 + $extent}]]
     set count [llength $columns]
@@ -544,20 +550,30 @@ proc dose::plan {cell table columns} {
             gate {
                 set length [dict get $lengths $index]
                 set split [dict exists $rows $index]
-                set before [Reach [dict get $is_contacted [expr {$index - 1}]] $length $split]
-                set after [Reach [dict get $is_contacted [expr {$index + 1}]] $length $split]
-                set centre [expr {[snap [expr {$x + $before - $length / 2.0}]] + $length / 2.0}]
+                lassign [Reach [dict get $is_contacted [expr {$index - 1}]] $length $split] gate_before pad_before
+                lassign [Reach [dict get $is_contacted [expr {$index + 1}]] $length $split] gate_after pad_after
+
+                # A gate of an odd number of grid steps has its centre between
+                # grid points, and its poly contact snaps half a step either way.
+                set slack [expr {[internal $length] % 2 ? $grid / 2.0 : 0}]
+                set left [Ceil [expr {$x + max($gate_before, $pad_before + $slack) - $length / 2.0}]]
+                set centre [expr {$left + $length / 2.0}]
                 lappend xs $centre
-                set x [snap [expr {$x + $before + $after}]]
+                set x [Ceil [expr {$centre + max($gate_after, $pad_after + $slack)}]]
+
+                # The VPWR riser of the last column blocks every met1 track,
+                # so the strap that ends on the gate beside it keeps met1
+                # spacing from it. Short gates would otherwise bring the two
+                # closer than met1.2.
+                if {$cross_n && $index == $count - 2} {
+                    set x [expr {max($x, [Ceil [expr {$centre + $slack + $riser_clear}]])}]
+                }
             }
         }
     }
 
     # edge: an li1 strip for VGND of the p band, or the diffusion margin
     set last [lindex $xs end]
-    lassign [lrange [lindex $columns end] 1 2] last_p last_n
-    set cross_p [expr {$last_p eq "VGND"}]
-    set cross_n [expr {$last_n eq "VPWR"}]
     if {$cross_p} {
         set needed [expr {$last + $half + [r li1_space] + [r li1_width] + [r li1_space] / 2.0}]
     } else {
@@ -947,23 +963,30 @@ proc dose::Strap {net points best} {
     dict lappend occupied $track [list $net $x0 $x1]
 }
 
-# Distance from a node column to a gate of length L: a contact column keeps
-# licon.11 clear, a bare node keeps poly spacing between the two gates. The
-# poly contacts of a split gate sit beside the bands, so they also keep li1
-# spacing to a contact column and licon.14 to a bare node's diffusion.
+# Distances from a node column to a gate of length L, as a pair. The first
+# is to the gate's centre: a contact column keeps licon.11 clear, and a
+# bare node keeps poly spacing between the two gates. The second is to the
+# gate's poly contact: it keeps li1 spacing to a contact column, because
+# either li1 may be stretched past the other to reach its met1 track, and
+# two poly contacts across a bare node keep poly spacing between their
+# pads. Short gates would otherwise break li.3 and poly.2. The poly
+# contacts of a split gate sit beside the bands, so they also keep
+# licon.14 to a bare node's diffusion.
 proc dose::Reach {contacted length {split 0}} {
     if {$contacted} {
-        set reach [contact_to_gate $length]
-        if {$split} {
-            set reach [expr {max($reach, [r licon_size] + [r li1_space])}]
-        }
-        return $reach
+        return [list [contact_to_gate $length] [expr {[r licon_size] + [r li1_space]}]]
     }
-    set reach [expr {([r poly_space] + $length) / 2.0}]
+    set pad [expr {[r licon_size] / 2.0 + [r licon_poly_enclosure] + [r poly_space] / 2.0}]
     if {$split} {
-        set reach [expr {max($reach, [r licon_size] / 2.0 + [r polycon_diff_space])}]
+        set pad [expr {max($pad, [r licon_size] / 2.0 + [r polycon_diff_space])}]
     }
-    return $reach
+    return [list [expr {([r poly_space] + $length) / 2.0}] $pad]
+}
+
+# Round a length in um up to the grid
+proc dose::Ceil {value} {
+    variable grid
+    return [expr {ceil($value / $grid - 1e-6) * $grid}]
 }
 
 # Poly contact rows of a split gate: the n contact as low as licon.14 allows

@@ -5,132 +5,131 @@ timestamp 0
 << checkpaint >>
 rect -1260 -1260 1261 1261
 << nwell >>
-rect -38 332 806 704
+rect -38 332 614 704
 << pwell >>
 rect 31 -17 65 17
 << nmos >>
-rect 127 55 157 203
-rect 292 55 322 203
-rect 561 55 591 139
+rect 106 55 136 203
+rect 195 55 225 203
+rect 388 55 418 139
 << pmos >>
-rect 88 387 197 611
-rect 253 387 362 611
-rect 522 527 631 611
+rect 105 387 138 611
+rect 194 387 227 611
+rect 387 527 420 611
 << ndiff >>
-rect 35 180 127 203
-rect 35 146 43 180
-rect 77 146 127 180
-rect 35 112 127 146
-rect 35 78 43 112
-rect 77 78 127 112
-rect 35 55 127 78
-rect 157 180 292 203
-rect 157 146 208 180
-rect 242 146 292 180
-rect 157 112 292 146
-rect 157 78 208 112
-rect 242 78 292 112
-rect 157 55 292 78
-rect 322 180 415 203
-rect 322 146 373 180
-rect 407 146 415 180
-rect 322 112 415 146
-rect 322 78 373 112
-rect 407 78 415 112
-rect 322 55 415 78
-rect 469 114 561 139
-rect 469 80 477 114
-rect 511 80 561 114
-rect 469 55 561 80
-rect 591 114 684 139
-rect 591 80 642 114
-rect 676 80 684 114
-rect 591 55 684 80
+rect 52 180 106 203
+rect 52 146 60 180
+rect 94 146 106 180
+rect 52 112 106 146
+rect 52 78 60 112
+rect 94 78 106 112
+rect 52 55 106 78
+rect 136 180 195 203
+rect 136 146 149 180
+rect 183 146 195 180
+rect 136 112 195 146
+rect 136 78 149 112
+rect 183 78 195 112
+rect 136 55 195 78
+rect 225 180 280 203
+rect 225 146 238 180
+rect 272 146 280 180
+rect 225 112 280 146
+rect 225 78 238 112
+rect 272 78 280 112
+rect 225 55 280 78
+rect 334 114 388 139
+rect 334 80 342 114
+rect 376 80 388 114
+rect 334 55 388 80
+rect 418 114 473 139
+rect 418 80 431 114
+rect 465 80 473 114
+rect 418 55 473 80
 << pdiff >>
-rect 35 584 88 611
-rect 35 550 43 584
-rect 77 550 88 584
-rect 35 516 88 550
-rect 35 482 43 516
-rect 77 482 88 516
-rect 35 448 88 482
-rect 35 414 43 448
-rect 77 414 88 448
-rect 35 387 88 414
-rect 197 584 253 611
-rect 197 550 208 584
-rect 242 550 253 584
-rect 197 516 253 550
-rect 197 482 208 516
-rect 242 482 253 516
-rect 197 448 253 482
-rect 197 414 208 448
-rect 242 414 253 448
-rect 197 387 253 414
-rect 362 584 415 611
-rect 362 550 373 584
-rect 407 550 415 584
-rect 362 516 415 550
-rect 469 586 522 611
-rect 469 552 477 586
-rect 511 552 522 586
-rect 469 527 522 552
-rect 631 586 684 611
-rect 631 552 642 586
-rect 676 552 684 586
-rect 631 527 684 552
-rect 362 482 373 516
-rect 407 482 415 516
-rect 362 448 415 482
-rect 362 414 373 448
-rect 407 414 415 448
-rect 362 387 415 414
+rect 52 584 105 611
+rect 52 550 60 584
+rect 94 550 105 584
+rect 52 516 105 550
+rect 52 482 60 516
+rect 94 482 105 516
+rect 52 448 105 482
+rect 52 414 60 448
+rect 94 414 105 448
+rect 52 387 105 414
+rect 138 584 194 611
+rect 138 550 149 584
+rect 183 550 194 584
+rect 138 516 194 550
+rect 138 482 149 516
+rect 183 482 194 516
+rect 138 448 194 482
+rect 138 414 149 448
+rect 183 414 194 448
+rect 138 387 194 414
+rect 227 584 280 611
+rect 227 550 238 584
+rect 272 550 280 584
+rect 227 516 280 550
+rect 334 586 387 611
+rect 334 552 342 586
+rect 376 552 387 586
+rect 334 527 387 552
+rect 420 586 473 611
+rect 420 552 431 586
+rect 465 552 473 586
+rect 420 527 473 552
+rect 227 482 238 516
+rect 272 482 280 516
+rect 227 448 280 482
+rect 227 414 238 448
+rect 272 414 280 448
+rect 227 387 280 414
 << ndiffc >>
-rect 43 146 77 180
-rect 43 78 77 112
-rect 208 146 242 180
-rect 208 78 242 112
-rect 373 146 407 180
-rect 373 78 407 112
-rect 477 80 511 114
-rect 642 80 676 114
+rect 60 146 94 180
+rect 60 78 94 112
+rect 149 146 183 180
+rect 149 78 183 112
+rect 238 146 272 180
+rect 238 78 272 112
+rect 342 80 376 114
+rect 431 80 465 114
 << pdiffc >>
-rect 43 550 77 584
-rect 43 482 77 516
-rect 43 414 77 448
-rect 208 550 242 584
-rect 208 482 242 516
-rect 208 414 242 448
-rect 373 550 407 584
-rect 477 552 511 586
-rect 642 552 676 586
-rect 373 482 407 516
-rect 373 414 407 448
+rect 60 550 94 584
+rect 60 482 94 516
+rect 60 414 94 448
+rect 149 550 183 584
+rect 149 482 183 516
+rect 149 414 183 448
+rect 238 550 272 584
+rect 342 552 376 586
+rect 431 552 465 586
+rect 238 482 272 516
+rect 238 414 272 448
 << poly >>
-rect 88 611 197 637
-rect 253 611 362 637
-rect 522 611 631 637
-rect 88 340 197 387
-rect 253 340 362 387
-rect 88 330 362 340
-rect 88 296 208 330
-rect 242 296 362 330
-rect 522 330 631 527
-rect 522 313 560 330
-rect 88 286 362 296
-rect 550 296 560 313
-rect 594 313 631 330
-rect 594 296 604 313
-rect 127 203 157 286
-rect 292 203 322 286
-rect 550 280 604 296
-rect 561 139 591 280
-rect 127 29 157 55
-rect 292 29 322 55
-rect 561 29 591 55
+rect 105 611 138 637
+rect 194 611 227 637
+rect 387 611 420 637
+rect 105 340 138 387
+rect 194 340 227 387
+rect 387 346 420 527
+rect 105 330 227 340
+rect 105 296 149 330
+rect 183 296 227 330
+rect 105 286 227 296
+rect 377 330 431 346
+rect 377 296 387 330
+rect 421 296 431 330
+rect 106 203 136 286
+rect 195 203 225 286
+rect 377 280 431 296
+rect 388 139 418 280
+rect 106 29 136 55
+rect 195 29 225 55
+rect 388 29 418 55
 << polycont >>
-rect 208 296 242 330
-rect 560 296 594 330
+rect 149 296 183 330
+rect 387 296 421 330
 << locali >>
 rect 0 649 31 683
 rect 65 649 127 683
@@ -138,56 +137,52 @@ rect 161 649 223 683
 rect 257 649 319 683
 rect 353 649 415 683
 rect 449 649 511 683
-rect 545 649 607 683
-rect 641 649 703 683
-rect 737 649 768 683
-rect 43 584 77 649
-rect 43 516 77 550
-rect 43 448 77 482
-rect 43 398 77 414
-rect 208 584 242 600
-rect 208 516 242 538
-rect 208 448 242 482
-rect 208 398 242 414
-rect 373 584 407 600
-rect 373 516 407 550
-rect 477 586 511 602
-rect 477 536 511 538
-rect 642 586 744 602
-rect 676 568 744 586
-rect 642 536 676 552
-rect 373 448 407 482
-rect 43 330 339 350
-rect 43 296 208 330
-rect 242 296 339 330
-rect 43 280 339 296
-rect 373 346 407 414
-rect 373 330 594 346
-rect 373 296 560 330
-rect 373 280 594 296
-rect 43 180 77 196
-rect 43 112 77 146
-rect 43 17 77 78
-rect 208 180 242 196
-rect 208 128 242 146
-rect 208 62 242 78
-rect 373 180 407 280
-rect 373 112 407 146
-rect 373 62 407 78
-rect 477 128 511 130
-rect 477 64 511 80
-rect 642 128 676 130
-rect 642 64 676 80
-rect 710 17 744 568
+rect 545 649 576 683
+rect 60 584 94 649
+rect 60 516 94 550
+rect 60 448 94 482
+rect 60 398 94 414
+rect 149 584 183 600
+rect 149 516 183 538
+rect 149 448 183 482
+rect 149 398 183 414
+rect 238 584 272 600
+rect 238 516 272 550
+rect 342 586 376 602
+rect 342 536 376 538
+rect 431 586 533 602
+rect 465 568 533 586
+rect 431 536 465 552
+rect 238 448 272 482
+rect 60 330 204 350
+rect 60 296 149 330
+rect 183 296 204 330
+rect 60 280 204 296
+rect 238 346 272 414
+rect 238 330 421 346
+rect 238 296 387 330
+rect 238 280 421 296
+rect 60 180 94 196
+rect 60 112 94 146
+rect 60 17 94 78
+rect 149 180 183 196
+rect 149 128 183 146
+rect 149 62 183 78
+rect 238 180 272 280
+rect 238 112 272 146
+rect 238 62 272 78
+rect 342 128 376 130
+rect 342 64 376 80
+rect 431 128 465 130
+rect 431 64 465 80
+rect 499 17 533 568
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
 rect 257 -17 319 17
 rect 353 -17 415 17
 rect 449 -17 511 17
-rect 545 -17 607 17
-rect 641 -17 703 17
-rect 737 -17 768 17
+rect 545 -17 576 17
 << viali >>
 rect 31 649 65 683
 rect 127 649 161 683
@@ -195,86 +190,78 @@ rect 223 649 257 683
 rect 319 649 353 683
 rect 415 649 449 683
 rect 511 649 545 683
-rect 607 649 641 683
-rect 703 649 737 683
-rect 208 550 242 572
-rect 208 538 242 550
-rect 477 552 511 572
-rect 477 538 511 552
-rect 208 112 242 128
-rect 208 94 242 112
-rect 477 114 511 128
-rect 477 94 511 114
-rect 642 114 676 128
-rect 642 94 676 114
+rect 149 550 183 572
+rect 149 538 183 550
+rect 342 552 376 572
+rect 342 538 376 552
+rect 149 112 183 128
+rect 149 94 183 112
+rect 342 114 376 128
+rect 342 94 376 114
+rect 431 114 465 128
+rect 431 94 465 114
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
 rect 319 -17 353 17
 rect 415 -17 449 17
 rect 511 -17 545 17
-rect 607 -17 641 17
-rect 703 -17 737 17
 << metal1 >>
-rect 0 683 768 715
+rect 0 683 576 715
 rect 0 649 31 683
 rect 65 649 127 683
 rect 161 649 223 683
 rect 257 649 319 683
 rect 353 649 415 683
 rect 449 649 511 683
-rect 545 649 607 683
-rect 641 649 703 683
-rect 737 649 768 683
-rect 0 617 768 649
-rect 202 578 248 584
-rect 471 578 517 584
-rect 196 572 523 578
-rect 196 538 208 572
-rect 242 538 477 572
-rect 511 538 523 572
-rect 196 532 523 538
-rect 202 526 248 532
-rect 471 526 517 532
-rect 202 134 248 140
-rect 471 134 517 140
-rect 196 128 523 134
-rect 196 94 208 128
-rect 242 94 477 128
-rect 511 94 523 128
-rect 196 88 523 94
-rect 636 128 682 617
-rect 636 94 642 128
-rect 676 94 682 128
-rect 202 82 248 88
-rect 471 82 517 88
-rect 636 82 682 94
-rect 0 17 768 49
+rect 545 649 576 683
+rect 0 617 576 649
+rect 143 578 189 584
+rect 336 578 382 584
+rect 137 572 388 578
+rect 137 538 149 572
+rect 183 538 342 572
+rect 376 538 388 572
+rect 137 532 388 538
+rect 143 526 189 532
+rect 336 526 382 532
+rect 143 134 189 140
+rect 336 134 382 140
+rect 137 128 388 134
+rect 137 94 149 128
+rect 183 94 342 128
+rect 376 94 388 128
+rect 137 88 388 94
+rect 425 128 471 617
+rect 425 94 431 128
+rect 465 94 471 128
+rect 143 82 189 88
+rect 336 82 382 88
+rect 425 82 471 94
+rect 0 17 576 49
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
 rect 257 -17 319 17
 rect 353 -17 415 17
 rect 449 -17 511 17
-rect 545 -17 607 17
-rect 641 -17 703 17
-rect 737 -17 768 17
-rect 0 -49 768 -17
+rect 545 -17 576 17
+rect 0 -49 576 -17
 << labels >>
-flabel locali 43 280 339 350 0 FreeSans 160 0 0 0 A
+flabel locali 60 280 204 350 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel locali 373 280 407 350 0 FreeSans 160 0 0 0 Y
+flabel locali 238 280 272 350 0 FreeSans 160 0 0 0 Y
 port 2 nsew signal output
-flabel metal1 0 -49 768 49 0 FreeSans 160 0 0 0 VGND
+flabel metal1 0 -49 576 49 0 FreeSans 160 0 0 0 VGND
 port 3 nsew ground bidirectional
-flabel metal1 0 617 768 715 0 FreeSans 160 0 0 0 VPWR
+flabel metal1 0 617 576 715 0 FreeSans 160 0 0 0 VPWR
 port 6 nsew power bidirectional
 flabel pwell 31 -17 65 17 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel nwell 31 649 65 683 0 FreeSans 160 0 0 0 VPB
 port 5 nsew power bidirectional
 << properties >>
-string FIXED_BBOX 0 0 768 666
+string FIXED_BBOX 0 0 576 666
 string LEFclass CORE
 string LEFsite unit
 string LEFsymmetry X Y

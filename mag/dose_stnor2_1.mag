@@ -5,183 +5,178 @@ timestamp 0
 << checkpaint >>
 rect -1260 -1260 1261 1261
 << nwell >>
-rect -38 332 1190 704
+rect -38 332 998 704
 << pwell >>
 rect 31 -17 65 17
 << nmos >>
-rect 153 55 183 203
-rect 318 55 348 203
-rect 483 55 513 203
-rect 648 55 678 203
-rect 917 55 947 139
+rect 108 55 138 203
+rect 245 55 275 203
+rect 382 55 412 203
+rect 519 55 549 203
+rect 760 55 790 139
 << pmos >>
-rect 114 387 223 611
-rect 279 387 388 611
-rect 444 387 553 611
-rect 609 387 718 611
-rect 878 527 987 611
+rect 107 387 140 611
+rect 244 387 277 611
+rect 381 387 414 611
+rect 518 387 551 611
+rect 759 527 792 611
 << ndiff >>
-rect 61 180 153 203
-rect 61 146 69 180
-rect 103 146 153 180
-rect 61 112 153 146
-rect 61 78 69 112
-rect 103 78 153 112
-rect 61 55 153 78
-rect 183 180 318 203
-rect 183 146 234 180
-rect 268 146 318 180
-rect 183 112 318 146
-rect 183 78 234 112
-rect 268 78 318 112
-rect 183 55 318 78
-rect 348 180 483 203
-rect 348 146 399 180
-rect 433 146 483 180
-rect 348 112 483 146
-rect 348 78 399 112
-rect 433 78 483 112
-rect 348 55 483 78
-rect 513 180 648 203
-rect 513 146 564 180
-rect 598 146 648 180
-rect 513 112 648 146
-rect 513 78 564 112
-rect 598 78 648 112
-rect 513 55 648 78
-rect 678 180 771 203
-rect 678 146 729 180
-rect 763 146 771 180
-rect 678 112 771 146
-rect 678 78 729 112
-rect 763 78 771 112
-rect 678 55 771 78
-rect 825 114 917 139
-rect 825 80 833 114
-rect 867 80 917 114
-rect 825 55 917 80
-rect 947 114 1040 139
-rect 947 80 998 114
-rect 1032 80 1040 114
-rect 947 55 1040 80
+rect 30 180 108 203
+rect 30 146 38 180
+rect 72 146 108 180
+rect 30 112 108 146
+rect 30 78 38 112
+rect 72 78 108 112
+rect 30 55 108 78
+rect 138 180 245 203
+rect 138 146 175 180
+rect 209 146 245 180
+rect 138 112 245 146
+rect 138 78 175 112
+rect 209 78 245 112
+rect 138 55 245 78
+rect 275 180 382 203
+rect 275 146 312 180
+rect 346 146 382 180
+rect 275 112 382 146
+rect 275 78 312 112
+rect 346 78 382 112
+rect 275 55 382 78
+rect 412 180 519 203
+rect 412 146 449 180
+rect 483 146 519 180
+rect 412 112 519 146
+rect 412 78 449 112
+rect 483 78 519 112
+rect 412 55 519 78
+rect 549 180 628 203
+rect 549 146 586 180
+rect 620 146 628 180
+rect 549 112 628 146
+rect 549 78 586 112
+rect 620 78 628 112
+rect 549 55 628 78
+rect 682 114 760 139
+rect 682 80 690 114
+rect 724 80 760 114
+rect 682 55 760 80
+rect 790 114 881 139
+rect 790 80 839 114
+rect 873 80 881 114
+rect 790 55 881 80
 << pdiff >>
-rect 61 584 114 611
-rect 61 550 69 584
-rect 103 550 114 584
-rect 61 516 114 550
-rect 61 482 69 516
-rect 103 482 114 516
-rect 61 448 114 482
-rect 61 414 69 448
-rect 103 414 114 448
-rect 61 387 114 414
-rect 223 387 279 611
-rect 388 584 444 611
-rect 388 550 399 584
-rect 433 550 444 584
-rect 388 516 444 550
-rect 388 482 399 516
-rect 433 482 444 516
-rect 388 448 444 482
-rect 388 414 399 448
-rect 433 414 444 448
-rect 388 387 444 414
-rect 553 387 609 611
-rect 718 584 771 611
-rect 718 550 729 584
-rect 763 550 771 584
-rect 718 516 771 550
-rect 825 586 878 611
-rect 825 552 833 586
-rect 867 552 878 586
-rect 825 527 878 552
-rect 987 586 1040 611
-rect 987 552 998 586
-rect 1032 552 1040 586
-rect 987 527 1040 552
-rect 718 482 729 516
-rect 763 482 771 516
-rect 718 448 771 482
-rect 718 414 729 448
-rect 763 414 771 448
-rect 718 387 771 414
+rect 30 584 107 611
+rect 30 550 38 584
+rect 72 550 107 584
+rect 30 516 107 550
+rect 30 482 38 516
+rect 72 482 107 516
+rect 30 448 107 482
+rect 30 414 38 448
+rect 72 414 107 448
+rect 30 387 107 414
+rect 140 387 244 611
+rect 277 584 381 611
+rect 277 550 312 584
+rect 346 550 381 584
+rect 277 516 381 550
+rect 277 482 312 516
+rect 346 482 381 516
+rect 277 448 381 482
+rect 277 414 312 448
+rect 346 414 381 448
+rect 277 387 381 414
+rect 414 387 518 611
+rect 551 584 628 611
+rect 551 550 586 584
+rect 620 550 628 584
+rect 551 516 628 550
+rect 682 586 759 611
+rect 682 552 690 586
+rect 724 552 759 586
+rect 682 527 759 552
+rect 792 586 881 611
+rect 792 552 839 586
+rect 873 552 881 586
+rect 792 527 881 552
+rect 551 482 586 516
+rect 620 482 628 516
+rect 551 448 628 482
+rect 551 414 586 448
+rect 620 414 628 448
+rect 551 387 628 414
 << ndiffc >>
-rect 69 146 103 180
-rect 69 78 103 112
-rect 234 146 268 180
-rect 234 78 268 112
-rect 399 146 433 180
-rect 399 78 433 112
-rect 564 146 598 180
-rect 564 78 598 112
-rect 729 146 763 180
-rect 729 78 763 112
-rect 833 80 867 114
-rect 998 80 1032 114
+rect 38 146 72 180
+rect 38 78 72 112
+rect 175 146 209 180
+rect 175 78 209 112
+rect 312 146 346 180
+rect 312 78 346 112
+rect 449 146 483 180
+rect 449 78 483 112
+rect 586 146 620 180
+rect 586 78 620 112
+rect 690 80 724 114
+rect 839 80 873 114
 << pdiffc >>
-rect 69 550 103 584
-rect 69 482 103 516
-rect 69 414 103 448
-rect 399 550 433 584
-rect 399 482 433 516
-rect 399 414 433 448
-rect 729 550 763 584
-rect 833 552 867 586
-rect 998 552 1032 586
-rect 729 482 763 516
-rect 729 414 763 448
+rect 38 550 72 584
+rect 38 482 72 516
+rect 38 414 72 448
+rect 312 550 346 584
+rect 312 482 346 516
+rect 312 414 346 448
+rect 586 550 620 584
+rect 690 552 724 586
+rect 839 552 873 586
+rect 586 482 620 516
+rect 586 414 620 448
 << poly >>
-rect 114 611 223 637
-rect 279 611 388 637
-rect 444 611 553 637
-rect 609 611 718 637
-rect 878 611 987 637
-rect 114 330 223 387
-rect 114 313 152 330
-rect 142 296 152 313
-rect 186 313 223 330
-rect 279 330 388 387
-rect 279 313 317 330
-rect 186 296 196 313
-rect 142 280 196 296
-rect 307 296 317 313
-rect 351 313 388 330
-rect 444 330 553 387
-rect 444 313 481 330
-rect 351 296 361 313
-rect 307 280 361 296
-rect 471 296 481 313
-rect 515 313 553 330
-rect 609 330 718 387
-rect 609 313 647 330
-rect 515 296 525 313
-rect 471 280 525 296
-rect 637 296 647 313
-rect 681 313 718 330
-rect 878 330 987 527
-rect 878 313 915 330
-rect 681 296 691 313
-rect 637 280 691 296
-rect 905 296 915 313
-rect 949 313 987 330
-rect 949 296 959 313
-rect 905 280 959 296
-rect 153 203 183 280
-rect 318 203 348 280
-rect 483 203 513 280
-rect 648 203 678 280
-rect 917 139 947 280
-rect 153 29 183 55
-rect 318 29 348 55
-rect 483 29 513 55
-rect 648 29 678 55
-rect 917 29 947 55
+rect 107 611 140 637
+rect 244 611 277 637
+rect 381 611 414 637
+rect 518 611 551 637
+rect 759 611 792 637
+rect 107 346 140 387
+rect 244 346 277 387
+rect 381 346 414 387
+rect 518 346 551 387
+rect 759 346 792 527
+rect 97 330 151 346
+rect 97 296 107 330
+rect 141 296 151 330
+rect 97 280 151 296
+rect 234 330 288 346
+rect 234 296 244 330
+rect 278 296 288 330
+rect 234 280 288 296
+rect 371 330 425 346
+rect 371 296 381 330
+rect 415 296 425 330
+rect 371 280 425 296
+rect 508 330 562 346
+rect 508 296 518 330
+rect 552 296 562 330
+rect 508 280 562 296
+rect 749 330 803 346
+rect 749 296 759 330
+rect 793 296 803 330
+rect 749 280 803 296
+rect 108 203 138 280
+rect 245 203 275 280
+rect 382 203 412 280
+rect 519 203 549 280
+rect 760 139 790 280
+rect 108 29 138 55
+rect 245 29 275 55
+rect 382 29 412 55
+rect 519 29 549 55
+rect 760 29 790 55
 << polycont >>
-rect 152 296 186 330
-rect 317 296 351 330
-rect 481 296 515 330
-rect 647 296 681 330
-rect 915 296 949 330
+rect 107 296 141 330
+rect 244 296 278 330
+rect 381 296 415 330
+rect 518 296 552 330
+rect 759 296 793 330
 << locali >>
 rect 0 649 31 683
 rect 65 649 127 683
@@ -193,55 +188,53 @@ rect 545 649 607 683
 rect 641 649 703 683
 rect 737 649 799 683
 rect 833 649 895 683
-rect 929 649 991 683
-rect 1025 649 1087 683
-rect 1121 649 1152 683
-rect 69 584 103 649
-rect 69 516 103 550
-rect 69 448 103 482
-rect 399 584 433 600
-rect 399 516 433 538
-rect 399 448 433 482
-rect 69 398 103 414
-rect 729 584 763 600
-rect 729 516 763 550
-rect 833 586 867 602
-rect 833 536 867 538
-rect 998 586 1100 602
-rect 1032 568 1100 586
-rect 998 536 1032 552
-rect 729 448 763 482
-rect 399 398 433 414
-rect 152 330 186 346
-rect 152 276 186 296
-rect 317 330 351 390
-rect 317 280 351 296
-rect 69 180 103 196
-rect 69 112 103 146
-rect 69 17 103 78
-rect 234 180 268 196
-rect 234 128 268 146
-rect 234 62 268 78
-rect 399 180 433 316
-rect 481 330 515 346
-rect 481 276 515 296
-rect 647 330 681 390
-rect 729 350 763 414
-rect 647 280 681 296
-rect 915 280 949 296
-rect 399 112 433 146
-rect 399 62 433 78
-rect 564 180 598 196
-rect 564 128 598 146
-rect 564 62 598 78
-rect 729 180 763 196
-rect 729 112 763 146
-rect 729 17 763 78
-rect 833 128 867 130
-rect 833 64 867 80
-rect 998 128 1032 130
-rect 998 64 1032 80
-rect 1066 17 1100 568
+rect 929 649 960 683
+rect 38 584 72 649
+rect 38 516 72 550
+rect 38 448 72 482
+rect 312 584 346 600
+rect 312 516 346 538
+rect 312 448 346 482
+rect 38 398 72 414
+rect 586 584 620 600
+rect 586 516 620 550
+rect 690 586 724 602
+rect 690 536 724 538
+rect 839 586 941 602
+rect 873 568 941 586
+rect 839 536 873 552
+rect 586 448 620 482
+rect 312 398 346 414
+rect 107 330 141 346
+rect 107 276 141 296
+rect 244 330 278 390
+rect 244 280 278 296
+rect 38 180 72 196
+rect 38 112 72 146
+rect 38 17 72 78
+rect 175 180 209 196
+rect 175 128 209 146
+rect 175 62 209 78
+rect 312 180 346 316
+rect 381 330 415 346
+rect 381 276 415 296
+rect 518 330 552 390
+rect 586 350 620 414
+rect 518 280 552 296
+rect 759 280 793 296
+rect 312 112 346 146
+rect 312 62 346 78
+rect 449 180 483 196
+rect 449 128 483 146
+rect 449 62 483 78
+rect 586 180 620 196
+rect 586 112 620 146
+rect 586 17 620 78
+rect 690 128 724 130
+rect 690 64 724 80
+rect 839 128 873 130
+rect 839 64 873 80
+rect 907 17 941 568
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -252,9 +245,7 @@ rect 545 -17 607 17
 rect 641 -17 703 17
 rect 737 -17 799 17
 rect 833 -17 895 17
-rect 929 -17 991 17
-rect 1025 -17 1087 17
-rect 1121 -17 1152 17
+rect 929 -17 960 17
 << viali >>
 rect 31 649 65 683
 rect 127 649 161 683
@@ -266,28 +257,26 @@ rect 607 649 641 683
 rect 703 649 737 683
 rect 799 649 833 683
 rect 895 649 929 683
-rect 991 649 1025 683
-rect 1087 649 1121 683
-rect 399 550 433 572
-rect 399 538 433 550
-rect 317 390 351 424
-rect 833 552 867 572
-rect 833 538 867 552
-rect 647 390 681 424
-rect 399 316 433 350
-rect 152 242 186 276
-rect 234 112 268 128
-rect 234 94 268 112
-rect 729 316 763 350
-rect 915 330 949 350
-rect 915 316 949 330
-rect 481 242 515 276
-rect 564 112 598 128
-rect 564 94 598 112
-rect 833 114 867 128
-rect 833 94 867 114
-rect 998 114 1032 128
-rect 998 94 1032 114
+rect 312 550 346 572
+rect 312 538 346 550
+rect 244 390 278 424
+rect 690 552 724 572
+rect 690 538 724 552
+rect 518 390 552 424
+rect 312 316 346 350
+rect 107 242 141 276
+rect 175 112 209 128
+rect 175 94 209 112
+rect 586 316 620 350
+rect 759 330 793 350
+rect 759 316 793 330
+rect 381 242 415 276
+rect 449 112 483 128
+rect 449 94 483 112
+rect 690 114 724 128
+rect 690 94 724 114
+rect 839 114 873 128
+rect 839 94 873 114
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -298,10 +287,8 @@ rect 607 -17 641 17
 rect 703 -17 737 17
 rect 799 -17 833 17
 rect 895 -17 929 17
-rect 991 -17 1025 17
-rect 1087 -17 1121 17
 << metal1 >>
-rect 0 683 1152 715
+rect 0 683 960 715
 rect 0 649 31 683
 rect 65 649 127 683
 rect 161 649 223 683
@@ -312,42 +299,40 @@ rect 545 649 607 683
 rect 641 649 703 683
 rect 737 649 799 683
 rect 833 649 895 683
-rect 929 649 991 683
-rect 1025 649 1087 683
-rect 1121 649 1152 683
-rect 0 617 1152 649
-rect 387 572 879 578
-rect 387 538 399 572
-rect 433 538 833 572
-rect 867 538 879 572
-rect 387 532 879 538
-rect 305 424 693 430
-rect 305 390 317 424
-rect 351 390 647 424
-rect 681 390 693 424
-rect 305 384 693 390
-rect 387 350 961 356
-rect 387 316 399 350
-rect 433 316 729 350
-rect 763 316 915 350
-rect 949 316 961 350
-rect 387 310 961 316
-rect 140 276 527 282
-rect 140 242 152 276
-rect 186 242 481 276
-rect 515 242 527 276
-rect 140 236 527 242
-rect 222 128 879 134
-rect 222 94 234 128
-rect 268 94 564 128
-rect 598 94 833 128
-rect 867 94 879 128
-rect 222 88 879 94
-rect 992 128 1038 617
-rect 992 94 998 128
-rect 1032 94 1038 128
-rect 992 82 1038 94
-rect 0 17 1152 49
+rect 929 649 960 683
+rect 0 617 960 649
+rect 300 572 736 578
+rect 300 538 312 572
+rect 346 538 690 572
+rect 724 538 736 572
+rect 300 532 736 538
+rect 232 424 564 430
+rect 232 390 244 424
+rect 278 390 518 424
+rect 552 390 564 424
+rect 232 384 564 390
+rect 300 350 805 356
+rect 300 316 312 350
+rect 346 316 586 350
+rect 620 316 759 350
+rect 793 316 805 350
+rect 300 310 805 316
+rect 95 276 427 282
+rect 95 242 107 276
+rect 141 242 381 276
+rect 415 242 427 276
+rect 95 236 427 242
+rect 163 128 736 134
+rect 163 94 175 128
+rect 209 94 449 128
+rect 483 94 690 128
+rect 724 94 736 128
+rect 163 88 736 94
+rect 833 128 879 617
+rect 833 94 839 128
+rect 873 94 879 128
+rect 833 82 879 94
+rect 0 17 960 49
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -358,27 +343,25 @@ rect 545 -17 607 17
 rect 641 -17 703 17
 rect 737 -17 799 17
 rect 833 -17 895 17
-rect 929 -17 991 17
-rect 1025 -17 1087 17
-rect 1121 -17 1152 17
-rect 0 -49 1152 -17
+rect 929 -17 960 17
+rect 0 -49 960 -17
 << labels >>
-flabel locali 152 242 186 346 0 FreeSans 160 0 0 0 A
+flabel locali 107 242 141 346 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel locali 317 280 351 424 0 FreeSans 160 0 0 0 B
+flabel locali 244 280 278 424 0 FreeSans 160 0 0 0 B
 port 2 nsew signal input
-flabel locali 399 62 433 350 0 FreeSans 160 0 0 0 Y
+flabel locali 312 62 346 350 0 FreeSans 160 0 0 0 Y
 port 3 nsew signal output
-flabel metal1 0 -49 1152 49 0 FreeSans 160 0 0 0 VGND
+flabel metal1 0 -49 960 49 0 FreeSans 160 0 0 0 VGND
 port 4 nsew ground bidirectional
-flabel metal1 0 617 1152 715 0 FreeSans 160 0 0 0 VPWR
+flabel metal1 0 617 960 715 0 FreeSans 160 0 0 0 VPWR
 port 7 nsew power bidirectional
 flabel pwell 31 -17 65 17 0 FreeSans 160 0 0 0 VNB
 port 5 nsew ground bidirectional
 flabel nwell 31 649 65 683 0 FreeSans 160 0 0 0 VPB
 port 6 nsew power bidirectional
 << properties >>
-string FIXED_BBOX 0 0 1152 666
+string FIXED_BBOX 0 0 960 666
 string LEFclass CORE
 string LEFsite unit
 string LEFsymmetry X Y

@@ -113,33 +113,33 @@ test layout-tracks {seven met1 tracks lie clear of both rails} -body {
     lmap track [dose::plan_tracks] {format %.3f $track}
 } -result {0.555 0.925 1.295 1.665 2.035 2.405 2.775}
 
-test layout-plan-nand2 {dose_stnand2_1 is drawn 12 sites wide} -body {
+test layout-plan-nand2 {dose_stnand2_1 is drawn 10 sites wide} -body {
     plan_of dose_stnand2_1
-} -result 5.76
+} -result 4.8
 
 test layout-plan-contacts {dose_stnand2_1 has 5 poly contacts and a licon row under every contacted node} -body {
     plan_of dose_stnand2_1
     list [count pc] [expr {[count pdc] > 0}] [expr {[count ndc] > 0}]
 } -result {5 1 1}
 
-test layout-plan-maj3 {dose_maj3_1 is drawn 27 sites wide} -body {
+test layout-plan-maj3 {dose_maj3_1 is drawn 22 sites wide} -body {
     plan_of dose_maj3_1
-} -result 12.96
+} -result 10.56
 
 # the site count of the table is a hard limit
-test layout-sites-at {a table of exactly the drawn 12 sites is drawn} -body {
+test layout-sites-at {a table of exactly the drawn 10 sites is drawn} -body {
     source [file join $root layout dose_stnand2_1.tcl]
     set cell [table dose_stnand2_1]
-    dict set cell sites 12
+    dict set cell sites 10
     dose_stnand2_1 $cell
-} -result 5.76
+} -result 4.8
 
 test layout-sites-past {a cell that needs one site more than its table is refused} -body {
     source [file join $root layout dose_stnand2_1.tcl]
     set cell [table dose_stnand2_1]
-    dict set cell sites 11
+    dict set cell sites 9
     dose_stnand2_1 $cell
-} -returnCodes error -result {dose_stnand2_1: the drawn cell needs 12 sites (5.415 um), more than the 11 sites of its table}
+} -returnCodes error -result {dose_stnand2_1: the drawn cell needs 10 sites (4.775 um), more than the 9 sites of its table}
 
 test layout-sites-wider {a wider device that grows the cell past its sites is refused} -body {
     source [file join $root layout dose_stnand2_1.tcl]
@@ -153,7 +153,14 @@ test layout-sites-wider {a wider device that grows the cell past its sites is re
     }
     dict set cell devices $devices
     dose_stnand2_1 $cell
-} -returnCodes error -match glob -result {dose_stnand2_1: the drawn cell needs 13 sites (*um), more than the 12 sites of its table}
+} -returnCodes error -match glob -result {dose_stnand2_1: the drawn cell needs 12 sites (*um), more than the 10 sites of its table}
+
+test layout-sites-stinv {dose_stinv_1, drawn by its own procedure, is refused one site short} -body {
+    source [file join $root layout dose_stinv_1.tcl]
+    set cell [table dose_stinv_1]
+    dict set cell sites 5
+    dose_stinv_1 $cell
+} -returnCodes error -result {dose_stinv_1: the drawn cell needs 6 sites (2.625 um), more than the 5 sites of its table}
 
 # plans that do not fit their table
 proc nand2_plan {columns} {
@@ -212,14 +219,48 @@ test layout-plan-track-count {eight nets that all overlap find no eighth track} 
 } -returnCodes error -result {dose_case_1: no free met1 track for net H}
 
 # the latch: split gates, and nets on two straps
-test layout-plan-latch {dose_dlxtp_st_1 is drawn 21 sites wide} -body {
+test layout-plan-latch {dose_dlxtp_st_1 is drawn 18 sites wide} -body {
     plan_of dose_dlxtp_st_1
-} -result 10.08
+} -result 8.64
 
 test layout-plan-latch-contacts {dose_dlxtp_st_1 has 12 poly contacts: 8 gates and 2 split gates} -body {
     plan_of dose_dlxtp_st_1
     count pc
 } -result 12
+
+# Find the closest pair of separate shapes on one layer, in um
+proc closest {layer} {
+    set shapes {}
+    foreach {painted box} $::stub::painted {
+        if {$painted eq $layer} {
+            lappend shapes [lmap value $box {expr {$value * $dose::grid}}]
+        }
+    }
+    set closest 1e9
+    foreach first $shapes {
+        lassign $first a0 b0 a1 b1
+        foreach second $shapes {
+            lassign $second c0 d0 c1 d1
+            set dx [expr {max($c0 - $a1, $a0 - $c1)}]
+            set dy [expr {max($d0 - $b1, $b0 - $d1)}]
+            if {$dx <= 1e-9 && $dy <= 1e-9} {
+                continue
+            }
+            set gap [expr {$dx > 0 && $dy > 0 ? hypot($dx, $dy) : max($dx, $dy)}]
+            set closest [expr {min($closest, $gap)}]
+        }
+    }
+    format %.3f $closest
+}
+
+test layout-plan-spacing {short gates keep li.3, poly.2 and met1.2 in every column plan} -body {
+    lmap cell {dose_stnand2_1 dose_stnor2_1 dose_maj3_1 dose_dlxtp_st_1} {
+        plan_of $cell
+        lmap {layer space} {locali li1_space poly poly_space metal1 met1_space} {
+            expr {[closest $layer] >= [dose::r $space]}
+        }
+    }
+} -result {{1 1 1} {1 1 1} {1 1 1} {1 1 1}}
 
 test layout-split-rows {a split gate at n 0.64 um and p 1.0 um puts its contacts at 1.19 and 1.735 um} -body {
     lmap y [dose::split_rows dose_case_1 3 0.64 1.0] {format %.3f $y}
@@ -249,10 +290,10 @@ test layout-split-no-hub {crossed split gates on nets with no node column find n
     split_plan {{node Y Y} {gate {A B} XP0 XN0} {node VPWR VGND} {gate {B A} XP1 XN1} {node Y Y}}
 } -returnCodes error -result {dose_case_1: no free met1 track for net A}
 
-test layout-split-reach {a split gate at L = 0.15 um keeps its contacts clear of the node columns} -body {
+test layout-split-reach {a gate keeps its centre and its poly contacts clear of the node columns} -body {
     lmap reach [list [dose::Reach 1 0.15] [dose::Reach 1 0.15 1] [dose::Reach 0 0.15] [dose::Reach 0 0.15 1] [dose::Reach 1 0.545 1]] {
-        format %.4f $reach
+        lmap value $reach {format %.4f $value}
     }
-} -result {0.2150 0.3400 0.1800 0.2750 0.4125}
+} -result {{0.2150 0.3400} {0.2150 0.3400} {0.1800 0.2400} {0.1800 0.2750} {0.4125 0.3400}}
 
 cleanupTests

@@ -37,7 +37,7 @@ test table-outputs {outputs are the function pins, then the latch pins} -body {
 test table-load-sites {a table gives its site count, and one without it gives none} -body {
     list [dict get [dose::table::load [file join $root cells dose_stinv_1.tcl]] sites] \
         [dict get [dose::table::load [case widths]] sites]
-} -result {8 {}}
+} -result {6 {}}
 
 test table-load-file {the dict names the normalised table file} -body {
     dict get [dose::table::load [case widths]] file

@@ -107,8 +107,7 @@ test thresholds-stinv {dose_stinv_1 switches up above where it switches down} -b
         [expr {[dict get $dc hysteresis_mv] > 0}]
 } -result {0 {falling_v hysteresis_mv rising_v} 1 1}
 
-# At the lsweep lengths the pfet's |Vth| is near 0.9 V, so low supplies lose
-# the loop. Each case below fails and is a listed miss.
+# low supplies, where a long pfet once lost the loop
 foreach vdd {0.2 0.4} {
     test thresholds-stinv-$vdd "dose_stinv_1 switches with hysteresis at $vdd V" -body {
         lassign [dose -cell dose_stinv_1 -corner tt -temp 27 -vdd $vdd] status output

@@ -25,7 +25,7 @@ Run every command from the repository root.
 | `make test` | runs the test suites and the whole sign-off |
 | `tclsh tests/all.tcl` | runs the tcltest suites alone |
 | `make rules` | rewrites `layout/rules.tcl` from the hs LEF and GDS |
-| `tclsh dose.tcl lsweep -dev nfet_01v8 -corner tt -temp 27` | prints mean and sigma of Vth against L and the length that balances the failure margins (doc/lsweep.md) |
+| `tclsh dose.tcl lsweep -dev nfet_01v8 -corner tt -temp 27` | prints mean and sigma of Vth against L for both devices, each device's own balanced length and the gate's pair of lengths (doc/lsweep.md) |
 | `tclsh dose.tcl thresholds -cell dose_stinv_1 -vdd 0.4` | prints the DC switching thresholds, up and down, of a single-input cell's schematic |
 
 `tclsh dose.tcl -help` lists the commands, and `tclsh dose.tcl COMMAND -help` the options of one. A bad argument or a failed simulation exits with status 2. Each ngspice process runs on one thread in its own folder under `build/`, and as many run at once as `nproc` gives, or `DOSE_WORKERS` if you set it.
@@ -38,7 +38,7 @@ dose_stinv_1 has its own drawing code. Every later cell is a column plan, which 
 
     {node VPWR VGND} {gate A XP0A XN0A} {node pfb n0} {gate B XP1B XN0B} ...
 
-- **Series stack.** A run of gates whose nodes between them are used nowhere else. Those nodes are left as bare diffusion, and gates beside a bare node sit at poly spacing.
+- **Series stack.** A run of gates whose nodes between them are used nowhere else. Those nodes are left as bare diffusion, and gates beside a bare node sit as close as poly spacing allows, both between the gates and between their poly contacts.
 - **Shared diffusion.** A node column between two gates. The two devices must have equal widths there.
 - **Feedback device.** A gate column whose outer node is VGND in the p band and VPWR in the n band. It must be the last column. VGND then reaches its rail on an li1 strip along the right edge, and VPWR reaches its rail on a met1 riser.
 - **Split gate.** A gate column whose net is a pair, `{gate {GN GP} XPT XNT}`: the p device is on the first net and the n device on the second. The poly is cut between the bands, and each half has its own poly contact beside its band. The two fingers must fit the contacts between them: p + n is at most 1.645 um.
@@ -51,10 +51,10 @@ Pin names, pin order and power pins (VGND, VNB, VPB, VPWR) follow the hs referen
 
 | cell | function | hs reference | status |
 |---|---|---|---|
-| dose_stinv_1 | Y = !A, 6T Schmitt inverter | inv_1 | drawn at the lsweep lengths (pfet 0.545 um, nfet 0.15 um), with CDL, .mag, LEF and Verilog (function only) |
+| dose_stinv_1 | Y = !A, 6T Schmitt inverter | inv_1 | drawn, with CDL, .mag, LEF and Verilog (function only) |
 | dose_stnand2_1 | Y = !(A & B), 10T Schmitt NAND2 | nand2_1 | drawn, with CDL, .mag, LEF and Verilog (function only) |
 | dose_stnor2_1 | Y = !(A \| B), 10T Schmitt NOR2 | nor2_1 | drawn, with CDL, .mag, LEF and Verilog (function only) |
-| dose_maj3_1 | X = maj(A, B, C), Schmitt majority stage and output inverter, 28T | maj3_1 | drawn, with CDL, .mag, LEF and Verilog (function only); too slow for the logic check at ss (see signoff/pending) |
+| dose_maj3_1 | X = maj(A, B, C), Schmitt majority stage and output inverter, 28T | maj3_1 | drawn, with CDL, .mag, LEF and Verilog (function only) |
 | dose_dlxtp_st_1 | Q follows D while GATE is high, pass-gate latch with a clocked Schmitt keeper, 20T | dlxtp_1 | drawn, with CDL, .mag, LEF and Verilog (function only); no Liberty yet |
 | dose_stinv_2 | Y = !A | inv_2 | not drawn yet |
 | dose_stbuf_2 | X = A | buf_2 | not drawn yet |
@@ -116,7 +116,7 @@ Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged
 
 **Threshold voltage of the references.** The hs cells use low-Vt nfets (nfet_01v8_lvt, under lvtn) while DOSE uses nfet_01v8. Every comparison with an hs cell states the Vt of each design, and the SNM row against the hs reference is a stretch row that gates nothing.
 
-**Channel length.** The lengths are the `lsweep` choice at tt, 27 C and 1.8 V (doc/lsweep.md). The pfet balances at 0.545 um. The nfet's Vth never reaches VDD/2, so its length is the closest one, 0.15 um. The nfets therefore stay inside the L range of the special nfet's models. Note that at 0.545 um the pfet's |Vth| is near 0.9 V, and doc/lsweep.md gives the supplies at which dose_stinv_1 still switches.
+**Channel length.** The requirements have `lsweep` print the L that balances each device's failure margins. The nfet's Vth never reaches VDD/2, so it limits every gate whatever the pfet does, and the pfet's own balance (0.545 um) made the cells several times slower for no margin. The cells therefore take the gate's pair that `lsweep` prints at tt, 27 C and 1.8 V: nfet_01v8 at 0.15 um, the limiting device, and pfet_01v8 at 0.165 um, the shortest length whose |Vth| reaches the nfet's Vth. `lsweep` still prints each device's own balance, which dose_inv_opt_1 will take. The nfets stay inside the L range of the special nfet's models. doc/lsweep.md gives the pair at each signed-off corner and what the tt pair costs at ss, 125 C.
 
 ## Measured
 

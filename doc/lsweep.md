@@ -1,15 +1,15 @@
 # Channel length
 
-The lengths of every DOSE cell come from `lsweep`, which follows step i of "Reliability and performance of optimised Schmitt trigger gates" (Section 3). A device fails at a low input when its Vth is too close to the noise on the gate, and at a high input when its Vth is too close to VDD less that noise. Both failures are equally likely when the mean Vth sits at VDD/2, so `lsweep` looks for the L at which it does.
+The lengths of every DOSE cell come from `lsweep`, which follows step i of "Reliability and performance of optimised Schmitt trigger gates" (Section 3). A device fails at a low input when its Vth is too close to the noise on the gate, and at a high input when its Vth is too close to VDD less that noise. A gate holds an nfet and a pfet, and either one can fail it, so `lsweep` sweeps both devices and picks one pair of lengths for the gate.
 
-Run it from the repository root:
+Run it from the repository root. Both commands sweep both devices and print the same pair; each ends with the length of the device that you name.
 
     tclsh dose.tcl lsweep -dev nfet_01v8 -corner tt -temp 27
     tclsh dose.tcl lsweep -dev pfet_01v8 -corner tt -temp 27
 
 ## Method
 
-Vth is the gate voltage at which the drain current reaches 100 nA x W/L, with |Vds| = VDD and the bulk on the source. The gate is swept in 1 mV steps from 0 to 2 V (or to VDD where that is higher), and the crossing is interpolated. The device is 1 um wide unless you give `-w`.
+Vth is the gate voltage at which the drain current reaches 100 nA x W/L, with |Vds| = VDD and the bulk on the source. The gate is swept in 1 mV steps from 0 to 2 V (or to VDD where that is higher), and the crossing is interpolated. The device is 1 um wide unless you give `-w`. Each device is swept at 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5 and 2.0 um.
 
 | figure | how it is found |
 |---|---|
@@ -22,15 +22,36 @@ Vth is the gate voltage at which the drain current reaches 100 nA x W/L, with |V
 
 Vth is printed as a magnitude for both types. A low input turns the pfet on, so its two margins swap against the nfet's.
 
-The balanced L is the first crossing of VDD/2 along the sweep, interpolated and rounded to 0.005 um. Where the mean Vth never crosses VDD/2, the result is unbalanced, and the closest L is chosen. Any L within 5 mV of the closest counts as equally close, and the shortest of them wins. An unbalanced result is normal and exits 0. A bad argument or a failed simulation exits 2.
+### Own balance
 
-Each length runs in its own ngspice process, and one more process holds the nominal devices. They run on a pool of single-thread workers, one folder each under `build/lsweep/`.
+A device's own balanced L is the first crossing of VDD/2 along its sweep, interpolated and rounded to 0.005 um, because both margins share sigma and Vnoise and meet where the mean Vth is VDD/2. Where the mean Vth never crosses VDD/2, the device is unbalanced and its closest L is taken. Any L within 10 mV of the closest counts as equally close, and the shortest of them wins, because a longer L costs area and speed for a gain under 2 % of the gate's worst margin at 1.8 V. The own balance of both devices is the pair of dose_inv_opt_1, the long-L reference inverter.
 
-## Results at tt, 27 C
+### The gate's pair
 
-The tables below were printed by commit 1eac9ee with the commands shown, at 100 samples and seed 1. `tclsh dose.tcl lsweep -dev DEVICE -corner tt -temp 27 -vdd VDD` gives each of them.
+A gate fails with a low input when its nfet conducts or its pfet does not, and with a high input when its pfet conducts or its nfet does not. In volts, its low-input margin is the smaller of Vth(n) - Vnoise and VDD - Vnoise - |Vth(p)|, and its high-input margin the smaller of VDD - Vnoise - Vth(n) and |Vth(p)| - Vnoise. The device that lies farther from VDD/2 therefore sets the gate's worst margin, whatever the other one does.
 
-### nfet_01v8 at 1.8 V
+`lsweep` takes the device whose Vth at its own closest L lies farther from VDD/2 as the limiting device, and it keeps that L. The other device takes the shortest L on the 0.005 um grid at which its |Vth| comes at least as close to VDD/2. That L is found by bisection between the first sweep point that comes that close and the sweep point before it, with one ngspice run of a nominal device at each L tried, and `lsweep` prints each of those measurements. If the other device never comes that close, it keeps its own closest L. Where both devices lie equally far from VDD/2, which includes both crossing it, each keeps its own L.
+
+The output ends with these lines:
+
+| line | what it gives |
+|---|---|
+| `own balance:` | each device's own balanced or closest L |
+| `own pair:` | both own lengths together |
+| `limiting:` | the limiting device, its L and its distance from VDD/2 |
+| `gate pair:` | both lengths of the gate, with \|Vth\| at each |
+| `gate margins:` | the gate's low-input, high-input and worst margins in V |
+| `result:` | the named device's L in the gate's pair |
+
+An unbalanced device is a normal result, and `lsweep` exits 0. A bad argument, a failed simulation or a missing or garbled result exits 2.
+
+Each device length runs in its own ngspice process, and one more process per device holds the nominal devices. They run on a pool of single-thread workers, one folder each under `build/lsweep/`.
+
+## Results at tt, 27 C, 1.8 V
+
+These tables were printed by `tclsh dose.tcl lsweep -dev nfet_01v8 -corner tt -temp 27` at commit d409d22, with 100 samples and seed 1. They match the tables that commit 1eac9ee printed before the pair existed.
+
+### nfet_01v8
 
 | L (um) | Vth (V) | sigma (mV) | 2 x Vth (V) | low-input margin | high-input margin | P fail, low | P fail, high | BSIM vth (V) |
 |---|---|---|---|---|---|---|---|---|
@@ -44,9 +65,7 @@ The tables below were printed by commit 1eac9ee with the commands shown, at 100 
 | 1.5 | 0.5240 | 3.34 | 1.048 | 141.8 | 366.7 | 4.92e-4367 | 8.23e-29199 | 0.5904 |
 | 2.0 | 0.5197 | 2.84 | 1.039 | 165.3 | 433.0 | 1.75e-5934 | 2.48e-40707 | 0.5775 |
 
-The run ends with `result: nfet_01v8 unbalanced, closest L = 0.15 um (Vth 0.598 V)`.
-
-### pfet_01v8 at 1.8 V
+### pfet_01v8
 
 | L (um) | Vth (V) | sigma (mV) | 2 x Vth (V) | low-input margin | high-input margin | P fail, low | P fail, high | BSIM vth (V) |
 |---|---|---|---|---|---|---|---|---|
@@ -60,57 +79,35 @@ The run ends with `result: nfet_01v8 unbalanced, closest L = 0.15 um (Vth 0.598 
 | 1.5 | 0.9428 | 4.52 | 1.886 | 178.6 | 197.5 | 4.42e-6926 | 1.41e-8473 | 0.9660 |
 | 2.0 | 0.9487 | 3.91 | 1.897 | 204.9 | 229.8 | 4.40e-9118 | 4.77e-11471 | 0.9690 |
 
-The run ends with `result: pfet_01v8 balanced at L = 0.545 um`.
+The nfet's Vth peaks near 0.25 um and then falls with L, so it never reaches 0.9 V. Its 0.15 um point lies 4.5 mV below the peak, inside the tie band, so its closest L is 0.15 um. The pfet crosses 0.9 V at 0.545 um. The nfet lies 302 mV from VDD/2 and limits the gate. The pfet reaches 0.598 V between 0.15 and 0.18 um, and the bisection measured 0.5504 V at 0.155 um, 0.5815 V at 0.16 um and 0.6089 V at 0.165 um, so the pair is nfet 0.15 um and pfet 0.165 um, with a worst margin of 0.548 V.
 
-### nfet_01v8 at 0.8 V
+The failure probabilities are far below anything a circuit could show, because sigma of a 1 um wide device is 3 to 19 mV in this kit. The margins in sigma are the figures to compare. BSIM's vth agrees with the pfet's Vth within 8 % at every length. For the nfet it lies 50 to 172 mV higher, most at short L, and 10 to 11 % higher at 2 um. The tests compare the two at 2 um, where a factor of 2 or a sign error would show.
 
-| L (um) | Vth (V) | sigma (mV) | 2 x Vth (V) | low-input margin | high-input margin | P fail, low | P fail, high | BSIM vth (V) |
-|---|---|---|---|---|---|---|---|---|
-| 0.15 | 0.6299 | 19.35 | 1.260 | 30.0 | 6.2 | 1.31e-197 | 2.71e-10 | 0.7694 |
-| 0.18 | 0.6236 | 16.03 | 1.247 | 35.8 | 7.9 | 8.28e-281 | 1.60e-15 | 0.7422 |
-| 0.25 | 0.6206 | 11.71 | 1.241 | 48.7 | 11.1 | 3.56e-518 | 1.09e-28 | 0.7123 |
-| 0.35 | 0.5903 | 8.78 | 1.181 | 61.6 | 18.2 | 7.91e-826 | 2.52e-74 | 0.6590 |
-| 0.5 | 0.5824 | 6.68 | 1.165 | 79.7 | 25.1 | 1.33e-1381 | 4.48e-139 | 0.6382 |
-| 0.75 | 0.5542 | 5.09 | 1.108 | 99.1 | 38.5 | 1.86e-2135 | 1.74e-324 | 0.6229 |
-| 1.0 | 0.5414 | 4.25 | 1.083 | 115.6 | 49.1 | 7.89e-2907 | 3.04e-526 | 0.6152 |
-| 1.5 | 0.5310 | 3.34 | 1.062 | 143.8 | 65.5 | 6.80e-4496 | 1.05e-934 | 0.5902 |
-| 2.0 | 0.5262 | 2.84 | 1.052 | 167.6 | 78.7 | 1.57e-6100 | 1.59e-1349 | 0.5773 |
+## The pair at each corner
 
-The run ends with `result: nfet_01v8 unbalanced, closest L = 1.5 um (Vth 0.531 V)`.
+Each row was printed by `tclsh dose.tcl lsweep -dev nfet_01v8 -corner CORNER -temp TEMP -vdd VDD` at commit d409d22, with 100 samples and seed 1. The last column takes the cells' pair from the first row. The pfet's |Vth| at 0.165 um was measured at each corner with the same nominal deck (`dose::lsweep::deck`), and those margins were worked by hand from the formulas above.
 
-### pfet_01v8 at 0.8 V
+| corner | own balance, nfet / pfet (um) | limiting device | gate pair, nfet / pfet (um) | \|Vth\| at the pair, nfet / pfet (V) | worst margin (V) | worst margin at 0.15 / 0.165 um (V) |
+|---|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 0.15 closest / 0.545 | nfet, 302 mV from VDD/2 | 0.15 / 0.165 | 0.598 / 0.609 | 0.548 | 0.548 |
+| ss, 125 C, 1.6 V | 0.15 closest / 1.5 closest | nfet, 235 mV | 0.15 / 0.195 | 0.565 / 0.571 | 0.515 | 0.425 |
+| ff, -40 C, 1.95 V | 0.18 closest / 0.385 | nfet, 357 mV | 0.18 / 0.16 | 0.618 / 0.621 | 0.568 | 0.559 |
+| tt, 27 C, 0.4 V | 1.5 closest / 0.15 closest | pfet, 486 mV | 0.15 / 0.15 | 0.652 / 0.686 | -0.336 | -0.376 |
+| tt, 125 C, 1.8 V | 0.15 closest / 1.5 closest | nfet, 377 mV | 0.15 / 0.205 | 0.523 / 0.533 | 0.473 | 0.324 |
 
-| L (um) | Vth (V) | sigma (mV) | 2 x Vth (V) | low-input margin | high-input margin | P fail, low | P fail, high | BSIM vth (V) |
-|---|---|---|---|---|---|---|---|---|
-| 0.15 | 0.6356 | 13.04 | 1.271 | 8.8 | 44.9 | 8.27e-19 | 6.00e-441 | 0.6371 |
-| 0.18 | 0.7304 | 12.21 | 1.461 | 1.6 | 55.7 | 0.054 | 2.40e-677 | 0.7384 |
-| 0.25 | 0.8096 | 10.84 | 1.619 | -5.5 | 70.1 | 1 | 1.38e-1069 | 0.8442 |
-| 0.35 | 0.8728 | 9.26 | 1.746 | -13.3 | 88.8 | 1 | 1.08e-1715 | 0.8964 |
-| 0.5 | 0.9003 | 7.79 | 1.801 | -19.3 | 109.1 | 1 | 5.98e-2589 | 0.9203 |
-| 0.75 | 0.9235 | 6.39 | 1.847 | -27.1 | 136.6 | 1 | 1.23e-4056 | 0.9489 |
-| 1.0 | 0.9324 | 5.55 | 1.865 | -32.9 | 159.1 | 1 | 9.95e-5498 | 0.9601 |
-| 1.5 | 0.9436 | 4.52 | 1.887 | -42.8 | 197.7 | 1 | 6.35e-8488 | 0.9660 |
-| 2.0 | 0.9494 | 3.91 | 1.899 | -51.0 | 230.0 | 1 | 7.03e-11488 | 0.9690 |
-
-The run ends with `result: pfet_01v8 unbalanced, closest L = 0.15 um (Vth 0.636 V)`.
-
-Note that the nfet's Vth peaks near 0.25 um and then falls with L, so it never reaches 0.9 V. At 1.8 V its Vth at 0.15 um lies 4.5 mV below the peak, which is inside the tie band, so 0.15 um is chosen. At 0.8 V the longer lengths come closest, and 1.5 um ties with 2 um. The pfet crosses 0.9 V between 0.5 and 0.75 um at 1.8 V, and at 0.8 V every length is already above 0.4 V.
-
-The failure probabilities are far below anything a circuit could show, because sigma of a 1 um wide device is 3 to 19 mV in this kit. The margins in sigma are the figures to compare.
-
-BSIM's vth agrees with the pfet's Vth within 8 % at every length. For the nfet it lies 50 to 172 mV higher, most at short L, and 10 to 11 % higher at 2 um. The tests compare the two at 2 um, where a factor of 2 or a sign error would show.
+At ss the nfet's highest Vth is at 0.15 um. At tt, 125 C its 0.25 um point lies 5.1 mV above the 0.15 um point, inside the tie band, so the nfet stays at 0.15 um there too, in the 0.15 to 0.18 um range of the special nfet's models. At ff the 0.15 um point lies 17 mV below the peak at 0.25 um, outside the band, and 0.18 um (7.2 mV below) is taken. At 0.4 V every Vth lies above VDD, so no length balances the gate, and the margins are negative.
 
 ## Lengths in the cells
 
-The cells use the choice at tt, 27 C and 1.8 V: pfet_01v8 at 0.545 um and nfet_01v8 at 0.15 um. The 0.8 V results are not used.
+The cells take the pair of tt, 27 C, 1.8 V, the corner of the requirements' command: nfet_01v8 at 0.15 um and pfet_01v8 at 0.165 um. The balance holds at that corner only. The pfet's |Vth| falls faster with temperature than the nfet's, so at ss, 125 C, 1.6 V the pfet at 0.165 um (0.475 V) limits the gate instead of the nfet (0.565 V). The gate's worst margin there is 0.425 V, against 0.515 V with the ss pair's pfet at 0.195 um. At tt, 125 C the same happens (0.324 V against 0.473 V). That is the cost of one set of lengths for every corner, while at ff the cells' pair loses only 9 mV. The specification's rows for hysteresis and SNM at every corner judge what it does to each extracted cell, once the bench exists.
 
-A pfet at its 1.8 V balance point has an |Vth| near 0.9 V, so it conducts very little at low supplies. The DC switching thresholds of the dose_stinv_1 schematic show the cost. They come from `tclsh dose.tcl thresholds -cell dose_stinv_1 -corner tt -temp 27 -vdd VDD -lengths LENGTHS` at commit 1eac9ee, which sweeps the input up and then down in 1 mV steps and reads where Y crosses VDD/2.
+The cells first took the pfet's own balance, 0.545 um. The DC switching thresholds of the dose_stinv_1 schematic show what the shorter pfet changes at low supplies. They come from `tclsh dose.tcl thresholds -cell dose_stinv_1 -corner tt -temp 27 -vdd VDD -lengths {pfet_01v8 L nfet_01v8 0.15}` at commit d409d22, which sweeps the input up and then down in 1 mV steps and reads where Y crosses VDD/2.
 
-| VDD | pfet L 0.545 um: rising | falling | hysteresis | pfet L 0.15 um: rising | falling | hysteresis |
+| VDD | pfet 0.545 um: rising | falling | hysteresis | pfet 0.165 um: rising | falling | hysteresis |
 |---|---|---|---|---|---|---|
-| 0.2 V | does not switch | does not switch | none | 0.1704 V | 0.1625 V | 7.8 mV |
-| 0.4 V | 0.1049 V | 0.1049 V | 0.0 mV | 0.2924 V | 0.2345 V | 57.9 mV |
-| 0.8 V | 0.4015 V | 0.2145 V | 186.9 mV | 0.5435 V | 0.3745 V | 169.0 mV |
-| 1.8 V | 1.0465 V | 0.5805 V | 466.0 mV | 1.1015 V | 0.7195 V | 382.0 mV |
+| 0.2 V | does not switch | does not switch | none | 0.1494 V | 0.1435 V | 5.8 mV |
+| 0.4 V | 0.1049 V | 0.1049 V | 0.0 mV | 0.2745 V | 0.2125 V | 61.9 mV |
+| 0.8 V | 0.4015 V | 0.2145 V | 186.9 mV | 0.5325 V | 0.3525 V | 180.0 mV |
+| 1.8 V | 1.0465 V | 0.5805 V | 466.0 mV | 1.0955 V | 0.6915 V | 404.0 mV |
 
-At the chosen lengths dose_stinv_1 no longer switches at 0.2 V. Y stays between 0.005 and 0.098 V on both sweeps, because the pfet cannot lift it to VDD/2. At 0.4 V it switches at 0.105 V in both directions and has no hysteresis. From 0.8 V up it switches with more hysteresis than at 0.15 um. With 0.15 um pfets the same cell still switches at 0.2 V with 7.8 mV of hysteresis. These are schematic figures at tt, 27 C only. The SNM rows of the specification at 0.4 V will judge the extracted cell once the bench exists, and the two low-supply cases stand as listed misses of `tests/thresholds.test`.
+At 0.545 um the pfet cannot lift Y to VDD/2 at 0.2 V (Y stays between 0.005 and 0.098 V), and at 0.4 V the loop is gone. At 0.165 um the cell switches at every supply, with hysteresis at each. At 1.8 V the shorter pfet raises both thresholds, the falling one by 111 mV and the rising one by 49 mV, so the hysteresis falls by 62 mV. These are schematic figures at tt, 27 C.
