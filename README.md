@@ -120,36 +120,36 @@ Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged
 
 ## Measured
 
-Areas are the LEF size, from `signoff run` at commit a451785 (figure area_um2). DOSE cells use nfet_01v8 at 0.15 um and pfet_01v8 at 0.545 um, where the hs cells use nfet_01v8_lvt and pfet_01v8 at 0.15 um.
+Areas are the LEF size, from `signoff run` in CI on a clean clone of commit 9846a73 (figure area_um2). DOSE cells use nfet_01v8 at 0.15 um and pfet_01v8 at 0.165 um, where the hs cells use nfet_01v8_lvt and pfet_01v8 at 0.15 um. The last column gives each cell as it was drawn with pfets at 0.545 um (commit a451785, and fc3189b for the latch).
 
-| cell | size | area | hs reference | its area | ratio |
-|---|---|---|---|---|---|
-| dose_stinv_1 | 8 sites, 3.84 by 3.33 um | 12.79 um2 | inv_1, 3 sites | 4.80 um2 | 2.67 |
-| dose_stnand2_1 | 12 sites, 5.76 by 3.33 um | 19.18 um2 | nand2_1, 3 sites | 4.80 um2 | 4.00 |
-| dose_stnor2_1 | 12 sites, 5.76 by 3.33 um | 19.18 um2 | nor2_1, 3 sites | 4.80 um2 | 4.00 |
-| dose_maj3_1 | 27 sites, 12.96 by 3.33 um | 43.16 um2 | maj3_1, 8 sites | 12.79 um2 | 3.38 |
-| dose_dlxtp_st_1 | 21 sites, 10.08 by 3.33 um | 33.57 um2 | dlxtp_1, 16 sites | 25.57 um2 | 1.31 |
+| cell | size | area | hs reference | its area | ratio | at pfet 0.545 um |
+|---|---|---|---|---|---|---|
+| dose_stinv_1 | 6 sites, 2.88 by 3.33 um | 9.59 um2 | inv_1, 3 sites | 4.80 um2 | 2.00 | 8 sites, 12.79 um2 |
+| dose_stnand2_1 | 10 sites, 4.80 by 3.33 um | 15.98 um2 | nand2_1, 3 sites | 4.80 um2 | 3.33 | 12 sites, 19.18 um2 |
+| dose_stnor2_1 | 10 sites, 4.80 by 3.33 um | 15.98 um2 | nor2_1, 3 sites | 4.80 um2 | 3.33 | 12 sites, 19.18 um2 |
+| dose_maj3_1 | 22 sites, 10.56 by 3.33 um | 35.16 um2 | maj3_1, 8 sites | 12.79 um2 | 2.75 | 27 sites, 43.16 um2 |
+| dose_dlxtp_st_1 | 18 sites, 8.64 by 3.33 um | 28.77 um2 | dlxtp_1, 16 sites | 25.57 um2 | 1.13 | 21 sites, 33.57 um2 |
 
-The latch row is from `signoff run` at commit fc3189b. At that commit the write bench gave Q, in % of VDD, at each corner of the locked limits (extracted netlist, 2 fF on Q):
+In the same run the write bench of dose_dlxtp_st_1 gave Q, in % of VDD, at each corner of the locked limits (extracted netlist, 2 fF on Q):
 
 | step | tt | ss | ff |
 |---|---|---|---|
-| 0 held while D rose | 0.00001 | 0.0001 | 0.000003 |
+| 0 held while D rose | 0.000003 | 0.0002 | 0.000001 |
 | 1 written by a 1 ns pulse, then held | 100.0 | 100.0 | 100.0 |
-| 0 written by a 1 ns pulse, then held | 0.00002 | 0.00005 | 0.000007 |
-| 0 taken 1 ns before GATE fell, then held | 0.000007 | 0.00002 | 0.000008 |
+| 0 written by a 1 ns pulse, then held | 0.00001 | 0.0002 | 0.000006 |
+| 0 taken 1 ns before GATE fell, then held | 0.00001 | 0.0002 | 0.000007 |
 | 1 taken 1 ns before GATE fell, then held | 100.0 | 100.0 | 100.0 |
 
-By hand at ss, 125 C, 1.60 V on the same netlist, a GATE pulse of 0.4 ns writes a 1 and one of 0.8 ns writes a 0, and pulses 0.1 ns shorter do not (the device table of dose_dlxtp_st_1 gives the settings; these decks are not committed, and the characteriser will measure the pulse width). So a 1 ns pulse has about 0.2 ns to spare.
+By hand at ss, 125 C, 1.60 V on the netlist of the cell at commit 9846a73, a GATE pulse of 0.16 ns writes a 1 and one of 0.26 ns writes a 0, and pulses 0.01 ns shorter do not (the device table of dose_dlxtp_st_1 gives the settings; these decks are not committed, and the characteriser will measure the pulse width). So a 1 ns pulse has about 0.7 ns to spare.
 
-The CI times come from `.ci/run` on a clean clone with an empty HOME, on all 8 cores of the build machine: at commit 1eac9ee once more under `taskset -c 0,1`, at commit a451785, which added three cells, and at commit fc3189b, which added the latch.
+The CI times come from `.ci/run` on a clean clone with an empty HOME, on all 8 cores of the build machine and under `taskset -c 0,1`: at commit fc3189b, which added the latch, and at commit 9846a73, which moved the cells to the gate's pair and added the pair runs of `tests/lsweep.test`.
 
-| CI stage | 1eac9ee, 8 cores | 1eac9ee, 2 cores | a451785, 8 cores | fc3189b, 8 cores |
-|---|---|---|---|---|
-| rules | 0.5 s | 0.3 s | 0.4 s | 0.3 s |
-| views | 0.9 s | 1.0 s | 1.2 s | 0.8 s |
-| unit | 85.6 s | 164.5 s | 91.7 s | 79.6 s |
-| signoff | 16.7 s | 21.9 s | 22.2 s | 27.1 s |
-| in all, with package installation | 110 s | 193 s | 121 s | 112 s |
+| CI stage | fc3189b, 8 cores | 9846a73, 8 cores | 9846a73, 2 cores |
+|---|---|---|---|
+| rules | 0.3 s | 0.2 s | 0.1 s |
+| views | 0.8 s | 0.4 s | 0.2 s |
+| unit | 79.6 s | 123.9 s | 220.0 s |
+| signoff | 27.1 s | 8.6 s | 15.6 s |
+| in all, with package installation | 112 s | 136 s | 238 s |
 
-Most of the unit stage is `tests/lsweep.test`, which runs both lsweep commands of the requirements (20 ngspice processes).
+Most of the unit stage is `tests/lsweep.test`, which runs seven lsweep commands: both commands of the requirements at tt, 27 C, both at ss, 125 C, 1.6 V and at 0.4 V, and the nfet one at tt, 125 C. Each sweeps both devices (20 ngspice processes) and bisects the partner's length (up to four more).
