@@ -472,6 +472,20 @@ proc dose::plan_read {cell table columns} {
     return [list $devices $contacted]
 }
 
+# Width of a cell that needs the given span, in whole sites. The table's
+# sites line is the most the cell may take.
+proc dose::cell_width {cell table needed} {
+    set site [r site_width]
+    set sites [expr {int(ceil($needed / $site - 1e-9))}]
+    if {[dict exists $table sites] && [dict get $table sites] ne {}} {
+        set limit [dict get $table sites]
+        if {$sites > $limit} {
+            error "$cell: the drawn cell needs $sites sites ([format %.3f $needed] um), more than the $limit sites of its table"
+        }
+    }
+    return [snap [expr {$sites * $site}]]
+}
+
 # Paint a cell from its column plan. Returns the cell width.
 proc dose::plan {cell table columns} {
     variable grid
@@ -514,7 +528,8 @@ proc dose::plan {cell table columns} {
         incr index
     }
 
-    # x of each column; a bare node sits between its gates at poly spacing
+    # x of each column; a bare node sits between its gates and their poly
+    # contacts at poly spacing
     set is_contacted {}
     set index 0
     foreach column $columns {
@@ -579,15 +594,7 @@ proc dose::plan {cell table columns} {
     } else {
         set needed [expr {$last + $extent + [r diff_space] / 2.0}]
     }
-    set site [r site_width]
-    set sites [expr {int(ceil($needed / $site - 1e-9))}]
-    if {[dict exists $table sites] && [dict get $table sites] ne {}} {
-        set limit [dict get $table sites]
-        if {$sites > $limit} {
-            error "$cell: the drawn cell needs $sites sites ([format %.3f $needed] um), more than the $limit sites of its table"
-        }
-    }
-    set width [snap [expr {$sites * $site}]]
+    set width [cell_width $cell $table $needed]
     set shift [snap [expr {($width - $needed) / 2.0}]]
     set moved {}
     foreach x $xs {

@@ -63,17 +63,7 @@ proc dose_stinv_1 {table} {
     set outer [lindex $feedback_xs end]
     set strip [expr {$outer + [dose::r licon_size] / 2.0 + [dose::r li1_space]}]
     set needed [expr {$strip + [dose::r li1_width] + [dose::r li1_space] / 2.0}]
-    set site [dose::r site_width]
-    set sites [expr {int(ceil($needed / $site - 1e-9))}]
-
-    # refuse a cell wider than its table allows
-    if {[dict exists $table sites] && [dict get $table sites] ne {}} {
-        set limit [dict get $table sites]
-        if {$sites > $limit} {
-            error "$cell: the drawn cell needs $sites sites ([format %.3f $needed] um), more than the $limit sites of its table"
-        }
-    }
-    set cell_width [dose::snap [expr {$sites * $site}]]
+    set cell_width [dose::cell_width $cell $table $needed]
     set shift [dose::snap [expr {($cell_width - $needed) / 2.0}]]
     set moved {}
     foreach x $xs {

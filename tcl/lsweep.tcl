@@ -58,21 +58,20 @@ proc dose::lsweep::main {args} {
     puts "running [expr {[llength $devices] * ([llength $lengths] + 1)}] ngspice processes in $folder"
     set sweeps [measure $devices $corner $temp $vdd $w $samples $seed $folder]
 
-    # each device's table and its own balance
-    set mid [expr {$vdd / 2.0}]
+    # each device's table
     set points {}
     foreach device $devices {
         set rows [margins $device [dict get $sweeps $device] $vdd $vnoise]
         puts "\n$device"
         puts [table $rows]
         dict set points $device [lmap row $rows {list [dict get $row l] [dict get $row vth]}]
-        puts [result $device [balance [dict get $points $device] $mid]]
     }
 
-    # the gate's pair, with a measurement at each length the bisection tries
+    # the own balances and the gate's pair, with a measurement at each
+    # length the bisection tries
     puts ""
     set probe [list [namespace current]::Probe $corner $temp $vdd $w [file join $folder pair]]
-    set outcome [pair $points $mid $probe]
+    set outcome [pair $points [expr {$vdd / 2.0}] $probe]
     puts [join [report $outcome $vdd $vnoise] \n]
     puts "result: $dev L = [dict get $outcome devices $dev l] um in the gate's pair"
     return 0
@@ -356,7 +355,6 @@ proc dose::lsweep::pair {points target probe} {
 proc dose::lsweep::reach {dev points target distance probe} {
     variable grid
 
-    set own [balance $points $target]
     set points [lsort -real -index 0 $points]
     set first -1
     foreach point $points index [Indices [llength $points]] {
@@ -366,6 +364,7 @@ proc dose::lsweep::reach {dev points target distance probe} {
         }
     }
     if {$first < 0} {
+        set own [balance $points $target]
         return [dict create l [dict get $own l] vth [dict get $own vth] reached 0 tries {}]
     }
     lassign [lindex $points $first] l vth
@@ -412,9 +411,10 @@ proc dose::lsweep::report {outcome vdd vnoise} {
     variable devices
     lassign $devices nfet pfet
 
-    set lines [list "own pair: [join [lmap dev $devices {
+    set lines [lmap dev $devices {result $dev [dict get $outcome own $dev]}]
+    lappend lines "own pair: [join [lmap dev $devices {
         string cat $dev " " [dict get $outcome own $dev l] " um"
-    }] {, }]"]
+    }] {, }]"
     set limiting [dict get $outcome limiting]
     if {$limiting eq {}} {
         lappend lines "limiting: neither, both lie equally far from VDD/2"
