@@ -8,6 +8,7 @@ GDS := build/gds
 PLATFORM = $(FLOW_HOME)/platforms/sky130hs
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 VIEW_DIRS := cdl mag lef verilog
+SPEC := build/signoff/dose/spec
 
 .PHONY: all views build-views rules build-rules test unit signoff kit-check clean
 
@@ -44,13 +45,15 @@ unit:
 signoff:
 	signoff run signoff/dose.toml -v
 
-# the README's test command; CI runs it
+# the README's test command; CI runs it. The numpy stage recomputes the
+# SNM of the curves that the sign-off bench wrote at tt.
 test:
 	@rm -f build/stages.txt
 	@tests/stage rules $(MAKE) --no-print-directory build-rules
 	@tests/stage views $(MAKE) --no-print-directory build-views
 	@tests/stage unit tclsh tests/all.tcl
 	@tests/stage signoff signoff run signoff/dose.toml -v
+	@tests/stage numpy $(PYTHON_EXE) tests/snm_check.py $(SPEC)/dose_stinv_1/tt/vtc $(SPEC)/dose_maj3_1/tt/vtc
 
 clean:
 	rm -rf build

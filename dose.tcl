@@ -5,6 +5,7 @@ lappend auto_path [file join $root tcl]
 
 # name, package and one line of help
 set commands {
+    bench       {dose::bench       "hysteresis and SNM of a Schmitt cell from slow up and down ramps of every input vector"}
     lsweep      {dose::lsweep      "mean and sigma of Vth against L, and the length that balances the failure margins"}
     thresholds  {dose::thresholds  "DC switching thresholds, up and down, of a cell's schematic"}
 }

@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed once, before any design work, by readers who had only the requirements and the plan. They worked concrete cases through it and reported only faults that they could show with a failing case. The table keeps each finding, its severity, the fix now in the plan and the test or run that covers it. Where that test is not written yet, the row names the part that will bring it.
 
-Rows R11 to R13 come from a second reading of the plan against the specification. They were worked by hand on the plan's own definitions and not simulated, because the SNM measure, the sizing loop and the maj3 bench do not exist yet. Each case holds for the plan, and the plan now carries its fix.
+Rows R11 to R13 come from a second reading of the plan against the specification. They were worked by hand on the plan's own definitions and not simulated, because the SNM measure, the sizing loop and the maj3 bench did not exist yet. Each case holds for the plan, and the plan now carries its fix.
 
-Rows R19 to R23 come from a fourth reading, after the first cells had been drawn at the pfet's own balanced length (0.545 um) and measured after extraction (R19). The plan then moved to the gate's balance, and one reader who had only the requirements and the changed plan simulated schematic cases against it (R20 to R23). The third reading (R14 to R18) is not in this table yet.
+Rows R14 to R18 come from a third reading. One more reader took the parts of the plan that had changed (the non-inverting SNM, the maj3 vectors, the quasi-static rule, the sizing loop, the locked rows and the block) and simulated each case on schematic cells in SKY130. R14 was checked with a second run.
+
+Rows R19 to R23 come from a fourth reading, after the first cells had been drawn at the pfet's own balanced length (0.545 um) and measured after extraction (R19). The plan then moved to the gate's balance, and one reader who had only the requirements and the changed plan simulated schematic cases against it (R20 to R23).
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +32,7 @@ Rows R19 to R23 come from a fourth reading, after the first cells had been drawn
      - ss, 125 C, VDD 0.2 V. No standard-Vt gate regenerates (the output low of an hs-sized inverter stays at 0.19 V), so thresholds, hysteresis and delay do not exist and nSNM divides by zero.
      - high
      - A defined "does not switch" result: SNM 0, no thresholds and no delay. Such a design is left out of the base and listed. No figure of merit is given where no design switches. Spec rows bind only at 1.8 V and at the measured low CI supply.
-     - Not written yet. The VTC/SNM bench brings tests of a flat VTC and of a butterfly with one lobe missing.
+     - ``tests/bench.test`` (``bench-snm-flat``, ``bench-snm-flat-square``, ``bench-snm-lobe-missing``, ``bench-worst-missing``) and the flat, shallow and one-lobe cases of ``tests/snm_check.test``, each giving an SNM of 0 with its reason.
    * - R4
      - The hs reference cells extract as nfet_01v8_lvt, while DOSE cells use nfet_01v8. An SNM floor set by the hs cell compares unlike devices.
      - medium
@@ -40,7 +42,7 @@ Rows R19 to R23 come from a fourth reading, after the first cells had been drawn
      - A 1 ms input ramp at ff, -40 C, 0.4 V. The 6T Schmitt inverter showed 309 mV of hysteresis against 25 mV on a 10 s ramp, and a plain inverter showed 306 mV at ss, -40 C. The numpy check agreed because it read the same lagging data.
      - high
      - The ramp is the longer of 1 ms and 1000 times the family's slowest FO4 delay at that point, with a fixed number of time points. One vector per point is rerun ten times slower, and a threshold that moves by 1 mV or more fails the point. A DC sweep up and down is the second estimate of hysteresis.
-     - Not written yet. The VTC/SNM bench brings the slow rerun at every point and the DC comparison at tt, 1.8 V.
+     - The ramp ladder of ``tclsh dose.tcl bench`` at every point that ``signoff run`` benches, its cases in ``tests/bench.test`` (``bench-settled-*``, ``bench-moved``, ``bench-ladder-*``), and ``bench-dc-tt``, which holds the hysteresis and both thresholds of dose_stinv_1 at tt, 25 C, 1.8 V within 5 mV of a DC sweep up and down.
    * - R6
      - The FO4 period rule (the shortest decade up to 1 ms that is at least 20 times the delay) has no answer at 0.2 and 0.3 V, where 20 times the delay is 14 to 75 ms.
      - medium
@@ -60,7 +62,7 @@ Rows R19 to R23 come from a fourth reading, after the first cells had been drawn
      - CI on 2 cores. About 8,000 characterisation transients and 168 SNM bench runs over 8 supplies took 67 to 98 minutes, and over 140 minutes with three temperatures, against a limit of 60.
      - high
      - CI benches run at 1.8 V and at the low CI supply only, and the full sweep moves to ``make corners``. One bench prints SNM and hysteresis. Vectors share one ngspice process, bisections run inside ngspice, and the time step is set by measurement.
-     - The stage wall times that ``.ci/run`` prints. They cover only the parts built so far. The benches and the characteriser are not built, and no run under ``taskset -c 0,1`` has been made.
+     - The stage wall times that ``.ci/run`` prints, and the spec check's time, which ``signoff run`` prints. The characteriser is not built yet. ``doc/bench.md`` gives the bench times of each cell under ``taskset -c 0,1``.
    * - R10
      - Sizing dose_maj3_1 (about 28 devices) at 12 evaluations per device needs at least 336, past the cap of 200, at 70 to 110 s each. Parallel candidates in one folder overwrote each other's .mag and netlist.
      - medium
@@ -70,7 +72,7 @@ Rows R19 to R23 come from a fourth reading, after the first cells had been drawn
      - A loop of two non-inverting Schmitt cells (dose_maj3_1, dose_maj3_2, dose_stbuf_2) at 1.8 V with thresholds of 1.1 V rising and 0.7 V falling. Both gates sit at the same level and move on the same branch, so each true lobe is 1.1 V. Pairing the rising VTC with the mirror of the falling one reports 0.7 V, while a plain gate switching at 0.9 V scores 0.9 V, so ``size`` would be rewarded for removing the voter's hysteresis. A numpy check of the same definition agrees with it.
      - high
      - For a non-inverting cell the low lobe is bounded by the rising VTC and its own mirror, and the high lobe by the falling VTC and its own mirror. Inverting cells keep the crossed pairing.
-     - Not written yet. The SNM measure brings a test on a synthetic Schmitt buffer with known thresholds, in Tcl and in the numpy check. The case stands on the pending list.
+     - ``bench-snm-buffer`` and ``bench-snm-asymmetric`` in ``tests/bench.test``, and the buffer case of ``tests/snm_check.test``, on an ideal Schmitt buffer at 1.1 V and 0.7 V whose SNM of 1.1 V was worked by hand.
    * - R12
      - ``size`` on dose_stnand2_1 (10 devices, 20 candidates a pass). The six step sizes from 0.16 to 0.005 um each need a pass without gain, 120 evaluations against a cap of 144, so the run could accept about one move. A 24-device maj3 could accept none, and the not-worse check would still pass on a cell that was hardly sized.
      - high
@@ -80,12 +82,37 @@ Rows R19 to R23 come from a fourth reading, after the first cells had been drawn
      - maj3 hysteresis with each pair ramped with the third input "at the value that makes the pair decide". Both 0 and 1 qualify. With C = 1 the rising threshold is lowest (for example 0.95 V), with C = 0 the falling threshold is highest (0.80 V), so the worst pair is 0.15 V, but C = 0 alone reports 0.35 V.
      - medium
      - The maj3 vectors are listed in full: each input alone with the other two at 0,1 and at 1,0, each pair with the third input at 0 and at 1, and all three together, 13 vectors.
-     - Not written yet. The bench brings a test that all 13 vectors run, and the worst-pair test on unequal thresholds in both orders. The case stands on the pending list.
+     - ``bench-vectors-maj3`` and ``bench-worst-first``, ``bench-worst-last`` and ``bench-worst-split`` in ``tests/bench.test``. The numpy stage of ``make test`` reads the curves of all 13 vectors that the bench wrote at tt.
+   * - R14
+     - dose_stinv_1 at ff, -40 C, 0.4 V with four load copies. Its thresholds moved 8 mV between the 1 s and 10 s ramps and settled only near 1000 s, because a Schmitt stage leaves the region near its switching point slowly (the error falls about fourfold per decade of ramp time). The ramp ladder stopped at 10 s and failed the 0.4 V SNM row on a sound cell. In the second run the unloaded cell moved 1.2 mV from 1 s to 10 s and 0.2 mV from 10 s to 100 s.
+     - high
+     - The VTC benches run the cell unloaded and in its own wiring. The ramp ladder goes up to 1000 s and starts at 1 s at 0.4 V.
+     - ``tests/bench.test``, which runs the ladder on dose_stinv_1 at ff, -40 C, 0.4 V and requires it to settle, and the spec rows ``dose_stinv_1_snm_0v4``, which run the bench at every corner in ``signoff run``.
+   * - R15
+     - The maj3 VTC bench with all 13 vectors and two levels of load copies in one ngspice process took 957 s for a single ramp. The maj3 spec rows alone would then need about 5 core-hours, against the CI limit of 60 minutes on 2 cores.
+     - high
+     - The VTCs are taken unloaded, as in R14. The ladder runs on the vector that moved most, and its settled ramp is used for the other vectors. The spec stage is timed for each cell under ``taskset -c 0,1``.
+     - The spec check's time, which ``signoff run`` prints in CI, and the times per cell under ``taskset -c 0,1`` in ``doc/bench.md``.
+   * - R16
+     - The planted cut of XN2 leaves XP2 alone to give the hysteresis. With XP2 at 0.84 um the cut cell still holds 10.6 % at tt and 10.8 % at ss, above the 10 % floor, and ``size`` reaches that width in three steps. The spec half of the fault would then go unnoticed.
+     - medium
+     - XP2 is not capped, because a design is not made weaker to catch a fault. The size report prints the hysteresis of the cut variant. If the spec half of the fault is no longer caught, it is listed as a miss with that figure.
+     - The faults check in ``signoff run``, which applies ``tests/faults/cut_nfb.patch`` and must fail both ``lvs:dose_stinv_1`` and ``spec:dose_stinv_1_hysteresis``. The hysteresis figure in the size report waits for ``size``, which is not built yet.
+   * - R17
+     - A Schmitt maj3 at the hs maj3_1 widths with 0.42 um feedback devices. At ss, 125 C, 1.6 V the AB pair rises at 0.926 V with C = 1 and falls at 0.787 V with C = 0, a worst pair of 8.6 % against the 10 % floor. ``size`` scored only the FoM at 1.8 V and did not see the locked rows.
+     - medium
+     - The locked rows are constraints on each accepted candidate, at every corner and at 0.4 V. A candidate that breaks a row it met is rejected, and a design that misses a row accepts only moves that improve it. The maj3 starts with wider feedback devices.
+     - The feedback widths in ``cells/dose_maj3_1.tcl`` (XP2 1.0 um and XN2 0.64 um, the stage widths), whose comment gives the schematic figure of 15.9 % against 8.4 % at 0.42 um, and the spec rows ``dose_maj3_1_hysteresis`` at ss, which the bench runs. The loop test with a planted candidate that improves the FoM but breaks a row waits for ``size``.
+   * - R18
+     - A ``size`` pass on dose_stnand2_1 is 12 single moves and a combined move that waits for them, which makes three rounds on 8 cores. The run takes about twice the planned 40 to 75 minutes, and one maj3 evaluation takes minutes.
+     - low
+     - Budgets are counted in rounds and use measured evaluation times.
+     - Not written yet. The timing in the sizing report comes with ``size``, which is not built.
    * - R19
      - The five central cells at the pfet's own balance (0.545 um) and nfet 0.15 um, extracted. At FO4, tt, 1.8 V, the four Schmitt gates took 1412 to 3607 ps, 3.4 to 5.2 times their delay with the pfet at 0.165 um in the same netlists. dose_stinv_1, dose_stnand2_1 and dose_stnor2_1 had no SNM left at 0.4 V, ff, -40 C, dose_maj3_1 missed the logic check at ss (X fell in 5.93 ns), and the 1.8 V SNM of dose_stinv_1 was no better (58.1 % against 60.1 %). The nfet limits the gate, so the longer pfet buys no margin.
      - high
      - The cells take the gate's balance. The limiting device keeps its closest L, and the other takes the shortest L whose \|Vth\| reaches the limiting Vth. At tt, 27 C, 1.8 V that is nfet 0.15 um and pfet 0.165 um, and all five cells are redrawn there.
-     - The pair cases of ``tests/lsweep.test`` (``lsweep-pair-*``, ``lsweep-tt-pair``, ``lsweep-pfet-command``), and the logic check of dose_maj3_1 at ss in ``signoff run``, which passes. The SNM rows at 0.4 V and every corner are not run yet. The VTC bench brings them, and they stand on the pending list.
+     - The pair cases of ``tests/lsweep.test`` (``lsweep-pair-*``, ``lsweep-tt-pair``, ``lsweep-pfet-command``), and the logic check of dose_maj3_1 at ss in ``signoff run``, which passes. The SNM rows at 0.4 V of the four gates pass at every corner in ``signoff run`` (dose_stinv_1 holds 32.3 % at ff, -40 C, against 0 % at the pfet's own balance).
    * - R20
      - The nfet's closest L rested on a 5 mV tie. At tt, 27 C its 0.25 um point lies 4.5 mV above 0.15 um, and at tt, 125 C 5.1 mV above, so there the nfet would take 0.25 um, outside the 0.15 to 0.18 um model range of the special nfet that narrow nfets need.
      - medium
@@ -95,7 +122,7 @@ Rows R19 to R23 come from a fourth reading, after the first cells had been drawn
      - The balance holds only at the sweep's corner. At ss, 125 C, 1.6 V the pfet at 0.165 um limits the gate (\|Vth\| 0.475 V against the nfet's 0.565 V), and the reader's 10T NAND2 schematic dropped from 59.1 % to 52.5 % SNM and from 20.0 % to 15.5 % hysteresis against a pfet near 0.5 um.
      - medium
      - The cells take the lengths of tt, 27 C, 1.8 V, the requirements' corner, and the channel-length study says so. The locked rows bound the loss at every corner, and ``size`` will hold them as constraints.
-     - The pair table of the channel-length study, with the gate's worst margin at ss (0.425 V at the cells' pair against 0.515 V at the ss pair). The spec rows of dose_stnand2_1 at ss are not run yet. The VTC bench brings them, and they stand on the pending list.
+     - The pair table of the channel-length study, with the gate's worst margin at ss (0.425 V at the cells' pair against 0.515 V at the ss pair). The spec rows of dose_stnand2_1 pass at ss in ``signoff run`` (15.4 % hysteresis and 52.5 % SNM).
    * - R22
      - dose_inv_opt_1, the long-L conventional reference, was "at the lsweep lengths", which are now nfet 0.15 and pfet 0.165 um. It would differ from the standard-Vt classical inverter by 15 nm of pfet, and the study could no longer tell OPT from classical sizing.
      - medium

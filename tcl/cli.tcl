@@ -68,3 +68,26 @@ proc dose::cli::help {command summary spec} {
     }
     return [join $lines \n]
 }
+
+# True when the arguments ask for help
+proc dose::cli::asks_help {arguments} {
+    foreach {option value} $arguments {
+        if {$option in {-help -h}} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Check -cell against the device tables in the cells folder
+proc dose::cli::cell {command root cell} {
+    if {$cell eq {}} {
+        usage $command "-cell is required"
+    }
+    set cells [lsort [lmap path [glob -nocomplain -directory [file join $root cells] *.tcl] {
+        file rootname [file tail $path]
+    }]]
+    if {$cell ni $cells} {
+        usage $command "unknown cell $cell, expected one of [join $cells {, }]"
+    }
+}

@@ -26,25 +26,15 @@ proc dose::thresholds::main {args} {
     variable spec
     variable summary
 
-    foreach {option value} $args {
-        if {$option in {-help -h}} {
-            puts [dose::cli::help thresholds $summary $spec]
-            return 0
-        }
+    if {[dose::cli::asks_help $args]} {
+        puts [dose::cli::help thresholds $summary $spec]
+        return 0
     }
 
     # check the options
     set options [dose::cli::options thresholds $spec $args]
     dict with options {}
-    if {$cell eq {}} {
-        dose::cli::usage thresholds "-cell is required"
-    }
-    set cells [lsort [lmap path [glob -nocomplain -directory [file join $root cells] *.tcl] {
-        file rootname [file tail $path]
-    }]]
-    if {$cell ni $cells} {
-        dose::cli::usage thresholds "unknown cell $cell, expected one of [join $cells {, }]"
-    }
+    dose::cli::cell thresholds $root $cell
     if {$vdd <= 0} {
         dose::cli::usage thresholds "-vdd $vdd must be more than 0"
     }

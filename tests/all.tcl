@@ -39,18 +39,28 @@ close $channel
 set passed 0
 set failed 0
 set broken 0
-set skipped {}
 set seen {}
 
-proc fail {name detail} {
+# Count a failure, which fails the run unless the test is a listed miss. A
+# skipped test comes with its constraint and counts too, because a check
+# that cannot run has not shown anything.
+proc fail {name detail {constraint {}}} {
     global misses failed broken
     incr failed
     if {[dict exists $misses $name]} {
-        puts "  listed miss $name: [dict get $misses $name]"
+        set note {}
+        if {$constraint ne {}} {
+            set note " (skipped, constraint $constraint)"
+        }
+        puts "  listed miss $name: [dict get $misses $name]$note"
         return
     }
     incr broken
-    puts "  FAILED $name"
+    if {$constraint ne {}} {
+        puts "  SKIPPED $name (constraint $constraint)"
+    } else {
+        puts "  FAILED $name"
+    }
     foreach line $detail {
         puts "    $line"
     }
@@ -90,8 +100,7 @@ foreach file [lsort [glob -nocomplain -directory $here *.test]] {
             }
         } elseif {[regexp {^\+\+\+\+ (\S+) SKIPPED: (.*)$} $line -> name why]} {
             dict set seen $name 1
-            lappend skipped $name
-            puts "  skipped $name (constraint $why)"
+            fail $name {} $why
         } elseif {[regexp {^==== (\S+) FAILED$} $line -> name]} {
             dict set seen $name 1
             fail $name $detail
@@ -120,18 +129,16 @@ foreach file [lsort [glob -nocomplain -directory $here *.test]] {
 
 file delete -force $scratch
 
-# fail listed misses that never ran
+# Fail listed misses that never ran. A skipped one was already counted as
+# its listed failure, so it is not reported again here.
 dict for {name reason} $misses {
-    if {![dict exists $seen $name] || $name in $skipped} {
+    if {![dict exists $seen $name]} {
         incr failed
         incr broken
         puts "listed miss $name did not run"
     }
 }
 
-if {[llength $skipped]} {
-    puts "skipped, not counted: [join $skipped {, }]"
-}
 set listed [expr {$failed - $broken}]
 if {$listed > 0} {
     puts "$listed of the failures are listed misses"

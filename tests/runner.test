@@ -55,6 +55,18 @@ test runner-ghost {a listed miss that never ran fails the run} -body {
     list $status $last [has $lines "listed miss sample-gone did not run"]
 } -result {1 {1 passed, 2 failed} 1}
 
+test runner-skipped {an unlisted skipped test fails the run} -body {
+    lassign [run misses_empty skip.test] status last lines
+    list $status $last [has $lines "  SKIPPED skip-unset (constraint someUnsetConstraint)"]
+} -result {1 {1 passed, 1 failed} 1}
+
+test runner-listed-skipped {a listed miss that is skipped fails but not the run} -body {
+    lassign [run misses_skipped skip.test] status last lines
+    list $status $last \
+        [has $lines "  listed miss skip-unset: skips on purpose (skipped, constraint someUnsetConstraint)"] \
+        [has $lines "*did not run*"]
+} -result {0 {1 passed, 1 failed} 1 0}
+
 test runner-crash {a file that stops early is a failure} -body {
     lassign [run misses_empty crash.test] status last lines
     list $status $last [has $lines "  FAILED crash.test"]

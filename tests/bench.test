@@ -1,0 +1,364 @@
+# VTC bench tests
+
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases bench]
+lappend auto_path [file join $root tcl]
+package require dose::bench
+
+# Run dose.tcl bench and return its exit status and output
+proc dose {args} {
+    set status 0
+    try {
+        set output [exec [info nameofexecutable] [file join $::root dose.tcl] {*}$args 2>@1]
+    } trap CHILDSTATUS {output options} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+# Pick "name = number" lines out of the output
+proc values {output} {
+    set values {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Read the two curves of a case folder's vector A
+proc curves {name} {
+    set folder [file join $::cases $name]
+    return [dict create \
+        rising [dose::vtc::read [file join $folder A.rising.dat]] \
+        falling [dose::vtc::read [file join $folder A.falling.dat]]]
+}
+
+# A step VTC on a 10 mV grid, from one level to another at a threshold
+proc step {vdd threshold before after} {
+    set xs {}
+    set ys {}
+    for {set k 0} {$k <= 180} {incr k} {
+        set x [expr {$vdd * $k / 180.0}]
+        if {$x >= $threshold && ![llength [lsearch -all -real $xs $threshold]]} {
+            lappend xs $threshold $threshold
+            lappend ys $before $after
+        }
+        lappend xs $x
+        lappend ys [expr {$x < $threshold ? $before : $after}]
+    }
+    return [list $xs $ys]
+}
+
+proc reversed {curve} {
+    lassign $curve xs ys
+    return [list [lreverse $xs] [lreverse $ys]]
+}
+
+# vectors of each gate
+test bench-vectors-stinv {the inverter has one vector} -body {
+    lmap vector [dose::bench::vectors [dose::table::load [file join $root cells dose_stinv_1.tcl]]] {
+        lrange $vector 0 end
+    }
+} -result {{A A {} inverting}}
+
+test bench-vectors-nand2 {NAND2 holds the other input at 1} -body {
+    lmap vector [dose::bench::vectors [dose::table::load [file join $root cells dose_stnand2_1.tcl]]] {
+        lrange $vector 0 2
+    }
+} -result {{A_B1 A {B 1}} {B_A1 B {A 1}} {AB {A B} {}}}
+
+test bench-vectors-nor2 {NOR2 holds the other input at 0} -body {
+    lmap vector [dose::bench::vectors [dose::table::load [file join $root cells dose_stnor2_1.tcl]]] {
+        lindex $vector 0
+    }
+} -result {A_B0 B_A0 AB}
+
+test bench-vectors-maj3 {maj3 has the 13 vectors, every one non-inverting} -body {
+    set vectors [dose::bench::vectors [dose::table::load [file join $root cells dose_maj3_1.tcl]]]
+    list [llength $vectors] [lmap vector $vectors {lindex $vector 0}] \
+        [lsort -unique [lmap vector $vectors {lindex $vector 3}]]
+} -result {13 {A_B0C1 A_B1C0 B_A0C1 B_A1C0 C_A0B1 C_A1B0 AB_C0 AB_C1 AC_B0 AC_B1 BC_A0 BC_A1 ABC} noninverting}
+
+test bench-vectors-latch {a latch is refused} -body {
+    dose::bench::vectors [dose::table::load [file join $root cells dose_dlxtp_st_1.tcl]]
+} -returnCodes error -result {bench: dose_dlxtp_st_1 is not a gate with one output}
+
+# one circuit a vector in the deck
+test bench-deck {each vector has its own source, and held inputs sit on a rail} -body {
+    set table [dose::table::load [file join $root cells dose_stnand2_1.tcl]]
+    set deck [dose::bench::deck dose_stnand2_1 {A B Y VGND VNB VPB VPWR} \
+        [dose::bench::vectors $table] {{* header}} /x/cells.spice 1.8 0.001]
+    lsearch -all -inline -regexp [split $deck \n] {^(X|Vin|tran|wrdata)}
+} -result {{Vin1 in1 0 PWL(0 0 0.001 1.8 0.002 0)} {Xvector1 in1 VPWR out1 0 0 VPWR VPWR dose_stnand2_1} {Vin2 in2 0 PWL(0 0 0.001 1.8 0.002 0)} {Xvector2 VPWR in2 out2 0 0 VPWR VPWR dose_stnand2_1} {Vin3 in3 0 PWL(0 0 0.001 1.8 0.002 0)} {Xvector3 in3 in3 out3 0 0 VPWR VPWR dose_stnand2_1} {tran 5e-7 0.002 0 5e-7} {wrdata vtc.dat v(in1) v(out1) v(in2) v(out2) v(in3) v(out3)}}
+
+# maximum square on synthetic curves worked by hand
+test bench-snm-inverter {an ideal Schmitt inverter, 1.0 V up and 0.6 V down at 1.8 V, has min(1.0, 1.8 - 0.6) = 1.0 V} -body {
+    set result [dose::bench::measure [curves inverter] inverting 1.8]
+    list [near [dict get $result snm] 1.0 1e-9] [dict get $result rising] [dict get $result falling] \
+        [dict get $result reason]
+} -result {1 1.0 0.6 {}}
+
+test bench-snm-buffer {an ideal Schmitt buffer, 1.1 V up and 0.7 V down at 1.8 V, has min(1.1, 1.8 - 0.7) = 1.1 V, not the 0.7 V of crossed branches} -body {
+    set result [dose::bench::measure [curves buffer] noninverting 1.8]
+    near [dict get $result snm] 1.1 1e-9
+} -result 1
+
+test bench-snm-asymmetric {a buffer at 1.3 V up and 0.2 V down is bounded by its low lobe, 1.3 V against 1.6 V} -body {
+    set rising [step 1.8 1.3 0.0 1.8]
+    set falling [reversed [step 1.8 0.2 0.0 1.8]]
+    lassign [dose::bench::snm $rising $falling noninverting] value reason
+    list [near $value 1.3 1e-9] $reason
+} -result {1 {}}
+
+test bench-snm-flat {a flat VTC does not switch and has an SNM of 0} -body {
+    set flat [list {0.0 0.9 1.8} {0.7 0.7 0.7}]
+    set result [dose::bench::measure [dict create rising $flat falling [reversed $flat]] inverting 1.8]
+    list [dict get $result snm] [dict get $result rising] [dict get $result reason]
+} -result {0.0 {} {not switching, the output stays between 0.700 and 0.700 V on the rising ramp}}
+
+test bench-snm-flat-square {the square search alone finds no lobe between flat curves} -body {
+    set flat [list {0.0 0.9 1.8} {0.7 0.7 0.7}]
+    dose::bench::snm $flat [reversed $flat] inverting
+} -result {0.0 {low lobe: the curves cross fewer than three times, so the pair is not bistable}}
+
+test bench-snm-lobe-missing {a buffer whose output low of 0.5 V lies above its 0.3 V falling threshold has no high lobe} -body {
+    set rising [step 1.8 1.1 0.5 1.8]
+    set falling [reversed [step 1.8 0.3 0.5 1.8]]
+    set result [dose::bench::measure [dict create rising $rising falling $falling] noninverting 1.8]
+    list [dict get $result snm] [dict get $result reason] \
+        [near [lindex [dose::bench::Lobe {*}$rising {*}[lreverse $rising] -1 min 1] 0] 0.6 1e-9]
+} -result {0.0 {high lobe: the curves cross fewer than three times, so the pair is not bistable} 1}
+
+test bench-snm-sense {an unknown sense is refused} -body {
+    dose::bench::snm [step 1.8 1.1 0 1.8] [step 1.8 0.7 0 1.8] sideways
+} -returnCodes error -result {snm: unknown sense sideways}
+
+# worst pair over vectors, with the extreme first and then last
+proc result {rising falling snm} {
+    dict create rising $rising falling $falling snm $snm reason {}
+}
+set three {{one} {two} {three}}
+
+test bench-worst-first {the lowest rising and highest falling thresholds in the first vector} -body {
+    set summary [dose::bench::worst $three [dict create \
+        one [result 0.95 0.80 0.9] two [result 1.00 0.70 1.0] three [result 1.05 0.75 1.1]]]
+    list [dict get $summary rising] [dict get $summary falling] [lrange [dict get $summary snm] 0 1]
+} -result {{0.95 one} {0.80 one} {0.9 one}}
+
+test bench-worst-last {the lowest rising and highest falling thresholds in the last vector} -body {
+    set summary [dose::bench::worst $three [dict create \
+        one [result 1.05 0.75 1.1] two [result 1.00 0.70 1.0] three [result 0.95 0.80 0.9]]]
+    list [dict get $summary rising] [dict get $summary falling] [lrange [dict get $summary snm] 0 1]
+} -result {{0.95 three} {0.80 three} {0.9 three}}
+
+test bench-worst-split {the worst pair may come from two vectors, and hysteresis can be negative} -body {
+    set vectors {{one {} {} inverting} {two {} {} inverting}}
+    set results [dict create one [result 0.80 0.70 0.5] two [result 0.95 0.85 0.6]]
+    values [join [dose::bench::report $vectors $results 1.8 0.001] \n]
+} -result {rising_v 0.8000 falling_v 0.8500 hysteresis_mv -50.0 hysteresis_pct -2.78 snm_mv 500.0 snm_pct 27.78 ramp_s 0.001}
+
+test bench-worst-missing {a vector that does not switch leaves no hysteresis and says why} -body {
+    set vectors {{one {} {} inverting} {two {} {} inverting}}
+    set results [dict create one [result 0.80 0.70 0.5] \
+        two [dict create rising {} falling 0.6 snm 0.0 reason {not switching}]]
+    set lines [dose::bench::report $vectors $results 1.8 0.001]
+    list [values [join $lines \n]] [lsearch -inline -glob $lines hysteresis:*]
+} -result {{snm_mv 0.0 snm_pct 0.00 ramp_s 0.001} {hysteresis: none, because not every vector switches (two rising)}}
+
+# quasi-static rule
+test bench-settled-inside {a move of 0.999 mV is settled} -body {
+    dose::bench::settled 0.000999
+} -result 1
+
+test bench-settled-past {a move of 1 mV is not} -body {
+    dose::bench::settled 0.001
+} -result 0
+
+test bench-moved {moves of 0.9 and 1.1 mV, and a threshold found at one ramp only} -body {
+    set first [dict create \
+        one [dict create rising [step 1.8 1.0 1.8 0] falling [reversed [step 1.8 0.6 1.8 0]]] \
+        two [dict create rising [step 1.8 1.0 1.8 0] falling [reversed [step 1.8 0.6 1.8 0]]] \
+        three [dict create rising [step 1.8 1.0 1.8 0] falling [reversed [step 1.8 0.6 1.8 0]]]]
+    set second [dict create \
+        one [dict create rising [step 1.8 1.0009 1.8 0] falling [reversed [step 1.8 0.6 1.8 0]]] \
+        two [dict create rising [step 1.8 1.0 1.8 0] falling [reversed [step 1.8 0.5989 1.8 0]]] \
+        three [dict create rising [list {0 1.8} {1.8 1.8}] falling [reversed [step 1.8 0.6 1.8 0]]]]
+    dict map {name move} [dose::bench::moved $first $second 1.8] {
+        list [format %.4f $move] [dose::bench::settled $move]
+    }
+} -result {one {0.0009 1} two {0.0011 0} three {inf 0}}
+
+# the ladder on simulations replaced by made-up thresholds
+proc fake {shift} {
+    global calls
+    set calls {}
+    rename dose::bench::simulate dose::bench::saved
+    proc dose::bench::simulate {cell ports vectors header netlist vdd ramps folder} [format {
+        global calls
+        set runs {}
+        foreach ramp $ramps {
+            lappend calls [list $ramp [lmap vector $vectors {lindex $vector 0}]]
+            set run {}
+            foreach vector $vectors {
+                set name [lindex $vector 0]
+                set rising [expr {1.0 + [apply {{name ramp} {%s}} $name $ramp]}]
+                dict set run $name [dict create rising [step 1.8 $rising 1.8 0] \
+                    falling [reversed [step 1.8 0.6 1.8 0]]]
+            }
+            lappend runs $run
+        }
+        return $runs
+    } $shift]
+}
+
+proc restore {} {
+    rename dose::bench::simulate {}
+    rename dose::bench::saved dose::bench::simulate
+}
+set two {{one {} {} inverting} {two {} {} inverting}}
+
+test bench-ladder-follows {the ladder follows the vector that moved most and measures every vector at the settled ramp} -setup {
+    fake {expr {($name eq "two" ? 4e-6 : 1e-7) / $ramp}}
+} -body {
+    lassign [dose::bench::ladder cell {} $two {} {} 1.8 0.001 /x] ramp runs
+    list $ramp $calls [dict keys $runs]
+} -cleanup {
+    restore
+} -result {0.01 {{0.001 {one two}} {0.01 {one two}} {0.1 two}} {one two}}
+
+test bench-ladder-rerun {a ramp settled past the second rung is run again for every vector} -setup {
+    fake {expr {$name eq "one" ? 4e-5 / $ramp : 0.0}}
+} -body {
+    lassign [dose::bench::ladder cell {} $two {} {} 1.8 0.001 /x] ramp runs
+    list $ramp $calls
+} -cleanup {
+    restore
+} -result {0.1 {{0.001 {one two}} {0.01 {one two}} {0.1 one} {1 one} {0.1 {one two}}}}
+
+test bench-ladder-never {thresholds that still move at 1000 s fail as not quasi-static} -setup {
+    fake {expr {0.002 * log10($ramp)}}
+} -body {
+    dose::bench::ladder cell {} $two {} {} 0.4 1 /x
+} -cleanup {
+    restore
+} -returnCodes error -result {bench: not quasi-static, vector one still moves 2.00 mV from 100 to 1000 s}
+
+test bench-ladder-first {a first ramp with no longer one within 1000 s is refused} -body {
+    dose::bench::ladder cell {} $two {} {} 0.4 200 /x
+} -returnCodes error -result {bench: the first ramp 200 s leaves no longer one within 1000 s}
+
+# raw data from ngspice
+set one {{A A {} inverting}}
+
+test bench-load {a wrdata file splits at the top of the ramp} -body {
+    dose::bench::load [file join $cases raw good.dat] $one 1.0 5
+} -result {A {rising {{0.0 0.9 1.8} {1.8 1.8 0.0}} falling {{1.8 0.9 0.0} {0.0 0.0 1.8}}}}
+
+test bench-load-missing {a missing file is named} -body {
+    dose::bench::load [file join $cases raw absent.dat] $one 1.0 5
+} -returnCodes error -match glob -result {bench: */cases/bench/raw/absent.dat does not exist}
+
+test bench-load-truncated {a file shorter than ngspice reported is refused} -body {
+    dose::bench::load [file join $cases raw truncated.dat] $one 1.0 5
+} -returnCodes error -match glob -result {bench: */truncated.dat has 3 rows, but ngspice reported 5}
+
+test bench-load-garbled {a nan is refused with its line} -body {
+    dose::bench::load [file join $cases raw garbled.dat] $one 1.0 5
+} -returnCodes error -match glob -result {bench: */garbled.dat line 3: "nan" is not a number}
+
+test bench-load-header {a file with other columns is refused} -body {
+    dose::bench::load [file join $cases raw header.dat] $one 1.0 5
+} -returnCodes error -match glob -result {bench: */header.dat starts with "*", expected the columns time v(in1) v(out1)}
+
+test bench-load-columns {a short row is refused with its line} -body {
+    dose::bench::load [file join $cases raw columns.dat] $one 1.0 5
+} -returnCodes error -match glob -result {bench: */columns.dat line 5: expected 3 columns, got 2}
+
+test bench-load-short-run {a run that stops before the end of the ramp is refused} -body {
+    dose::bench::load [file join $cases raw truncated.dat] $one 1.0 3
+} -returnCodes error -match glob -result {bench: */truncated.dat ends at 1.0 s, expected 2.0 s}
+
+# the command line
+test bench-no-cell {a netlist without the cell is refused} -body {
+    dose bench -cell dose_stinv_1 -netlist [file join $cases raw nocell.spice]
+} -match glob -result {2 {bench: netlist */nocell.spice has no subcircuit dose_stinv_1}}
+
+test bench-no-netlist {a missing netlist is refused} -body {
+    dose bench -cell dose_stinv_1 -netlist [file join $cases raw absent.spice]
+} -match glob -result {2 {bench: netlist */absent.spice does not exist}}
+
+test bench-unknown-cell {a made-up cell is refused} -body {
+    lindex [dose bench -cell dose_nocell_1] 0
+} -result 2
+
+test bench-bad-ramp {a ramp of 0 is refused} -body {
+    dose bench -cell dose_stinv_1 -ramp 0
+} -result {2 {bench: -ramp 0 must be more than 0}}
+
+# Run dose.tcl bench as signoff would, with its variables set
+proc signoff {variables args} {
+    set status 0
+    try {
+        set output [exec env {*}$variables [info nameofexecutable] [file join $::root dose.tcl] \
+            bench {*}$args 2>@1]
+    } trap CHILDSTATUS {output options} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+test bench-signoff-corner {under signoff a corner of your own is refused} -body {
+    signoff {SIGNOFF_HEADER=/x/header.spice} -cell dose_stinv_1 -corner ss
+} -result {2 {bench: under signoff the corner and temperature come from SIGNOFF_HEADER}}
+
+test bench-signoff-missing {a missing signoff variable is named} -body {
+    signoff {SIGNOFF_HEADER=/x/header.spice SIGNOFF_CORNER=tt} -cell dose_stinv_1
+} -result {2 {bench: SIGNOFF_TEMP is not set, though SIGNOFF_HEADER is}}
+
+# simulations on the committed schematic
+set schematic [file join $root cdl dose_stinv_1.cdl]
+
+test bench-ladder-ff-0v4 {dose_stinv_1 at ff, -40 C, 0.4 V settles by the quasi-static rule} -body {
+    set folder [file join [temporaryDirectory] bench-ladder]
+    lassign [dose bench -cell dose_stinv_1 -netlist $schematic -corner ff -temp -40 -vdd 0.4 \
+        -folder $folder] status output
+    set figures [values $output]
+    list $status [expr {[dict get $figures ramp_s] <= 100}] \
+        [regexp {largest move from 1 to 10 s} $output] \
+        [file isfile [file join $folder vtc A.rising.dat]]
+} -cleanup {
+    file delete -force $folder
+} -result {0 1 1 1}
+
+test bench-dc-tt {hysteresis and both thresholds of dose_stinv_1 at tt, 25 C, 1.8 V lie within 5 mV of a DC sweep up and down} -body {
+    set folder [file join [temporaryDirectory] bench-dc]
+    lassign [dose bench -cell dose_stinv_1 -netlist $schematic -corner tt -temp 25 -vdd 1.8 \
+        -folder $folder] status output
+    lassign [dose thresholds -cell dose_stinv_1 -corner tt -temp 25 -vdd 1.8] dc_status dc_output
+    set ramp [values $output]
+    set dc [values $dc_output]
+    foreach name {rising_v falling_v hysteresis_mv} {
+        puts "  $name: ramp [dict get $ramp $name], DC [dict get $dc $name]"
+    }
+    list $status $dc_status \
+        [near [dict get $ramp hysteresis_mv] [dict get $dc hysteresis_mv] 5.0] \
+        [near [dict get $ramp rising_v] [dict get $dc rising_v] 0.005] \
+        [near [dict get $ramp falling_v] [dict get $dc falling_v] 0.005]
+} -cleanup {
+    file delete -force $folder
+} -result {0 0 1 1 1}
+
+cleanupTests

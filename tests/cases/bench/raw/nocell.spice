@@ -1,0 +1,4 @@
+* A netlist that holds another cell
+.subckt other_cell A Y VGND VNB VPB VPWR
+R1 A Y 1k
+.ends

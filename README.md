@@ -27,6 +27,7 @@ Run every command from the repository root.
 | `make rules` | rewrites `layout/rules.tcl` from the hs LEF and GDS |
 | `tclsh dose.tcl lsweep -dev nfet_01v8 -corner tt -temp 27` | prints mean and sigma of Vth against L for both devices, each device's own balanced length and the gate's pair of lengths (doc/lsweep.md) |
 | `tclsh dose.tcl thresholds -cell dose_stinv_1 -vdd 0.4` | prints the DC switching thresholds, up and down, of a single-input cell's schematic |
+| `tclsh dose.tcl bench -cell dose_maj3_1 -corner ss -temp 125 -vdd 1.6` | ramps every input vector of a Schmitt gate up and down on its extracted netlist and prints its worst-pair hysteresis and its SNM (doc/bench.md) |
 
 `tclsh dose.tcl -help` lists the commands, and `tclsh dose.tcl COMMAND -help` the options of one. A bad argument or a failed simulation exits with status 2. Each ngspice process runs on one thread in its own folder under `build/`, and as many run at once as `nproc` gives, or `DOSE_WORKERS` if you set it.
 
@@ -64,21 +65,21 @@ Pin names, pin order and power pins (VGND, VNB, VPB, VPWR) follow the hs referen
 
 The device table of each cell gives its topology in a comment table, and the reasons for its starting widths. A latch has a `latch Q GATE D` line in place of a function: Q follows D while GATE is high.
 
-No cell has Liberty, a Verilog specify block or a datasheet yet. The commands `size`, `report` and `bench`, and the targets `make lib`, `make block` and `make corners`, do not exist yet. `signoff/pending` lists every open item.
+No cell has Liberty, a Verilog specify block or a datasheet yet. The commands `size` and `report`, and the targets `make lib`, `make block` and `make corners`, do not exist yet. `signoff/pending` lists every open item.
 
 ## Repository layout
 
 | path | contents |
 |---|---|
-| `dose.tcl` | the command line (`lsweep`, `thresholds`) |
+| `dose.tcl` | the command line (`lsweep`, `thresholds`, `bench`) |
 | `cells/` | one device table per cell (pins, function, site count, each device with its W and L) |
 | `layout/` | `rules.tcl` (written by `make_rules.py`), `common.tcl`, the drawing script `draw.tcl` and one Magic procedure file per cell |
 | `bench/` | hand-written SPICE benches |
-| `tcl/` | the packages dose::table, dose::cdl, dose::verilog, the ngspice runner dose::spice, dose::cli, dose::lsweep, dose::vtc and dose::thresholds |
+| `tcl/` | the packages dose::table, dose::cdl, dose::verilog, the ngspice runner dose::spice, dose::cli, dose::lsweep, dose::vtc, dose::thresholds and dose::bench |
 | `cdl/`, `mag/`, `lef/`, `verilog/` | committed views, rebuilt by `make views` |
 | `signoff/` | `dose.toml`, `dose.limits.toml` and `pending` |
-| `tests/` | tcltest suites (`all.tcl`), own inputs in `cases/`, files taken from elsewhere in `fixtures/`, planted faults in `faults/`, and `misses`, the known failing cases, which do not fail CI |
-| `doc/` | the design review and the lsweep results |
+| `tests/` | tcltest suites (`all.tcl`), the numpy SNM check `snm_check.py`, own inputs in `cases/`, files taken from elsewhere in `fixtures/`, planted faults in `faults/`, and `misses`, the known failing cases, which do not fail CI |
+| `doc/` | the design review, the lsweep results and the VTC bench guide |
 | `.ci/run` | the CI script, which calls `make test` |
 | `build/` | GDS, extractions and sign-off reports, never committed |
 
@@ -102,11 +103,11 @@ A whole run takes minutes, so start it in the background. Its last line decides.
 
 To get the extracted netlist of one cell, run `signoff extract signoff/dose.toml dose_stinv_1`, which writes `build/extracted/dose_stinv_1.spice`. Characterise and simulate only this netlist.
 
-The planted fault `tests/faults/cut_nfb.patch` cuts the XN2 feedback node of dose_stinv_1 and must fail lvs. Its second half, a hysteresis test on the cut layout, waits for the bench. The planted fault `tests/faults/swap_d_gate.patch` swaps D and GATE of dose_dlxtp_st_1 in both its device table and its layout, so LVS still passes, and must fail logic.
+The planted fault `tests/faults/cut_nfb.patch` cuts the XN2 feedback node of dose_stinv_1. It is planted twice, and must fail lvs and the row dose_stinv_1_hysteresis, because XP2 alone leaves too little hysteresis. The planted fault `tests/faults/swap_d_gate.patch` swaps D and GATE of dose_dlxtp_st_1 in both its device table and its layout, so LVS still passes, and must fail logic.
 
 `bench/dose_dlxtp_st_1_write.sp` drives the extracted latch as a user would: 1 ns GATE pulses that write a 1 and a 0, D changing while GATE is high, and D changing again after GATE falls. It prints Q after each step, and five rows of `signoff/dose.toml` (not of the locked file) judge it at every corner. By hand, run `signoff sim signoff/dose.toml dose_dlxtp_st_1_write --corner ss`.
 
-Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged by `signoff`. A row under which nothing fails makes the run fail, so remove a row as soon as its item passes. Rows with keys that start with `library:` are the project's own open work, which `signoff` does not judge. Until the TMR block and the Liberty files exist, the checks routed, liberty and arcs stand on the list, and every spec row stands there until its bench exists. The logic check needs no Liberty, because it compares the transistors with the Verilog model.
+Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged by `signoff`. A row under which nothing fails makes the run fail, so remove a row as soon as its item passes. Rows with keys that start with `library:` are the project's own open work, which `signoff` does not judge. Until the TMR block and the Liberty files exist, the checks routed, liberty and arcs stand on the list. Each Schmitt cell in the library has a `[[bench]]` of its own name that runs `tclsh dose.tcl bench` on the extracted netlist at every corner, and at 0.4 V for the SNM rows at 0.4 V. The spec rows of cells that are not drawn yet stand on the list. The logic check needs no Liberty, because it compares the transistors with the Verilog model.
 
 ## Deviations from the requirements
 
