@@ -72,7 +72,7 @@ Rows R19 to R23 come from a fourth reading, after the first cells had been drawn
      - A loop of two non-inverting Schmitt cells (dose_maj3_1, dose_maj3_2, dose_stbuf_2) at 1.8 V with thresholds of 1.1 V rising and 0.7 V falling. Both gates sit at the same level and move on the same branch, so each true lobe is 1.1 V. Pairing the rising VTC with the mirror of the falling one reports 0.7 V, while a plain gate switching at 0.9 V scores 0.9 V, so ``size`` would be rewarded for removing the voter's hysteresis. A numpy check of the same definition agrees with it.
      - high
      - For a non-inverting cell the low lobe is bounded by the rising VTC and its own mirror, and the high lobe by the falling VTC and its own mirror. Inverting cells keep the crossed pairing.
-     - ``bench-snm-buffer`` and ``bench-snm-asymmetric`` in ``tests/bench.test``, and the buffer case of ``tests/snm_check.test``, on an ideal Schmitt buffer at 1.1 V and 0.7 V whose SNM of 1.1 V was worked by hand.
+     - ``bench-snm-buffer`` and ``bench-snm-asymmetric`` in ``tests/bench.test``, and the buffer case of ``tests/snm_check.test``, on an ideal Schmitt buffer at 1.1 V and 0.7 V whose SNM is min(1.1, 1.8 - 0.7) = 1.1 V.
    * - R12
      - ``size`` on dose_stnand2_1 (10 devices, 20 candidates a pass). The six step sizes from 0.16 to 0.005 um each need a pass without gain, 120 evaluations against a cap of 144, so the run could accept about one move. A 24-device maj3 could accept none, and the not-worse check would still pass on a cell that was hardly sized.
      - high

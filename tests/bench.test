@@ -103,7 +103,7 @@ test bench-deck {each vector has its own source, and held inputs sit on a rail} 
     lsearch -all -inline -regexp [split $deck \n] {^(X|Vin|tran|wrdata)}
 } -result {{Vin1 in1 0 PWL(0 0 0.001 1.8 0.002 0)} {Xvector1 in1 VPWR out1 0 0 VPWR VPWR dose_stnand2_1} {Vin2 in2 0 PWL(0 0 0.001 1.8 0.002 0)} {Xvector2 VPWR in2 out2 0 0 VPWR VPWR dose_stnand2_1} {Vin3 in3 0 PWL(0 0 0.001 1.8 0.002 0)} {Xvector3 in3 in3 out3 0 0 VPWR VPWR dose_stnand2_1} {tran 5e-7 0.002 0 5e-7} {wrdata vtc.dat v(in1) v(out1) v(in2) v(out2) v(in3) v(out3)}}
 
-# maximum square on synthetic curves worked by hand
+# maximum square on ideal curves, against min(VH, VDD - VL)
 test bench-snm-inverter {an ideal Schmitt inverter, 1.0 V up and 0.6 V down at 1.8 V, has min(1.0, 1.8 - 0.6) = 1.0 V} -body {
     set result [dose::bench::measure [curves inverter] inverting 1.8]
     list [near [dict get $result snm] 1.0 1e-9] [dict get $result rising] [dict get $result falling] \

@@ -44,7 +44,7 @@ proc message {output} {
     lsearch -inline -glob [split $output \n] "snm_check: *"
 }
 
-# ideal cells with SNM by hand
+# ideal cells, whose SNM is min(VH, VDD - VL)
 test snm-check-inverter {the ideal inverter gives min(1.0, 1.8 - 0.6) V} -body {
     lassign [check tests/cases/bench/inverter] status output
     list $status [figures $output tests/cases/bench/inverter A]
