@@ -143,30 +143,21 @@ proc dose::bench::vectors {table} {
     }]
     set count [llength $inputs]
 
-    # subsets by size, then in pin order
+    # subsets by size, then in pin order, with the first pin as the top bit
     set subsets {}
-    for {set mask 1} {$mask < (1 << $count)} {incr mask} {
-        set subset {}
-        for {set k 0} {$k < $count} {incr k} {
-            if {$mask & (1 << ($count - 1 - $k))} {
-                lappend subset [lindex $inputs $k]
+    for {set size 1} {$size <= $count} {incr size} {
+        for {set mask [expr {(1 << $count) - 1}]} {$mask > 0} {incr mask -1} {
+            set subset {}
+            for {set k 0} {$k < $count} {incr k} {
+                if {$mask & (1 << ($count - 1 - $k))} {
+                    lappend subset [lindex $inputs $k]
+                }
+            }
+            if {[llength $subset] == $size} {
+                lappend subsets $subset
             }
         }
-        lappend subsets $subset
     }
-    set subsets [lsort -command [list apply {{inputs a b} {
-        set size [expr {[llength $a] - [llength $b]}]
-        if {$size} {
-            return $size
-        }
-        foreach x $a y $b {
-            set order [expr {[lsearch $inputs $x] - [lsearch $inputs $y]}]
-            if {$order} {
-                return $order
-            }
-        }
-        return 0
-    }} $inputs] $subsets]
 
     # keep the held levels that let the set decide
     set vectors {}
@@ -455,8 +446,8 @@ proc dose::bench::ladder {cell ports vectors header netlist vdd first folder} {
         set ramp $next
     }
 
-    # measure every vector at the settled ramp
-    if {$ramp != [Ramp [expr {10 * [Ramp $first]}]]} {
+    # measure every vector at the settled ramp, unless that was the second rung
+    if {[dict size $runs] < [llength $vectors]} {
         puts "ramp $ramp s: [llength $vectors] vectors"
         flush stdout
         set runs [lindex [simulate $cell $ports $vectors $header $netlist $vdd [list $ramp] $folder] 0]
@@ -630,14 +621,14 @@ proc dose::bench::worst {vectors results} {
     foreach vector $vectors {
         set name [lindex $vector 0]
         set result [dict get $results $name]
-        foreach {direction better} {rising < falling >} {
+        foreach {direction sign} {rising 1 falling -1} {
             set value [dict get $result $direction]
             if {$value eq {}} {
                 dict lappend summary missing "$name $direction"
                 continue
             }
             set held [dict get $summary $direction]
-            if {$held eq {} || [expr [list $value $better [lindex $held 0]]]} {
+            if {$held eq {} || $sign * ($value - [lindex $held 0]) < 0} {
                 dict set summary $direction [list $value $name]
             }
         }

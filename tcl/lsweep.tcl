@@ -29,7 +29,7 @@ proc dose::lsweep::main {args} {
     variable devices
     variable lengths
 
-    if {$args in {-help -h}} {
+    if {[dose::cli::asks_help $args]} {
         puts [dose::cli::help lsweep "Sweeps L for both devices and prints mean and sigma of Vth,\
             the failure margins at Vnoise, each device's own balanced L and the\
             gate's pair of lengths." $spec]
