@@ -53,7 +53,7 @@ build-rules: kit-check
 	    --out build/rules.tcl
 
 unit:
-	tclsh tests/all.tcl
+	tclsh tests/all.tcl -times build/test_times.txt
 
 signoff:
 	signoff run signoff/dose.toml -v
@@ -65,7 +65,7 @@ test:
 	@tests/stage rules $(MAKE) --no-print-directory build-rules
 	@tests/stage views $(MAKE) --no-print-directory build-views
 	@tests/stage lib $(MAKE) --no-print-directory build-lib
-	@tests/stage unit tclsh tests/all.tcl
+	@tests/stage unit tclsh tests/all.tcl -times build/test_times.txt
 	@tests/stage signoff signoff run signoff/dose.toml -v
 	@tests/stage numpy $(PYTHON_EXE) tests/snm_check.py $(SPEC)/dose_stinv_1/tt/vtc $(SPEC)/dose_maj3_1/tt/vtc
 

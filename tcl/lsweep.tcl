@@ -21,7 +21,11 @@ namespace eval dose::lsweep {
         {vnoise  0.05      double                "noise on the gate in V"} \
         {w       1.0       double                "width in um"} \
         {samples 100       integer               "mismatch samples at each L"} \
-        {seed    1         integer               "ngspice random seed"}]
+        {seed    1         integer               "ngspice random seed"} \
+        {folder  build/lsweep word               "folder of the stored sweeps and of the runs"}]
+
+    # the parts of a stored sweep's key, in the order of its file
+    variable key_parts {device corner temp vdd w lengths samples seed models}
 }
 
 proc dose::lsweep::main {args} {
@@ -50,13 +54,42 @@ proc dose::lsweep::main {args} {
         dose::cli::usage lsweep "-samples $samples gives no sigma, use 2 or more"
     }
 
-    # simulate every length of both devices
-    set folder [file join $dose::lsweep::root build lsweep \
-        [join [list $corner ${temp}C ${vdd}V w$w n$samples s$seed p[pid]] -]]
+    # take each device's stored sweep where its key matches, and sweep the rest
+    set folder [file normalize $folder]
+    set label [join [list $corner ${temp}C ${vdd}V w$w n$samples s$seed] -]
+    set run [file join $folder $label run-p[pid]]
     puts "lsweep [join $devices { and }] at $corner, $temp C, VDD $vdd V, Vnoise $vnoise V,\
         W $w um, $samples samples, seed $seed"
-    puts "running [expr {[llength $devices] * ([llength $lengths] + 1)}] ngspice processes in $folder"
-    set sweeps [measure $devices $corner $temp $vdd $w $samples $seed $folder]
+    set sweeps {}
+    set missing {}
+    foreach device $devices {
+        set key [key $device $corner $temp $vdd $w $samples $seed]
+        set path [file join $folder $label $device.sweep]
+        lassign [stored $path $key] status detail
+        switch -- $status {
+            reused {
+                puts "sweep of $device reused from $path"
+                dict set sweeps $device $detail
+                continue
+            }
+            differs {
+                puts "stored sweep of $device in $path differs in [join $detail {, }], so it is swept again"
+            }
+            garbled {
+                puts "stored sweep of $device in $path is garbled ($detail), so it is swept again"
+            }
+        }
+        lappend missing $device $key $path
+    }
+    if {[llength $missing]} {
+        set swept [lmap {device key path} $missing {set device}]
+        puts "running [expr {[llength $swept] * ([llength $lengths] + 1)}] ngspice processes in $run"
+        set fresh [measure $swept $corner $temp $vdd $w $samples $seed $run]
+        foreach {device key path} $missing {
+            store $path $key [dict get $fresh $device]
+            dict set sweeps $device [dict get $fresh $device]
+        }
+    }
 
     # each device's table
     set points {}
@@ -70,7 +103,7 @@ proc dose::lsweep::main {args} {
     # the own balances and the gate's pair, with a measurement at each
     # length the bisection tries
     puts ""
-    set probe [list [namespace current]::Probe $corner $temp $vdd $w [file join $folder pair]]
+    set probe [list [namespace current]::Probe $corner $temp $vdd $w [file join $run pair]]
     set outcome [pair $points [expr {$vdd / 2.0}] $probe]
     puts [join [report $outcome $vdd $vnoise] \n]
     puts "result: $dev L = [dict get $outcome devices $dev l] um in the gate's pair"
@@ -114,6 +147,109 @@ proc dose::lsweep::measure {devices corner temp vdd w samples seed folder} {
         dict set sweeps $dev $rows
     }
     return $sweeps
+}
+
+# The key of one device's sweep: everything its rows depend on, numbers in
+# one form, and the kit's model file with its size and time
+proc dose::lsweep::key {dev corner temp vdd w samples seed} {
+    variable lengths
+    set library [dose::spice::library]
+    set models $library
+    if {[file isfile $library]} {
+        lappend models [file size $library] [file mtime $library]
+    }
+    return [dict create device $dev corner $corner temp [expr {double($temp)}] \
+        vdd [expr {double($vdd)}] w [expr {double($w)}] lengths $lengths \
+        samples $samples seed $seed models $models]
+}
+
+# Write one device's sweep with its key, through a new file that replaces
+# the old one whole, so that a run never reads half a store
+proc dose::lsweep::store {path key rows} {
+    variable key_parts
+    set lines [list "# lsweep: one device's sweep, written by tcl/lsweep.tcl and reused by a run with the same key"]
+    foreach part $key_parts {
+        lappend lines "key $part [dict get $key $part]"
+    }
+    foreach row $rows {
+        lappend lines "row [dict get $row l] [dict get $row vth] [dict get $row bsim] [dict get $row sigma]"
+    }
+    lappend lines "end [llength $rows] rows"
+    file mkdir [file dirname $path]
+    set temporary $path.p[pid]
+    set channel [open $temporary w]
+    fconfigure $channel -translation lf
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $temporary $path
+}
+
+# Read a stored sweep against a key: {none {}} without a file, {reused ROWS},
+# {differs PARTS} or {garbled REASON}
+proc dose::lsweep::stored {path key} {
+    variable key_parts
+    if {![file exists $path]} {
+        return {none {}}
+    }
+    if {[catch {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+    } message]} {
+        return [list garbled $message]
+    }
+    set found {}
+    set rows {}
+    set ended 0
+    set number 0
+    foreach line [split [string trimright $text \n] \n] {
+        incr number
+        if {$ended} {
+            return [list garbled "line $number follows the end line"]
+        }
+        if {[string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^key (\S+) (.*)$} $line -> part value] && $part in $key_parts} {
+            if {[dict exists $found $part]} {
+                return [list garbled "line $number: key $part given twice"]
+            }
+            dict set found $part $value
+        } elseif {[regexp {^row (\S+) (\S+) (\S+) (\S+)$} $line -> l vth bsim sigma]} {
+            foreach value [list $l $vth $bsim $sigma] {
+                if {![dose::spice::finite $value]} {
+                    return [list garbled "line $number: $value is not a number"]
+                }
+            }
+            lappend rows [dict create l $l vth $vth bsim $bsim sigma $sigma]
+        } elseif {[regexp {^end (\d+) rows$} $line -> count]} {
+            if {$count != [llength $rows]} {
+                return [list garbled "the end line counts $count rows, the file holds [llength $rows]"]
+            }
+            set ended 1
+        } else {
+            return [list garbled "line $number: \"$line\""]
+        }
+    }
+    if {!$ended} {
+        return [list garbled "no end line, so the store is incomplete"]
+    }
+    set differs {}
+    foreach part $key_parts {
+        if {![dict exists $found $part]} {
+            return [list garbled "no key $part"]
+        }
+        if {[dict get $found $part] ne [dict get $key $part]} {
+            lappend differs $part
+        }
+    }
+    if {[llength $differs]} {
+        return [list differs $differs]
+    }
+    if {[lmap row $rows {dict get $row l}] ne [dict get $key lengths]} {
+        return [list garbled "its rows are not at the lengths of its key"]
+    }
+    return [list reused $rows]
 }
 
 # Vth of one nominal device at one length, in its own ngspice process

@@ -8,11 +8,12 @@ namespace eval dose::spice {
     variable pdk sky130A
 }
 
-# Model and temperature lines for a deck
+# Model and temperature lines for a deck. ngspice reads every section of a
+# .lib file to find the one asked for, which took about 6 s at the start of
+# each run on the kit's sky130.lib.spice, so a deck takes the lines of its
+# one section instead, each .include with its full path.
 proc dose::spice::header {corner temp {mismatch 0}} {
     variable corners
-    variable pdk
-    global env
 
     if {$corner ni $corners} {
         error "unknown corner $corner, expected one of [join $corners {, }]"
@@ -20,6 +21,18 @@ proc dose::spice::header {corner temp {mismatch 0}} {
     if {![string is double -strict $temp]} {
         error "temperature $temp is not a number"
     }
+    set library [library]
+    set name $corner
+    if {$mismatch} {
+        append name _mm
+    }
+    return [list "* section $name of $library" {*}[section $library $name] ".temp $temp"]
+}
+
+# The kit's model library
+proc dose::spice::library {} {
+    variable pdk
+    global env
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq {}} {
         error "PDK_ROOT is not set"
     }
@@ -27,15 +40,68 @@ proc dose::spice::header {corner temp {mismatch 0}} {
     if {[info exists env(PDK)] && $env(PDK) ne {}} {
         set kit $env(PDK)
     }
-    set library [file join $env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
+    return [file join $env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
+}
+
+# The lines of one section of a model library, without comments and blank
+# lines, each .include made absolute from the library's folder. A missing
+# section or include, a section without its .endl and a .lib line inside
+# a section are refused.
+proc dose::spice::section {library name} {
+    variable sections
+    if {[info exists sections($library,$name)]} {
+        return $sections($library,$name)
+    }
     if {![file isfile $library]} {
         error "model library not found: $library"
     }
-    set section $corner
-    if {$mismatch} {
-        append section _mm
+    set channel [open $library r]
+    set text [read $channel]
+    close $channel
+
+    set folder [file dirname [file normalize $library]]
+    set lines {}
+    set inside 0
+    set closed 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {!$inside} {
+            if {[regexp -nocase {^\.lib\s+(\S+)$} $line -> label] && $label eq $name} {
+                set inside 1
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.endl(\s+(\S+))?$} $line -> - label]} {
+            if {$label ni [list {} $name]} {
+                error "section $name of $library ends with \"$line\""
+            }
+            set closed 1
+            break
+        }
+        if {$line eq {} || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[regexp -nocase {^\.lib\s} $line]} {
+            error "section $name of $library holds \"$line\", which a deck cannot take inline"
+        }
+        if {[regexp -nocase {^\.include\s+(.+)$} $line -> path]} {
+            set path [string trim $path "\"' "]
+            set path [file normalize [file join $folder $path]]
+            if {![file isfile $path]} {
+                error "section $name of $library includes $path, which does not exist"
+            }
+            set line ".include $path"
+        }
+        lappend lines $line
     }
-    return [list ".lib $library $section" ".temp $temp"]
+    if {!$inside} {
+        error "model library $library has no section $name"
+    }
+    if {!$closed} {
+        error "section $name of $library has no .endl"
+    }
+    set sections($library,$name) $lines
+    return $lines
 }
 
 # Accept finite decimal numbers only, so nan, inf and hex are refused

@@ -1,9 +1,27 @@
 # Test suite runner
 
+# usage: tclsh tests/all.tcl ?-times FILE? ?FOLDER?
 # Another folder of .test files can be given, which the runner tests use.
+# With -times, each file's wall time is also written to FILE, slowest first.
 set here [file dirname [file normalize [info script]]]
-if {$argc > 0} {
-    set here [file normalize [lindex $argv 0]]
+set times_path {}
+set arguments $argv
+if {[lindex $arguments 0] eq "-times"} {
+    if {[llength $arguments] < 2} {
+        puts "all.tcl: -times needs a file"
+        puts "0 passed, 1 failed"
+        exit 1
+    }
+    set times_path [file normalize [lindex $arguments 1]]
+    set arguments [lrange $arguments 2 end]
+}
+if {[llength $arguments] > 1} {
+    puts "all.tcl: expected at most one folder, got [join $arguments { }]"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+if {[llength $arguments] == 1} {
+    set here [file normalize [lindex $arguments 0]]
 }
 set misses_path [file join $here misses]
 
@@ -76,10 +94,13 @@ set scratch [file join $base dose-tests-[pid]]
 file delete -force $scratch
 file mkdir $scratch
 
-# run each file in its own process
+# run each file in its own process, timing each
+set times {}
 foreach file [lsort [glob -nocomplain -directory $here *.test]] {
     set label [file tail $file]
     puts "$label"
+    flush stdout
+    set started [clock milliseconds]
     set command [list [info nameofexecutable] $file \
         -verbose {pass skip body error} -tmpdir $scratch]
     set pipe [open |[concat $command [list 2>@1]] r]
@@ -125,6 +146,19 @@ foreach file [lsort [glob -nocomplain -directory $here *.test]] {
     if {$total ne {} && $seen_in_file != $total} {
         fail $label [list "tcltest counted $total tests, the runner saw $seen_in_file"]
     }
+    set seconds [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]
+    lappend times [list $label $seconds]
+    puts "  $label took $seconds s"
+    flush stdout
+}
+
+if {$times_path ne {}} {
+    file mkdir [file dirname $times_path]
+    set channel [open $times_path w]
+    foreach entry [lsort -real -decreasing -index 1 $times] {
+        puts $channel [format "%8.1f s  %s" [lindex $entry 1] [lindex $entry 0]]
+    }
+    close $channel
 }
 
 file delete -force $scratch

@@ -282,6 +282,68 @@ test lsweep-help {-help lists the options and exits 0} -body {
     list $status [regexp -- {-samples\s+integer} $output]
 } -result {0 1}
 
+# stored sweeps: a key, two rows, and a copy of the store in a test folder
+set store_folder [file join [temporaryDirectory] lsweep-store-cases]
+file delete -force $store_folder
+set stored_key [dose::lsweep::key nfet_01v8 tt 27 1.8 1.0 100 1]
+set stored_rows [list {l 0.15 vth 0.5979 bsim 0.7 sigma 0.0201} {l 2.0 vth 0.5197 bsim 0.5 sigma 0.003}]
+dict set stored_key lengths {0.15 2.0}
+
+test lsweep-store-reuse {a store read with its own key gives its rows back} -body {
+    set path [file join $store_folder reuse nfet_01v8.sweep]
+    dose::lsweep::store $path $stored_key $stored_rows
+    lassign [dose::lsweep::stored $path $stored_key] status rows
+    list $status [expr {$rows eq $stored_rows}] [glob -nocomplain -tails -directory [file dirname $path] *]
+} -result {reused 1 nfet_01v8.sweep}
+
+test lsweep-store-none {no file is no store} -body {
+    dose::lsweep::stored [file join $store_folder none nfet_01v8.sweep] $stored_key
+} -result {none {}}
+
+test lsweep-store-numbers {the key holds its numbers in one form, so 27 and 27.0 are one key} -body {
+    expr {[dose::lsweep::key nfet_01v8 tt 27 1.8 1 100 1] eq [dose::lsweep::key nfet_01v8 tt 27.0 1.80 1.0 100 1]}
+} -result 1
+
+# each part of the key that changes means a fresh sweep
+foreach {part value} {
+    device pfet_01v8  corner ss  temp 125.0  vdd 1.6  w 2.0  lengths {0.15 1.0}
+    samples 99  seed 2  models {/nokit/sky130.lib.spice 17098 0}
+} {
+    test lsweep-store-differs-$part "a store whose $part differs is not reused" -body {
+        set path [file join $store_folder differs nfet_01v8.sweep]
+        dose::lsweep::store $path $stored_key $stored_rows
+        dose::lsweep::stored $path [dict replace $stored_key $part $value]
+    } -result [list differs $part]
+}
+
+# a garbled or incomplete store is reported, never reused: each case is an
+# expression, its replacement and the reason
+foreach {name expression replacement pattern} [list \
+    incomplete {^end.*$}      {}                         {no end line, so the store is incomplete} \
+    number     {0\.5979}      0.59x                      {line * 0.59x is not a number} \
+    count      {end 2 rows}   {end 3 rows}               {the end line counts 3 rows, the file holds 2} \
+    line       {^row 2\.0}    {rowz 2.0}                 {line *: "rowz 2.0 *"} \
+    key        {^key seed 1$} {}                         {line *: ""} \
+    missing    {^key seed 1\n} {}                        {no key seed} \
+    twice      {^key seed 1$} "key seed 1\nkey seed 1"    {line *: key seed given twice} \
+    after      {end 2 rows$}  "end 2 rows\nrow 3.0 1 1 1" {line * follows the end line} \
+    lengths    {^row 2\.0}    {row 1.0}                  {its rows are not at the lengths of its key} \
+] {
+    test lsweep-store-garbled-$name "a store with $name damage is garbled" -body {
+        set path [file join $store_folder garbled nfet_01v8.sweep]
+        dose::lsweep::store $path $stored_key $stored_rows
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        regsub -line $expression $text $replacement text
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        lassign [dose::lsweep::stored $path $stored_key] status reason
+        list $status [string match $pattern $reason] $reason
+    } -match glob -result {garbled 1 *}
+}
+
 # The length of each device in a "gate pair:" line
 proc gate_lengths {output} {
     set line [lindex [lines $output "gate pair: "] 0]
@@ -294,7 +356,7 @@ proc gate_lengths {output} {
 proc both {arguments} {
     set result {}
     foreach dev {nfet_01v8 pfet_01v8} {
-        lassign [dose lsweep -dev $dev {*}$arguments] status output
+        lassign [dose lsweep -dev $dev {*}$arguments -folder $::store] status output
         set pair [gate_lengths $output]
         set last [lindex [split $output \n] end]
         lappend result [list $status \
@@ -304,11 +366,25 @@ proc both {arguments} {
     return $result
 }
 
-# the commands of the requirements, at tt and 27 C
+# The commands of the requirements, at tt and 27 C, on an empty store: the
+# first sweeps both devices, the second reuses both sweeps and bisects.
+set store [file join [temporaryDirectory] lsweep-store]
+file delete -force $store
 puts "running lsweep -dev nfet_01v8 at tt, 27 C: 20 sweep processes and the bisection"
-set nfet_run [dose lsweep -dev nfet_01v8 -corner tt -temp 27]
-puts "running lsweep -dev pfet_01v8 at tt, 27 C"
-set pfet_run [dose lsweep -dev pfet_01v8 -corner tt -temp 27]
+set nfet_run [dose lsweep -dev nfet_01v8 -corner tt -temp 27 -folder $store]
+puts "running lsweep -dev pfet_01v8 at tt, 27 C on the stored sweeps"
+set pfet_run [dose lsweep -dev pfet_01v8 -corner tt -temp 27 -folder $store]
+
+test lsweep-store-commands {the first command sweeps, the second reuses both sweeps and prints the same tables} -body {
+    set nfet_output [lindex $nfet_run 1]
+    set pfet_output [lindex $pfet_run 1]
+    list [llength [lines $nfet_output "running 20 ngspice processes"]] \
+        [llength [lines $nfet_output "sweep of "]] \
+        [llength [lines $pfet_output "running "]] \
+        [lmap line [lines $pfet_output "sweep of "] {lrange $line 0 3}] \
+        [expr {[rows $nfet_output nfet_01v8] eq [rows $pfet_output nfet_01v8]}] \
+        [expr {[rows $nfet_output pfet_01v8] eq [rows $pfet_output pfet_01v8]}]
+} -result {1 0 0 {{sweep of nfet_01v8 reused} {sweep of pfet_01v8 reused}} 1 1}
 
 test lsweep-nfet-command {the nfet run sweeps nine lengths of each device and ends with the nfet's L in the pair} -body {
     lassign $nfet_run status output
@@ -350,7 +426,7 @@ foreach {label arguments} {
 # At tt, 125 C the nfet's 0.25 um point lies 5.1 mV above its 0.15 um point,
 # inside the tie band, so the nfet keeps the special nfet's L range.
 puts "running lsweep -dev nfet_01v8 at tt, 125 C"
-set hot_run [dose lsweep -dev nfet_01v8 -corner tt -temp 125]
+set hot_run [dose lsweep -dev nfet_01v8 -corner tt -temp 125 -folder $store]
 test lsweep-tt-125C {the nfet's closest L at tt, 125 C is 0.15 um} -body {
     lassign $hot_run status output
     list $status [lindex [lines $output "own balance: nfet_01v8"] 0]
@@ -364,13 +440,44 @@ foreach {name pattern} {
     test lsweep-sweep-$name "a $name sweep result exits 2 with the reason" -setup {
         set saved $env(PATH)
         set env(PATH) [file join $here cases lsweep $name]:$env(PATH)
+        set folder [file join [temporaryDirectory] lsweep-$name]
+        file delete -force $folder
     } -body {
-        lassign [dose lsweep -dev pfet_01v8] status output
+        lassign [dose lsweep -dev pfet_01v8 -folder $folder] status output
         list $status [string match $pattern $output]
     } -cleanup {
         set env(PATH) $saved
+        file delete -force $folder
     } -result {2 1}
 }
+
+# A garbled store of the pfet beside a good store of the nfet: the nfet's is
+# reused, the pfet's is reported and swept again, here by the stand-in.
+test lsweep-store-garbled-command {a garbled store is reported and swept again} -setup {
+    set saved $env(PATH)
+    set env(PATH) [file join $here cases lsweep missing]:$env(PATH)
+    set folder [file join [temporaryDirectory] lsweep-garbled-store]
+    file delete -force $folder
+    file mkdir $folder
+    set label [file join $folder tt-27C-1.8V-w1.0-n100-s1]
+    file copy [file join $store tt-27C-1.8V-w1.0-n100-s1] $label
+    foreach run [glob -nocomplain -directory $label run-*] {
+        file delete -force $run
+    }
+    set channel [open [file join $label pfet_01v8.sweep] w]
+    puts $channel "row 0.15 0.5"
+    close $channel
+} -body {
+    lassign [dose lsweep -dev pfet_01v8 -folder $folder] status output
+    list $status [lmap line [concat [lines $output "sweep of "] [lines $output "stored sweep"]] {
+        join [lrange [split $line] 0 3]
+    }] \
+        [string match "*stored sweep of pfet_01v8 in * is garbled (line 1: \"row 0.15 0.5\"), so it is swept again*" $output] \
+        [string match "*running 10 ngspice processes*pfet_01v8/nominal: missing vth_0*" $output]
+} -cleanup {
+    set env(PATH) $saved
+    file delete -force $folder
+} -result {2 {{sweep of nfet_01v8 reused} {stored sweep of pfet_01v8}} 1 1}
 
 # BSIM's own vth at 2 um, where the current criterion and the model agree
 # best, as the second estimate
@@ -401,4 +508,5 @@ test lsweep-sigma-falls {sigma falls from 0.15 to 2 um, as 1/sqrt(L) would} -bod
     expr {$first > 2.5 * $last && $first < 6 * $last}
 } -result 1
 
+file delete -force $store $store_folder
 cleanupTests

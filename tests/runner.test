@@ -8,7 +8,7 @@ set here [file dirname [file normalize [info script]]]
 set samples [file join $here cases runner]
 
 # Run all.tcl on a folder holding the given samples and misses file
-proc run {misses tests} {
+proc run {misses tests {options {}}} {
     set folder [file join [temporaryDirectory] runner]
     file delete -force $folder
     file mkdir $folder
@@ -20,7 +20,7 @@ proc run {misses tests} {
     }
     set status 0
     try {
-        set output [exec [info nameofexecutable] [file join $::here all.tcl] $folder 2>@1]
+        set output [exec [info nameofexecutable] [file join $::here all.tcl] {*}$options $folder 2>@1]
     } trap CHILDSTATUS {output options} {
         set status [lindex [dict get $options -errorcode] 2]
         regsub {\nchild process exited abnormally$} $output {} output
@@ -34,6 +34,30 @@ proc run {misses tests} {
 proc has {lines pattern} {
     expr {[lsearch -glob $lines $pattern] >= 0}
 }
+
+test runner-times {-times writes each file's wall time, slowest first, and the output gives it too} -body {
+    set path [file join [temporaryDirectory] runner-times.txt]
+    file delete $path
+    set channel {}
+    lassign [run misses_listed {sample.test slow.test} [list -times $path]] status last lines
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set entries [lmap line [split [string trimright $text \n] \n] {lindex $line 2}]
+    file delete $path
+    list $status $entries [has $lines "  slow.test took * s"] [has $lines "  sample.test took * s"]
+} -result {0 {slow.test sample.test} 1 1}
+
+test runner-times-missing {-times without a file fails} -body {
+    set status 0
+    try {
+        exec [info nameofexecutable] [file join $::here all.tcl] -times
+    } trap CHILDSTATUS {output options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    list $status [string map {"\nchild process exited abnormally" ""} $output]
+} -result {1 {all.tcl: -times needs a file
+0 passed, 1 failed}}
 
 test runner-listed {a listed miss fails but not the run} -body {
     lassign [run misses_listed sample.test] status last lines

@@ -60,9 +60,73 @@ test spice-header-corner {an unknown corner is refused} -body {
     dose::spice::header nokit 27
 } -returnCodes error -result {unknown corner nokit, expected one of tt, ss, ff, sf, fs}
 
-test spice-header-mismatch {the mismatch section is asked for by name} -body {
-    lindex [dose::spice::header ss -40 1] 0
-} -match glob -result {.lib */sky130A/libs.tech/combined/sky130.lib.spice ss_mm}
+test spice-header-mismatch {the mismatch section is taken by name, its lines inline} -body {
+    set lines [dose::spice::header ss -40 1]
+    list [string match {\* section ss_mm of */sky130A/libs.tech/combined/sky130.lib.spice} [lindex $lines 0]] \
+        [lindex $lines 1] [lindex $lines end] \
+        [llength [lsearch -all -glob $lines {.include /*/continuous/parameters_fet_ss.spice}]] \
+        [llength [lsearch -all -glob $lines {.lib *}]]
+} -result {1 {.param MC_MM_SWITCH=1} {.temp -40} 1 0}
+
+test spice-header-nominal {the nominal section switches mismatch off} -body {
+    lrange [dose::spice::header tt 27] 1 2
+} -result {{.param MC_MM_SWITCH=0} {.param MC_PR_SWITCH=0}}
+
+# sections of a case library
+set cases [file join $here cases spice]
+
+test spice-section {a section's lines without comments or blank lines, each include absolute} -body {
+    dose::spice::section [file join $cases library.spice] good
+} -result [list {.param first=1} ".include [file join $cases part.spice]" ".include [file join $cases part.spice]"]
+
+foreach {name library section pattern} {
+    missing-section library.spice nokit   {model library */library.spice has no section nokit}
+    unclosed        unclosed.spice tt     {section tt of */unclosed.spice has no .endl}
+    wrong-end       library.spice  wrong  {section wrong of */library.spice ends with ".endl good"}
+    nested          library.spice  nested {section nested of */library.spice holds ".lib other.spice tt", which a deck cannot take inline}
+    missing-include library.spice  absent {section absent of */library.spice includes */none.spice, which does not exist}
+    missing-library none.spice     tt     {model library not found: */none.spice}
+} {
+    test spice-section-$name "a $name is refused" -body {
+        dose::spice::section [file join $cases $library] $section
+    } -returnCodes error -match glob -result $pattern
+}
+
+# The section inline against ngspice's own .lib: the same drain currents of
+# a nominal nfet and pfet at tt, and of three mismatch samples at tt_mm
+# with one seed, in four ngspice runs.
+proc devices {seed} {
+    set lines [list ".option seed=$seed" "vdd d 0 1.8" "vg g 0 0.9"]
+    foreach index {0 1 2} {
+        lappend lines "vn$index d n$index 0" "xn$index n$index g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15"
+        lappend lines "vp$index p$index 0 0" "xp$index p$index 0 d d sky130_fd_pr__pfet_01v8 w=1 l=0.15"
+    }
+    lappend lines .control op
+    set names {}
+    foreach index {0 1 2} {
+        lappend lines "let in$index = i(vn$index)" "print in$index" "let ip$index = i(vp$index)" "print ip$index"
+        lappend names in$index ip$index
+    }
+    lappend lines .endc .end
+    return [list [join $lines \n]\n $names]
+}
+
+test spice-header-same-as-lib {the inline section gives ngspice's .lib currents, nominal and with mismatch} -body {
+    set jobs {}
+    foreach mismatch {0 1} {
+        set section [expr {$mismatch ? "tt_mm" : "tt"}]
+        lassign [devices 7] body names
+        set header [dose::spice::header tt 27 $mismatch]
+        lappend jobs [list $folder/inline-$section "* inline\n[join $header \n]\n$body" $names]
+        lappend jobs [list $folder/lib-$section \
+            "* lib\n.lib [dose::spice::library] $section\n.temp 27\n$body" $names]
+    }
+    lassign [dose::spice::run $jobs 2] inline_tt lib_tt inline_mm lib_mm
+    list [expr {$inline_tt eq $lib_tt}] [expr {$inline_mm eq $lib_mm}] \
+        [expr {[dict get $lib_mm in0] != [dict get $lib_mm in1]}] \
+        [expr {[dict get $lib_tt in0] == [dict get $lib_tt in1]}]
+} -result {1 1 1 1}
+
 
 set abort "doAnalyses: TRAN:  Timestep too small; time = 7.42e-09, timestep = 1.1e-23: trouble\ntran simulation(s) aborted\nError: incomplete or empty netlist\n"
 

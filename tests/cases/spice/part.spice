@@ -1,0 +1,2 @@
+* Model library case: the part that library.spice includes
+.param second=2

@@ -1,0 +1,3 @@
+* Model library case whose one section has no .endl
+.lib tt
+.param first=1

@@ -25,15 +25,15 @@ Run every command from the repository root.
 | `make views` | writes `cdl/`, `mag/`, `lef/`, `verilog/` and `build/gds/`, with the Verilog specify delays taken from `lib/dose__tt_025C_1v80.lib` |
 | `make lib` | extracts the gates and the latch, characterises them at tt, ss and ff into `lib/`, and rewrites the views (doc/characterisation.md) |
 | `make test` | runs the test suites and the whole sign-off |
-| `tclsh tests/all.tcl` | runs the tcltest suites alone |
+| `tclsh tests/all.tcl` | runs the tcltest suites alone and prints each file's wall time; `-times FILE` also writes those times, slowest first |
 | `make rules` | rewrites `layout/rules.tcl` from the hs LEF and GDS |
-| `tclsh dose.tcl lsweep -dev nfet_01v8 -corner tt -temp 27` | prints mean and sigma of Vth against L for both devices, each device's own balanced length and the gate's pair of lengths (doc/lsweep.md) |
+| `tclsh dose.tcl lsweep -dev nfet_01v8 -corner tt -temp 27` | prints mean and sigma of Vth against L for both devices, each device's own balanced length and the gate's pair of lengths; a second command with the same corner, temperature, supply, width, samples and seed reuses the stored sweeps (doc/lsweep.md) |
 | `tclsh dose.tcl thresholds -cell dose_stinv_1 -vdd 0.4` | prints the DC switching thresholds, up and down, of a single-input cell's schematic |
 | `tclsh dose.tcl bench -cell dose_maj3_1 -corner ss -temp 125 -vdd 1.6` | ramps every input vector of a Schmitt gate up and down on its extracted netlist and prints its worst-pair hysteresis and its SNM (doc/bench.md) |
 | `tclsh dose.tcl characterise -cells dose_stinv_1 -corners tt` | writes the Liberty of the named cells at the named corners from their extracted netlists into `build/lib/` |
 | `tclsh dose.tcl fo4` | prints each gate's delays at four of its own input capacitances beside those of its hs reference, from the tt libraries |
 
-`tclsh dose.tcl -help` lists the commands, and `tclsh dose.tcl COMMAND -help` the options of one. A bad argument or a failed simulation exits with status 2. Each ngspice process runs on one thread in its own folder under `build/`, and as many run at once as `nproc` gives, or `DOSE_WORKERS` if you set it.
+`tclsh dose.tcl -help` lists the commands, and `tclsh dose.tcl COMMAND -help` the options of one. A bad argument or a failed simulation exits with status 2. Each ngspice process runs on one thread in its own folder under `build/`, and as many run at once as `nproc` gives, or `DOSE_WORKERS` if you set it. A deck does not name the kit's model file in a `.lib` line. It takes the lines of its corner's section of `sky130.lib.spice` instead, with each `.include` given its full path. ngspice reads every section of a `.lib` file to find the one named. One operating point of one nfet at tt took 6.1 s with the `.lib` line and 0.31 s with the section's lines, on one core of the build machine. `tests/spice.test` runs the same devices both ways, nominal and with mismatch, and gets the same currents.
 
 `make views` sets the timestamp line of every .mag to 0 after Magic saves it, because Magic writes the save time into the file. A rebuilt view is therefore identical to the committed one.
 
@@ -112,7 +112,7 @@ The planted fault `tests/faults/cut_nfb.patch` cuts the XN2 feedback node of dos
 
 `bench/dose_dlxtp_st_1_write.sp` drives the extracted latch as a user would: 1 ns GATE pulses that write a 1 and a 0, D changing while GATE is high, and D changing again after GATE falls. It prints Q after each step, and five rows of `signoff/dose.toml` (not of the locked file) judge it at every corner. By hand, run `signoff sim signoff/dose.toml dose_dlxtp_st_1_write --corner ss`.
 
-Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged by `signoff`. A row under which nothing fails makes the run fail, so remove a row as soon as its item passes. Rows with keys that start with `library:` are the project's own open work, which `signoff` does not judge. Until the TMR block exists, the routed check stands on the list. Each locked corner takes its Liberty file from `build/lib/` through a `[[corner]]` entry of the same name, and `[[rebuilt]]` compares `lib/` with it. Each Schmitt cell in the library has a `[[bench]]` of its own name that runs `tclsh dose.tcl bench` on the extracted netlist at every corner, and at 0.4 V for the SNM rows at 0.4 V. The spec rows of cells that are not drawn yet stand on the list. The logic check needs no Liberty, because it compares the transistors with the Verilog model.
+Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged by `signoff`. A row under which nothing fails makes the run fail, so remove a row as soon as its item passes. Rows with keys that start with `library:` are the project's own open work, which `signoff` does not judge. Until the TMR block exists, the routed check stands on the list. Each locked corner takes its Liberty file from `build/lib/` through a `[[corner]]` entry of the same name, and `[[rebuilt]]` compares `lib/` with it. Each Schmitt cell in the library has a `[[bench]]` of its own name that runs `tclsh dose.tcl bench` on the extracted netlist at every corner, and at 0.4 V for the SNM rows at 0.4 V. The spec rows of cells that are not drawn yet stand on the list. The logic check compares the transistors with the Verilog model, but it runs at every locked corner, and each corner names its Liberty file. After `make views` alone, `signoff run --only logic` therefore fails every cell with "lib of corner tt: there is no file build/lib/dose__tt_025C_1v80.lib" and the same for ss and ff. So before `signoff run --only logic`, run `make build-views` and then either `make build-lib`, which characterises the cells again, or `mkdir -p build/lib && cp lib/*.lib build/lib/`, which takes the committed libraries. On a clean clone of commit 72e791a, the second way passed logic, 37 of 37 items.
 
 ## Deviations from the requirements
 

@@ -19,7 +19,7 @@ The vectors come from the cell's function in `cells/CELL.tcl`. A vector is a set
 | dose_stnor2_1 | A with B at 0, B with A at 0, A and B together |
 | dose_maj3_1 | each input alone with the other two at 0,1 and at 1,0, each pair with the third at 0 and at 1, and all three together (13) |
 
-A vector name lists the moving inputs, then the held ones with their levels (AB_C1 is A and B moving with C at 1). Each vector is its own copy of the cell, with only its own extracted wiring on the output, and all vectors of a cell run in one ngspice process. With one process for each vector, the 13 maj3 vectors took 29.8 s of CPU on a 10 ms ramp at tt, against 15.3 s in one process, because each process loads the models again.
+A vector name lists the moving inputs, then the held ones with their levels (AB_C1 is A and B moving with C at 1). Each vector is its own copy of the cell, with only its own extracted wiring on the output, and all vectors of a cell run in one ngspice process. With one process for each vector, the 13 maj3 vectors took 29.8 s of CPU on a 10 ms ramp at tt, against 15.3 s in one process, because each process loads the models again. That was measured while a deck still named the models in a `.lib` line, which cost about 6 s a process; the README says why a deck now takes the section's lines.
 
 ## Ramps
 

@@ -21,7 +21,7 @@ To characterise by hand, extract first and then run the command:
 
 ## Method
 
-Each input of a gate has one arc to the output. An arc runs in one ngspice process per corner, because loading the models takes about 5 s. The process takes each side state in turn, with the other inputs on sources of their own, and loops over the 49 grid points, with one transient per point in which the input rises and then falls as a straight ramp. Both edges therefore come from one transient, and the Liberty rise and fall tables of an arc come from the same runs.
+Each input of a gate has one arc to the output. An arc runs in one ngspice process per corner, so that the models load once for all its points. The process takes each side state in turn, with the other inputs on sources of their own, and loops over the 49 grid points, with one transient per point in which the input rises and then falls as a straight ramp. Both edges therefore come from one transient, and the Liberty rise and fall tables of an arc come from the same runs.
 
 | figure | definition |
 |---|---|

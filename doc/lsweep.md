@@ -45,7 +45,11 @@ The output ends with these lines:
 
 An unbalanced device is a normal result, and `lsweep` exits 0. A bad argument, a failed simulation or a missing or garbled result exits 2.
 
-Each device length runs in its own ngspice process, and one more process per device holds the nominal devices. They run on a pool of single-thread workers, one folder each under `build/lsweep/`.
+Each device length runs in its own ngspice process, and one more process per device holds the nominal devices. They run on a pool of single-thread workers, one folder each under `build/lsweep/` (or the folder that `-folder` gives).
+
+### Stored sweeps
+
+Each device's sweep is stored in `build/lsweep/CORNER-TEMPC-VDDV-wW-nSAMPLES-sSEED/DEVICE.sweep`, with its key: the device, corner, temperature, supply, width, the sweep's lengths, the sample count, the seed, and the kit's model file with its size and time. A later command whose key is equal reuses the stored sweep and prints `sweep of DEVICE reused from PATH`, so the second of the two commands above costs only the bisection of the gate's pair. A key that differs in any part, or a store that is garbled or incomplete, means a fresh sweep, and `lsweep` prints which part differs or what is wrong with the store. A store is written to a new file that replaces the old one whole, so a command never reads half of one. To sweep again from nothing, delete the folder.
 
 ## Results at tt, 27 C, 1.8 V
 
