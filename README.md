@@ -129,7 +129,7 @@ Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged
 Areas are the LEF size, from `signoff run` in CI on a clean clone of commit 9846a73 (figure area_um2). DOSE cells use nfet_01v8 at 0.15 um and pfet_01v8 at 0.165 um, where the hs cells use nfet_01v8_lvt and pfet_01v8 at 0.15 um. The last column gives each cell as it was drawn with pfets at 0.545 um (commit a451785, and fc3189b for the latch). dose_stbuf_2 came later, so its area is from the drawn checks of `signoff run` on the change that added it, and it was never drawn at 0.545 um.
 
 | cell | size | area | hs reference | its area | ratio | at pfet 0.545 um |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|--|---|
 | dose_stinv_1 | 6 sites, 2.88 by 3.33 um | 9.59 um2 | inv_1, 3 sites | 4.80 um2 | 2.00 | 8 sites, 12.79 um2 |
 | dose_stnand2_1 | 10 sites, 4.80 by 3.33 um | 15.98 um2 | nand2_1, 3 sites | 4.80 um2 | 3.33 | 12 sites, 19.18 um2 |
 | dose_stnor2_1 | 10 sites, 4.80 by 3.33 um | 15.98 um2 | nor2_1, 3 sites | 4.80 um2 | 3.33 | 12 sites, 19.18 um2 |
@@ -149,16 +149,16 @@ In the same run the write bench of dose_dlxtp_st_1 gave Q, in % of VDD, at each 
 
 By hand at ss, 125 C, 1.60 V on the netlist of the cell at commit 9846a73, a GATE pulse of 0.16 ns writes a 1 and one of 0.26 ns writes a 0, and pulses 0.01 ns shorter do not (the device table of dose_dlxtp_st_1 gives the settings; these decks are not committed, and the characteriser will measure the pulse width). So a 1 ns pulse has about 0.7 ns to spare.
 
-The CI times come from `.ci/run` on a clean clone with an empty HOME, on all 8 cores of the build machine and under `taskset -c 0,1`: at commit fc3189b, which added the latch, at commit 9846a73, which moved the cells to the gate's pair and added the pair runs of `tests/lsweep.test`, at commit 0629c5a, which added the VTC bench and its spec rows, and at commit ea43b46, which added the characteriser and the liberty and arcs checks of the gates.
+The CI times come from `.ci/run` on a clean clone with an empty HOME, on all 8 cores of the build machine and under `taskset -c 0,1`: at commit fc3189b, which added the latch, at commit 9846a73, which moved the cells to the gate's pair and added the pair runs of `tests/lsweep.test`, at commit 0629c5a, which added the VTC bench and its spec rows, at commit ea43b46, which added the characteriser and the liberty and arcs checks of the gates, and at commit a5f5f63, which gave decks their model section line by line and made lsweep reuse stored sweeps.
 
-| CI stage | fc3189b, 8 cores | 9846a73, 8 cores | 9846a73, 2 cores | 0629c5a, 2 cores | ea43b46, 2 cores |
-|---|---|---|---|---|---|
-| rules | 0.3 s | 0.2 s | 0.1 s | 0.2 s | 0.4 s |
-| views | 0.8 s | 0.4 s | 0.2 s | 0.4 s | 0.8 s |
-| lib | | | | | 414.1 s |
-| unit | 79.6 s | 123.9 s | 220.0 s | 287.0 s | 878.8 s |
-| signoff | 27.1 s | 8.6 s | 15.6 s | 94.4 s | 328.7 s |
-| numpy | | | | 0.3 s | 1.2 s |
-| in all, with package installation | 112 s | 136 s | 238 s | 385 s | 1629 s |
+| CI stage | fc3189b, 8 cores | 9846a73, 8 cores | 9846a73, 2 cores | 0629c5a, 2 cores | ea43b46, 2 cores | a5f5f63, 2 cores |
+|---|---|---|---|---|---|---|
+| rules | 0.3 s | 0.2 s | 0.1 s | 0.2 s | 0.4 s | 0.3 s |
+| views | 0.8 s | 0.4 s | 0.2 s | 0.4 s | 0.8 s | 0.9 s |
+| lib | | | | | 414.1 s | 311.4 s |
+| unit | 79.6 s | 123.9 s | 220.0 s | 287.0 s | 878.8 s | 106.5 s |
+| signoff | 27.1 s | 8.6 s | 15.6 s | 94.4 s | 328.7 s | 214.1 s |
+| numpy | | | | 0.3 s | 1.2 s | 0.9 s |
+| in all, with package installation | 112 s | 136 s | 238 s | 385 s | 1629 s | 638 s |
 
-Most of the unit stage is `tests/lsweep.test`, which runs seven lsweep commands: both commands of the requirements at tt, 27 C, both at ss, 125 C, 1.6 V and at 0.4 V, and the nfet one at tt, 125 C. Each sweeps both devices (20 ngspice processes) and bisects the partner's length (up to four more). At 0629c5a most of the sign-off stage is the spec check (88 s), which runs the VTC bench of the four gates at three corners and two supplies. doc/bench.md gives its figures and the time of each cell. At ea43b46 the lib stage is the characterisation of the four gates at three corners (doc/characterisation.md). `tests/lsweep.test` alone took 829 s on two other cores of the same machine, so it is most of the unit stage there. Neither lsweep nor its test changed between 0629c5a and ea43b46. On this machine an ngspice model load took about 5 s, against the 3 s that the plan assumes, which explains part of the difference but not all of it.
+Until ea43b46, most of the unit stage was `tests/lsweep.test`, which runs seven lsweep commands: both commands of the requirements at tt, 27 C, both at ss, 125 C, 1.6 V and at 0.4 V, and the nfet one at tt, 125 C. Each swept both devices (20 ngspice processes) and bisected the partner's length (up to four more). At 0629c5a most of the sign-off stage was the spec check (88 s), which runs the VTC bench of the four gates at three corners and two supplies (doc/bench.md). At ea43b46 the lib stage was the characterisation of the four gates at three corners (doc/characterisation.md), and `tests/lsweep.test` alone took 829 s on two other cores of the same machine. Each ngspice process then spent about 6 s reading the kit's model library. At a5f5f63 a deck takes only its corner's section, and the second command at each corner reuses the stored sweeps, so `tests/lsweep.test` sweeps four corners once each and took 79.8 s of the 106.5 s unit stage. The unit stage prints each test file's time, and CI prints them again, slowest first, after the stage times.

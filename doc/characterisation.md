@@ -111,16 +111,34 @@ These tables come from `tclsh dose.tcl fo4 -liberty lib/dose__tt_025C_1v80.lib` 
 
 ## Run time
 
-The six cells at three corners take 51 ngspice processes: 30 arc processes (one per arc and corner, the latch's GATE to Q arc among them), 12 constraint processes and 3 pulse-width processes of the latch, and 3 leakage processes, after 3 short ones that solve the open latch. The long latch runs start first, and each run is measured as soon as it ends, while the next ones run. On a clean clone of commit c96b6fa under `taskset -c 0,1`, while another clone ran CI on the other six cores:
+The six cells at three corners take 54 ngspice processes: 30 arc processes (one per arc and corner, the latch's GATE to Q arc among them), 12 constraint processes and 3 pulse-width processes of the latch, 3 leakage processes, and before them 3 short ones that solve the open latch. The long latch runs start first, and each run is measured as soon as it ends, while the next ones run.
 
-| run | wall time |
-|---|---|
-| `make lib` | 652 s |
-| the characteriser alone, inside it | 646 s |
+Each deck takes the lines of its corner's section of the kit's model library rather than a `.lib` line (README, Setting up). Before commit a5f5f63 every process spent about 6 s of CPU reading the whole library, 54 times, which on two cores was about 160 s of the lib stage. No grid, time step, threshold or tolerance changed, and the rebuilt libraries equal the committed ones byte for byte.
 
-The rebuilt libraries and views were identical to the committed ones.
+| run, under `taskset -c 0,1` | c96b6fa | a5f5f63 |
+|---|---|---|
+| `make lib` on a clean clone | 652 s | 270.4 s |
+| lib stage of `.ci/run` on a clean clone (extraction and characterisation) | | 311.4 s |
 
-One ngspice process loads the models in about 5 s. A dose_maj3_1 arc then takes about 25 s at tt for its two side states, and a constraint table of the latch about 30 s for its 9 bisections.
+Where the CPU goes now, from one run of the characteriser at a5f5f63 under `taskset -c 2,3`, with every ngspice process timed by `/usr/bin/time` (288 s of wall time for 548 s of CPU):
+
+| runs | processes | CPU |
+|---|---|---|
+| dose_maj3_1 arcs, two side states each | 9 | 209.0 s |
+| dose_dlxtp_st_1 setup and hold, 9 bisections each | 12 | 154.2 s |
+| dose_dlxtp_st_1 GATE to Q | 3 | 35.9 s |
+| dose_dlxtp_st_1 D to Q | 3 | 25.2 s |
+| dose_stnor2_1 arcs | 6 | 23.5 s |
+| dose_stnand2_1 arcs | 6 | 21.9 s |
+| dose_stbuf_2 arc | 3 | 11.4 s |
+| dose_dlxtp_st_1 GATE pulse width | 3 | 10.5 s |
+| leakage | 3 | 10.4 s |
+| dose_stinv_1 arc | 3 | 7.8 s |
+| open latch | 3 | 1.2 s |
+| ngspice in all | 54 | 511.0 s |
+| the characteriser's own measures of the waveforms, in tclsh | | 37 s |
+
+What is left is simulation of the grid itself. The longest single process, an arc of dose_maj3_1 at ff, took 31.5 s, so two workers finish within a few seconds of each other. The settle waits (2.5 ns plus 9 ns times the load's share) are part of each point's window, and the energies integrate over it, so they stay as they are.
 
 ## Checks
 
