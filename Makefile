@@ -12,7 +12,13 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 VIEW_DIRS := cdl mag lef verilog
 SPEC := build/signoff/dose/spec
 
-.PHONY: all views build-views lib build-lib rules build-rules test unit signoff kit-check clean
+BLOCK := build/block
+BLOCK_RESULTS := $(BLOCK)/results/sky130hs/tmr4/base
+BLOCK_FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+    WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(shell nproc)
+BLOCK_CELL_GDS = $(PLATFORM)/gds/sky130_fd_sc_hs.gds $(foreach cell,$(CELLS),$(GDS)/$(cell).gds)
+
+.PHONY: all views build-views lib build-lib rules build-rules test unit signoff kit-check clean block build-block
 
 all: views
 
@@ -42,6 +48,22 @@ build-lib: kit-check
 	signoff extract signoff/dose.toml $(LIB_CELLS)
 	tclsh dose.tcl characterise -cells "$(LIB_CELLS)" -out build/lib -folder build/characterise
 
+# the TMR block: the views, and the tt Liberty if build/lib lacks it, then
+# the OpenROAD flow on sky130hs and Magic's stream-out of its DEF
+block: build-views
+	@test -f build/lib/dose__tt_025C_1v80.lib || $(MAKE) --no-print-directory build-lib
+	$(MAKE) --no-print-directory build-block
+
+build-block: kit-check
+	rm -rf $(BLOCK)
+	$(BLOCK_FLOW)
+	DOSE_BLOCK_CELLS="$(abspath $(BLOCK_CELL_GDS))" DOSE_BLOCK_TLEF=$(PLATFORM)/lef/sky130_fd_sc_hs.tlef \
+	    DOSE_BLOCK_DEF=$(CURDIR)/$(BLOCK_RESULTS)/6_final.def DOSE_BLOCK_TOP=tmr4 \
+	    DOSE_BLOCK_GDS=$(CURDIR)/$(BLOCK)/tmr4.gds \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) block/gds.tcl </dev/null > $(BLOCK)/gds.log 2>&1 \
+	    || { cat $(BLOCK)/gds.log; exit 1; }
+	@tail -1 $(BLOCK)/gds.log
+
 # the rule table is committed; build-rules writes a fresh copy for comparison
 rules: build-rules
 	cp build/rules.tcl layout/rules.tcl
@@ -58,13 +80,15 @@ unit:
 signoff:
 	signoff run signoff/dose.toml -v
 
-# the README's test command; CI runs it. The numpy stage recomputes the
-# SNM of the curves that the sign-off bench wrote at tt.
+# the README's test command; CI runs it. The block comes before the unit
+# stage, whose block and timing tests read it. The numpy stage recomputes
+# the SNM of the curves that the sign-off bench wrote at tt.
 test:
 	@rm -f build/stages.txt
 	@tests/stage rules $(MAKE) --no-print-directory build-rules
 	@tests/stage views $(MAKE) --no-print-directory build-views
 	@tests/stage lib $(MAKE) --no-print-directory build-lib
+	@tests/stage block $(MAKE) --no-print-directory build-block
 	@tests/stage unit tclsh tests/all.tcl -times build/test_times.txt
 	@tests/stage signoff signoff run signoff/dose.toml -v
 	@tests/stage numpy $(PYTHON_EXE) tests/snm_check.py $(SPEC)/dose_stinv_1/tt/vtc $(SPEC)/dose_maj3_1/tt/vtc

@@ -3,7 +3,10 @@ cell dose_dlxtp_st_1
 reference sky130_fd_sc_hs__dlxtp_1
 pins D GATE Q VGND VNB VPB VPWR
 latch Q GATE D
-sites 18
+# 19 sites: 18 held the devices, but the router could not reach D under
+# the straps there, and the plan that keeps a track free over each pin
+# needs one more supply column (layout/dose_dlxtp_st_1.tcl).
+sites 19
 # Top of the load grid in pF: dlxtp_1's top table load (0.226 pF), because
 # the output inverter has dlxtp_1's output widths.
 load 0.23

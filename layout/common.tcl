@@ -33,12 +33,18 @@ proc dose::internal {value} {
     return [expr {round($value / $grid)}]
 }
 
+# Paint a rectangle. Each li1 to met1 contact is also kept for the LEF,
+# which Magic 8.3.629 writes without its cuts (dose::write_views).
 proc dose::rect {layer x0 y0 x1 y1} {
+    variable cuts
     if {$x1 <= $x0 || $y1 <= $y0} {
         error "empty $layer rectangle $x0 $y0 $x1 $y1"
     }
     box values [internal $x0] [internal $y0] [internal $x1] [internal $y1]
     paint $layer
+    if {$layer eq "viali"} {
+        lappend cuts [list $x0 $y0 $x1 $y1]
+    }
 }
 
 # Port label on a rectangle
@@ -63,6 +69,9 @@ proc dose::template {cell width} {
     property LEFclass CORE
     property LEFsite unit
     property LEFsymmetry "X Y"
+
+    # no contacts yet for this cell's LEF
+    variable cuts {}
 
     # met1 and li1 rails with mcon every site
     set half [expr {[r rail_width] / 2.0}]
@@ -310,7 +319,38 @@ proc dose::write_views {cell outdir gdsdir} {
     close $handle
 
     gds write [file join $gdsdir $cell.gds]
-    lef write [file join $outdir lef $cell.lef]
+    set lef [file join $outdir lef $cell.lef]
+    lef write $lef
+    lef_cuts $cell $lef
+}
+
+# Add the cell's mcon cuts to the OBS of its LEF, as the hs LEF lists
+# them, so that a router does not land its own mcon across one of them.
+# Magic 8.3.629 drops every cut layer when it writes LEF.
+proc dose::lef_cuts {cell path} {
+    variable cuts
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^\s*LAYER mcon ;} $text]} {
+        error "$cell: $path already lists mcon cuts"
+    }
+    set lines [list "      LAYER mcon ;"]
+    foreach cut [lsort -unique $cuts] {
+        lappend lines [format "        RECT %.3f %.3f %.3f %.3f ;" {*}$cut]
+    }
+    if {[llength $lines] < 2} {
+        error "$cell: no mcon cut was painted"
+    }
+    set block [join $lines \n]
+    if {[regsub {(\n  OBS\n(?:[^\n]*\n)*?)(  END\n)} $text "\\1$block\n\\2" text] != 1} {
+        if {[regsub "(\n  END $cell\n)" $text "\n  OBS\n$block\n  END\\1" text] != 1} {
+            error "$cell: $path has neither an OBS nor an END $cell line"
+        }
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
 }
 
 proc dose::indices {count} {
@@ -806,6 +846,19 @@ proc dose::plan {cell table columns} {
     set strap_side [expr {$half + [r met1_mcon_enclosure]}]
     set low_li1 [expr {$edge_low + [r li1_space]}]
     set high_li1 [expr {$edge_high - [r li1_space]}]
+    # A signal pin without a strap of its own keeps one met1 track over its
+    # li1 free, where a router lands an mcon and a via1. The via1's met1
+    # pad is taller than a strap, so the tracks on either side stay free
+    # over the pad's width too. Other nets' straps keep clear of all three.
+    foreach pin [dict get $table pins] {
+        if {$pin in {VGND VNB VPB VPWR} || ![dict exists $nets $pin]} {
+            continue
+        }
+        if {[llength [dict get $nets $pin]] == 1} {
+            Access $cell $pin [lindex [dict get $nets $pin] 0]
+        }
+    }
+
     foreach entry $order {
         set net [lindex $entry 0]
         set points [dict get $nets $net]
@@ -939,13 +992,68 @@ proc dose::StrapEnds {xs points reach} {
         [expr {[snap [lindex $xs [lindex $points end]]] + $reach}]]
 }
 
-# Paint a strap chosen by dose::StrapTrack: li1 out to the track, an mcon
-# on each point, and the met1 along the track
-proc dose::Strap {net points best} {
-    foreach name {li1 occupied xs half strap_end strap_side} {
+# Keep a router's way onto a pin free: the cheapest track that the pin's
+# li1 reaches, free together with the tracks on either side over the width
+# of a via1 pad, is taken for the pin and its li1 stretched over it. Works
+# on the variables of dose::plan.
+proc dose::Access {cell pin index} {
+    foreach name {li1 occupied xs tracks half strap_end low_li1 high_li1} {
         upvar 1 $name $name
     }
-    lassign $best track cost reach
+    set x [snap [lindex $xs $index]]
+    set reach [expr {[r via_size] / 2.0 + [r met1_via_enclosure_end]}]
+    set x0 [expr {$x - $reach}]
+    set x1 [expr {$x + $reach}]
+    set all $tracks
+    set middle [lindex $all [expr {[llength $all] / 2}]]
+    set best {}
+    foreach candidate $all {
+        set window [list [snap [expr {$candidate - [r met1_pitch]}]] $candidate \
+            [snap [expr {$candidate + [r met1_pitch]}]]]
+        set free 1
+        foreach track $window {
+            if {![dict exists $occupied $track]} {
+                continue
+            }
+            foreach taken [dict get $occupied $track] {
+                lassign $taken other a b
+                if {$other ne $pin && $x0 < $b + [r met1_space] - 1e-9 && $x1 > $a - [r met1_space] + 1e-9} {
+                    set free 0
+                }
+            }
+        }
+        if {!$free} {
+            continue
+        }
+        set tracks [list $candidate]
+        set found [StrapTrack $pin [list $index]]
+        set tracks $all
+        if {$found eq {}} {
+            continue
+        }
+        # of equal stretches, the track nearest the middle, so that the
+        # windows of pins side by side fall on the same tracks
+        lset found 1 [expr {[lindex $found 1] + 1e-3 * abs($candidate - $middle)}]
+        if {$best eq {} || [lindex $found 1] < [lindex $best 1] - 1e-9} {
+            set best [concat $found [list $window]]
+        }
+    }
+    if {$best eq {}} {
+        error "$cell: no free met1 track over pin $pin for a router's mcon and via1"
+    }
+    lassign $best track cost points window
+    Stretch $pin $points
+    foreach track $window {
+        dict lappend occupied $track [list $pin $x0 $x1]
+    }
+}
+
+# Stretch the li1 of a net at each point to the new bottom and top that
+# dose::StrapTrack gave ({index new0 new1 ...})
+proc dose::Stretch {net reach} {
+    foreach name {li1 xs half} {
+        upvar 1 $name $name
+    }
     foreach {index new0 new1} $reach {
         set x [snap [lindex $xs $index]]
         set items {}
@@ -958,11 +1066,24 @@ proc dose::Strap {net points best} {
                 if {$new1 > $y1 + 1e-9} {
                     rect locali [expr {$x - $half}] $y1 [expr {$x + $half}] $new1
                 }
-                set item [list $net $new0 $new1]
+                set item [list $net [expr {min($y0, $new0)}] [expr {max($y1, $new1)}]]
             }
             lappend items $item
         }
         dict set li1 $index $items
+    }
+}
+
+# Paint a strap chosen by dose::StrapTrack: li1 out to the track, an mcon
+# on each point, and the met1 along the track
+proc dose::Strap {net points best} {
+    foreach name {li1 occupied xs half strap_end strap_side} {
+        upvar 1 $name $name
+    }
+    lassign $best track cost reach
+    Stretch $net $reach
+    foreach {index new0 new1} $reach {
+        set x [snap [lindex $xs $index]]
         rect viali [expr {$x - $half}] [expr {$track - $half}] [expr {$x + $half}] [expr {$track + $half}]
     }
     lassign [StrapEnds $xs $points $strap_end] x0 x1

@@ -124,6 +124,10 @@ def main():
     (mcon_space,) = lef_number(mcon, r"SPACING\s+([\d.]+)", "mcon SPACING", args.tlef)
     mcon_enclosure, mcon_enclosure_end = lef_number(
         mcon, r"ENCLOSURE ABOVE\s+([\d.]+)\s+([\d.]+)", "mcon ENCLOSURE ABOVE", args.tlef)
+    via = lef_block(tlef, "LAYER", "via", args.tlef)
+    (via_size,) = lef_number(via, r"WIDTH\s+([\d.]+)", "via WIDTH", args.tlef)
+    via_enclosure, via_enclosure_end = lef_number(
+        via, r"ENCLOSURE BELOW\s+([\d.]+)\s+([\d.]+)", "via ENCLOSURE BELOW", args.tlef)
 
     # rails of inv_1
     inverter = lef_block(lef, "MACRO", "sky130_fd_sc_hs__inv_1", args.lef)
@@ -197,6 +201,9 @@ def main():
         ("mcon_space", mcon_space, "hs technology LEF"),
         ("met1_mcon_enclosure", mcon_enclosure, "hs technology LEF"),
         ("met1_mcon_enclosure_end", mcon_enclosure_end, "hs technology LEF"),
+        ("via_size", via_size, "hs technology LEF"),
+        ("met1_via_enclosure", via_enclosure, "hs technology LEF"),
+        ("met1_via_enclosure_end", via_enclosure_end, "hs technology LEF"),
     ]
     rows += [(name, value, f"kit rule {rule}") for name, value, rule in KIT_RULES]
     rows += [

@@ -24,6 +24,9 @@ set rule(mcon_size)                   0.17  ;# hs technology LEF
 set rule(mcon_space)                  0.19  ;# hs technology LEF
 set rule(met1_mcon_enclosure)         0.03  ;# hs technology LEF
 set rule(met1_mcon_enclosure_end)     0.06  ;# hs technology LEF
+set rule(via_size)                    0.15  ;# hs technology LEF
+set rule(met1_via_enclosure)         0.055  ;# hs technology LEF
+set rule(met1_via_enclosure_end)     0.085  ;# hs technology LEF
 set rule(poly_width)                  0.15  ;# kit rule poly.1a
 set rule(poly_space)                  0.21  ;# kit rule poly.2
 set rule(poly_diff_space)            0.075  ;# kit rule poly.4

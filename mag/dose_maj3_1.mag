@@ -463,30 +463,35 @@ rect 306 410 340 426
 rect 540 596 574 612
 rect 540 528 574 562
 rect 540 460 574 494
-rect 134 280 168 296
-rect 375 330 409 346
-rect 375 276 409 296
-rect 471 330 505 390
-rect 471 280 505 296
-rect 540 350 574 426
+rect 134 330 168 346
+rect 134 202 168 296
+rect 375 280 409 296
+rect 471 330 505 346
+rect 471 276 505 296
+rect 540 202 574 426
 rect 774 596 808 612
 rect 774 528 808 562
 rect 774 460 808 464
+rect 774 410 808 426
+rect 1008 596 1042 612
+rect 1008 528 1042 562
+rect 1008 460 1042 494
+rect 609 330 643 346
+rect 609 276 643 296
+rect 706 330 740 390
+rect 706 280 740 296
+rect 843 330 877 390
+rect 843 280 877 296
+rect 939 280 973 296
+rect 202 180 236 196
 rect 65 112 99 146
 rect 65 62 99 78
-rect 202 180 236 196
 rect 202 112 236 146
 rect 202 17 236 78
 rect 306 170 340 186
 rect 306 128 340 136
 rect 306 52 340 68
-rect 540 170 574 316
-rect 774 410 808 426
-rect 1008 596 1042 612
-rect 1008 528 1042 562
-rect 1008 460 1042 494
-rect 609 330 643 390
-rect 1008 350 1042 426
+rect 1008 202 1042 426
 rect 1112 596 1146 649
 rect 1112 528 1146 562
 rect 1112 460 1146 494
@@ -498,57 +503,48 @@ rect 1346 410 1380 426
 rect 1580 596 1614 649
 rect 1580 528 1614 562
 rect 1580 460 1614 494
-rect 609 280 643 296
-rect 706 330 740 346
-rect 706 202 740 296
-rect 843 330 877 346
-rect 843 202 877 296
-rect 939 330 973 346
-rect 939 276 973 296
+rect 1181 280 1215 296
+rect 1278 330 1312 390
+rect 1278 280 1312 296
 rect 1580 410 1614 426
 rect 1814 596 1848 612
 rect 1814 528 1848 562
 rect 1814 460 1848 464
-rect 774 170 808 186
-rect 540 102 574 136
-rect 540 52 574 68
-rect 1008 170 1042 316
-rect 1181 330 1215 346
-rect 1181 276 1215 296
-rect 1278 330 1312 346
-rect 1278 202 1312 296
-rect 774 128 808 136
-rect 774 52 808 68
-rect 1008 102 1042 136
-rect 1008 52 1042 68
-rect 1112 170 1146 186
-rect 1415 330 1449 346
-rect 1415 202 1449 296
-rect 1512 330 1546 390
 rect 1814 410 1848 426
 rect 1963 596 2065 612
 rect 1997 578 2065 596
 rect 1963 528 1997 562
 rect 1963 460 1997 494
 rect 1963 410 1997 426
-rect 1512 280 1546 296
-rect 1649 330 1683 346
-rect 1649 276 1683 296
-rect 1746 330 1780 390
-rect 1746 280 1780 296
-rect 1883 280 1917 296
-rect 1346 170 1380 186
+rect 1415 330 1449 390
+rect 1415 280 1449 296
+rect 1512 330 1546 346
+rect 1512 276 1546 296
+rect 1649 280 1683 296
+rect 1746 330 1780 346
+rect 1746 276 1780 296
+rect 1883 330 1917 346
+rect 540 102 574 136
+rect 540 52 574 68
+rect 774 170 808 186
+rect 774 128 808 136
+rect 774 52 808 68
+rect 1883 202 1917 296
+rect 1008 102 1042 136
+rect 1008 52 1042 68
+rect 1112 170 1146 186
 rect 1112 102 1146 136
 rect 1112 17 1146 68
-rect 1580 170 1614 186
+rect 1346 170 1380 186
 rect 1346 128 1380 136
 rect 1346 52 1380 68
+rect 1580 170 1614 186
 rect 1580 102 1614 136
 rect 1580 17 1614 68
 rect 1814 170 1848 186
+rect 1963 170 1997 186
 rect 1814 128 1848 136
 rect 1814 52 1848 68
-rect 1963 170 1997 186
 rect 1963 128 1997 136
 rect 1963 52 1997 68
 rect 2031 17 2065 578
@@ -600,36 +596,40 @@ rect 1951 649 1985 683
 rect 2047 649 2081 683
 rect 306 494 340 498
 rect 306 464 340 494
-rect 471 390 505 424
-rect 134 330 168 350
-rect 134 316 168 330
+rect 375 330 409 350
+rect 375 316 409 330
+rect 471 242 505 276
+rect 134 168 168 202
 rect 774 494 808 498
 rect 774 464 808 494
-rect 540 316 574 350
-rect 375 242 409 276
+rect 706 390 740 424
+rect 843 390 877 424
+rect 939 330 973 350
+rect 939 316 973 330
+rect 609 242 643 276
 rect 306 102 340 128
 rect 306 94 340 102
-rect 609 390 643 424
+rect 540 170 574 202
 rect 1346 494 1380 498
 rect 1346 464 1380 494
-rect 706 168 740 202
-rect 939 242 973 276
-rect 1008 316 1042 350
-rect 1512 390 1546 424
+rect 1278 390 1312 424
+rect 1181 330 1215 350
+rect 1181 316 1215 330
+rect 1415 390 1449 424
 rect 1814 494 1848 498
 rect 1814 464 1848 494
-rect 843 168 877 202
-rect 1181 242 1215 276
+rect 1649 330 1683 350
+rect 1649 316 1683 330
+rect 1512 242 1546 276
+rect 1746 242 1780 276
+rect 540 168 574 170
 rect 774 102 808 128
 rect 774 94 808 102
-rect 1278 168 1312 202
-rect 1746 390 1780 424
-rect 1883 330 1917 350
-rect 1883 316 1917 330
-rect 1649 242 1683 276
-rect 1415 168 1449 202
+rect 1008 170 1042 202
+rect 1008 168 1042 170
 rect 1346 102 1380 128
 rect 1346 94 1380 102
+rect 1883 168 1917 202
 rect 1814 102 1848 128
 rect 1814 94 1848 102
 rect 1963 102 1997 128
@@ -689,34 +689,34 @@ rect 808 464 1346 498
 rect 1380 464 1814 498
 rect 1848 464 1860 498
 rect 294 458 1860 464
-rect 459 424 1792 430
-rect 459 390 471 424
-rect 505 390 609 424
-rect 643 390 1512 424
-rect 1546 390 1746 424
-rect 1780 390 1792 424
-rect 459 384 1792 390
-rect 122 350 1929 356
-rect 122 316 134 350
-rect 168 316 540 350
-rect 574 316 1008 350
-rect 1042 316 1883 350
-rect 1917 316 1929 350
-rect 122 310 1929 316
-rect 363 276 1695 282
-rect 363 242 375 276
-rect 409 242 939 276
-rect 973 242 1181 276
-rect 1215 242 1649 276
-rect 1683 242 1695 276
-rect 363 236 1695 242
-rect 694 202 1461 208
-rect 694 168 706 202
-rect 740 168 843 202
-rect 877 168 1278 202
-rect 1312 168 1415 202
-rect 1449 168 1461 202
-rect 694 162 1461 168
+rect 694 424 1461 430
+rect 694 390 706 424
+rect 740 390 843 424
+rect 877 390 1278 424
+rect 1312 390 1415 424
+rect 1449 390 1461 424
+rect 694 384 1461 390
+rect 363 350 1695 356
+rect 363 316 375 350
+rect 409 316 939 350
+rect 973 316 1181 350
+rect 1215 316 1649 350
+rect 1683 316 1695 350
+rect 363 310 1695 316
+rect 459 276 1792 282
+rect 459 242 471 276
+rect 505 242 609 276
+rect 643 242 1512 276
+rect 1546 242 1746 276
+rect 1780 242 1792 276
+rect 459 236 1792 242
+rect 122 202 1929 208
+rect 122 168 134 202
+rect 168 168 540 202
+rect 574 168 1008 202
+rect 1042 168 1883 202
+rect 1917 168 1929 202
+rect 122 162 1929 168
 rect 294 128 1860 134
 rect 294 94 306 128
 rect 340 94 774 128
@@ -754,11 +754,11 @@ rect 1985 -17 2047 17
 rect 2081 -17 2112 17
 rect 0 -49 2112 -17
 << labels >>
-flabel locali 375 242 409 346 0 FreeSans 160 0 0 0 A
+flabel locali 375 280 409 296 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel locali 471 280 505 424 0 FreeSans 160 0 0 0 B
+flabel locali 471 242 505 346 0 FreeSans 160 0 0 0 B
 port 2 nsew signal input
-flabel locali 706 168 740 346 0 FreeSans 160 0 0 0 C
+flabel locali 706 280 740 424 0 FreeSans 160 0 0 0 C
 port 3 nsew signal input
 flabel locali 65 62 99 600 0 FreeSans 160 0 0 0 X
 port 4 nsew signal output

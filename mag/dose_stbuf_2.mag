@@ -216,7 +216,7 @@ rect 929 649 960 683
 rect 38 584 72 600
 rect 38 516 72 550
 rect 38 448 72 482
-rect 38 350 72 414
+rect 38 202 72 414
 rect 175 584 209 600
 rect 175 516 209 538
 rect 175 448 209 482
@@ -228,20 +228,16 @@ rect 312 398 346 414
 rect 449 584 483 600
 rect 449 516 483 550
 rect 449 448 483 482
-rect 38 180 72 316
-rect 107 330 141 346
-rect 107 276 141 296
-rect 244 330 278 346
-rect 244 276 278 296
-rect 381 280 415 296
+rect 107 280 141 296
+rect 244 280 278 296
+rect 381 330 415 346
+rect 381 202 415 296
 rect 38 112 72 146
 rect 38 62 72 78
 rect 175 180 209 196
 rect 175 128 209 146
 rect 175 62 209 78
 rect 312 180 346 196
-rect 312 112 346 146
-rect 312 17 346 78
 rect 449 180 483 414
 rect 586 584 620 649
 rect 586 516 620 550
@@ -252,11 +248,15 @@ rect 873 568 941 586
 rect 839 536 873 552
 rect 586 448 620 482
 rect 586 398 620 414
-rect 518 280 552 296
-rect 759 280 793 296
+rect 312 112 346 146
+rect 312 17 346 78
+rect 518 330 552 346
+rect 518 202 552 296
+rect 759 330 793 346
+rect 759 202 793 296
+rect 586 180 620 196
 rect 449 112 483 146
 rect 449 62 483 78
-rect 586 180 620 196
 rect 586 112 620 146
 rect 586 17 620 78
 rect 690 128 724 130
@@ -288,19 +288,19 @@ rect 799 649 833 683
 rect 895 649 929 683
 rect 175 550 209 572
 rect 175 538 209 550
-rect 38 316 72 350
-rect 107 242 141 276
-rect 381 330 415 350
-rect 381 316 415 330
-rect 244 242 278 276
+rect 107 330 141 350
+rect 107 316 141 330
+rect 244 330 278 350
+rect 244 316 278 330
+rect 38 180 72 202
+rect 38 168 72 180
 rect 175 112 209 128
 rect 175 94 209 112
+rect 381 168 415 202
 rect 690 552 724 572
 rect 690 538 724 552
-rect 518 330 552 350
-rect 518 316 552 330
-rect 759 330 793 350
-rect 759 316 793 330
+rect 518 168 552 202
+rect 759 168 793 202
 rect 690 114 724 128
 rect 690 94 724 114
 rect 839 114 873 128
@@ -334,18 +334,18 @@ rect 163 538 175 572
 rect 209 538 690 572
 rect 724 538 736 572
 rect 163 532 736 538
-rect 26 350 805 356
-rect 26 316 38 350
-rect 72 316 381 350
-rect 415 316 518 350
-rect 552 316 759 350
-rect 793 316 805 350
-rect 26 310 805 316
-rect 95 276 290 282
-rect 95 242 107 276
-rect 141 242 244 276
-rect 278 242 290 276
-rect 95 236 290 242
+rect 95 350 290 356
+rect 95 316 107 350
+rect 141 316 244 350
+rect 278 316 290 350
+rect 95 310 290 316
+rect 26 202 805 208
+rect 26 168 38 202
+rect 72 168 381 202
+rect 415 168 518 202
+rect 552 168 759 202
+rect 793 168 805 202
+rect 26 162 805 168
 rect 163 128 736 134
 rect 163 94 175 128
 rect 209 94 690 128
@@ -369,7 +369,7 @@ rect 833 -17 895 17
 rect 929 -17 960 17
 rect 0 -49 960 -17
 << labels >>
-flabel locali 107 242 141 346 0 FreeSans 160 0 0 0 A
+flabel locali 107 280 141 296 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
 flabel locali 449 62 483 600 0 FreeSans 160 0 0 0 X
 port 2 nsew signal output

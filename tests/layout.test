@@ -85,7 +85,9 @@ proc paint {layer} {
     lappend ::stub::painted $layer $::stub::box
 }
 namespace eval ::magic {
-    proc label {args} {}
+    proc label {name args} {
+        lappend ::stub::labels $name $::stub::box
+    }
     proc port {args} {}
 }
 
@@ -96,6 +98,7 @@ proc table {name} {
 proc plan_of {cell} {
     source [file join $::root layout $cell.tcl]
     set ::stub::painted {}
+    set ::stub::labels {}
     $cell [table $cell]
 }
 
@@ -219,14 +222,120 @@ test layout-plan-track-count {eight nets that all overlap find no eighth track} 
 } -returnCodes error -result {dose_case_1: no free met1 track for net H}
 
 # the latch: split gates, and nets on two straps
-test layout-plan-latch {dose_dlxtp_st_1 is drawn 18 sites wide} -body {
-    plan_of dose_dlxtp_st_1
-} -result 8.64
+test layout-plan-latch {dose_dlxtp_st_1 is drawn 19 sites wide} -body {
+    format %.2f [plan_of dose_dlxtp_st_1]
+} -result 9.12
 
 test layout-plan-latch-contacts {dose_dlxtp_st_1 has 12 poly contacts: 8 gates and 2 split gates} -body {
     plan_of dose_dlxtp_st_1
     count pc
 } -result 12
+
+# Tracks over a pin's li1 where a router's mcon lands inside the pin and
+# its via1 pad keeps met1 spacing from every painted met1 shape
+proc landings {pin} {
+    set grid $dose::grid
+    lassign [lmap value [dict get $::stub::labels $pin] {expr {$value * $grid}}] x0 y0 x1 y1
+    set x [expr {($x0 + $x1) / 2.0}]
+    set cut [expr {[dose::r mcon_size] / 2.0}]
+    set reach [expr {[dose::r via_size] / 2.0 + [dose::r met1_via_enclosure_end]}]
+    set high [expr {[dose::r via_size] / 2.0 + [dose::r met1_via_enclosure]}]
+    set space [dose::r met1_space]
+    set found {}
+    foreach track [dose::plan_tracks] {
+        if {$track - $cut < $y0 - 1e-9 || $track + $cut > $y1 + 1e-9} {
+            continue
+        }
+        set clear 1
+        foreach {layer box} $::stub::painted {
+            if {$layer ne "metal1"} {
+                continue
+            }
+            lassign [lmap value $box {expr {$value * $grid}}] a0 b0 a1 b1
+            if {$a0 < $x + $reach + $space - 1e-9 && $a1 > $x - $reach - $space + 1e-9 &&
+                    $b0 < $track + $high + $space - 1e-9 && $b1 > $track - $high - $space + 1e-9} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            lappend found [format %.3f $track]
+        }
+    }
+    return $found
+}
+
+# pins that have no strap of their own
+test layout-access-pins {D, GATE and Q of the latch and the outputs of dose_maj3_1 and dose_stbuf_2 each have a landing} -body {
+    set result {}
+    foreach {cell pins} {dose_dlxtp_st_1 {D GATE Q} dose_maj3_1 X dose_stbuf_2 X} {
+        plan_of $cell
+        foreach pin $pins {
+            lappend result $pin [expr {[llength [landings $pin]] > 0}]
+        }
+    }
+    set result
+} -result {D 1 GATE 1 Q 1 X 1 X 1}
+
+test layout-access-landing-check {the landing check finds none under a met1 shape across the pin} -body {
+    plan_of dose_dlxtp_st_1
+    lassign [dict get $::stub::labels D] x0 y0 x1 y1
+    lappend ::stub::painted metal1 [list [expr {$x0 - 100}] 0 [expr {$x1 + 100}] [expr {round([dose::r row_height] / $dose::grid)}]]
+    landings D
+} -result {}
+
+test layout-access-blocked {a pin with seven straps across it leaves a net without a track} -body {
+    set case [dose::table::load [file join $here cases tables plan_access.tcl]]
+    set columns {{node VPWR -}}
+    foreach net {A B C D E} {
+        lappend columns [list gate $net XP$net -] {node VPWR -}
+    }
+    lappend columns {gate P XPP -} {node Y -}
+    foreach net {A B C D E} {
+        lappend columns {gap} {node VPWR -} [list gate $net XQ$net -] {node VPWR -}
+    }
+    lappend columns {gap} {node - Y} {gate A - XN0} {node - VGND}
+    dose::plan dose_case_2 $case $columns
+} -returnCodes error -match glob -result {dose_case_2: no free met1 track for net *}
+
+# mcon cuts in the LEF
+set lef_text "MACRO dose_case\n  SIZE 1.0 BY 3.33 ;\n  OBS\n      LAYER li1 ;\n        RECT 0.1 0.2 0.3 0.4 ;\n  END\nEND dose_case\nEND LIBRARY\n"
+
+proc lef_case {text cuts} {
+    set path [file join [temporaryDirectory] lef_cuts.lef]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    set dose::cuts $cuts
+    try {
+        dose::lef_cuts dose_case $path
+        set channel [open $path r]
+        set result [read $channel]
+        close $channel
+    } finally {
+        file delete $path
+    }
+    return $result
+}
+
+test layout-lef-cuts {the cuts join the end of the OBS, once each} -body {
+    lef_case $lef_text {{0.155 -0.085 0.325 0.085} {0.155 -0.085 0.325 0.085} {0.5 1.2 0.67 1.37}}
+} -result "MACRO dose_case\n  SIZE 1.0 BY 3.33 ;\n  OBS\n      LAYER li1 ;\n        RECT 0.1 0.2 0.3 0.4 ;\n      LAYER mcon ;\n        RECT 0.155 -0.085 0.325 0.085 ;\n        RECT 0.500 1.200 0.670 1.370 ;\n  END\nEND dose_case\nEND LIBRARY\n"
+
+test layout-lef-cuts-no-obs {a LEF without an OBS gets one} -body {
+    lef_case "MACRO dose_case\n  SIZE 1.0 BY 3.33 ;\n  END dose_case\nEND LIBRARY\n" {{0.5 1.2 0.67 1.37}}
+} -result "MACRO dose_case\n  SIZE 1.0 BY 3.33 ;\n  OBS\n      LAYER mcon ;\n        RECT 0.500 1.200 0.670 1.370 ;\n  END\n  END dose_case\nEND LIBRARY\n"
+
+test layout-lef-cuts-twice {a LEF that already lists mcon is refused} -body {
+    lef_case [string map {"LAYER li1" "LAYER mcon"} $lef_text] {{0.5 1.2 0.67 1.37}}
+} -returnCodes error -match glob -result {dose_case: * already lists mcon cuts}
+
+test layout-lef-cuts-none {a cell without a cut is refused} -body {
+    lef_case $lef_text {}
+} -returnCodes error -result {dose_case: no mcon cut was painted}
+
+test layout-lef-cuts-garbled {a LEF with neither OBS nor end line is refused} -body {
+    lef_case "MACRO dose_case\n" {{0.5 1.2 0.67 1.37}}
+} -returnCodes error -match glob -result {dose_case: * has neither an OBS nor an END dose_case line}
 
 # Find the closest pair of separate shapes on one layer, in um
 proc closest {layer} {

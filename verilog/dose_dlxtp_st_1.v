@@ -20,11 +20,11 @@ module dose_dlxtp_st_1 (
     assign Q = Q_stored;
 
     specify
-        (D => Q) = (0.331, 0.350);
-        (posedge GATE => (Q +: D)) = (0.402, 0.390);
-        $setup(D, negedge GATE, 0.130);
+        (D => Q) = (0.333, 0.351);
+        (posedge GATE => (Q +: D)) = (0.405, 0.387);
+        $setup(D, negedge GATE, 0.132);
         $hold(negedge GATE, D, -0.002);
-        $width(posedge GATE, 0.167);
+        $width(posedge GATE, 0.164);
     endspecify
 
 endmodule

@@ -15,7 +15,7 @@ module dose_stbuf_2 (
     assign X = A;
 
     specify
-        (A => X) = (0.286, 0.331);
+        (A => X) = (0.285, 0.335);
     endspecify
 
 endmodule

@@ -12,9 +12,10 @@ You need these tools on your PATH and the kit sky130A under `$PDK_ROOT`:
 | Magic 8.3 | painting, GDS output and extraction |
 | Netgen | LVS, through `signoff` |
 | ngspice 45 | simulation |
-| OpenSTA (`sta`) | reading the written Liberty in the tests |
+| OpenSTA (`sta`) | reading the written Liberty in the tests, and timing the TMR block |
+| Icarus Verilog (`iverilog`, `vvp`) | the TMR block's masking testbench on its routed netlist |
 | KLayout with its Python module | reading the hs LEF and GDS for the rule table, and DRC through `signoff` |
-| OpenROAD flow (`$FLOW_HOME`) | the hs platform files, and later the routed block |
+| OpenROAD flow (`$FLOW_HOME`) | the hs platform files, and the routed TMR block (`make block`) |
 | `signoff` | sign-off of the library |
 
 Run every command from the repository root.
@@ -24,6 +25,7 @@ Run every command from the repository root.
 | `make` | builds every view of the library from source |
 | `make views` | writes `cdl/`, `mag/`, `lef/`, `verilog/` and `build/gds/`, with the Verilog specify delays taken from `lib/dose__tt_025C_1v80.lib` |
 | `make lib` | extracts the gates and the latch, characterises them at tt, ss and ff into `lib/`, and rewrites the views (doc/characterisation.md) |
+| `make block` | places and routes the 4-bit TMR register `block/tmr4.v` with the OpenROAD flow on sky130hs into `build/block/`, and streams its GDS out with Magic (doc/block.md) |
 | `make test` | runs the test suites and the whole sign-off |
 | `tclsh tests/all.tcl` | runs the tcltest suites alone and prints each file's wall time; `-times FILE` also writes those times, slowest first |
 | `make rules` | rewrites `layout/rules.tcl` from the hs LEF and GDS |
@@ -50,6 +52,8 @@ dose_stinv_1 has its own drawing code. Every later cell is a column plan, which 
 
 Supplies in their own band run straight to the rail in li1. A column with one net in both bands is joined in li1. Every other net with more than one point gets one of the seven hs met1 tracks, which it reaches in li1. Where no single track reaches every point, as for GN and GP of the latch, each of which is above the other in one split gate and below it in the next, the net gets one strap from its node column to each other point. W and L come from the device table, while the wiring comes only from the plan, so LVS still compares two separate descriptions. The table's `sites` line is the most the cell may take, and a plan that needs more sites is refused.
 
+A router must be able to land an mcon and a via1 on every pin. A pin whose net has a strap already has met1 in its LEF pin. A pin without one, such as D, GATE and Q of the latch, keeps one met1 track free over its li1, and the tracks on either side free over the width of a via1 pad, because that pad is taller than the gap between two straps. The plan takes these windows before it lays any strap, so a net that would cross them takes another track, and a plan that finds none is refused. Magic 8.3.629 writes LEF without cut layers, so `dose::write_views` adds every mcon of the cell to the OBS of its LEF, as the hs LEF lists them. Without them the router once landed its own mcon 0.01 um off one of dose_maj3_1's, and KLayout's DRC of the TMR block found the merged cut too long (ct.1_b).
+
 ## Cells
 
 Pin names, pin order and power pins (VGND, VNB, VPB, VPWR) follow the hs reference cell, so a netlist written for hs can swap cells by name.
@@ -69,7 +73,7 @@ Pin names, pin order and power pins (VGND, VNB, VPB, VPWR) follow the hs referen
 
 The device table of each cell gives its topology in a comment table, and the reasons for its starting widths. A latch has a `latch Q GATE D` line in place of a function: Q follows D while GATE is high.
 
-No cell has a datasheet yet. The commands `size` and `report`, and the targets `make block` and `make corners`, do not exist yet. `signoff/pending` lists every open item.
+No cell has a datasheet yet. The commands `size` and `report`, and the target `make corners`, do not exist yet. `signoff/pending` lists every open item.
 
 ## Repository layout
 
@@ -79,6 +83,7 @@ No cell has a datasheet yet. The commands `size` and `report`, and the targets `
 | `cells/` | one device table per cell (pins, function, site count, each device with its W and L) |
 | `layout/` | `rules.tcl` (written by `make_rules.py`), `common.tcl`, the drawing script `draw.tcl` and one Magic procedure file per cell |
 | `bench/` | hand-written SPICE benches |
+| `block/` | the TMR register: structural Verilog, timing constraints, the flow's configuration and the scripts that it and `make block` run |
 | `tcl/` | the packages dose::table, dose::cdl, dose::verilog, the ngspice runner dose::spice, dose::cli, dose::lsweep, dose::vtc, dose::thresholds, dose::bench, the Liberty writer and reader dose::liberty, dose::characterise with its latch part dose::latch, and dose::fo4 |
 | `cdl/`, `mag/`, `lef/`, `verilog/` | committed views, rebuilt by `make views` |
 | `lib/` | committed Liberty, one file per corner, rebuilt by `make lib` |
@@ -112,7 +117,7 @@ The planted fault `tests/faults/cut_nfb.patch` cuts the XN2 feedback node of dos
 
 `bench/dose_dlxtp_st_1_write.sp` drives the extracted latch as a user would: 1 ns GATE pulses that write a 1 and a 0, D changing while GATE is high, and D changing again after GATE falls. It prints Q after each step, and five rows of `signoff/dose.toml` (not of the locked file) judge it at every corner. By hand, run `signoff sim signoff/dose.toml dose_dlxtp_st_1_write --corner ss`.
 
-Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged by `signoff`. A row under which nothing fails makes the run fail, so remove a row as soon as its item passes. Rows with keys that start with `library:` are the project's own open work, which `signoff` does not judge. Until the TMR block exists, the routed check stands on the list. Each locked corner takes its Liberty file from `build/lib/` through a `[[corner]]` entry of the same name, and `[[rebuilt]]` compares `lib/` with it. Each Schmitt cell in the library has a `[[bench]]` of its own name that runs `tclsh dose.tcl bench` on the extracted netlist at every corner, and at 0.4 V for the SNM rows at 0.4 V. The spec rows of cells that are not drawn yet stand on the list. The logic check compares the transistors with the Verilog model, but it runs at every locked corner, and each corner names its Liberty file. After `make views` alone, `signoff run --only logic` therefore fails every cell with "lib of corner tt: there is no file build/lib/dose__tt_025C_1v80.lib" and the same for ss and ff. So before `signoff run --only logic`, run `make build-views` and then either `make build-lib`, which characterises the cells again, or `mkdir -p build/lib && cp lib/*.lib build/lib/`, which takes the committed libraries. On a clean clone of commit 72e791a, the second way passed logic, 37 of 37 items.
+Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged by `signoff`. A row under which nothing fails makes the run fail, so remove a row as soon as its item passes. Rows with keys that start with `library:` are the project's own open work, which `signoff` does not judge. The routed check reads the TMR block that `make block` builds: the flow's final database and the GDS that Magic writes (doc/block.md). Each locked corner takes its Liberty file from `build/lib/` through a `[[corner]]` entry of the same name, and `[[rebuilt]]` compares `lib/` with it. Each Schmitt cell in the library has a `[[bench]]` of its own name that runs `tclsh dose.tcl bench` on the extracted netlist at every corner, and at 0.4 V for the SNM rows at 0.4 V. The spec rows of cells that are not drawn yet stand on the list. The logic check compares the transistors with the Verilog model, but it runs at every locked corner, and each corner names its Liberty file. After `make views` alone, `signoff run --only logic` therefore fails every cell with "lib of corner tt: there is no file build/lib/dose__tt_025C_1v80.lib" and the same for ss and ff. So before `signoff run --only logic`, run `make build-views` and then either `make build-lib`, which characterises the cells again, or `mkdir -p build/lib && cp lib/*.lib build/lib/`, which takes the committed libraries. On a clean clone of commit 72e791a, the second way passed logic, 37 of 37 items.
 
 ## Deviations from the requirements
 
@@ -126,7 +131,7 @@ Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged
 
 ## Measured
 
-Areas are the LEF size, from `signoff run` in CI on a clean clone of commit 9846a73 (figure area_um2). DOSE cells use nfet_01v8 at 0.15 um and pfet_01v8 at 0.165 um, where the hs cells use nfet_01v8_lvt and pfet_01v8 at 0.15 um. The last column gives each cell as it was drawn with pfets at 0.545 um (commit a451785, and fc3189b for the latch). dose_stbuf_2 came later, so its area is from the drawn checks of `signoff run` on the change that added it, and it was never drawn at 0.545 um.
+Areas are the LEF size, from `signoff run` in CI on a clean clone of commit 9846a73 (figure area_um2). DOSE cells use nfet_01v8 at 0.15 um and pfet_01v8 at 0.165 um, where the hs cells use nfet_01v8_lvt and pfet_01v8 at 0.15 um. The last column gives each cell as it was drawn with pfets at 0.545 um (commit a451785, and fc3189b for the latch). dose_stbuf_2 came later, so its area is from the drawn checks of `signoff run` on the change that added it, and it was never drawn at 0.545 um. dose_dlxtp_st_1 grew from 18 to 19 sites when the TMR block showed that a router could not reach its D pin (doc/block.md), so its area is from `signoff run` on the change that added the block.
 
 | cell | size | area | hs reference | its area | ratio | at pfet 0.545 um |
 |---|---|---|---|---|---|--|---|
@@ -134,7 +139,7 @@ Areas are the LEF size, from `signoff run` in CI on a clean clone of commit 9846
 | dose_stnand2_1 | 10 sites, 4.80 by 3.33 um | 15.98 um2 | nand2_1, 3 sites | 4.80 um2 | 3.33 | 12 sites, 19.18 um2 |
 | dose_stnor2_1 | 10 sites, 4.80 by 3.33 um | 15.98 um2 | nor2_1, 3 sites | 4.80 um2 | 3.33 | 12 sites, 19.18 um2 |
 | dose_maj3_1 | 22 sites, 10.56 by 3.33 um | 35.16 um2 | maj3_1, 8 sites | 12.79 um2 | 2.75 | 27 sites, 43.16 um2 |
-| dose_dlxtp_st_1 | 18 sites, 8.64 by 3.33 um | 28.77 um2 | dlxtp_1, 16 sites | 25.57 um2 | 1.13 | 21 sites, 33.57 um2 |
+| dose_dlxtp_st_1 | 19 sites, 9.12 by 3.33 um | 30.37 um2 | dlxtp_1, 16 sites | 25.57 um2 | 1.19 | 21 sites, 33.57 um2 |
 | dose_stbuf_2 | 10 sites, 4.80 by 3.33 um | 15.98 um2 | buf_2, 5 sites | 7.99 um2 | 2.00 | |
 
 In the same run the write bench of dose_dlxtp_st_1 gave Q, in % of VDD, at each corner of the locked limits (extracted netlist, 2 fF on Q):
