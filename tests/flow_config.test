@@ -26,19 +26,24 @@ proc build_folder {missing} {
     return $folder
 }
 
-# Ask the flow's make for one variable, from a scratch folder
+# Ask the flow's make for one variable, from a scratch folder and clear of
+# the make that runs the tests, whose flags would reach this one
 proc flow_variable {folder name} {
+    global env
     set status 0
     set here [pwd]
+    set saved [array get env MAKE*]
+    array unset env MAKE*
     cd [temporaryDirectory]
     try {
-        set output [exec make -f [file join $::env(FLOW_HOME) Makefile] DESIGN_CONFIG=$::config \
-            DOSE_BUILD=$folder print-$name 2>@1]
+        set output [exec make --no-print-directory -f [file join $env(FLOW_HOME) Makefile] \
+            DESIGN_CONFIG=$::config DOSE_BUILD=$folder print-$name 2>@1]
     } trap CHILDSTATUS {output options} {
         set status [lindex [dict get $options -errorcode] 2]
         regsub {\nchild process exited abnormally$} $output {} output
     } finally {
         cd $here
+        array set env $saved
     }
     return [list $status $output]
 }
