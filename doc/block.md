@@ -43,3 +43,39 @@ The flow's own `6_final.gds` is not used. On sky130hs it puts every routing and 
 | `tests/flow_config.test` | the configuration refusing a missing LEF, GDS or Liberty, and the don't-use list |
 
 Icarus does not enforce the latch model's `$setup`, `$hold` and `$width`, so the testbench checks function, not timing.
+
+## Results
+
+These figures come from `make block` on a clean clone of commit 32352fd under `taskset -c 0,1`, which took 395.1 s. The characteriser took 280.2 s of it, because a clean clone has no `build/lib/`, and the extraction, the flow and the stream-out took the rest. In `.ci/run` on a clean clone of the same commit under `taskset -c 2,3`, where the lib stage has already run, the block stage took 114.4 s. Another run of the flow on the same inputs, in another checkout, gave the same DEF byte for byte.
+
+| figure | value |
+|---|---|
+| die | 120 by 120 um |
+| core | 99.84 by 96.57 um (208 sites, 29 rows), 9641.6 um2 |
+| cell area, taps included, fill excluded | 1560 um2, 16.2 % of the core |
+| wire length after detailed routing | 1381 um (met1 207, met2 699, met3 340, met4 133) |
+| vias | 369 |
+| detailed-route violations | 0 |
+
+| cell | count | where from |
+|---|---|---|
+| dose_dlxtp_st_1 | 12 | the netlist |
+| dose_maj3_1 | 4 | the netlist |
+| dose_stnand2_1 | 5 | the netlist |
+| dose_stnor2_1 | 18 | the netlist |
+| dose_stinv_1 | 12 | 8 in the netlist, 4 dummy loads that the clock tree adds at its leaves |
+| dose_stbuf_2 | 25 | 4 GATE buffers in the netlist, 9 port buffers, 12 clock-tree buffers |
+| sky130_fd_sc_hs__tapvpwrvgnd_1 | 108 | taps |
+| sky130_fd_sc_hs__fill_1, fill_2, fill_4, fill_8 | 98, 49, 67, 574 | fill |
+
+OpenSTA on the routed netlist and its SPEF, with the clock propagated through the GATE buffers and the clock tree (`sta -no_init -no_splash -exit block/timing.tcl` on the same build), gives these worst slacks. A latch whose D arrives while GATE is high borrows time, and OpenSTA then reports a slack of 0 at its D pin. The setup figure of such a path is therefore its margin to the closing GATE edge: the slack plus the largest borrow that the latch allows, less the borrow that the path takes.
+
+| corner | worst setup slack | path | worst hold slack | path |
+|---|---|---|---|---|
+| tt, 25 C, 1.80 V | 6.442 ns | D[1] to latch2_bit1/D | 5.741 ns | latch0_bit1/GATE to Q[1] |
+| ss, 125 C, 1.60 V | 6.622 ns | D[1] to latch2_bit1/D | 6.658 ns | latch2_bit1/GATE to Q[1] |
+| ff, -40 C, 1.95 V | 6.337 ns | D[1] to latch2_bit1/D | 5.256 ns | latch0_bit1/GATE to Q[1] |
+
+No slack is negative. The worst setup margin is larger at ss than at tt because the slow GATE buffers and clock tree delay the closing edge more than they delay D. The GATE pulse width and unconstrained paths are not checked.
+
+The routed check of `signoff run` passes: every row cell is used as now drawn, Magic's and KLayout's DRC find nothing in `build/block/tmr4.gds`, and LVS matches 904 devices.
