@@ -1,4 +1,4 @@
-// 4-bit triple-modular-redundant register of DOSE cells, written by hand
+// 4-bit triple-modular-redundant register of DOSE cells
 //
 // Each bit holds three dose_dlxtp_st_1 latches on the same D and one
 // dose_maj3_1 that votes their outputs onto Q, so that one upset latch

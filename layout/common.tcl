@@ -927,30 +927,26 @@ proc dose::plan {cell table columns} {
 }
 
 # The cheapest met1 track for a strap of net joining the points (column
-# indices), free of other nets along the strap and reachable in li1 from
-# each point. Works on the variables of dose::plan. Returns {track cost
-# reach}, where reach lists index y0 y1 of each point's li1, or {} if no
-# track serves.
-proc dose::StrapTrack {net points} {
+# indices), among the candidate tracks or every track, free of other nets
+# along the strap and reachable in li1 from each point. Works on the
+# variables of dose::plan. Returns {track cost reach}, where reach lists
+# index y0 y1 of each point's li1, or {} if no track serves.
+proc dose::StrapTrack {net points {candidates {}}} {
     foreach name {li1 occupied xs tracks half strap_end low_li1 high_li1} {
         upvar 1 $name $name
     }
+    if {$candidates eq {}} {
+        set candidates $tracks
+    }
     lassign [StrapEnds $xs $points $strap_end] x0 x1
     set best {}
-    foreach track $tracks {
+    foreach track $candidates {
         # the track must be free of other nets along the strap
-        set free 1
-        if {[dict exists $occupied $track]} {
-            foreach taken [dict get $occupied $track] {
-                lassign $taken other a b
-                if {$other ne $net && $x0 < $b + [r met1_space] - 1e-9 && $x1 > $a - [r met1_space] + 1e-9} {
-                    set free 0
-                }
-            }
-        }
-        if {!$free} {
+        if {![Clear $occupied $track $net $x0 $x1]} {
             continue
         }
+        set free 1
+
         # each point must reach the track in li1, clear of other nets in its column
         set cost 0
         set reach {}
@@ -986,6 +982,21 @@ proc dose::StrapTrack {net points} {
     return $best
 }
 
+# True when met1 of net from x0 to x1 on a track keeps met1 spacing from
+# every other net already on that track
+proc dose::Clear {occupied track net x0 x1} {
+    if {![dict exists $occupied $track]} {
+        return 1
+    }
+    foreach taken [dict get $occupied $track] {
+        lassign $taken other a b
+        if {$other ne $net && $x0 < $b + [r met1_space] - 1e-9 && $x1 > $a - [r met1_space] + 1e-9} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # Left and right ends of the met1 of a strap over the points
 proc dose::StrapEnds {xs points reach} {
     return [list [expr {[snap [lindex $xs [lindex $points 0]]] - $reach}] \
@@ -1004,30 +1015,21 @@ proc dose::Access {cell pin index} {
     set reach [expr {[r via_size] / 2.0 + [r met1_via_enclosure_end]}]
     set x0 [expr {$x - $reach}]
     set x1 [expr {$x + $reach}]
-    set all $tracks
-    set middle [lindex $all [expr {[llength $all] / 2}]]
+    set middle [lindex $tracks [expr {[llength $tracks] / 2}]]
     set best {}
-    foreach candidate $all {
+    foreach candidate $tracks {
         set window [list [snap [expr {$candidate - [r met1_pitch]}]] $candidate \
             [snap [expr {$candidate + [r met1_pitch]}]]]
         set free 1
         foreach track $window {
-            if {![dict exists $occupied $track]} {
-                continue
-            }
-            foreach taken [dict get $occupied $track] {
-                lassign $taken other a b
-                if {$other ne $pin && $x0 < $b + [r met1_space] - 1e-9 && $x1 > $a - [r met1_space] + 1e-9} {
-                    set free 0
-                }
+            if {![Clear $occupied $track $pin $x0 $x1]} {
+                set free 0
             }
         }
         if {!$free} {
             continue
         }
-        set tracks [list $candidate]
-        set found [StrapTrack $pin [list $index]]
-        set tracks $all
+        set found [StrapTrack $pin [list $index] [list $candidate]]
         if {$found eq {}} {
             continue
         }
