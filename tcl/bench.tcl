@@ -18,7 +18,7 @@ namespace eval dose::bench {
         {netlist {} word "netlist with the cell's subcircuit (default SIGNOFF_NETLIST, else build/extracted/CELL.spice)"}
         {corner {} {tt ss ff sf fs} "process corner (default SIGNOFF_CORNER, else tt)"}
         {temp {} double "temperature in C (default SIGNOFF_TEMP, else 25)"}
-        {vdd {} double "supply in V (default SIGNOFF_VDD, else 1.8)"}
+        {vdd {} supply "supply in V, 0.2 to 1.95 (default SIGNOFF_VDD, else 1.8)"}
         {ramp {} double "first ramp in s (default 1 s below 0.5 V, else 1 ms)"}
         {folder {} word "run folder (default SIGNOFF_DIR, else build/bench/CELL-CORNER-TEMP-VDD)"}
     }
@@ -64,9 +64,7 @@ proc dose::bench::main {args} {
         }
         set header [dose::spice::header $corner $temp]
     }
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        dose::cli::usage bench "supply $vdd must be a number above 0"
-    }
+    dose::cli::supply bench $vdd
     if {$ramp eq {}} {
         set ramp [expr {$vdd < 0.5 ? 1.0 : 0.001}]
     }

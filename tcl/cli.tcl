@@ -3,10 +3,13 @@
 package require Tcl 8.6
 package provide dose::cli 0.1
 
-namespace eval dose::cli {}
+namespace eval dose::cli {
+    variable lowest_supply 0.2
+    variable highest_supply 1.95
+}
 
 # Parse "-name value" pairs against a spec of {name default kind help}.
-# A kind is double, integer (at least 1), word or a list of choices.
+# A kind is double, supply, integer (at least 1), word or a list of choices.
 # Errors carry the code DOSE USAGE, which dose.tcl turns into exit status 2.
 proc dose::cli::options {command spec arguments} {
     set values {}
@@ -30,6 +33,9 @@ proc dose::cli::options {command spec arguments} {
                     usage $command "-$name $value is not a number"
                 }
             }
+            supply {
+                supply $command $value -$name
+            }
             integer {
                 if {![string is integer -strict $value] || $value < 1} {
                     usage $command "-$name $value is not a positive integer"
@@ -47,6 +53,20 @@ proc dose::cli::options {command spec arguments} {
     return $values
 }
 
+# Refuse a supply outside the study's range: 0.2 V, its lowest point, to
+# 1.95 V, the ff corner's supply
+proc dose::cli::supply {command value {source supply}} {
+    variable lowest_supply
+    variable highest_supply
+    if {![string is double -strict $value]} {
+        usage $command "$source $value is not a number"
+    }
+    if {$value < $lowest_supply || $value > $highest_supply} {
+        usage $command "$source $value V lies outside $lowest_supply to $highest_supply V"
+    }
+    return $value
+}
+
 proc dose::cli::usage {command message} {
     return -code error -errorcode {DOSE USAGE} "$command: $message"
 }
@@ -56,7 +76,7 @@ proc dose::cli::help {command summary spec} {
     set lines [list "usage: tclsh dose.tcl $command \[options\]" $summary {}]
     foreach entry $spec {
         lassign $entry name default kind text
-        if {$kind ni {double integer word}} {
+        if {$kind ni {double supply integer word}} {
             set kind [join $kind |]
         }
         if {$default eq {}} {

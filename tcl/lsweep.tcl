@@ -17,7 +17,7 @@ namespace eval dose::lsweep {
         {dev     nfet_01v8 {nfet_01v8 pfet_01v8} "device whose length in the pair is the result"} \
         [list corner tt $dose::spice::corners "process corner"] \
         {temp    27        double                "temperature in C"} \
-        {vdd     1.8       double                "supply in V, also |Vds|"} \
+        {vdd     1.8       supply                "supply in V, also |Vds|, 0.2 to 1.95"} \
         {vnoise  0.05      double                "noise on the gate in V"} \
         {w       1.0       double                "width in um"} \
         {samples 100       integer               "mismatch samples at each L"} \
@@ -41,9 +41,6 @@ proc dose::lsweep::main {args} {
     }
     set options [dose::cli::options lsweep $spec $args]
     dict with options {}
-    if {$vdd <= 0} {
-        dose::cli::usage lsweep "-vdd $vdd must be more than 0"
-    }
     if {$vnoise < 0 || $vnoise >= $vdd / 2.0} {
         dose::cli::usage lsweep "-vnoise $vnoise must lie from 0 to under VDD/2"
     }

@@ -16,7 +16,7 @@ namespace eval dose::thresholds {
         {cell {} word "cell name, read from cells/CELL.tcl"} \
         [list corner tt $dose::spice::corners "process corner"] \
         {temp 27 double "temperature in C"} \
-        {vdd 1.8 double "supply in V, at least the 0.001 V sweep step"} \
+        {vdd 1.8 supply "supply in V, 0.2 to 1.95"} \
         {lengths {} word "L in um by device type, e.g. {nfet_01v8 0.15 pfet_01v8 0.15}"}]
 }
 
@@ -35,12 +35,6 @@ proc dose::thresholds::main {args} {
     set options [dose::cli::options thresholds $spec $args]
     dict with options {}
     dose::cli::cell thresholds $root $cell
-    if {$vdd <= 0} {
-        dose::cli::usage thresholds "-vdd $vdd must be more than 0"
-    }
-    if {$vdd < $step} {
-        dose::cli::usage thresholds "-vdd $vdd is under the $step V sweep step"
-    }
 
     # load the cell and set its lengths
     set table [dose::table::load [file join $root cells $cell.tcl]]

@@ -48,7 +48,7 @@ test thresholds-temp-text {a temperature that is not a number exits 2} -body {
 
 test thresholds-vdd-zero {a VDD of 0 exits 2} -body {
     dose -cell dose_stinv_1 -vdd 0
-} -result {2 {thresholds: -vdd 0 must be more than 0}}
+} -result {2 {thresholds: -vdd 0 V lies outside 0.2 to 1.95 V}}
 
 test thresholds-no-cell {a run without -cell exits 2} -body {
     dose -vdd 1.8
