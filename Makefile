@@ -11,6 +11,8 @@ PLATFORM = $(FLOW_HOME)/platforms/sky130hs
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 VIEW_DIRS := cdl mag lef verilog
 SPEC := build/signoff/dose/spec
+REFERENCE := build/reference
+REFERENCES = $(sort $(shell awk '$$1 == "reference" { print $$2 }' cells/*.tcl))
 
 BLOCK := build/block
 BLOCK_RESULTS := $(BLOCK)/results/sky130hs/tmr4/base
@@ -18,7 +20,8 @@ BLOCK_FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG
     WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(shell nproc)
 BLOCK_CELL_GDS = $(PLATFORM)/gds/sky130_fd_sc_hs.gds $(foreach cell,$(CELLS),$(GDS)/$(cell).gds)
 
-.PHONY: all views build-views lib build-lib rules build-rules test unit signoff kit-check clean block build-block
+.PHONY: all views build-views lib build-lib rules build-rules test unit signoff kit-check clean block build-block \
+    references
 
 all: views
 
@@ -36,6 +39,16 @@ build-views: kit-check
 	tclsh tcl/views.tcl -liberty $(TYPICAL_LIB) $(VIEWS) $(CELLS)
 	DOSE_OUT=$(VIEWS) DOSE_GDS=$(GDS) DOSE_CELLS="$(CELLS)" \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl </dev/null
+
+# extract the hs reference cell of every device table, for the VTC bench
+references: kit-check
+	rm -rf $(REFERENCE)
+	mkdir -p $(REFERENCE)
+	DOSE_REFERENCE_GDS=$(PLATFORM)/gds/sky130_fd_sc_hs.gds DOSE_REFERENCE_CELLS="$(REFERENCES)" \
+	    DOSE_REFERENCE_OUT=$(CURDIR)/$(REFERENCE) \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract_reference.tcl </dev/null > $(REFERENCE)/extract.log 2>&1 \
+	    || { grep -v '^Reading "' $(REFERENCE)/extract.log; exit 1; }
+	@grep '^extract_reference:' $(REFERENCE)/extract.log
 
 # characterise the extracted gates, copy the committed libraries, then
 # rewrite the views so that their specify delays follow the new tt library
@@ -87,6 +100,7 @@ test:
 	@rm -f build/stages.txt
 	@tests/stage rules $(MAKE) --no-print-directory build-rules
 	@tests/stage views $(MAKE) --no-print-directory build-views
+	@tests/stage references $(MAKE) --no-print-directory references
 	@tests/stage lib $(MAKE) --no-print-directory build-lib
 	@tests/stage block $(MAKE) --no-print-directory build-block
 	@tests/stage unit tclsh tests/all.tcl -times build/test_times.txt
