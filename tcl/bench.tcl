@@ -21,6 +21,7 @@ namespace eval dose::bench {
         {vdd {} supply "supply in V, 0.2 to 1.95 (default SIGNOFF_VDD, else 1.8)"}
         {ramp {} double "first ramp in s (default 1 s below 0.5 V, else 1 ms)"}
         {folder {} word "run folder (default SIGNOFF_DIR, else build/bench/CELL-CORNER-TEMP-VDD)"}
+        {reference {} word "netlist with the hs reference's subcircuit (default build/reference/REFERENCE.spice)"}
     }
 }
 
@@ -77,27 +78,92 @@ proc dose::bench::main {args} {
     set folder [file normalize $folder]
     set netlist [file normalize $netlist]
 
-    # find the vectors and the cell's ports
+    # find the vectors, the cell's ports and its hs reference
     set table [dose::table::load [file join $root cells $cell.tcl]]
     set vectors [vectors $table]
     set ports [ports $netlist $cell]
+    set hs [dict get $table reference]
+    if {$reference eq {}} {
+        set reference [file join $root build reference $hs.spice]
+    }
+    set reference [file normalize $reference]
+    if {![file isfile $reference]} {
+        error "bench: reference netlist $reference does not exist; run make references to extract it"
+    }
+    set hs_ports [ports $reference $hs]
+    if {[lsort $hs_ports] ne [lsort $ports]} {
+        error "bench: $hs has the ports [join $hs_ports { }], but $cell has [join $ports { }]"
+    }
     puts "bench: $cell at $corner, $temp C, VDD $vdd V, [llength $vectors] vectors"
     puts "netlist: $netlist"
     puts "run folder: $folder"
     flush stdout
+
+    # bench the cell
+    set own [figures $cell $netlist $vectors $header $vdd $folder $ramp]
+    puts [join [report $vectors [dict get $own results] $vdd [dict get $own ramp]] \n]
+
+    # bench the hs reference on the same vectors
+    set hs_folder [file join $folder reference]
+    puts "reference: $hs at $corner, $temp C, VDD $vdd V, [llength $vectors] vectors"
+    puts "netlist: $reference"
+    puts "run folder: $hs_folder"
+    flush stdout
+    set theirs [figures $hs $reference $vectors $header $vdd $hs_folder $ramp]
+    puts [join [report $vectors [dict get $theirs results] $vdd [dict get $theirs ramp] reference_] \n]
+
+    # take the gain from the two printed SNM figures, so that the three lines agree
+    set own_pct [format %.2f [expr {100 * [dict get $own snm] / $vdd}]]
+    set hs_pct [format %.2f [expr {100 * [dict get $theirs snm] / $vdd}]]
+    puts [format "snm_gain_pct = %.2f" [expr {$own_pct - $hs_pct}]]
+    return 0
+}
+
+# Ramp every vector of one design up and down until the ramp is
+# quasi-static, write its vtc folder and return its figures
+proc dose::bench::figures {name netlist vectors header vdd folder {ramp {}}} {
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "bench: supply $vdd must be a number above 0"
+    }
+    if {$ramp eq {}} {
+        set ramp [expr {$vdd < 0.5 ? 1.0 : 0.001}]
+    }
+    if {![string is double -strict $ramp] || $ramp <= 0} {
+        error "bench: first ramp $ramp must be a number above 0"
+    }
+    if {![llength $vectors]} {
+        error "bench: $name has no vectors to ramp"
+    }
+    set netlist [file normalize $netlist]
+    set folder [file normalize $folder]
+    set ports [ports $netlist $name]
     file mkdir $folder
 
     # lengthen the ramp until it is quasi-static, then measure every vector
-    lassign [ladder $cell $ports $vectors $header $netlist $vdd $ramp $folder] settled runs
+    lassign [ladder $name $ports $vectors $header $netlist $vdd $ramp $folder] settled runs
     set results {}
     foreach vector $vectors {
-        set name [lindex $vector 0]
-        set curves [dict get $runs $name]
-        dict set results $name [measure $curves [lindex $vector 3] $vdd]
+        set vector_name [lindex $vector 0]
+        dict set results $vector_name [measure [dict get $runs $vector_name] [lindex $vector 3] $vdd]
     }
     write [file join $folder vtc] $vectors $runs $results $vdd $settled
-    puts [join [report $vectors $results $vdd $settled] \n]
-    return 0
+
+    # take the worst pair and the smallest SNM
+    set summary [worst $vectors $results]
+    lassign [dict get $summary snm] snm snm_vector reason
+    set missing [dict get $summary missing]
+    set switching [expr {[llength $missing] == 0}]
+    set rising {}
+    set falling {}
+    set hysteresis {}
+    if {$switching} {
+        set rising [lindex [dict get $summary rising] 0]
+        set falling [lindex [dict get $summary falling] 0]
+        set hysteresis [expr {$rising - $falling}]
+    }
+    return [dict create snm $snm snm_vector $snm_vector reason $reason \
+        rising $rising falling $falling hysteresis $hysteresis missing $missing \
+        ramp $settled switching $switching results $results runs $runs]
 }
 
 proc dose::bench::Environment {name} {
@@ -624,8 +690,8 @@ proc dose::bench::worst {vectors results} {
     return $summary
 }
 
-# Vector table, then the figures
-proc dose::bench::report {vectors results vdd ramp} {
+# Vector table, then the figures, each name with the prefix
+proc dose::bench::report {vectors results vdd ramp {prefix {}}} {
     set lines [list [format "%-10s %-13s %10s %10s %8s" vector sense "rising V" "falling V" "SNM mV"]]
     foreach vector $vectors {
         lassign $vector name switching held sense
@@ -654,15 +720,15 @@ proc dose::bench::report {vectors results vdd ramp} {
         lassign [dict get $summary falling] falling falling_vector
         set hysteresis [expr {$rising - $falling}]
         lappend lines "worst pair: rising $rising_vector, falling $falling_vector" \
-            [format "rising_v = %.4f" $rising] \
-            [format "falling_v = %.4f" $falling] \
-            [format "hysteresis_mv = %.1f" [expr {1000 * $hysteresis}]] \
-            [format "hysteresis_pct = %.2f" [expr {100 * $hysteresis / $vdd}]]
+            [format "%srising_v = %.4f" $prefix $rising] \
+            [format "%sfalling_v = %.4f" $prefix $falling] \
+            [format "%shysteresis_mv = %.1f" $prefix [expr {1000 * $hysteresis}]] \
+            [format "%shysteresis_pct = %.2f" $prefix [expr {100 * $hysteresis / $vdd}]]
     }
     lappend lines \
-        [format "snm_mv = %.1f" [expr {1000 * $snm}]] \
-        [format "snm_pct = %.2f" [expr {100 * $snm / $vdd}]] \
-        "ramp_s = $ramp"
+        [format "%ssnm_mv = %.1f" $prefix [expr {1000 * $snm}]] \
+        [format "%ssnm_pct = %.2f" $prefix [expr {100 * $snm / $vdd}]] \
+        "${prefix}ramp_s = $ramp"
     return $lines
 }
 

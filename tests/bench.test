@@ -307,6 +307,16 @@ test bench-bad-ramp {a ramp of 0 is refused} -body {
     dose bench -cell dose_stinv_1 -ramp 0
 } -result {2 {bench: -ramp 0 must be more than 0}}
 
+test bench-no-reference {a missing reference netlist is refused and the command to extract it named} -body {
+    dose bench -cell dose_stinv_1 -netlist [file join $root cdl dose_stinv_1.cdl] \
+        -reference /nonexistent/sky130_fd_sc_hs__inv_1.spice
+} -result {2 {bench: reference netlist /nonexistent/sky130_fd_sc_hs__inv_1.spice does not exist; run make references to extract it}}
+
+test bench-reference-ports {a reference whose ports differ from the cell's is refused} -body {
+    dose bench -cell dose_stnand2_1 -netlist [file join $root cdl dose_stnand2_1.cdl] \
+        -reference [file join $cases raw reference.spice]
+} -result {2 {bench: sky130_fd_sc_hs__nand2_1 has the ports A C Y VGND VNB VPB VPWR, but dose_stnand2_1 has A B Y VGND VNB VPB VPWR}}
+
 # Run dose.tcl bench as signoff would, with its variables set
 proc signoff {variables args} {
     set status 0
@@ -360,5 +370,37 @@ test bench-dc-tt {hysteresis and both thresholds of dose_stinv_1 at tt, 25 C, 1.
 } -cleanup {
     file delete -force $folder
 } -result {0 0 1 1 1}
+
+test bench-reference-gain {dose_stinv_1 at tt, 25 C, 1.8 V prints its reference's figures, and snm_gain_pct is the difference of the two SNM figures} -body {
+    set folder [file join [temporaryDirectory] bench-reference]
+    lassign [dose bench -cell dose_stinv_1 -netlist $schematic -corner tt -temp 25 -vdd 1.8 \
+        -folder $folder] status output
+    set figures [values $output]
+    foreach name {snm_pct reference_snm_pct snm_gain_pct} {
+        puts "  $name: [dict get $figures $name]"
+    }
+    list $status \
+        [near [dict get $figures snm_gain_pct] \
+            [expr {[dict get $figures snm_pct] - [dict get $figures reference_snm_pct]}] 1e-6] \
+        [dict exists $figures reference_hysteresis_mv] [dict exists $figures reference_snm_mv] \
+        [file isfile [file join $folder vtc A.rising.dat]] \
+        [file isfile [file join $folder reference vtc A.rising.dat]]
+} -cleanup {
+    file delete -force $folder
+} -result {0 1 1 1 1 1}
+
+test bench-figures {figures returns the cell's figures in volts, with every key} -body {
+    set folder [file join [temporaryDirectory] bench-figures]
+    set vectors [dose::bench::vectors [dose::table::load [file join $root cells dose_stinv_1.tcl]]]
+    set figures [dose::bench::figures dose_stinv_1 $schematic $vectors \
+        [dose::spice::header tt 25] 1.8 $folder]
+    list [lsort [dict keys $figures]] [dict get $figures snm_vector] [dict get $figures switching] \
+        [dict get $figures missing] [dict get $figures ramp] \
+        [near [dict get $figures hysteresis] \
+            [expr {[dict get $figures rising] - [dict get $figures falling]}] 1e-12] \
+        [expr {[dict get $figures snm] > 0.5 && [dict get $figures snm] < 1.8}]
+} -cleanup {
+    file delete -force $folder
+} -result {{falling hysteresis missing ramp reason results rising runs snm snm_vector switching} A 1 {} 0.001 1 1}
 
 cleanupTests

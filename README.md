@@ -24,6 +24,7 @@ Run every command from the repository root.
 |---|---|
 | `make` | builds every view of the library from source |
 | `make views` | writes `cdl/`, `mag/`, `lef/`, `verilog/` and `build/gds/`, with the Verilog specify delays taken from `lib/dose__tt_025C_1v80.lib` |
+| `make references` | extracts the hs reference cell of every device table from the hs GDS with Magic into `build/reference/`, for the VTC bench (doc/bench.md) |
 | `make lib` | extracts the gates and the latch, characterises them at tt, ss and ff into `lib/`, and rewrites the views (doc/characterisation.md) |
 | `make block` | places and routes the 4-bit TMR register `block/tmr4.v` with the OpenROAD flow on sky130hs into `build/block/`, and streams its GDS out with Magic (doc/block.md) |
 | `make test` | runs the test suites and the whole sign-off |
@@ -31,7 +32,7 @@ Run every command from the repository root.
 | `make rules` | rewrites `layout/rules.tcl` from the hs LEF and GDS |
 | `tclsh dose.tcl lsweep -dev nfet_01v8 -corner tt -temp 27` | prints mean and sigma of Vth against L for both devices, each device's own balanced length and the gate's pair of lengths; a second command with the same corner, temperature, supply, width, samples and seed reuses the stored sweeps (doc/lsweep.md) |
 | `tclsh dose.tcl thresholds -cell dose_stinv_1 -vdd 0.4` | prints the DC switching thresholds, up and down, of a single-input cell's schematic |
-| `tclsh dose.tcl bench -cell dose_maj3_1 -corner ss -temp 125 -vdd 1.6` | ramps every input vector of a Schmitt gate up and down on its extracted netlist and prints its worst-pair hysteresis and its SNM (doc/bench.md) |
+| `tclsh dose.tcl bench -cell dose_maj3_1 -corner ss -temp 125 -vdd 1.6` | ramps every input vector of a Schmitt gate up and down on its extracted netlist and prints its worst-pair hysteresis and its SNM, then does the same for its hs reference and prints the SNM gain over it (doc/bench.md) |
 | `tclsh dose.tcl characterise -cells dose_stinv_1 -corners tt` | writes the Liberty of the named cells at the named corners from their extracted netlists into `build/lib/` |
 | `tclsh dose.tcl fo4` | prints each gate's delays at four of its own input capacitances beside those of its hs reference, from the tt libraries |
 
@@ -81,7 +82,7 @@ No cell has a datasheet yet. The commands `size` and `report`, and the target `m
 |---|---|
 | `dose.tcl` | the command line (`lsweep`, `thresholds`, `bench`, `characterise`, `fo4`) |
 | `cells/` | one device table per cell (pins, function, site count, each device with its W and L) |
-| `layout/` | `rules.tcl` (written by `make_rules.py`), `common.tcl`, the drawing script `draw.tcl` and one Magic procedure file per cell |
+| `layout/` | `rules.tcl` (written by `make_rules.py`), `common.tcl`, the drawing script `draw.tcl`, one Magic procedure file per cell, and the reference extraction `extract_reference.tcl` with its netlist writer `reference.tcl` |
 | `bench/` | hand-written SPICE benches |
 | `block/` | the TMR register: structural Verilog, timing constraints, the flow's configuration and the scripts that it and `make block` run |
 | `tcl/` | the packages dose::table, dose::cdl, dose::verilog, the ngspice runner dose::spice, dose::cli, dose::lsweep, dose::vtc, dose::thresholds, dose::bench, the Liberty writer and reader dose::liberty, dose::characterise with its latch part dose::latch, and dose::fo4 |
@@ -117,7 +118,7 @@ The planted fault `tests/faults/cut_nfb.patch` cuts the XN2 feedback node of dos
 
 `bench/dose_dlxtp_st_1_write.sp` drives the extracted latch as a user would: 1 ns GATE pulses that write a 1 and a 0, D changing while GATE is high, and D changing again after GATE falls. It prints Q after each step, and five rows of `signoff/dose.toml` (not of the locked file) judge it at every corner. By hand, run `signoff sim signoff/dose.toml dose_dlxtp_st_1_write --corner ss`.
 
-Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged by `signoff`. A row under which nothing fails makes the run fail, so remove a row as soon as its item passes. Rows with keys that start with `library:` are the project's own open work, which `signoff` does not judge. The routed check reads the TMR block that `make block` builds: the flow's final database and the GDS that Magic writes (doc/block.md). Each locked corner takes its Liberty file from `build/lib/` through a `[[corner]]` entry of the same name, and `[[rebuilt]]` compares `lib/` with it. Each Schmitt cell in the library has a `[[bench]]` of its own name that runs `tclsh dose.tcl bench` on the extracted netlist at every corner, and at 0.4 V for the SNM rows at 0.4 V. The spec rows of cells that are not drawn yet stand on the list. The logic check compares the transistors with the Verilog model, but it runs at every locked corner, and each corner names its Liberty file. After `make views` alone, `signoff run --only logic` therefore fails every cell with "lib of corner tt: there is no file build/lib/dose__tt_025C_1v80.lib" and the same for ss and ff. So before `signoff run --only logic`, run `make build-views` and then either `make build-lib`, which characterises the cells again, or `mkdir -p build/lib && cp lib/*.lib build/lib/`, which takes the committed libraries. On a clean clone of commit 72e791a, the second way passed logic, 37 of 37 items.
+Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged by `signoff`. A row under which nothing fails makes the run fail, so remove a row as soon as its item passes. Rows with keys that start with `library:` are the project's own open work, which `signoff` does not judge. The routed check reads the TMR block that `make block` builds: the flow's final database and the GDS that Magic writes (doc/block.md). Each locked corner takes its Liberty file from `build/lib/` through a `[[corner]]` entry of the same name, and `[[rebuilt]]` compares `lib/` with it. Each Schmitt cell in the library has a `[[bench]]` of its own name that runs `tclsh dose.tcl bench` on the extracted netlist at every corner, and at 0.4 V for the SNM rows at 0.4 V. The bench also runs the cell's hs reference from `build/reference/`, so run `make references` before `signoff run`, as `make test` does. The spec rows of cells that are not drawn yet stand on the list. The logic check compares the transistors with the Verilog model, but it runs at every locked corner, and each corner names its Liberty file. After `make views` alone, `signoff run --only logic` therefore fails every cell with "lib of corner tt: there is no file build/lib/dose__tt_025C_1v80.lib" and the same for ss and ff. So before `signoff run --only logic`, run `make build-views` and then either `make build-lib`, which characterises the cells again, or `mkdir -p build/lib && cp lib/*.lib build/lib/`, which takes the committed libraries. On a clean clone of commit 72e791a, the second way passed logic, 37 of 37 items.
 
 ## Deviations from the requirements
 

@@ -8,6 +8,8 @@ Run it by hand from the repository root on the netlist that `signoff extract sig
 
 `-netlist` takes another netlist (the committed CDL, for example), `-folder` another run folder, and `-ramp` another first ramp. Under `signoff` the corner, temperature, supply, netlist and folder come from its `SIGNOFF_*` variables, and the model lines from its header.
 
+The bench then runs the cell's hs reference, named on the `reference` line of its device table, on the same vectors, at the same point and with the same model lines. It reads the reference from `build/reference/`, which `make references` writes, and `-reference` takes another netlist. A missing reference netlist stops the bench before any simulation.
+
 ## Vectors
 
 The vectors come from the cell's function in `cells/CELL.tcl`. A vector is a set of inputs that move together, with the other inputs held at a level for which the output follows them.
@@ -36,10 +38,46 @@ The first two rungs (T and 10T) run on every vector. While a ten times longer ra
 | hysteresis_mv, hysteresis_pct | rising_v less falling_v, which is negative where the vectors overlap |
 | snm_mv, snm_pct | smallest SNM over all vectors |
 | ramp_s | the settled ramp |
+| reference_rising_v, reference_falling_v, reference_hysteresis_mv, reference_hysteresis_pct, reference_snm_mv, reference_snm_pct, reference_ramp_s | the same figures of the hs reference |
+| snm_gain_pct | snm_pct less reference_snm_pct, as printed |
 
 The SNM of a vector is the side of the largest square in each lobe of the butterfly of two copies of the gate in a loop, and the smaller of the two lobes. For an inverting vector the low-input lobe lies between the rising VTC and the mirror of the falling VTC, and the high-input lobe between the falling VTC and the mirror of the rising one. For a non-inverting vector (every maj3 vector) both gates of the loop move on the same branch, so each lobe lies between a VTC and its own mirror. The square's diagonal lies on a 45-degree line, so its side is the x distance between the two curves along that line. A lobe runs from its outer corner to the next crossing of its two curves. A pair that never opens a lobe or never closes it is not bistable, and its SNM is 0 with that reason. A direction that never crosses VDD/2 leaves no threshold and an SNM of 0, and is printed as not switching, so the hysteresis is left out and its spec row fails.
 
+The reference runs in the folder `reference/` of the run folder, and its lines come after those of the cell. An hs cell has no hysteresis of its own, so the rising and falling thresholds of each of its vectors agree within 1 mV. Its hysteresis lines are printed like those of a DOSE cell, and only where every vector switches. For a reference with several vectors the worst pair is negative, because its vectors switch at different inputs (nand2_1 at tt, 1.8 V has -117.7 mV between B with A at 1 rising and A and B together falling). The stretch row CELL_snm_vs_hs of the specification judges snm_gain_pct. Note that the hs cells use low-Vt nfets (nfet_01v8_lvt) and the DOSE cells nfet_01v8.
+
 The bench writes the curves of the settled ramp to `vtc/` in its run folder, as `VECTOR.rising.dat` and `VECTOR.falling.dat` (input and output in V, in sweep order), with `vtc/vectors.txt` holding its own thresholds and SNM. `tests/snm_check.py` reads those files, computes every SNM again with numpy, and fails on a difference of more than 2 mV. `make test` runs it on dose_stinv_1 and dose_maj3_1 at tt after the sign-off.
+
+## Reference netlists
+
+`make references` reads the hs GDS of the sky130hs platform in Magic and extracts every cell named on a `reference` line of `cells/`, with the same Magic commands as the signoff extraction of a DOSE cell: capacitance, no resistance and a flat netlist. `layout/extract_reference.tcl` then writes `build/reference/CELL.spice` in the shape of the netlists in `build/extracted/`. The ports are the signal pins in alphabetical order and then VGND, VNB, VPB and VPWR, which is the pin order of the DOSE cells. Internal nets lose the characters that ngspice does not read, and each pair of nets gets one capacitor. The script fails on a missing GDS, on a cell that the GDS does not hold, on a netlist without the subcircuit, its devices or a supply port, and on any card it does not read.
+
+| hs cell | ports | devices |
+|---|---|---|
+| sky130_fd_sc_hs__inv_1 | A Y VGND VNB VPB VPWR | 1 nfet_01v8_lvt, 1 pfet_01v8 |
+| sky130_fd_sc_hs__nand2_1 | A B Y VGND VNB VPB VPWR | 2 nfet_01v8_lvt, 2 pfet_01v8 |
+| sky130_fd_sc_hs__nor2_1 | A B Y VGND VNB VPB VPWR | 2 nfet_01v8_lvt, 2 pfet_01v8 |
+| sky130_fd_sc_hs__maj3_1 | A B C X VGND VNB VPB VPWR | 7 nfet_01v8_lvt, 7 pfet_01v8 |
+| sky130_fd_sc_hs__buf_2 | A X VGND VNB VPB VPWR | 3 nfet_01v8_lvt, 3 pfet_01v8 |
+| sky130_fd_sc_hs__dlxtp_1 | D GATE Q VGND VNB VPB VPWR | 9 nfet_01v8_lvt, 9 pfet_01v8 |
+
+Every device name carries the prefix sky130_fd_pr__. dlxtp_1 is extracted for later use, because the bench does not take a latch.
+
+## Benching from a script
+
+Another command can bench any design, a DOSE cell or an hs cell, through `dose::bench::figures NAME NETLIST VECTORS HEADER VDD FOLDER ?RAMP?`. NAME is the subcircuit, VECTORS come from `dose::bench::vectors` of a device table, HEADER is a list of deck lines (the model lines and `.temp`), and RAMP is the first ramp, which defaults as on the command line. It runs the ladder in FOLDER, writes `vtc/` there, prints the same progress lines as the command and returns a dict:
+
+| key | value |
+|---|---|
+| snm | smallest SNM over the vectors, in V |
+| snm_vector | the vector of that SNM |
+| reason | why that SNM is 0, or empty |
+| rising, falling | worst-pair thresholds in V, empty unless every vector switches |
+| hysteresis | rising less falling in V, empty unless every vector switches |
+| missing | each "vector direction" that never crosses VDD/2 |
+| switching | 1 when every vector crosses VDD/2 both ways, else 0 |
+| ramp | the settled ramp in s |
+| results | each vector's thresholds, SNM and reason |
+| runs | each vector's rising and falling curves at the settled ramp |
 
 ## Results
 
@@ -64,6 +102,18 @@ The worst pair of dose_maj3_1 is AB with C = 1 rising against AB or AC with the 
 
 In the same run `tests/snm_check.py` agreed with every SNM of dose_stinv_1 and of the 13 vectors of dose_maj3_1 at tt within 0.03 mV. The hysteresis of dose_stinv_1 at tt, 25 C, 1.8 V on the committed schematic is 405.8 mV on the settled ramp against 406.0 mV from a DC sweep up and down (`bench-dc-tt`).
 
+The SNM of each hs reference and the gain of the DOSE cell over it come from `signoff run signoff/dose.toml --only spec` on the change that added the references, in % of VDD at the corner supply. The stretch rows ask for a gain of at least 0, and every one is met.
+
+| cell | hs reference | reference SNM tt | ss | ff | gain tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| dose_stinv_1 | inv_1 | 36.89 | 38.43 | 34.31 | 23.22 | 19.00 | 25.57 |
+| dose_stnand2_1 | nand2_1 | 36.80 | 37.63 | 34.30 | 20.42 | 14.82 | 24.77 |
+| dose_stnor2_1 | nor2_1 | 35.48 | 38.06 | 32.60 | 20.34 | 18.54 | 22.00 |
+| dose_maj3_1 | maj3_1 | 37.39 | 41.56 | 33.95 | 21.17 | 14.47 | 23.37 |
+| dose_stbuf_2 | buf_2 | 42.46 | 47.30 | 38.96 | 18.40 | 10.52 | 20.98 |
+
+The bench prints the gain at 0.4 V too, which no row judges. At ff, -40 C, 0.4 V it is negative for dose_stinv_1 (-4.71), dose_stnand2_1 (-9.60), dose_stnor2_1 (-10.15) and dose_maj3_1 (-18.74), where the feedback devices of the DOSE cells have almost stopped working.
+
 ## Run time
 
 The spec check of that run took 88 s, with the whole sign-off at 94 s. Each cell's bench alone, run by `signoff sim signoff/dose.toml CELL` on the same clone under `taskset -c 0,1`, took:
@@ -76,3 +126,5 @@ The spec check of that run took 88 s, with the whole sign-off at 94 s. Each cell
 | dose_maj3_1 | 74.8 s | 38.4 s |
 
 dose_maj3_1 costs the most, because its 13 vectors share each process and its ramp settles at 10 ms at tt and ff, which takes a third run on the vector that moved most.
+
+Each bench also runs its reference, which is cheaper than the cell because an hs cell settles at the first ramp. `signoff run signoff/dose.toml --only spec` under `taskset -c 0,1`, with `-j 2` and DOSE_WORKERS=2, took 277 s on the change that added the references and 246 s on the commit before it, on the same build.
