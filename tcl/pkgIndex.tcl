@@ -14,3 +14,7 @@ package ifneeded dose::characterise 0.1 [list source [file join $dir characteris
 package ifneeded dose::fo4 0.1 [list source [file join $dir fo4.tcl]]
 package ifneeded dose::latch 0.1 [list source [file join $dir latch.tcl]]
 package ifneeded dose::timing 0.1 [list source [file join $dir timing.tcl]]
+package ifneeded dose::fom 0.1 [list source [file join $dir fom.tcl]]
+package ifneeded dose::fanout 0.1 [list source [file join $dir fanout.tcl]]
+package ifneeded dose::family 0.1 [list source [file join $dir family.tcl]]
+package ifneeded dose::report 0.1 [list source [file join $dir report.tcl]]

@@ -1,18 +1,25 @@
 # Test suite runner
 
-# usage: tclsh tests/all.tcl ?-times FILE? ?FOLDER?
+# usage: tclsh tests/all.tcl ?-times FILE? ?-only NAME.test? ?FOLDER?
 # Another folder of .test files can be given, which the runner tests use.
 # With -times, each file's wall time is also written to FILE, slowest first.
+# With -only, one file runs, and listed misses of other files are not asked for.
 set here [file dirname [file normalize [info script]]]
 set times_path {}
+set only {}
 set arguments $argv
-if {[lindex $arguments 0] eq "-times"} {
+while {[lindex $arguments 0] in {-times -only}} {
+    set option [lindex $arguments 0]
     if {[llength $arguments] < 2} {
-        puts "all.tcl: -times needs a file"
+        puts "all.tcl: $option needs a value"
         puts "0 passed, 1 failed"
         exit 1
     }
-    set times_path [file normalize [lindex $arguments 1]]
+    if {$option eq "-times"} {
+        set times_path [file normalize [lindex $arguments 1]]
+    } else {
+        set only [lindex $arguments 1]
+    }
     set arguments [lrange $arguments 2 end]
 }
 if {[llength $arguments] > 1} {
@@ -95,8 +102,17 @@ file delete -force $scratch
 file mkdir $scratch
 
 # run each file in its own process, timing each
+set files [lsort [glob -nocomplain -directory $here *.test]]
+if {$only ne {}} {
+    set files [lsearch -all -inline -exact $files [file join $here $only]]
+    if {![llength $files]} {
+        puts "all.tcl: no test file $only in $here"
+        puts "0 passed, 1 failed"
+        exit 1
+    }
+}
 set times {}
-foreach file [lsort [glob -nocomplain -directory $here *.test]] {
+foreach file $files {
     set label [file tail $file]
     puts "$label"
     flush stdout
@@ -166,7 +182,7 @@ file delete -force $scratch
 # Fail listed misses that never ran. A skipped one was already counted as
 # its listed failure, so it is not reported again here.
 dict for {name reason} $misses {
-    if {![dict exists $seen $name]} {
+    if {![dict exists $seen $name] && $only eq {}} {
         incr failed
         incr broken
         puts "listed miss $name did not run"

@@ -56,8 +56,18 @@ test runner-times-missing {-times without a file fails} -body {
         set status [lindex [dict get $options -errorcode] 2]
     }
     list $status [string map {"\nchild process exited abnormally" ""} $output]
-} -result {1 {all.tcl: -times needs a file
+} -result {1 {all.tcl: -times needs a value
 0 passed, 1 failed}}
+
+test runner-only {-only runs one file, and a listed miss of another file is not asked for} -body {
+    lassign [run misses_listed {sample.test slow.test} {-only slow.test}] status last lines
+    list $status [has $lines slow.test] [has $lines sample.test] [has $lines "listed miss * did not run"]
+} -result {0 1 0 0}
+
+test runner-only-unknown {-only with a file that is not there fails} -body {
+    lassign [run misses_listed {sample.test} {-only nokit.test}] status last lines
+    list $status [has $lines "all.tcl: no test file nokit.test in *runner"] $last
+} -result {1 1 {0 passed, 1 failed}}
 
 test runner-listed {a listed miss fails but not the run} -body {
     lassign [run misses_listed sample.test] status last lines

@@ -25,11 +25,13 @@ proc dose {args} {
 set commands [dict create \
     bench      {-cell dose_stinv_1 -netlist /nonexistent/dose_stinv_1.spice} \
     lsweep     {-vnoise 1} \
+    report     {-cell dose_stinv_1 -netlists /nonexistent} \
     thresholds {-cell dose_stinv_1 -lengths {nfet_01v8 0.15 nokit_fet 0.5}} \
 ]
 set later [dict create \
     bench      {netlist /nonexistent/dose_stinv_1.spice does not exist} \
     lsweep     {-vnoise 1 must lie} \
+    report     {netlist /nonexistent/dose_stinv_1.spice of dose_stinv_1 does not exist} \
     thresholds {unknown type nokit_fet} \
 ]
 
