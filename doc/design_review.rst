@@ -27,17 +27,17 @@ Rows R19 to R23 come from a fourth reading, after the first cells had been drawn
      - Normalising over the whole VDD sweep. Power and delay span five decades there, so nSNM carried under 1e-4 of FoM1 and FoM1 to FoM3 ranked designs alike. ``size`` and ``report`` also used different bases, so the start-versus-result check depended on the base.
      - high
      - Each parameter is normalised at each operating point (corner, temperature, VDD) over the family's designs that switch there. One procedure serves ``report``, ``size`` and the tests. Start and result are compared on one common base, and a miss is listed.
-     - Not written yet. ``report`` and the FoM procedure bring a hand calculation with unequal nPWR and nDLY, and a test that ``report`` orders a planted pair as ``size`` did.
+     - ``tests/fom.test``: FoM1 to FoM4 worked by hand for two designs with unequal nPWR and nDLY (``fom-hand``, ``fom-hand-reversed``), the base in both orders (``fom-base-order``) and a base given from outside (``fom-given-base``). ``tests/report.test`` (``report-ranking``) holds the printed ranking of a planted pair to the FoM procedure's in both orders. The planted fault ``fom_weights`` fails ``fom-hand``. The test that ``size`` ranks the pair alike comes with ``size``.
    * - R3
      - ss, 125 C, VDD 0.2 V. No standard-Vt gate regenerates (the output low of an hs-sized inverter stays at 0.19 V), so thresholds, hysteresis and delay do not exist and nSNM divides by zero.
      - high
      - A defined "does not switch" result: SNM 0, no thresholds and no delay. Such a design is left out of the base and listed. No figure of merit is given where no design switches. Spec rows bind only at 1.8 V and at the measured low CI supply.
-     - ``tests/bench.test`` (``bench-snm-flat``, ``bench-snm-flat-square``, ``bench-snm-lobe-missing``, ``bench-worst-missing``) and the flat, shallow and one-lobe cases of ``tests/snm_check.test``, each giving an SNM of 0 with its reason.
+     - ``tests/bench.test`` (``bench-snm-flat``, ``bench-snm-flat-square``, ``bench-snm-lobe-missing``, ``bench-worst-missing``) and the flat, shallow and one-lobe cases of ``tests/snm_check.test``, each giving an SNM of 0 with its reason. ``tests/fom.test`` leaves a design that does not switch out of the base (``fom-not-switching``) and gives no figures at a point where none switches (``fom-none-switches``). ``tests/fanout.test`` holds the full-swing rule at 1 mV on each side of 90 % of VDD (``fanout-swing-*``) and an input that stops switching (``fanout-few-edges``). ``tests/report.test`` prints both cases with their reasons (``report-not-switching``, ``report-none-switches``).
    * - R4
      - The hs reference cells extract as nfet_01v8_lvt, while DOSE cells use nfet_01v8. An SNM floor set by the hs cell compares unlike devices.
      - medium
      - Every comparison states the Vt. The SNM row against hs is a stretch row. A standard-Vt classical inverter, painted by the dose_inv_opt_1 procedure at L = 0.15 um, separates sizing from Vt.
-     - Not written yet. ``make corners`` brings the study tables, which name the devices of each design.
+     - ``tclsh dose.tcl report`` gives every design's devices read from its netlist, and says under each table that the hs reference's nfets are nfet_01v8_lvt (``report-reference`` in ``tests/report.test``). The tables of doc/report.md show both. The study tables of ``make corners`` come later.
    * - R5
      - A 1 ms input ramp at ff, -40 C, 0.4 V. The 6T Schmitt inverter showed 309 mV of hysteresis against 25 mV on a 10 s ramp, and a plain inverter showed 306 mV at ss, -40 C. The numpy check agreed because it read the same lagging data.
      - high
@@ -47,7 +47,7 @@ Rows R19 to R23 come from a fourth reading, after the first cells had been drawn
      - The FO4 period rule (the shortest decade up to 1 ms that is at least 20 times the delay) has no answer at 0.2 and 0.3 V, where 20 times the delay is 14 to 75 ms.
      - medium
      - The period is 20 times the slowest switching delay, rounded up to a 1-2-5 step, with no cap.
-     - Not written yet. The FO4 bench brings a test of the period rule past 1 ms.
+     - ``tests/fom.test`` (``fom-period-*``): the rule at exact 1-2-5 values (2 ns, 1 ms, 5 ms), just past one (5 ns), past 1 ms (2 ms) and past 10 ms (20 ms), with the slowest delay first and last.
    * - R7
      - Two builds of the views give .mag files that differ only in Magic's save timestamp, so the rebuilt check would fail on every landing.
      - medium

@@ -217,8 +217,8 @@ proc dose::report::table {result} {
     if {$latch} {
         lappend lines "| design | devices | area | D to Q delay | rise | fall | power | PDP |" "|---|---|---|---|---|---|---|---|"
     } else {
-        lappend lines "| design | devices | area | SNM | SNM (% of VDD) | hysteresis | delay | power | PDP | nSNM | nPWR | nDLY | nPDP | FoM1 | FoM2 | FoM3 | FoM4 |" \
-            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+        lappend lines "| design | devices | area | SNM | SNM (% of VDD) | hysteresis | slowest input | delay | power | PDP | nSNM | nPWR | nDLY | nPDP | FoM1 | FoM2 | FoM3 | FoM4 |" \
+            "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     }
     set notes {}
     dict for {name record} $designs {
@@ -231,7 +231,9 @@ proc dose::report::table {result} {
         set fall -
         set power -
         set pdp -
+        set input -
         if {[dict get $fanout switching]} {
+            set input [dict get $fanout stage]
             set delay [si [dict get $fanout delay] s]
             set rise [si [dict get $fanout rise] s]
             set fall [si [dict get $fanout fall] s]
@@ -254,7 +256,7 @@ proc dose::report::table {result} {
                     format %.3f [dict get $values $key]
                 }
             }]
-            lappend lines "| $name | $devices | $area | $snm | $share | $hysteresis | $delay | $power | $pdp | [join $normalised { | }] |"
+            lappend lines "| $name | $devices | $area | $snm | $share | $hysteresis | $input | $delay | $power | $pdp | [join $normalised { | }] |"
         } else {
             lappend lines "| $name | $devices | $area | $delay | $rise | $fall | $power | $pdp |"
         }

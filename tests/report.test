@@ -27,7 +27,7 @@ proc has {lines pattern} {
 
 # A measured record as dose::report::point gives it, from planted figures
 proc record {name kind snm power delay {switching 1}} {
-    set fanout [dict create switching $switching reason {} delay $delay rise $delay fall $delay power $power]
+    set fanout [dict create switching $switching reason {} delay $delay rise $delay fall $delay power $power stage A]
     set vtc [dict create snm $snm hysteresis 0.1 switching 1 missing {} snm_vector A reason {}]
     set design [dict create switching $switching reason {} snm $snm power $power delay $delay]
     if {!$switching} {
@@ -73,13 +73,13 @@ test report-ranking {the report ranks a planted pair as the FoM procedure does, 
 test report-row {a row gives the figures and the normalised values} -body {
     set lines [dose::report::table [planted [list $quick $frugal]]]
     lsearch -inline -glob $lines "| quick *"
-} -result {| quick | nfet_01v8, pfet_01v8 | 9.59 um2 | 500.0 mV | 27.78 | 100.0 mV | 100 ps | 3 uW | 300 aJ | 1.000 | 3.000 | 1.000 | 1.000 | 1.600 | 2.000 | 1.200 | 1.000 |}
+} -result {| quick | nfet_01v8, pfet_01v8 | 9.59 um2 | 500.0 mV | 27.78 | 100.0 mV | A | 100 ps | 3 uW | 300 aJ | 1.000 | 3.000 | 1.000 | 1.000 | 1.600 | 2.000 | 1.200 | 1.000 |}
 
 test report-not-switching {a design that does not switch is named with its reason and has no figures} -body {
     set lines [dose::report::table [planted [list $quick [record stuck dose 0.9 1e-6 1e-10 0]]]]
     list [lsearch -inline -glob $lines "| stuck *"] [lsearch -inline -glob $lines "stuck does not switch*"] \
         [lsearch -inline -glob $lines "ranking by FoM1*"]
-} -result {{| stuck | nfet_01v8, pfet_01v8 | 9.59 um2 | 900.0 mV | 50.00 | 100.0 mV | - | - | - | - | - | - | - | - | - | - | - |} {stuck does not switch: fan-out of four: the output reaches 0.5 V} {ranking by FoM1: quick}}
+} -result {{| stuck | nfet_01v8, pfet_01v8 | 9.59 um2 | 900.0 mV | 50.00 | 100.0 mV | - | - | - | - | - | - | - | - | - | - | - | - |} {stuck does not switch: fan-out of four: the output reaches 0.5 V} {ranking by FoM1: quick}}
 
 test report-none-switches {a point at which no design switches says so and ranks nothing} -body {
     set result [planted [list [record stuck dose 0.9 1e-6 1e-10 0]]]

@@ -35,6 +35,7 @@ Run every command from the repository root.
 | `tclsh dose.tcl bench -cell dose_maj3_1 -corner ss -temp 125 -vdd 1.6` | ramps every input vector of a Schmitt gate up and down on its extracted netlist and prints its worst-pair hysteresis and its SNM, then does the same for its hs reference and prints the SNM gain over it (doc/bench.md) |
 | `tclsh dose.tcl characterise -cells dose_stinv_1 -corners tt` | writes the Liberty of the named cells at the named corners from their extracted netlists into `build/lib/` |
 | `tclsh dose.tcl fo4` | prints each gate's delays at four of its own input capacitances beside those of its hs reference, from the tt libraries |
+| `tclsh dose.tcl report -cell dose_maj3_1` | prints SNM, hysteresis, FO4 delay, power, PDP, area and FoM1 to FoM4 of every design of the cell's family at tt, 27 C, 1.8 V, or at `-corner`, `-temp` and `-vdd`; `-corners {tt:27 ss:125}` adds the worst point of each figure of merit (doc/report.md) |
 
 `tclsh dose.tcl -help` lists the commands, and `tclsh dose.tcl COMMAND -help` the options of one. A bad argument or a failed simulation exits with status 2. Each ngspice process runs on one thread in its own folder under `build/`, and as many run at once as `nproc` gives, or `DOSE_WORKERS` if you set it. A deck does not name the kit's model file in a `.lib` line. It takes the lines of its corner's section of `sky130.lib.spice` instead, with each `.include` given its full path. ngspice reads every section of a `.lib` file to find the one named. One operating point of one nfet at tt took 6.1 s with the `.lib` line and 0.31 s with the section's lines, on one core of the build machine. `tests/spice.test` runs the same devices both ways, nominal and with mismatch, and gets the same currents.
 
@@ -74,23 +75,23 @@ Pin names, pin order and power pins (VGND, VNB, VPB, VPWR) follow the hs referen
 
 The device table of each cell gives its topology in a comment table, and the reasons for its starting widths. A latch has a `latch Q GATE D` line in place of a function: Q follows D while GATE is high.
 
-No cell has a datasheet yet. The commands `size` and `report`, and the target `make corners`, do not exist yet. `signoff/pending` lists every open item.
+No cell has a datasheet yet. The command `size` and the target `make corners` do not exist yet. `signoff/pending` lists every open item.
 
 ## Repository layout
 
 | path | contents |
 |---|---|
-| `dose.tcl` | the command line (`lsweep`, `thresholds`, `bench`, `characterise`, `fo4`) |
+| `dose.tcl` | the command line (`lsweep`, `thresholds`, `bench`, `characterise`, `fo4`, `report`) |
 | `cells/` | one device table per cell (pins, function, site count, each device with its W and L) |
 | `layout/` | `rules.tcl` (written by `make_rules.py`), `common.tcl`, the drawing script `draw.tcl`, one Magic procedure file per cell, and the reference extraction `extract_reference.tcl` with its netlist writer `reference.tcl` |
 | `bench/` | hand-written SPICE benches |
 | `block/` | the TMR register: structural Verilog, timing constraints, the flow's configuration and the scripts that it and `make block` run |
-| `tcl/` | the packages dose::table, dose::cdl, dose::verilog, the ngspice runner dose::spice, dose::cli, dose::lsweep, dose::vtc, dose::thresholds, dose::bench, the Liberty writer and reader dose::liberty, dose::characterise with its latch part dose::latch, and dose::fo4 |
+| `tcl/` | the packages dose::table, dose::cdl, dose::verilog, the ngspice runner dose::spice, dose::cli, dose::lsweep, dose::vtc, dose::thresholds, dose::bench, the Liberty writer and reader dose::liberty, dose::characterise with its latch part dose::latch, dose::fo4, the fan-out-of-four bench dose::fanout, dose::family, the figures of merit dose::fom and dose::report |
 | `cdl/`, `mag/`, `lef/`, `verilog/` | committed views, rebuilt by `make views` |
 | `lib/` | committed Liberty, one file per corner, rebuilt by `make lib` |
 | `signoff/` | `dose.toml`, `dose.limits.toml` and `pending` |
 | `tests/` | tcltest suites (`all.tcl`), the numpy SNM check `snm_check.py`, own inputs in `cases/`, files taken from elsewhere in `fixtures/`, planted faults in `faults/`, and `misses`, the known failing cases, which do not fail CI |
-| `doc/` | the design review, the lsweep results, the VTC bench guide and the characterisation guide |
+| `doc/` | the design review, the lsweep results, the VTC bench guide, the characterisation guide, the TMR block and the family report |
 | `.ci/run` | the CI script, which calls `make test` |
 | `build/` | GDS, extractions and sign-off reports, never committed |
 
@@ -114,7 +115,7 @@ A whole run takes minutes, so start it in the background. Its last line decides.
 
 To get the extracted netlist of one cell, run `signoff extract signoff/dose.toml dose_stinv_1`, which writes `build/extracted/dose_stinv_1.spice`. Characterise and simulate only this netlist.
 
-The planted fault `tests/faults/cut_nfb.patch` cuts the XN2 feedback node of dose_stinv_1. It is planted twice, and must fail lvs and the row dose_stinv_1_hysteresis, because XP2 alone leaves too little hysteresis. The planted fault `tests/faults/swap_d_gate.patch` swaps D and GATE of dose_dlxtp_st_1 in both its device table and its layout, so LVS still passes, and must fail logic.
+The planted fault `tests/faults/cut_nfb.patch` cuts the XN2 feedback node of dose_stinv_1. It is planted twice, and must fail lvs and the row dose_stinv_1_hysteresis, because XP2 alone leaves too little hysteresis. The planted fault `tests/faults/swap_d_gate.patch` swaps D and GATE of dose_dlxtp_st_1 in both its device table and its layout, so LVS still passes, and must fail logic. The planted fault `tests/faults/fom_weights.patch` exchanges the nPWR and nDLY weights of the figure-of-merit procedure, and `tclsh tests/all.tcl -only fom.test` must fail on it.
 
 `bench/dose_dlxtp_st_1_write.sp` drives the extracted latch as a user would: 1 ns GATE pulses that write a 1 and a 0, D changing while GATE is high, and D changing again after GATE falls. It prints Q after each step, and five rows of `signoff/dose.toml` (not of the locked file) judge it at every corner. By hand, run `signoff sim signoff/dose.toml dose_dlxtp_st_1_write --corner ss`.
 
