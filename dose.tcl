@@ -37,8 +37,9 @@ if {![dict exists $commands $command]} {
 # Every error exits 2: a bad argument, a missing input or a failed simulation.
 set package [lindex [dict get $commands $command] 0]
 try {
+    package require dose::cli
     package require $package
-    set status [${package}::main {*}[lrange $argv 1 end]]
+    set status [${package}::main {*}[dose::cli::rejoin [lrange $argv 1 end]]]
 } on error {message options} {
     puts stderr $message
     exit 2

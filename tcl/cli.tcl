@@ -67,6 +67,35 @@ proc dose::cli::supply {command value {source supply}} {
     return $value
 }
 
+# Join the words that a shell split inside braces, so that a value written
+# as {tt:27 ss:125} on a command line arrives as one value without its braces
+proc dose::cli::rejoin {words} {
+    set result {}
+    set open {}
+    foreach word $words {
+        if {$open ne {}} {
+            append open " " $word
+        } elseif {[string index $word 0] eq "\{"} {
+            set open $word
+        } else {
+            lappend result $word
+            continue
+        }
+        set depth [expr {[regexp -all {\{} $open] - [regexp -all {\}} $open]}]
+        if {$depth == 0 && [string index $open end] eq "\}"} {
+            lappend result [string range $open 1 end-1]
+            set open {}
+        } elseif {$depth <= 0} {
+            lappend result $open
+            set open {}
+        }
+    }
+    if {$open ne {}} {
+        return -code error -errorcode {DOSE USAGE} "dose: the value $open has no closing brace"
+    }
+    return $result
+}
+
 proc dose::cli::usage {command message} {
     return -code error -errorcode {DOSE USAGE} "$command: $message"
 }

@@ -126,6 +126,20 @@ foreach {name arguments message} {
     } -result [list 2 $message]
 }
 
+test report-corners-shell {-corners split by a shell at its space still arrives as one value} -body {
+    dose -cell dose_stinv_1 -corners "{tt:27" "ss:125}" -netlists /nonexistent
+} -result {2 {report: netlist /nonexistent/dose_stinv_1.spice of dose_stinv_1 does not exist; make lib, or signoff extract writes it}}
+
+test report-rejoin {words split inside braces are joined, and a brace left open fails} -body {
+    set open "\{"
+    set close "\}"
+    list [dose::cli::rejoin [list -a ${open}b c$close d]] \
+        [dose::cli::rejoin [list ${open}x ${open}y$close z$close]] \
+        [dose::cli::rejoin [list ${open}single$close plain]] \
+        [catch {dose::cli::rejoin [list ${open}open end]} message] \
+        [expr {$message eq "dose: the value ${open}open end has no closing brace"}]
+} -result {{-a {b c} d} {{x {y} z}} {single plain} 1 1}
+
 test report-missing-netlist {a missing netlist exits 2 and names the command that writes it} -body {
     lassign [dose -cell dose_stinv_1 -netlists /nonexistent] status output
     list $status $output
