@@ -1,0 +1,163 @@
+# Family report
+
+`tclsh dose.tcl report -cell CELL` measures every design of the cell's family at one operating point and prints them side by side. A family is one function. It holds the hs cell that the device table names as the reference and every DOSE cell with the same truth table (or, for a latch, the same pins by role). The standard-Vt classical and OPT variants join a family with dose_inv_opt_1 later.
+
+Every figure is taken after extraction. DOSE cells are simulated on the netlists that `signoff extract` writes into `build/extracted/` (`make lib` runs it). The hs cells have no SPICE in the PDK, so `make references` extracts them with Magic from the sky130hs GDS into `build/reference/`, with the commands of signoff's own extraction and capacitance only. Their nfets come out as nfet_01v8_lvt, while the DOSE cells use nfet_01v8, so every table names each design's devices, and the report says so under each table that has an hs row.
+
+## Running it
+
+    tclsh dose.tcl report -cell dose_maj3_1
+    tclsh dose.tcl report -cell dose_maj3_1 -corner ss -temp 125 -vdd 1.6
+    tclsh dose.tcl report -cell dose_stnand2_1 -corners {tt:27 ss:125}
+
+| option | default | meaning |
+|---|---|---|
+| `-cell` | required | a cell with a table in `cells/` |
+| `-corner`, `-temp`, `-vdd` | tt, 27 C, 1.8 V | the operating point; the supply must lie from 0.2 to 1.95 V |
+| `-corners` | none | points as `CORNER:TEMP`, each at `-vdd`, in place of `-corner` and `-temp`; the worst point of each figure of merit follows the tables |
+| `-netlists` | `build/extracted` | the DOSE netlists |
+| `-references` | `build/reference` | the hs netlists |
+| `-folder` | `build/report` | the run folders |
+
+Each ngspice process runs on one thread in its own folder, and as many run at once as `nproc` gives (or `DOSE_WORKERS`). A missing netlist, a netlist without its cell, a failed simulation and a garbled waveform stop the command with exit status 2 and a message.
+
+## What is measured
+
+| figure | how |
+|---|---|
+| devices | the device models of the design's subcircuit in its netlist |
+| area | the SIZE of the macro in its LEF (`lef/` for DOSE cells, the sky130hs merged LEF for hs cells) |
+| SNM, hysteresis | the VTC bench of doc/bench.md on the unloaded cell, every input vector, at the ramp that it finds quasi-static |
+| delay | the fan-out-of-four bench below: the mean of the 50 % rising and falling delays of the slowest input and side state, named by the output edge, taken on the last of ten cycles |
+| power | the mean power drawn from the supply of the cell under test (VPWR and VPB) over ten cycles, leakage included |
+| PDP | power times delay |
+
+In the fan-out-of-four bench a pulse source drives a copy of the design, which drives the cell under test. Its output drives four copies, and each of those drives one more copy. The held inputs of every copy sit at the side state under test, so every copy switches. Each input with each side state that lets it switch the output alone is its own circuit in its own ngspice process. That is one stage for an inverter or buffer, two for a NAND2 or NOR2 and six for maj3 (each input with the other two at 0,1 and at 1,0). A latch is measured from D to Q with GATE held high. The source's edges take 1 % of the period, the run keeps one settling cycle ahead of the ten measured ones, and the time step is at most 1/200 of the period.
+
+The period is the same for every design of the family at a point. It is 20 times the slowest FO4 delay of the designs that switch, rounded up to a 1-2-5 step, with no upper limit. To find that delay, each design first runs one cycle at 10 ns, and then at ten times the period until every one of its stages switches, for up to eight periods (10 ns to 100 ms).
+
+A design does not switch at a point when an input edge of the cell under test is not followed by the output reaching 10 % or 90 % of VDD before the next input edge, when the VTC of one of its vectors never crosses VDD/2, or when a loop of two copies is not bistable (SNM 0). The report names the reason, prints no delay or figures of merit for the design, and leaves it out of the base. A point at which no design switches has no figures of merit.
+
+## Figures of merit
+
+At each operating point every parameter is normalised to the best design of the family that switches there, so that 1.0 is best and larger is worse. Power and delay move by orders of magnitude between supplies, so a base taken across supplies would leave nothing for SNM to decide.
+
+| value | formula |
+|---|---|
+| nSNM | SNM_best / SNM |
+| nPWR | PWR / PWR_best |
+| nDLY | DLY / DLY_best |
+| nPDP | PDP / PDP_best |
+| FoM1 | 0.4 nSNM + 0.3 nPWR + 0.3 nDLY |
+| FoM2 | 0.4 nSNM + 0.5 nPWR + 0.1 nDLY |
+| FoM3 | 0.4 nSNM + 0.1 nPWR + 0.5 nDLY |
+| FoM4 | 0.4 nSNM + 0.6 nPDP |
+
+`dose::fom::figures` in `tcl/fom.tcl` computes the base and the figures, and `report`, the tests and the coming `size` all call it. `size` can pass a base of its own, fixed at the start of a run. Under each table the report ranks the designs by each figure of merit, lowest first. With `-corners` it then gives, for each design, the worst value of each figure of merit and the point where it occurs. A point at which the design does not switch counts as its worst.
+
+## Checks of the measures
+
+| check | test | result |
+|---|---|---|
+| power of an ideal-switch inverter with 100 fF on its output, at its period of 2 ns | `fanout-capacitor` | 161.99 uW against C V^2 f = 162.0 uW |
+| FO4 delays of dose_stinv_1 at tt, 25 C, 1.8 V against its tt Liberty at four of its own input capacitances (23.04 fF) and the hs FO4 slew of 64.7 ps, as `tclsh dose.tcl fo4` reads it | `fanout-liberty`, within 25 % on each edge | rise 353.1 ps against 380.2 ps (-7 %), fall 213.7 ps against 179.4 ps (+19 %) |
+| delay and power of synthetic waveforms with known edges and a known charge a cycle | `fanout-inverting`, `fanout-noninverting`, `fanout-power` | within 1 fs and 1 nW |
+| FoM1 to FoM4 of two designs with unequal nPWR and nDLY, by hand | `fom-hand` | exact |
+
+The two Liberty figures differ because the bench's cell under test is driven by a copy of itself, which gives a sharper input edge than the hs FO4 slew, and its load is four copies with their own wiring and loads rather than four input capacitances.
+
+The time step was checked on dose_stinv_1 and dose_stnand2_1 at tt, 27 C, 1.8 V, with 1000 points a period against the 200 used. The delays moved by 0.3 % and 0.1 %, and the power by 1.6 % and 0.5 %.
+
+## Run time
+
+The report of dose_maj3_1 at tt, 27 C, 1.8 V took 87.8 s under `taskset -c 0,1` (154 s of CPU) at aeaabae. Most of it is the fan-out bench of dose_maj3_1, whose six stages each simulate ten copies of a 28-device cell. Every other family takes under 10 s at a point on four cores.
+
+The tables below were printed by `tclsh dose.tcl report -cell CELL` at 08336d9, with `-corner ss -temp 125 -vdd 1.6` for the second point. The hs rows use low-Vt nfets (nfet_01v8_lvt). A negative hysteresis means that the vectors' thresholds overlap, as they do in a plain NAND2, NOR2 and maj3.
+
+## Results at tt, 27 C, 1.8 V
+
+dose_stinv_1 family, period 10 ns:
+
+| design | devices | area | SNM | SNM (% of VDD) | hysteresis | slowest input | delay | power | PDP | nSNM | nPWR | nDLY | nPDP | FoM1 | FoM2 | FoM3 | FoM4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hs__inv_1 | nfet_01v8_lvt, pfet_01v8 | 4.80 um2 | 663.2 mV | 36.84 | 0.0 mV | A | 62.94 ps | 4.523 uW | 284.7 aJ | 1.630 | 1.000 | 1.000 | 1.000 | 1.252 | 1.252 | 1.252 | 1.252 |
+| dose_stinv_1 | nfet_01v8, pfet_01v8 | 9.59 um2 | 1081.2 mV | 60.07 | 404.5 mV | A | 283.5 ps | 11.8 uW | 3.345 fJ | 1.000 | 2.608 | 4.505 | 11.750 | 2.534 | 2.155 | 2.913 | 7.450 |
+
+dose_stnand2_1 family, period 10 ns:
+
+| design | devices | area | SNM | SNM (% of VDD) | hysteresis | slowest input | delay | power | PDP | nSNM | nPWR | nDLY | nPDP | FoM1 | FoM2 | FoM3 | FoM4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hs__nand2_1 | nfet_01v8_lvt, pfet_01v8 | 4.80 um2 | 661.5 mV | 36.75 | -118.8 mV | B_A1 | 76.26 ps | 4.688 uW | 357.5 aJ | 1.554 | 1.000 | 1.000 | 1.000 | 1.221 | 1.221 | 1.221 | 1.221 |
+| dose_stnand2_1 | nfet_01v8, pfet_01v8 | 15.98 um2 | 1027.7 mV | 57.09 | 340.6 mV | B_A1 | 422.1 ps | 15.28 uW | 6.45 fJ | 1.000 | 3.260 | 5.535 | 18.043 | 3.038 | 2.583 | 3.493 | 11.226 |
+
+dose_stnor2_1 family, period 20 ns:
+
+| design | devices | area | SNM | SNM (% of VDD) | hysteresis | slowest input | delay | power | PDP | nSNM | nPWR | nDLY | nPDP | FoM1 | FoM2 | FoM3 | FoM4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hs__nor2_1 | nfet_01v8_lvt, pfet_01v8 | 4.80 um2 | 638.0 mV | 35.44 | -84.6 mV | A_B0 | 117.4 ps | 2.503 uW | 293.9 aJ | 1.575 | 1.000 | 1.000 | 1.000 | 1.230 | 1.230 | 1.230 | 1.230 |
+| dose_stnor2_1 | nfet_01v8, pfet_01v8 | 15.98 um2 | 1004.8 mV | 55.82 | 340.3 mV | B_A0 | 630 ps | 8.378 uW | 5.278 fJ | 1.000 | 3.348 | 5.364 | 17.957 | 3.014 | 2.610 | 3.417 | 11.174 |
+
+dose_maj3_1 family, period 20 ns:
+
+| design | devices | area | SNM | SNM (% of VDD) | hysteresis | slowest input | delay | power | PDP | nSNM | nPWR | nDLY | nPDP | FoM1 | FoM2 | FoM3 | FoM4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hs__maj3_1 | nfet_01v8_lvt, pfet_01v8 | 12.79 um2 | 672.8 mV | 37.38 | -226.3 mV | A_B1C0 | 220.7 ps | 5.349 uW | 1.181 fJ | 1.566 | 1.000 | 1.000 | 1.000 | 1.226 | 1.226 | 1.226 | 1.226 |
+| dose_maj3_1 | nfet_01v8, pfet_01v8 | 35.16 um2 | 1053.7 mV | 58.54 | 342.6 mV | B_A1C0 | 932.9 ps | 16.22 uW | 15.13 fJ | 1.000 | 3.032 | 4.227 | 12.815 | 2.578 | 2.339 | 2.817 | 8.089 |
+
+dose_stbuf_2 family, period 5 ns:
+
+| design | devices | area | SNM | SNM (% of VDD) | hysteresis | slowest input | delay | power | PDP | nSNM | nPWR | nDLY | nPDP | FoM1 | FoM2 | FoM3 | FoM4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hs__buf_2 | nfet_01v8_lvt, pfet_01v8 | 7.99 um2 | 764.7 mV | 42.49 | 0.0 mV | A | 82.11 ps | 14.09 uW | 1.157 fJ | 1.433 | 1.000 | 1.000 | 1.000 | 1.173 | 1.173 | 1.173 | 1.173 |
+| dose_stbuf_2 | nfet_01v8, pfet_01v8 | 15.98 um2 | 1095.7 mV | 60.87 | 404.6 mV | A | 218.3 ps | 28.19 uW | 6.154 fJ | 1.000 | 2.000 | 2.659 | 5.318 | 1.798 | 1.666 | 1.929 | 3.591 |
+
+dose_dlxtp_st_1 family, period 5 ns:
+
+| design | devices | area | D to Q delay | rise | fall | power | PDP |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hs__dlxtp_1 | nfet_01v8_lvt, pfet_01v8 | 25.57 um2 | 222.3 ps | 257.8 ps | 186.7 ps | 20.8 uW | 4.623 fJ |
+| dose_dlxtp_st_1 | nfet_01v8, pfet_01v8 | 30.37 um2 | 224.1 ps | 208.3 ps | 239.9 ps | 26.64 uW | 5.97 fJ |
+
+## Results at ss, 125 C, 1.6 V
+
+dose_stinv_1 family, period 10 ns:
+
+| design | devices | area | SNM | SNM (% of VDD) | hysteresis | slowest input | delay | power | PDP | nSNM | nPWR | nDLY | nPDP | FoM1 | FoM2 | FoM3 | FoM4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hs__inv_1 | nfet_01v8_lvt, pfet_01v8 | 4.80 um2 | 614.8 mV | 38.43 | 0.0 mV | A | 82.71 ps | 3.591 uW | 297 aJ | 1.494 | 1.000 | 1.000 | 1.000 | 1.198 | 1.198 | 1.198 | 1.198 |
+| dose_stinv_1 | nfet_01v8, pfet_01v8 | 9.59 um2 | 918.8 mV | 57.43 | 313.7 mV | A | 395.4 ps | 9.065 uW | 3.584 fJ | 1.000 | 2.525 | 4.780 | 12.067 | 2.591 | 2.140 | 3.042 | 7.640 |
+
+dose_stnand2_1 family, period 20 ns:
+
+| design | devices | area | SNM | SNM (% of VDD) | hysteresis | slowest input | delay | power | PDP | nSNM | nPWR | nDLY | nPDP | FoM1 | FoM2 | FoM3 | FoM4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hs__nand2_1 | nfet_01v8_lvt, pfet_01v8 | 4.80 um2 | 602.0 mV | 37.63 | -109.6 mV | B_A1 | 113.5 ps | 1.874 uW | 212.8 aJ | 1.394 | 1.000 | 1.000 | 1.000 | 1.158 | 1.158 | 1.158 | 1.158 |
+| dose_stnand2_1 | nfet_01v8, pfet_01v8 | 15.98 um2 | 839.2 mV | 52.45 | 246.2 mV | B_A1 | 630.6 ps | 5.86 uW | 3.695 fJ | 1.000 | 3.127 | 5.555 | 17.370 | 3.005 | 2.519 | 3.490 | 10.822 |
+
+dose_stnor2_1 family, period 20 ns:
+
+| design | devices | area | SNM | SNM (% of VDD) | hysteresis | slowest input | delay | power | PDP | nSNM | nPWR | nDLY | nPDP | FoM1 | FoM2 | FoM3 | FoM4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hs__nor2_1 | nfet_01v8_lvt, pfet_01v8 | 4.80 um2 | 608.9 mV | 38.06 | -86.4 mV | A_B0 | 153.8 ps | 1.97 uW | 303 aJ | 1.487 | 1.000 | 1.000 | 1.000 | 1.195 | 1.195 | 1.195 | 1.195 |
+| dose_stnor2_1 | nfet_01v8, pfet_01v8 | 15.98 um2 | 905.7 mV | 56.60 | 250.7 mV | A_B0 | 864.2 ps | 6.31 uW | 5.453 fJ | 1.000 | 3.203 | 5.618 | 17.997 | 3.046 | 2.563 | 3.529 | 11.198 |
+
+dose_maj3_1 family, period 50 ns:
+
+| design | devices | area | SNM | SNM (% of VDD) | hysteresis | slowest input | delay | power | PDP | nSNM | nPWR | nDLY | nPDP | FoM1 | FoM2 | FoM3 | FoM4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hs__maj3_1 | nfet_01v8_lvt, pfet_01v8 | 12.79 um2 | 665.0 mV | 41.56 | -222.6 mV | A_B0C1 | 333.8 ps | 1.739 uW | 580.5 aJ | 1.348 | 1.000 | 1.000 | 1.000 | 1.139 | 1.139 | 1.139 | 1.139 |
+| dose_maj3_1 | nfet_01v8, pfet_01v8 | 35.16 um2 | 896.4 mV | 56.03 | 253.9 mV | B_A1C0 | 1.368 ns | 5.072 uW | 6.939 fJ | 1.000 | 2.916 | 4.099 | 11.953 | 2.504 | 2.268 | 2.741 | 7.572 |
+
+dose_stbuf_2 family, period 10 ns:
+
+| design | devices | area | SNM | SNM (% of VDD) | hysteresis | slowest input | delay | power | PDP | nSNM | nPWR | nDLY | nPDP | FoM1 | FoM2 | FoM3 | FoM4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hs__buf_2 | nfet_01v8_lvt, pfet_01v8 | 7.99 um2 | 756.9 mV | 47.30 | 0.0 mV | A | 121.4 ps | 5.676 uW | 689 aJ | 1.222 | 1.000 | 1.000 | 1.000 | 1.089 | 1.089 | 1.089 | 1.089 |
+| dose_stbuf_2 | nfet_01v8, pfet_01v8 | 15.98 um2 | 925.2 mV | 57.82 | 313.7 mV | A | 316.3 ps | 11.13 uW | 3.522 fJ | 1.000 | 1.961 | 2.606 | 5.112 | 1.770 | 1.641 | 1.899 | 3.467 |
+
+dose_dlxtp_st_1 family, period 10 ns:
+
+| design | devices | area | D to Q delay | rise | fall | power | PDP |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hs__dlxtp_1 | nfet_01v8_lvt, pfet_01v8 | 25.57 um2 | 335.2 ps | 373.8 ps | 296.6 ps | 8.464 uW | 2.837 fJ |
+| dose_dlxtp_st_1 | nfet_01v8, pfet_01v8 | 30.37 um2 | 338 ps | 318.2 ps | 357.8 ps | 10.72 uW | 3.622 fJ |
