@@ -102,7 +102,7 @@ The worst pair of dose_maj3_1 is AB with C = 1 rising against AB or AC with the 
 
 In the same run `tests/snm_check.py` agreed with every SNM of dose_stinv_1 and of the 13 vectors of dose_maj3_1 at tt within 0.03 mV. The hysteresis of dose_stinv_1 at tt, 25 C, 1.8 V on the committed schematic is 405.8 mV on the settled ramp against 406.0 mV from a DC sweep up and down (`bench-dc-tt`).
 
-The SNM of each hs reference and the gain of the DOSE cell over it come from `signoff run signoff/dose.toml --only spec` on the change that added the references, in % of VDD at the corner supply. The stretch rows ask for a gain of at least 0, and every one is met.
+The SNM of each hs reference and the gain of the DOSE cell over it come from `signoff run signoff/dose.toml --only spec` on the tree of fc25041, in % of VDD at the corner supply. The stretch rows ask for a gain of at least 0, and every one is met.
 
 | cell | hs reference | reference SNM tt | ss | ff | gain tt | ss | ff |
 |---|---|---|---|---|---|---|---|
