@@ -580,28 +580,10 @@ proc dose::characterise::at {columns name when} {
 
 # Integral of a column from one time to another, by trapezoids
 proc dose::characterise::integral {columns name from to} {
-    set times [dict get $columns time]
-    if {[lindex $times end] < $to - 1e-15 || [lindex $times 0] > $from} {
-        error "characterise: the waveform does not cover $from s to $to s"
+    if {[catch {dose::spice::integral [dict get $columns time] [dict get $columns $name] $from $to} result]} {
+        error "characterise: $result"
     }
-    set total 0.0
-    set before {}
-    set old {}
-    foreach time $times value [dict get $columns $name] {
-        if {$before ne {}} {
-            set low [expr {max($before, $from)}]
-            set high [expr {min($time, $to)}]
-            if {$high > $low} {
-                set slope [expr {($value - $old) / ($time - $before)}]
-                set first [expr {$old + $slope * ($low - $before)}]
-                set second [expr {$old + $slope * ($high - $before)}]
-                set total [expr {$total + 0.5 * ($first + $second) * ($high - $low)}]
-            }
-        }
-        set before $time
-        set old $value
-    }
-    return $total
+    return $result
 }
 
 # The samples that cover a window, with one more on each side where there is one

@@ -249,30 +249,6 @@ proc dose::fanout::Extreme {times values from to which} {
     return $found
 }
 
-# Integral of a waveform between two times, by trapezoids
-proc dose::fanout::integral {times values from to} {
-    if {[lindex $times 0] > $from || [lindex $times end] < $to * (1.0 - 1e-12)} {
-        error "fanout: the waveform does not cover $from s to $to s"
-    }
-    set total 0.0
-    set before {}
-    foreach time $times value $values {
-        if {$before ne {}} {
-            set low [expr {max($before, $from)}]
-            set high [expr {min($time, $to)}]
-            if {$high > $low} {
-                set slope [expr {($value - $old) / ($time - $before)}]
-                set first [expr {$old + $slope * ($low - $before)}]
-                set second [expr {$old + $slope * ($high - $before)}]
-                set total [expr {$total + 0.5 * ($first + $second) * ($high - $low)}]
-            }
-        }
-        set before $time
-        set old $value
-    }
-    return $total
-}
-
 # Delay and power of one stage over the measured cycles, after one cycle
 # to settle. Every input edge must be followed by a full output swing
 # before the next one, else the stage does not switch, with the reason.
@@ -340,7 +316,10 @@ proc dose::fanout::measure {times input output supply sense vdd period cycles} {
     set result [dict create switching 1 reason {} \
         rise [dict get $delays rise] fall [dict get $delays fall]]
     dict set result delay [expr {([dict get $delays rise] + [dict get $delays fall]) / 2.0}]
-    set power [expr {-$vdd * [integral $times $supply $from $to] / ($to - $from)}]
+    if {[catch {dose::spice::integral $times $supply $from $to} charge]} {
+        error "fanout: $charge"
+    }
+    set power [expr {-$vdd * $charge / ($to - $from)}]
     if {!($power > 0)} {
         error [format "fanout: the cell under test draws %.4g W from its supply, expected a number above 0" $power]
     }

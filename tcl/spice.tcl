@@ -112,6 +112,31 @@ proc dose::spice::finite {value} {
     return [expr {abs(double($value)) < Inf}]
 }
 
+# Integral of a waveform from one time to another, by trapezoids
+proc dose::spice::integral {times values from to} {
+    if {[lindex $times end] < $to - 1e-15 || [lindex $times 0] > $from} {
+        error "the waveform does not cover $from s to $to s"
+    }
+    set total 0.0
+    set before {}
+    set old {}
+    foreach time $times value $values {
+        if {$before ne {}} {
+            set low [expr {max($before, $from)}]
+            set high [expr {min($time, $to)}]
+            if {$high > $low} {
+                set slope [expr {($value - $old) / ($time - $before)}]
+                set first [expr {$old + $slope * ($low - $before)}]
+                set second [expr {$old + $slope * ($high - $before)}]
+                set total [expr {$total + 0.5 * ($first + $second) * ($high - $low)}]
+            }
+        }
+        set before $time
+        set old $value
+    }
+    return $total
+}
+
 # Read "name = number" lines and check that every expected name is there
 proc dose::spice::parse {text names} {
     set values {}
