@@ -15,7 +15,7 @@ namespace eval dose::fanout {
     variable resolution 200
     variable edge 0.01
 
-    # probe periods in s: the first, and how many decades above it
+    # probe periods: the first in s, and how many, each ten times the last
     variable first 1e-8
     variable rungs 8
 
