@@ -247,23 +247,44 @@ proc dose::bench::vectors {table} {
 
 # Read the port order of a cell's subcircuit from a netlist
 proc dose::bench::ports {netlist cell} {
+    lassign [subcircuit $netlist $cell] ports
+    return $ports
+}
+
+# The ports of a cell's subcircuit and the fields of each line inside it,
+# with continuation lines joined
+proc dose::bench::subcircuit {netlist cell} {
     if {![file isfile $netlist]} {
         error "bench: netlist $netlist does not exist"
     }
     set channel [open $netlist r]
     set text [read $channel]
     close $channel
-
-    # join continuation lines
     regsub -all {\n\+} $text { } text
+
+    set ports {}
+    set body {}
+    set inside 0
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $fields 0]] eq ".subckt" && [lindex $fields 1] eq $cell} {
-            return [lmap field [lrange $fields 2 end] {
+        set first [string tolower [lindex $fields 0]]
+        if {$inside} {
+            if {$first eq ".ends"} {
+                return [list $ports $body]
+            }
+            if {[llength $fields]} {
+                lappend body $fields
+            }
+        } elseif {$first eq ".subckt" && [lindex $fields 1] eq $cell} {
+            set inside 1
+            set ports [lmap field [lrange $fields 2 end] {
                 if {[string first = $field] >= 0} break
                 set field
             }]
         }
+    }
+    if {$inside} {
+        error "bench: subcircuit $cell in $netlist has no .ends"
     }
     error "bench: netlist $netlist has no subcircuit $cell"
 }

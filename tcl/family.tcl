@@ -66,30 +66,12 @@ proc dose::family::members {cell netlists references {tables {}}} {
 
 # Device models of a subcircuit, each without the kit's prefix
 proc dose::family::devices {netlist name} {
-    if {![file isfile $netlist]} {
-        error "family: netlist $netlist does not exist"
+    if {[catch {dose::bench::subcircuit $netlist $name} found]} {
+        error [string map {"bench: " "family: "} $found]
     }
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    regsub -all {\n\+} $text { } text
-
-    set inside 0
-    set found 0
     set models {}
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $fields 0]]
-        if {$first eq ".subckt"} {
-            set inside [expr {[lindex $fields 1] eq $name}]
-            incr found $inside
-            continue
-        }
-        if {$first eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {!$inside || ![string match x* $first]} {
+    foreach fields [lindex $found 1] {
+        if {![string match {[xX]*} [lindex $fields 0]]} {
             continue
         }
         set model [lindex [lmap field [lrange $fields 1 end] {
@@ -97,9 +79,6 @@ proc dose::family::devices {netlist name} {
             set field
         }] end]
         lappend models [regsub {^sky130_fd_pr__} $model {}]
-    }
-    if {!$found} {
-        error "family: netlist $netlist has no subcircuit $name"
     }
     if {![llength $models]} {
         error "family: subcircuit $name in $netlist has no devices"

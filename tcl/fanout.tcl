@@ -3,7 +3,7 @@
 package require Tcl 8.6
 package require dose::table 0.1
 package require dose::spice 0.1
-package require dose::bench 0.1
+package require dose::characterise 0.1
 package require dose::latch 0.1
 package provide dose::fanout 0.1
 
@@ -31,24 +31,16 @@ proc dose::fanout::stages {table} {
         lassign [dose::latch::pins $table] output enable data
         return [list [list $data $data [dict create $enable 1] noninverting $output]]
     }
-    lassign [dose::table::gate $table fanout] output expression inputs
     set stages {}
-    foreach pin $inputs {
-        set others [lmap other $inputs {
-            if {$other eq $pin} continue
-            set other
-        }]
-        foreach held [dose::table::levels $others] {
-            set low [dose::bench::evaluate $expression [dict merge $held [list $pin 0]]]
-            set high [dose::bench::evaluate $expression [dict merge $held [list $pin 1]]]
-            if {$low == $high} {
-                continue
-            }
+    foreach arc [dose::characterise::arcs $table] {
+        set pin [dict get $arc pin]
+        set sense [expr {[dict get $arc sense] eq "positive_unate" ? "noninverting" : "inverting"}]
+        foreach held [dict get $arc sides] {
             set name $pin
             if {[dict size $held]} {
                 append name _ [join [lmap {other level} $held {string cat $other $level}] {}]
             }
-            lappend stages [list $name $pin $held [expr {$high ? "noninverting" : "inverting"}] $output]
+            lappend stages [list $name $pin $held $sense [dict get $arc output]]
         }
     }
     return $stages
@@ -105,44 +97,36 @@ proc dose::fanout::Timing {period cycles} {
     return [list $start $ramp $stop]
 }
 
-# One deck with every stage of a design as its own circuit: a source, the
-# driving copy, the cell under test on a supply of its own, four loads
-# and a copy on each load
-proc dose::fanout::deck {name ports stages header netlist vdd period cycles} {
+# One stage of a design: a source, the driving copy, the cell under test
+# on a supply of its own, four loads and a copy on each load
+proc dose::fanout::deck {name ports stage header netlist vdd period cycles} {
     variable loads
     variable resolution
     lassign [Timing $period $cycles] start ramp stop
     set width [expr {$period / 2.0 - $ramp}]
-    set lines [list "* $name fan-out-of-four bench, VDD $vdd V, period [format %g $period] s" \
-        {*}$header ".include $netlist" "Vsupply VPWR 0 DC $vdd"]
-    set probes {}
-    set index 0
-    foreach stage $stages {
-        incr index
-        lappend lines "* stage [lindex $stage 0]" \
-            [format "Vin%d in%d 0 PULSE(0 %s %.6g %.6g %.6g %.6g %.6g)" \
-                $index $index $vdd $start $ramp $ramp $width $period] \
-            "Vcut$index cut$index 0 DC $vdd" \
-            "Xdriver$index [Nodes $name $ports $stage in$index a$index VPWR] $name" \
-            "Xcut$index [Nodes $name $ports $stage a$index y$index cut$index] $name"
-        for {set load 1} {$load <= $loads} {incr load} {
-            lappend lines \
-                "Xload${index}_$load [Nodes $name $ports $stage y$index z${index}_$load VPWR] $name" \
-                "Xfar${index}_$load [Nodes $name $ports $stage z${index}_$load w${index}_$load VPWR] $name"
-        }
-        lappend probes v(a$index) v(y$index) i(vcut$index)
+    set lines [list "* $name fan-out-of-four bench, stage [lindex $stage 0], VDD $vdd V,\
+            period [format %g $period] s" \
+        {*}$header ".include $netlist" "Vsupply VPWR 0 DC $vdd" \
+        [format "Vin in 0 PULSE(0 %s %.6g %.6g %.6g %.6g %.6g)" $vdd $start $ramp $ramp $width $period] \
+        "Vcut cut 0 DC $vdd" \
+        "Xdriver [Nodes $name $ports $stage in a VPWR] $name" \
+        "Xcut [Nodes $name $ports $stage a y cut] $name"]
+    for {set load 1} {$load <= $loads} {incr load} {
+        lappend lines \
+            "Xload$load [Nodes $name $ports $stage y z$load VPWR] $name" \
+            "Xfar$load [Nodes $name $ports $stage z$load w$load VPWR] $name"
     }
     set step [expr {$period / $resolution}]
     lappend lines .control "set wr_singlescale" "set wr_vecnames" \
         [format "tran %.6g %.6g 0 %.6g" $step $stop $step] \
-        "wrdata fanout.dat [join $probes { }]" \
+        "wrdata fanout.dat v(a) v(y) i(vcut)" \
         "let points = length(time)" "print points" .endc .end
     return [join $lines \n]\n
 }
 
-# Read fanout.dat into columns: time, then input, output and supply
-# current of each stage
-proc dose::fanout::samples {path count points} {
+# Read fanout.dat into the columns time, input, output and current, the
+# input and output of the cell under test and the current of its supply
+proc dose::fanout::samples {path points} {
     if {![file isfile $path]} {
         error "fanout: $path does not exist"
     }
@@ -150,27 +134,26 @@ proc dose::fanout::samples {path count points} {
     set text [read $channel]
     close $channel
     set lines [split [string trimright $text \n] \n]
-    set expected [list time]
-    for {set index 1} {$index <= $count} {incr index} {
-        lappend expected v(a$index) v(y$index) i(vcut$index)
-    }
+    set expected {time v(a) v(y) i(vcut)}
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     if {$names ne $expected} {
         error "fanout: $path starts with \"[lindex $lines 0]\", expected the columns [join $expected { }]"
     }
     set rows [lrange $lines 1 end]
-    if {$points ne {} && [llength $rows] != $points} {
+    if {[llength $rows] != $points} {
         error "fanout: $path has [llength $rows] rows, but ngspice reported $points"
     }
-    set width [llength $expected]
-    set columns [lrepeat $width {}]
+    set keys {time input output current}
+    foreach key $keys {
+        set $key {}
+    }
     set number 1
     set last -Inf
     foreach row $rows {
         incr number
         set fields [regexp -all -inline {\S+} $row]
-        if {[llength $fields] != $width} {
-            error "fanout: $path line $number: expected $width columns, got [llength $fields]"
+        if {[llength $fields] != 4} {
+            error "fanout: $path line $number: expected 4 columns, got [llength $fields]"
         }
         foreach value $fields {
             if {![dose::spice::finite $value]} {
@@ -181,24 +164,18 @@ proc dose::fanout::samples {path count points} {
             error "fanout: $path line $number: time [lindex $fields 0] runs backwards"
         }
         set last [lindex $fields 0]
-        set k 0
-        foreach value $fields {
-            lset columns $k end+1 $value
-            incr k
+        foreach key $keys value $fields {
+            lappend $key $value
         }
     }
     if {[llength $rows] < 2} {
         error "fanout: $path holds fewer than two samples"
     }
-    set result [list time [lindex $columns 0]]
-    for {set index 1} {$index <= $count} {incr index} {
-        set base [expr {3 * $index - 2}]
-        dict set result $index [dict create \
-            input [lindex $columns $base] \
-            output [lindex $columns [expr {$base + 1}]] \
-            current [lindex $columns [expr {$base + 2}]]]
+    set columns {}
+    foreach key $keys {
+        dict set columns $key [set $key]
     }
-    return $result
+    return $columns
 }
 
 # Times at which a waveform crosses a level between two times, each as
@@ -349,7 +326,7 @@ proc dose::fanout::slowest {measured} {
 proc dose::fanout::Jobs {name design header vdd period cycles folder} {
     return [lmap stage [dict get $design stages] {
         list [file join $folder $name-[lindex $stage 0]] \
-            [deck $name [dict get $design ports] [list $stage] $header [dict get $design netlist] \
+            [deck $name [dict get $design ports] $stage $header [dict get $design netlist] \
                 $vdd $period $cycles] points
     }]
 }
@@ -359,10 +336,9 @@ proc dose::fanout::Read {name design vdd period cycles folder counts} {
     set measured {}
     foreach stage [dict get $design stages] count $counts {
         set path [file join $folder $name-[lindex $stage 0] fanout.dat]
-        set columns [samples $path 1 [expr {round([dict get $count points])}]]
-        set waves [dict get $columns 1]
-        if {[catch {measure [dict get $columns time] [dict get $waves input] [dict get $waves output] \
-                [dict get $waves current] [lindex $stage 3] $vdd $period $cycles} result]} {
+        set columns [samples $path [expr {round([dict get $count points])}]]
+        if {[catch {measure [dict get $columns time] [dict get $columns input] [dict get $columns output] \
+                [dict get $columns current] [lindex $stage 3] $vdd $period $cycles} result]} {
             error "$result, in $path"
         }
         lappend measured [lindex $stage 0] $result

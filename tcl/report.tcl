@@ -38,19 +38,19 @@ proc dose::report::main {args} {
     dose::cli::cell report $root $cell
     set points [points $corners $corner $temp $args]
 
-    # the family and its netlists
+    # the family, its netlists, devices and areas
     set netlists [file normalize [file join $root $netlists]]
     set references [file normalize [file join $root $references]]
-    set designs [dose::family::members $cell $netlists $references]
-    foreach design $designs {
+    set designs [lmap design [dose::family::members $cell $netlists $references] {
         dict with design {
             if {![file isfile $netlist]} {
                 set hint [expr {$kind eq "reference" ? "make references" : "make lib, or signoff extract"}]
                 error "report: netlist $netlist of $name does not exist; $hint writes it"
             }
-            dose::family::devices $netlist $name
         }
-    }
+        dict set design devices [dose::family::devices [dict get $design netlist] [dict get $design name]]
+        dict set design area [dose::family::area [dict get $design lef] [dict get $design name]]
+    }]
 
     # every point, then the worst of them
     set measured {}
@@ -116,8 +116,7 @@ proc dose::report::point {designs corner temp vdd folder} {
         set name [dict get $design name]
         set table [dict get $design table]
         set record [dict create name $name kind [dict get $design kind] \
-            devices [dose::family::devices [dict get $design netlist] $name] \
-            area [dose::family::area [dict get $design lef] $name]]
+            devices [dict get $design devices] area [dict get $design area]]
         if {!$latch} {
             set vectors [dose::bench::vectors $table]
             puts "VTC bench of $name"

@@ -178,26 +178,26 @@ proc write {name text} {
 }
 
 test fanout-samples {a file of two rows reads into columns} -body {
-    set path [write good.dat "time v(a1) v(y1) i(vcut1)\n0 0 1.8 -1e-6\n1e-9 1.8 0 -2e-6\n"]
-    set columns [dose::fanout::samples $path 1 2]
-    list [dict get $columns time] [dict get $columns 1 output] [dict get $columns 1 current]
+    set path [write good.dat "time v(a) v(y) i(vcut)\n0 0 1.8 -1e-6\n1e-9 1.8 0 -2e-6\n"]
+    set columns [dose::fanout::samples $path 2]
+    list [dict get $columns time] [dict get $columns output] [dict get $columns current]
 } -result {{0 1e-9} {1.8 0} {-1e-6 -2e-6}}
 
 foreach {name text} {
-    header    "time v(a1) v(y2) i(vcut1)\n0 0 1.8 -1e-6\n1e-9 1.8 0 -2e-6\n"
-    nan       "time v(a1) v(y1) i(vcut1)\n0 0 nan -1e-6\n1e-9 1.8 0 -2e-6\n"
-    short     "time v(a1) v(y1) i(vcut1)\n0 0 1.8\n1e-9 1.8 0 -2e-6\n"
-    backwards "time v(a1) v(y1) i(vcut1)\n1e-9 0 1.8 -1e-6\n0 1.8 0 -2e-6\n"
-    count     "time v(a1) v(y1) i(vcut1)\n0 0 1.8 -1e-6\n"
+    header    "time v(a) v(z) i(vcut)\n0 0 1.8 -1e-6\n1e-9 1.8 0 -2e-6\n"
+    nan       "time v(a) v(y) i(vcut)\n0 0 nan -1e-6\n1e-9 1.8 0 -2e-6\n"
+    short     "time v(a) v(y) i(vcut)\n0 0 1.8\n1e-9 1.8 0 -2e-6\n"
+    backwards "time v(a) v(y) i(vcut)\n1e-9 0 1.8 -1e-6\n0 1.8 0 -2e-6\n"
+    count     "time v(a) v(y) i(vcut)\n0 0 1.8 -1e-6\n"
 } {
     test fanout-samples-$name "a garbled waveform file ($name) fails with a message" -body {
         set path [write $name.dat $text]
-        list [catch {dose::fanout::samples $path 1 2} message] [string match "fanout: *" $message]
+        list [catch {dose::fanout::samples $path 2} message] [string match "fanout: *" $message]
     } -result {1 1}
 }
 
 test fanout-samples-missing {a missing waveform file fails} -body {
-    list [catch {dose::fanout::samples /nonexistent/fanout.dat 1 2} message] $message
+    list [catch {dose::fanout::samples /nonexistent/fanout.dat 2} message] $message
 } -result {1 {fanout: /nonexistent/fanout.dat does not exist}}
 
 # stages of the device tables
@@ -213,12 +213,12 @@ test fanout-stages {every input with every side state that lets it decide} -body
 test fanout-deck {a deck holds the driver, the cell under test on its own supply, four loads and a copy on each} -body {
     set table [dose::table::load [file join $root cells dose_stnand2_1.tcl]]
     set stage [lindex [dose::fanout::stages $table] 0]
-    set deck [dose::fanout::deck dose_stnand2_1 {A B Y VGND VNB VPB VPWR} [list $stage] {} /x.spice 1.8 1e-9 10]
+    set deck [dose::fanout::deck dose_stnand2_1 {A B Y VGND VNB VPB VPWR} $stage {} /x.spice 1.8 1e-9 10]
     set lines [split $deck \n]
     list [lsearch -inline -glob $lines Xdriver*] [lsearch -inline -glob $lines Xcut*] \
         [llength [lsearch -all $lines Xload*]] [llength [lsearch -all $lines Xfar*]] \
-        [lsearch -inline -glob $lines Xload1_1*]
-} -result {{Xdriver1 in1 VPWR a1 0 0 VPWR VPWR dose_stnand2_1} {Xcut1 a1 VPWR y1 0 0 cut1 cut1 dose_stnand2_1} 4 4 {Xload1_1 y1 VPWR z1_1 0 0 VPWR VPWR dose_stnand2_1}}
+        [lsearch -inline -glob $lines Xload1*]
+} -result {{Xdriver in VPWR a 0 0 VPWR VPWR dose_stnand2_1} {Xcut a VPWR y 0 0 cut cut dose_stnand2_1} 4 4 {Xload1 y VPWR z1 0 0 VPWR VPWR dose_stnand2_1}}
 
 # simulations
 proc design {name netlist ports stages} {
