@@ -14,23 +14,26 @@ load 0.35
 #   outer    XN0  VGND-nfb        XP0  VPWR-pfb        XN2 nfb-VPWR
 #   inner    XN1  nfb-S           XP1  pfb-S           XP2 pfb-VGND
 #   output   XN3A, XN3B  X-VGND   XP3A, XP3B  X-VPWR
-# The stage takes dose_stinv_1's widths (stacks p 1.12 um, n 0.74 um,
-# feedback 0.42 um), so A loads like one hs input. The output fingers take
-# the same widths, so they share the supply contacts of the stage, and
-# together they have twice the stage's width and buf_2's output widths.
-# This is the block's repair and clock buffer, and it drives several latch
-# GATE pins (p 1.12 um, n 0.74 um each on dose_dlxtp_st_1). Lengths are the
-# gate's pair from lsweep at tt, 27 C, 1.8 V, as in dose_stinv_1 (nfet
-# 0.15 um, the limiting device, and pfet 0.165 um, the shortest length whose
-# |Vth| reaches the nfet's).
-#      name   type       drain gate source bulk  w     l
-device XP0    pfet_01v8  pfb   A    VPWR   VPB   1.12  0.165
-device XP1    pfet_01v8  S     A    pfb    VPB   1.12  0.165
-device XP2    pfet_01v8  VGND  S    pfb    VPB   0.42  0.165
-device XN0    nfet_01v8  nfb   A    VGND   VNB   0.74  0.15
-device XN1    nfet_01v8  S     A    nfb    VNB   0.74  0.15
-device XN2    nfet_01v8  VPWR  S    nfb    VNB   0.42  0.15
-device XP3A   pfet_01v8  X     S    VPWR   VPB   1.12  0.165
-device XP3B   pfet_01v8  X     S    VPWR   VPB   1.12  0.165
-device XN3A   nfet_01v8  X     S    VGND   VNB   0.74  0.15
-device XN3B   nfet_01v8  X     S    VGND   VNB   0.74  0.15
+# The stage takes dose_stinv_1's width groups (stacks p 1.12 um, n 0.74 um,
+# feedback 0.42 um today), so A loads like one hs input and the stage
+# follows the inverter's sizing. The output fingers keep their own widths,
+# p 1.12 um and n 0.74 um each, which together give buf_2's output widths.
+# While they equal the stage's stacks, the fingers share the stage's supply
+# contacts. This is the block's repair and clock buffer, and it drives
+# several latch GATE pins (p 1.12 um, n 0.74 um each on dose_dlxtp_st_1).
+# Lengths are the gate's pair from lsweep at tt, 27 C, 1.8 V, as in
+# dose_stinv_1 (nfet 0.15 um, the limiting device, and pfet 0.165 um, the
+# shortest length whose |Vth| reaches the nfet's).
+widths dose_stinv_1
+
+#      name   type       drain gate source bulk  w           l
+device XP0    pfet_01v8  pfb   A    VPWR   VPB   stack_p     0.165
+device XP1    pfet_01v8  S     A    pfb    VPB   stack_p     0.165
+device XP2    pfet_01v8  VGND  S    pfb    VPB   feedback_p  0.165
+device XN0    nfet_01v8  nfb   A    VGND   VNB   stack_n     0.15
+device XN1    nfet_01v8  S     A    nfb    VNB   stack_n     0.15
+device XN2    nfet_01v8  VPWR  S    nfb    VNB   feedback_n  0.15
+device XP3A   pfet_01v8  X     S    VPWR   VPB   1.12        0.165
+device XP3B   pfet_01v8  X     S    VPWR   VPB   1.12        0.165
+device XN3A   nfet_01v8  X     S    VGND   VNB   0.74        0.15
+device XN3B   nfet_01v8  X     S    VGND   VNB   0.74        0.15

@@ -14,11 +14,17 @@ load 0.12
 # moderate hysteresis for the sizing loop to tune. Lengths are the gate's
 # pair from lsweep at tt, 27 C, 1.8 V. The nfet limits the gate at 0.15 um
 # (Vth 0.598 V), and the pfet takes 0.165 um (|Vth| 0.609 V), the shortest
-# length on the 0.005 um grid whose |Vth| reaches the nfet's.
-#      name  type       drain gate source bulk  w     l
-device XP0   pfet_01v8  pfb   A    VPWR   VPB   1.12  0.165
-device XP1   pfet_01v8  Y     A    pfb    VPB   1.12  0.165
-device XP2   pfet_01v8  VGND  Y    pfb    VPB   0.42  0.165
-device XN0   nfet_01v8  nfb   A    VGND   VNB   0.74  0.15
-device XN1   nfet_01v8  Y     A    nfb    VNB   0.74  0.15
-device XN2   nfet_01v8  VPWR  Y    nfb    VNB   0.42  0.15
+# length on the 0.005 um grid whose |Vth| reaches the nfet's. The width
+# lines are the sizing loop's variables.
+width stack_p     1.12
+width stack_n     0.74
+width feedback_p  0.42
+width feedback_n  0.42
+
+#      name  type       drain gate source bulk  w           l
+device XP0   pfet_01v8  pfb   A    VPWR   VPB   stack_p     0.165
+device XP1   pfet_01v8  Y     A    pfb    VPB   stack_p     0.165
+device XP2   pfet_01v8  VGND  Y    pfb    VPB   feedback_p  0.165
+device XN0   nfet_01v8  nfb   A    VGND   VNB   stack_n     0.15
+device XN1   nfet_01v8  Y     A    nfb    VNB   stack_n     0.15
+device XN2   nfet_01v8  VPWR  Y    nfb    VNB   feedback_n  0.15

@@ -19,15 +19,22 @@ load 0.11
 # Feedback devices start at 0.42 um, as in dose_stinv_1. Lengths are the
 # gate's pair from lsweep at tt, 27 C, 1.8 V, as in dose_stinv_1 (nfet
 # 0.15 um, the limiting device, and pfet 0.165 um, the shortest length whose
-# |Vth| reaches the nfet's).
-#      name  type       drain gate source bulk  w     l
-device XN0A  nfet_01v8  n0    A    VGND   VNB   0.74  0.15
-device XN0B  nfet_01v8  nfb   B    n0     VNB   0.74  0.15
-device XN1A  nfet_01v8  n1    A    nfb    VNB   0.74  0.15
-device XN1B  nfet_01v8  Y     B    n1     VNB   0.74  0.15
-device XP0A  pfet_01v8  pfb   A    VPWR   VPB   1.12  0.165
-device XP0B  pfet_01v8  pfb   B    VPWR   VPB   1.12  0.165
-device XP1A  pfet_01v8  Y     A    pfb    VPB   1.12  0.165
-device XP1B  pfet_01v8  Y     B    pfb    VPB   1.12  0.165
-device XP2   pfet_01v8  VGND  Y    pfb    VPB   0.42  0.165
-device XN2   nfet_01v8  VPWR  Y    nfb    VNB   0.42  0.15
+# |Vth| reaches the nfet's). The width lines are the sizing loop's
+# variables. Each stack is drawn as one island of shared or bare diffusion,
+# so its four devices take one width.
+width stack_p     1.12
+width stack_n     0.74
+width feedback_p  0.42
+width feedback_n  0.42
+
+#      name  type       drain gate source bulk  w           l
+device XN0A  nfet_01v8  n0    A    VGND   VNB   stack_n     0.15
+device XN0B  nfet_01v8  nfb   B    n0     VNB   stack_n     0.15
+device XN1A  nfet_01v8  n1    A    nfb    VNB   stack_n     0.15
+device XN1B  nfet_01v8  Y     B    n1     VNB   stack_n     0.15
+device XP0A  pfet_01v8  pfb   A    VPWR   VPB   stack_p     0.165
+device XP0B  pfet_01v8  pfb   B    VPWR   VPB   stack_p     0.165
+device XP1A  pfet_01v8  Y     A    pfb    VPB   stack_p     0.165
+device XP1B  pfet_01v8  Y     B    pfb    VPB   stack_p     0.165
+device XP2   pfet_01v8  VGND  Y    pfb    VPB   feedback_p  0.165
+device XN2   nfet_01v8  VPWR  Y    nfb    VNB   feedback_n  0.15

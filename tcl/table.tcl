@@ -11,11 +11,15 @@ namespace eval dose::table {
     variable bulks {nfet_01v8 VNB pfet_01v8 VPB}
     variable supplies {VGND VNB VPB VPWR}
     variable fields {name type drain gate source bulk w l}
+    variable full_nfet 0.42
+    variable special_length 0.18
     variable state {}
+    variable reading {}
 }
 
 proc dose::table::load {path} {
     variable state
+    variable reading
 
     if {![file isfile $path]} {
         error "table file $path does not exist"
@@ -28,8 +32,10 @@ proc dose::table::load {path} {
     }
 
     set state [dict create cell {} reference {} pins {} functions {} \
-        latches {} devices {} sites {} load {} lines {} seen {}]
+        latches {} devices {} sites {} load {} lines {} seen {} \
+        file [file normalize $path] widths {} imported {} sources {}]
     set child [Sandbox]
+    lappend reading [file normalize $path]
     try {
         set chunk {}
         set start 0
@@ -59,6 +65,7 @@ proc dose::table::load {path} {
         }
     } finally {
         interp delete $child
+        set reading [lrange $reading 0 end-1]
     }
 
     # check the table as a whole
@@ -94,6 +101,15 @@ proc dose::table::load {path} {
         CheckExpression $where $expression $signals
     }
 
+    # check that each group has one type and length
+    dict for {name w} [dict get $state widths] {
+        try {
+            Members $state $name
+        } on error {message} {
+            error "$path line [dict get $state lines width $name]: $message"
+        }
+    }
+
     return [dict create \
         cell [dict get $state cell] \
         reference [dict get $state reference] \
@@ -103,6 +119,8 @@ proc dose::table::load {path} {
         devices [dict get $state devices] \
         sites [dict get $state sites] \
         load [dict get $state load] \
+        widths [dict get $state widths] \
+        imported [dict get $state imported] \
         file [file normalize $path]]
 }
 
@@ -119,7 +137,7 @@ proc dose::table::Sandbox {} {
     }
     interp eval $child {rename rename {}}
 
-    foreach command {cell reference pins function latch device sites load} {
+    foreach command {cell reference pins function latch device sites load width widths} {
         interp alias $child $command {} [namespace current]::Command $command
     }
     return $child
@@ -131,9 +149,9 @@ proc dose::table::Command {command args} {
     variable supplies
 
     set once {cell reference pins sites load}
-    set counts {cell 1 reference 1 function 2 latch 3 device 8 sites 1 load 1}
-    if {$command eq "device" && [llength $args] > 0} {
-        set prefix "device [lindex $args 0]: "
+    set counts {cell 1 reference 1 function 2 latch 3 device 8 sites 1 load 1 width 2 widths 1}
+    if {$command in {device width widths} && [llength $args] > 0} {
+        set prefix "$command [lindex $args 0]: "
     } else {
         set prefix "$command: "
     }
@@ -215,8 +233,85 @@ proc dose::table::Command {command args} {
             set device [CheckDevice $prefix $args]
             dict lappend state devices $device
         }
+        width {
+            lassign $args name w
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name] || [string match X* $name]} {
+                error "${prefix}a group name is a whole word that does not start with X"
+            }
+            if {[dict exists $state widths $name]} {
+                error "${prefix}given twice, first on line [dict get $state lines width $name]"
+            }
+            if {[dict exists $state imported $name]} {
+                error "${prefix}also imported from [lindex [dict get $state imported $name] 0]"
+            }
+            CheckWidth $prefix $w
+            dict set state widths $name $w
+            dict set state lines width $name [dict get $state line]
+        }
+        widths {
+            Import $prefix [lindex $args 0]
+        }
     }
     return
+}
+
+# Import the own width groups of a table in the same folder
+proc dose::table::Import {prefix cell} {
+    variable state
+    variable reading
+
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} {
+        error "${prefix}a cell name is a whole word"
+    }
+    set path [file join [file dirname [dict get $state file]] $cell.tcl]
+    if {$path eq [dict get $state file]} {
+        error "${prefix}a table cannot import its own widths"
+    }
+    if {$path in $reading} {
+        error "${prefix}imports run in a loop through $cell"
+    }
+    if {![file isfile $path]} {
+        error "${prefix}no table $path"
+    }
+
+    # The nested load resets the namespace state, so keep ours around it.
+    set saved $state
+    try {
+        set other [load $path]
+    } on error {message} {
+        error "${prefix}$message"
+    } finally {
+        set state $saved
+    }
+
+    set groups [groups $other]
+    if {![llength $groups]} {
+        error "${prefix}$cell has no width groups"
+    }
+    foreach group $groups {
+        set name [dict get $group name]
+        if {[dict exists $state widths $name]} {
+            error "${prefix}group $name is also defined on line [dict get $state lines width $name]"
+        }
+        if {[dict exists $state imported $name]} {
+            error "${prefix}group $name is also imported from [lindex [dict get $state imported $name] 0]"
+        }
+    }
+    foreach group $groups {
+        set name [dict get $group name]
+        dict set state imported $name [list $cell [dict get $group w]]
+        dict set state sources $name [dict filter $group key type l]
+    }
+}
+
+proc dose::table::CheckWidth {prefix w} {
+    variable grid
+    if {![string is double -strict $w] || $w <= 0} {
+        error "${prefix}W $w is not a positive number"
+    }
+    if {![OnGrid $w]} {
+        error "${prefix}W $w is off the $grid um grid"
+    }
 }
 
 proc dose::table::CheckDevice {prefix values} {
@@ -239,20 +334,47 @@ proc dose::table::CheckDevice {prefix values} {
     if {![dict exists $wmin $type]} {
         error "${prefix}unknown type $type, expected one of [dict keys $wmin]"
     }
-    foreach {label value} [list W $w L $l] {
+
+    # resolve a group name to its width
+    set group {}
+    set label W
+    set imported {}
+    if {[regexp {^[A-Za-z_][A-Za-z0-9_]*$} $w]} {
+        set group $w
+        set label "W $group ="
+        if {[dict exists $state widths $group]} {
+            set w [dict get $state widths $group]
+        } elseif {[dict exists $state imported $group]} {
+            lassign [dict get $state imported $group] cell w
+            set imported [dict get $state sources $group]
+        } else {
+            error "${prefix}unknown width group $group"
+        }
+    }
+
+    foreach {quantity value} [list $label $w L $l] {
         if {![string is double -strict $value] || $value <= 0} {
-            error "${prefix}$label $value is not a positive number"
+            error "${prefix}$quantity $value is not a positive number"
         }
         if {![OnGrid $value]} {
-            error "${prefix}$label $value is off the $grid um grid"
+            error "${prefix}$quantity $value is off the $grid um grid"
         }
     }
     if {$l < $lmin - 1e-9} {
         error "${prefix}L $l is under the minimum of $lmin um"
     }
+
+    # An imported group is sized for its own table's devices, so a device
+    # of another type or length could fall under its minimum.
+    if {$imported ne {}} {
+        if {$type ne [dict get $imported type] || abs($l - [dict get $imported l]) > 1e-9} {
+            error "${prefix}group $group of $cell is for [dict get $imported type]\
+                at L [dict get $imported l], not $type at L $l"
+        }
+    }
     set minimum [dict get $wmin $type]
     if {$w < $minimum - 1e-9} {
-        error "${prefix}W $w is under the $type minimum of $minimum um"
+        error "${prefix}$label $w is under the $type minimum of $minimum um"
     }
     set expected [dict get $bulks $type]
     if {$bulk ne $expected} {
@@ -260,9 +382,10 @@ proc dose::table::CheckDevice {prefix values} {
     }
 
     set device {}
-    foreach field $fields value $values {
+    foreach field $fields value [lreplace $values 6 6 $w] {
         dict set device $field $value
     }
+    dict set device group $group
     return $device
 }
 
@@ -348,6 +471,8 @@ proc dose::table::fingers {type w rules} {
 
 proc dose::table::model {type w l} {
     variable wmin
+    variable full_nfet
+    variable special_length
 
     if {![dict exists $wmin $type]} {
         error "unknown type $type, expected one of [dict keys $wmin]"
@@ -363,14 +488,100 @@ proc dose::table::model {type w l} {
     # The full nfet_01v8 bins start at 0.42 um. Narrower nfets inside the
     # standard-cell area marker are the kit's special_nfet_01v8.
     # Its models stop at L = 0.18 um.
-    if {$type eq "nfet_01v8" && $w < 0.42 - 1e-9} {
-        if {$l > 0.18 + 1e-9} {
+    if {$type eq "nfet_01v8" && $w < $full_nfet - 1e-9} {
+        if {$l > $special_length + 1e-9} {
             error "an nfet finger of $w um at L = $l um has no model:\
-                sky130_fd_pr__special_nfet_01v8 covers L from 0.15 to 0.18 um"
+                sky130_fd_pr__special_nfet_01v8 covers L from 0.15 to $special_length um"
         }
         return sky130_fd_pr__special_nfet_01v8
     }
     return sky130_fd_pr__$type
+}
+
+# Check that the devices of one own group agree, and describe the group
+proc dose::table::Members {table name} {
+    set names {}
+    set kinds {}
+    foreach device [dict get $table devices] {
+        if {[dict get $device group] eq $name} {
+            lappend names [dict get $device name]
+            lappend kinds [list [dict get $device type] [dict get $device l]]
+        }
+    }
+    if {![llength $names]} {
+        error "width $name: no device uses the group"
+    }
+    foreach device $names kind $kinds {
+        if {[lindex $kind 0] ne [lindex $kinds 0 0]} {
+            error "width $name: [lindex $names 0] is [lindex $kinds 0 0] but $device is [lindex $kind 0]"
+        }
+        if {abs([lindex $kind 1] - [lindex $kinds 0 1]) > 1e-9} {
+            error "width $name: [lindex $names 0] has L [lindex $kinds 0 1] but $device has L [lindex $kind 1]"
+        }
+    }
+    return [dict create name $name w [dict get $table widths $name] devices $names \
+        type [lindex $kinds 0 0] l [lindex $kinds 0 1]]
+}
+
+# List the table's own width groups in file order
+proc dose::table::groups {table} {
+    set groups {}
+    foreach name [dict keys [dict get $table widths]] {
+        lappend groups [Members $table $name]
+    }
+    return $groups
+}
+
+# Give the least width a sizing move may reach. Narrow nfets inside the
+# 81/4 marker are the special nfet, whose models stop at L = 0.18 um.
+proc dose::table::floor {type l} {
+    variable wmin
+    variable full_nfet
+    variable special_length
+
+    if {![dict exists $wmin $type]} {
+        error "unknown type $type, expected one of [dict keys $wmin]"
+    }
+    if {![string is double -strict $l] || $l <= 0} {
+        error "L $l is not a positive number"
+    }
+    set floor [dict get $wmin $type]
+    if {$type eq "nfet_01v8" && $l > $special_length + 1e-9} {
+        set floor $full_nfet
+    }
+    return $floor
+}
+
+# Replace the values of named width lines, leaving every other character
+proc dose::table::rewrite {text widths} {
+    variable grid
+
+    dict for {name w} $widths {
+        if {![string is double -strict $w] || $w <= 0} {
+            error "width $name: W $w is not a positive number"
+        }
+        if {![OnGrid $w]} {
+            error "width $name: W $w is off the $grid um grid"
+        }
+    }
+
+    set found {}
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\s*width\s+)(\S+)(\s+)(\S+)(.*)$} $line -> head name space value tail]
+                && [dict exists $widths $name]} {
+            set number [string trimright [format %.3f [dict get $widths $name]] 0]
+            set line $head$name$space[string trimright $number .]$tail
+            dict set found $name 1
+        }
+        lappend lines $line
+    }
+    foreach name [dict keys $widths] {
+        if {![dict exists $found $name]} {
+            error "width $name: no width line for the group"
+        }
+    }
+    return [join $lines \n]
 }
 
 # Output pins of a table: those with a function, then those of a latch

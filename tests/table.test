@@ -20,7 +20,7 @@ test table-load-stinv {dose_stinv_1 loads with every field} -body {
     list [dict get $table cell] [dict get $table reference] \
         [dict get $table pins] [dict get $table functions] \
         [llength [dict get $table devices]] [lindex [dict get $table devices] 5]
-} -result {dose_stinv_1 sky130_fd_sc_hs__inv_1 {A Y VGND VNB VPB VPWR} {Y !A} 6 {name XN2 type nfet_01v8 drain VPWR gate Y source nfb bulk VNB w 0.42 l 0.15}}
+} -result {dose_stinv_1 sky130_fd_sc_hs__inv_1 {A Y VGND VNB VPB VPWR} {Y !A} 6 {name XN2 type nfet_01v8 drain VPWR gate Y source nfb bulk VNB w 0.42 l 0.15 group feedback_n}}
 
 test table-load-latch {the latch table gives its latch and no function} -body {
     set table [dose::table::load [file join $root cells dose_dlxtp_st_1.tcl]]
@@ -90,6 +90,28 @@ foreach {name pattern} {
     bad_latch_function   {*bad_latch_function.tcl line 7: latch Q: output Q also has a function}
     bad_latch_twice      {*bad_latch_twice.tcl line 7: latch: output Q given twice}
     bad_latch_field      {*bad_latch_field.tcl line 6: latch: missing field, expected 3, got 2}
+    bad_group_unknown    {*bad_group_unknown.tcl line 7: device XN0: unknown width group stack_m}
+    bad_group_late       {*bad_group_late.tcl line 6: device XN0: unknown width group stack_n}
+    bad_group_unused     {*bad_group_unused.tcl line 6: width spare: no device uses the group}
+    bad_group_twice      {*bad_group_twice.tcl line 6: width stack_n: given twice, first on line 5}
+    bad_group_grid       {*bad_group_grid.tcl line 5: width stack_n: W 0.743 is off the 0.005 um grid}
+    bad_group_text       {*bad_group_text.tcl line 5: width stack_n: W 0.7a4 is not a positive number}
+    bad_group_zero       {*bad_group_zero.tcl line 5: width stack_n: W 0 is not a positive number}
+    bad_group_field      {*bad_group_field.tcl line 5: width stack_n: missing field, expected 2, got 1}
+    bad_group_prefix     {*bad_group_prefix.tcl line 5: width XN0: a group name is a whole word that does not start with X}
+    bad_group_name       {*bad_group_name.tcl line 5: width stack-n: a group name is a whole word that does not start with X}
+    bad_group_min        {*bad_group_min.tcl line 7: device XN0: W narrow = 0.355 is under the nfet_01v8 minimum of 0.36 um}
+    bad_group_type       {*bad_group_type.tcl line 5: width stack: XP0 is pfet_01v8 but XN0 is nfet_01v8}
+    bad_group_length     {*bad_group_length.tcl line 5: width stack_n: XN0 has L 0.15 but XN1 has L 0.18}
+    bad_import_missing   {*bad_import_missing.tcl line 5: widths dose_nothing: no table */tables/dose_nothing.tcl}
+    bad_import_self      {*bad_import_self.tcl line 6: widths bad_import_self: a table cannot import its own widths}
+    bad_import_clash     {*bad_import_clash.tcl line 6: widths groups: group stack_n is also defined on line 5}
+    bad_import_clash_late {*bad_import_clash_late.tcl line 6: width stack_n: also imported from groups}
+    bad_import_type      {*bad_import_type.tcl line 6: device XP0: group stack_n of groups is for nfet_01v8 at L 0.15, not pfet_01v8 at L 0.165}
+    bad_import_none      {*bad_import_none.tcl line 5: widths widths: widths has no width groups}
+    bad_import_garbled   {*bad_import_garbled.tcl line 5: widths bad_group_unused: */bad_group_unused.tcl line 6: width spare: no device uses the group}
+    bad_import_loop      {*bad_import_loop.tcl line 6: widths bad_import_loop_back: */bad_import_loop_back.tcl line 6: widths bad_import_loop: imports run in a loop through bad_import_loop}
+    bad_import_path      {*bad_import_path.tcl line 5: widths ../tables/groups: a cell name is a whole word}
 } {
     test table-refuse-$name "[string map {_ { }} $name] is refused" -body {
         dose::table::load [case $name]
@@ -107,6 +129,130 @@ test table-sandbox {a table cannot reach ordinary Tcl commands} -setup {
 } -cleanup {
     removeFile sandbox.tcl
 } -returnCodes error -match glob -result {*sandbox.tcl line 2: unknown command "puts"}
+
+# width groups
+test table-group-devices {a group gives its width to each of its devices} -body {
+    set table [dose::table::load [case groups]]
+    lmap device [dict get $table devices] {
+        list [dict get $device name] [dict get $device w] [dict get $device group]
+    }
+} -result {{XP0 1.12 stack_p} {XP1 1.12 stack_p} {XP2 0.42 {}} {XN0 0.74 stack_n} {XN1 0.74 stack_n} {XN2 0.42 feedback_n}}
+
+test table-group-widths {the table's own groups come in file order, with nothing imported} -body {
+    set table [dose::table::load [case groups]]
+    list [dict get $table widths] [dict get $table imported]
+} -result {{stack_p 1.12 stack_n 0.74 feedback_n 0.42} {}}
+
+test table-group-min {an nfet group at 0.36 um is accepted} -body {
+    set device [lindex [dict get [dose::table::load [case group_min]] devices] 1]
+    list [dict get $device w] [dict get $device group]
+} -result {0.36 narrow}
+
+test table-groups-order {groups lists each group in file order with its devices} -body {
+    dose::table::groups [dose::table::load [case groups]]
+} -result {{name stack_p w 1.12 devices {XP0 XP1} type pfet_01v8 l 0.165} {name stack_n w 0.74 devices {XN0 XN1} type nfet_01v8 l 0.15} {name feedback_n w 0.42 devices XN2 type nfet_01v8 l 0.15}}
+
+test table-groups-none {a table without width lines has no groups} -body {
+    dose::table::groups [dose::table::load [case widths]]
+} -result {}
+
+test table-groups-mixed {groups refuses a group over two types} -body {
+    set table [dose::table::load [case groups]]
+    set devices [dict get $table devices]
+    lset devices 2 [dict replace [lindex $devices 2] group feedback_n]
+    dict set table devices $devices
+    dose::table::groups $table
+} -returnCodes error -result {width feedback_n: XP2 is pfet_01v8 but XN2 is nfet_01v8}
+
+test table-groups-real {dose_stnand2_1 has four groups over its ten devices} -body {
+    lmap group [dose::table::groups [dose::table::load [file join $root cells dose_stnand2_1.tcl]]] {
+        list [dict get $group name] [dict get $group w] [dict get $group devices]
+    }
+} -result {{stack_p 1.12 {XP0A XP0B XP1A XP1B}} {stack_n 0.74 {XN0A XN0B XN1A XN1B}} {feedback_p 0.42 XP2} {feedback_n 0.42 XN2}}
+
+# import width groups
+test table-import {imported groups size devices, and the table keeps its own lines around the import} -body {
+    set table [dose::table::load [case import]]
+    list [dict get $table cell] [dict get $table widths] [dict get $table imported] \
+        [lmap device [dict get $table devices] {
+            list [dict get $device name] [dict get $device w] [dict get $device group]
+        }] [lmap group [dose::table::groups $table] {dict get $group name}]
+} -result {dose_case_2 {feedback_p 0.5} {stack_p {groups 1.12} stack_n {groups 0.74} feedback_n {groups 0.42}} {{XP2 0.5 feedback_p} {XP0 1.12 stack_p} {XP1 1.12 stack_p} {XN0 0.74 stack_n} {XN1 0.74 stack_n} {XN2 0.42 {}}} feedback_p}
+
+test table-import-after-error {a refused import leaves the next load clean} -body {
+    catch {dose::table::load [case bad_import_loop]}
+    dict get [dose::table::load [case import]] imported
+} -result {stack_p {groups 1.12} stack_n {groups 0.74} feedback_n {groups 0.42}}
+
+test table-import-stbuf {dose_stbuf_2 takes the stage widths of dose_stinv_1 and keeps its output widths} -body {
+    set table [dose::table::load [file join $root cells dose_stbuf_2.tcl]]
+    list [dict get $table widths] [dict get $table imported] \
+        [lmap device [dict get $table devices] {
+            list [dict get $device name] [dict get $device w] [dict get $device group]
+        }]
+} -result {{} {stack_p {dose_stinv_1 1.12} stack_n {dose_stinv_1 0.74} feedback_p {dose_stinv_1 0.42} feedback_n {dose_stinv_1 0.42}} {{XP0 1.12 stack_p} {XP1 1.12 stack_p} {XP2 0.42 feedback_p} {XN0 0.74 stack_n} {XN1 0.74 stack_n} {XN2 0.42 feedback_n} {XP3A 1.12 {}} {XP3B 1.12 {}} {XN3A 0.74 {}} {XN3B 0.74 {}}}}
+
+# floors of a sizing move
+test table-floor-nfet {an nfet may go to 0.36 um up to L = 0.18 um, and to 0.42 um past it} -body {
+    list [dose::table::floor nfet_01v8 0.15] [dose::table::floor nfet_01v8 0.18] \
+        [dose::table::floor nfet_01v8 0.185]
+} -result {0.36 0.36 0.42}
+
+test table-floor-pfet {a pfet may go to 0.42 um at any length} -body {
+    list [dose::table::floor pfet_01v8 0.18] [dose::table::floor pfet_01v8 0.185]
+} -result {0.42 0.42}
+
+test table-floor-bad-type {floor refuses an unknown type} -body {
+    dose::table::floor nokit_nfet 0.15
+} -returnCodes error -match glob -result {unknown type nokit_nfet*}
+
+test table-floor-bad-length {floor refuses a garbled length} -body {
+    dose::table::floor nfet_01v8 short
+} -returnCodes error -result {L short is not a positive number}
+
+# rewrite width lines
+set text "# width stack_p 1.12 in a comment stays\ncell dose_case_1\nwidth stack_p     1.12\nwidth  stack_n 0.74  \nwidth feedback_n  0.42\ndevice XP0 pfet_01v8 Y A VPWR VPB stack_p 0.165\n"
+
+test table-rewrite-value {rewrite changes only the values of the named lines} -body {
+    dose::table::rewrite $text {stack_p 0.96 stack_n 0.640}
+} -result "# width stack_p 1.12 in a comment stays\ncell dose_case_1\nwidth stack_p     0.96\nwidth  stack_n 0.64  \nwidth feedback_n  0.42\ndevice XP0 pfet_01v8 Y A VPWR VPB stack_p 0.165\n"
+
+test table-rewrite-format {values lose their trailing zeros} -body {
+    lmap value {0.5 1.0 0.745 1.120 2} {
+        lindex [split [dose::table::rewrite $text [list feedback_n $value]] \n] 4
+    }
+} -result {{width feedback_n  0.5} {width feedback_n  1} {width feedback_n  0.745} {width feedback_n  1.12} {width feedback_n  2}}
+
+test table-rewrite-nothing {an empty dict leaves the text alone} -body {
+    expr {[dose::table::rewrite $text {}] eq $text}
+} -result 1
+
+test table-rewrite-load {a rewritten table loads with the new widths} -setup {
+    set channel [open [case groups]]
+    set original [read $channel]
+    close $channel
+    set path [makeFile [dose::table::rewrite $original {stack_n 0.36}] rewritten.tcl]
+} -body {
+    dict get [dose::table::load $path] widths
+} -cleanup {
+    removeFile rewritten.tcl
+} -result {stack_p 1.12 stack_n 0.36 feedback_n 0.42}
+
+test table-rewrite-unknown {rewrite refuses a name without a width line} -body {
+    dose::table::rewrite $text {stack_q 0.96}
+} -returnCodes error -result {width stack_q: no width line for the group}
+
+test table-rewrite-grid {rewrite refuses a value off the grid} -body {
+    dose::table::rewrite $text {stack_p 0.963}
+} -returnCodes error -result {width stack_p: W 0.963 is off the 0.005 um grid}
+
+test table-rewrite-zero {rewrite refuses a value that is not positive} -body {
+    dose::table::rewrite $text {stack_p 0}
+} -returnCodes error -result {width stack_p: W 0 is not a positive number}
+
+test table-rewrite-text {rewrite refuses a garbled value} -body {
+    dose::table::rewrite $text {stack_p wide}
+} -returnCodes error -result {width stack_p: W wide is not a positive number}
 
 # read rule tables
 test table-rules-standin {the stand-in rule table reads as a dict} -body {

@@ -1,0 +1,8 @@
+# Group over two lengths
+cell dose_case_1
+pins A Y VGND VNB VPB VPWR
+function Y {!A}
+width stack_n 0.74
+device XP0 pfet_01v8 pfb A VPWR VPB 1.12    0.15
+device XN0 nfet_01v8 nfb A VGND VNB stack_n 0.15
+device XN1 nfet_01v8 Y   A nfb  VNB stack_n 0.18

@@ -1,0 +1,7 @@
+# Nfet group one step under the minimum
+cell dose_case_1
+pins A Y VGND VNB VPB VPWR
+function Y {!A}
+width narrow 0.355
+device XP0 pfet_01v8 Y A VPWR VPB 1.12   0.15
+device XN0 nfet_01v8 Y A VGND VNB narrow 0.15

@@ -1,0 +1,8 @@
+# Import back from the table that imports this one
+cell dose_case_3
+pins A Y VGND VNB VPB VPWR
+function Y {!A}
+width stack_p 1.12
+widths bad_import_loop
+device XP0 pfet_01v8 Y A VPWR VPB stack_p 0.15
+device XN0 nfet_01v8 Y A VGND VNB stack_n 0.15
