@@ -1071,17 +1071,16 @@ proc dose::size::Rows {rowpoints values samples scale label} {
 
 # The family of a cell, with the cell's own netlist and LEF given
 proc dose::size::Family {cell netlists references own} {
-    lassign $own name netlist lef
+    lassign $own own_name own_netlist own_lef
     set designs {}
     foreach design [dose::family::members $cell $netlists $references] {
-        if {[dict get $design name] eq $name} {
-            dict set design netlist $netlist
-            dict set design lef $lef
+        if {[dict get $design name] eq $own_name} {
+            dict set design netlist $own_netlist
+            dict set design lef $own_lef
         }
-        dict with design {
-            if {![file isfile $netlist]} {
-                error "size: netlist $netlist of $name does not exist; make references or make lib writes it"
-            }
+        if {![file isfile [dict get $design netlist]]} {
+            error "size: netlist [dict get $design netlist] of [dict get $design name] does not exist;\
+                make references or make lib writes it"
         }
         dict set design devices [dose::family::devices [dict get $design netlist] [dict get $design name]]
         dict set design area [dose::family::area [dict get $design lef] [dict get $design name]]
