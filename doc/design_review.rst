@@ -9,6 +9,8 @@ Rows R14 to R18 come from a third reading. One more reader took the parts of the
 
 Rows R19 to R23 come from a fourth reading, after the first cells had been drawn at the pfet's own balanced length (0.545 um) and measured after extraction (R19). The plan then moved to the gate's balance, and one reader who had only the requirements and the changed plan simulated schematic cases against it (R20 to R23).
 
+Rows R24 to R28 come from a fifth reading. 100 mismatch samples of the extracted dose_stnand2_1 showed that its locked rows hold by a hair (R24), so the plan added a three-sigma margin to the loop's constraints. One reader who had only the requirements and the changed plan then worked cases against it (R25 to R28).
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 8 32 20
@@ -27,7 +29,7 @@ Rows R19 to R23 come from a fourth reading, after the first cells had been drawn
      - Normalising over the whole VDD sweep. Power and delay span five decades there, so nSNM carried under 1e-4 of FoM1 and FoM1 to FoM3 ranked designs alike. ``size`` and ``report`` also used different bases, so the start-versus-result check depended on the base.
      - high
      - Each parameter is normalised at each operating point (corner, temperature, VDD) over the family's designs that switch there. One procedure serves ``report``, ``size`` and the tests. Start and result are compared on one common base, and a miss is listed.
-     - ``tests/fom.test``: FoM1 to FoM4 worked by hand for two designs with unequal nPWR and nDLY (``fom-hand``, ``fom-hand-reversed``), the base in both orders (``fom-base-order``) and a base given from outside (``fom-given-base``). ``tests/report.test`` (``report-ranking``) holds the printed ranking of a planted pair to the FoM procedure's in both orders. The planted fault ``fom_weights`` fails ``fom-hand``. The test that ``size`` ranks the pair alike comes with ``size``.
+     - ``tests/fom.test``: FoM1 to FoM4 worked by hand for two designs with unequal nPWR and nDLY (``fom-hand``, ``fom-hand-reversed``), the base in both orders (``fom-base-order``) and a base given from outside (``fom-given-base``). ``tests/report.test`` (``report-ranking``) holds the printed ranking of a planted pair to the FoM procedure's in both orders. The planted fault ``fom_weights`` fails ``fom-hand``. ``size-ranks-as-report`` in ``tests/size.test`` scores a planted pair as start and result in both orders and checks that ``size`` judges them as ``report`` ranks them.
    * - R3
      - ss, 125 C, VDD 0.2 V. No standard-Vt gate regenerates (the output low of an hs-sized inverter stays at 0.19 V), so thresholds, hysteresis and delay do not exist and nSNM divides by zero.
      - high
@@ -57,7 +59,7 @@ Rows R19 to R23 come from a fourth reading, after the first cells had been drawn
      - An nfet_01v8 at W = 0.36 or 0.415 um. ngspice stops with "could not find a valid modelname" because the kit's nfet_01v8 models start at 0.42 um, so the sizing loop would crash there.
      - high
      - The proposed 0.42 um floor was not taken. Inside 81/4 the kit names a narrower nfet sky130_fd_pr__special_nfet_01v8, which Magic extracts there and whose models cover 0.36 to 0.415 um at tt, ss and ff. The CDL writer names that device below 0.42 um, so the 0.36 um floor stands. Any ngspice error rejects a sizing candidate.
-     - The CDL tests in ``tests/cdl.test``. The loop test that an ngspice error rejects a candidate is not written yet and comes with ``size``. The special device's models cover L from 0.15 to 0.18 um only, and ``tests/table.test`` checks that a narrow nfet at L = 0.185 um is refused.
+     - The CDL tests in ``tests/cdl.test``. ``size-nokit`` in ``tests/size.test`` scores a candidate whose nfets name the model nokit_fet and checks that it is rejected with ngspice's reason. The special device's models cover L from 0.15 to 0.18 um only, and ``tests/table.test`` checks that a narrow nfet at L = 0.185 um is refused.
    * - R9
      - CI on 2 cores. About 8,000 characterisation transients and 168 SNM bench runs over 8 supplies took 67 to 98 minutes, and over 140 minutes with three temperatures, against a limit of 60.
      - high
@@ -67,7 +69,7 @@ Rows R19 to R23 come from a fourth reading, after the first cells had been drawn
      - Sizing dose_maj3_1 (about 28 devices) at 12 evaluations per device needs at least 336, past the cap of 200, at 70 to 110 s each. Parallel candidates in one folder overwrote each other's .mag and netlist.
      - medium
      - One folder per candidate, one accepted move per pass, a cap of 12 times the device count plus 24, and an evaluation budget of 60 to 110 s.
-     - Not written yet. ``size`` brings a run on dose_stnand2_1 with its log of evaluations.
+     - The run of ``size`` on dose_stnand2_1 in doc/sizing/dose_stnand2_1.md, which gives its evaluations, and its run log under ``build/size/``. Each candidate is drawn and extracted in ``build/size/CELL/NNNN/``. The cap is now 8 passes per step size (R12).
    * - R11
      - A loop of two non-inverting Schmitt cells (dose_maj3_1, dose_maj3_2, dose_stbuf_2) at 1.8 V with thresholds of 1.1 V rising and 0.7 V falling. Both gates sit at the same level and move on the same branch, so each true lobe is 1.1 V. Pairing the rising VTC with the mirror of the falling one reports 0.7 V, while a plain gate switching at 0.9 V scores 0.9 V, so ``size`` would be rewarded for removing the voter's hysteresis. A numpy check of the same definition agrees with it.
      - high
@@ -77,7 +79,7 @@ Rows R19 to R23 come from a fourth reading, after the first cells had been drawn
      - ``size`` on dose_stnand2_1 (10 devices, 20 candidates a pass). The six step sizes from 0.16 to 0.005 um each need a pass without gain, 120 evaluations against a cap of 144, so the run could accept about one move. A 24-device maj3 could accept none, and the not-worse check would still pass on a cell that was hardly sized.
      - high
      - Width groups are the variables. Each pass also tries every improving move together. The cap is 8 passes per step size, and a run that reaches it is reported as not converged and listed as a miss.
-     - Not written yet. ``size`` brings a run on dose_stnand2_1 whose log shows moves at several step sizes, and a test that a capped run is reported as not converged. The case stands on the pending list.
+     - ``size-cap``, ``size-combined``, ``size-single`` and ``size-halve`` in ``tests/size.test``, on synthetic scores, and the runs in doc/sizing/dose_stnand2_1.md and doc/sizing/dose_stinv_1.md, which give the accepted moves at each step size and whether the run converged.
    * - R13
      - maj3 hysteresis with each pair ramped with the third input "at the value that makes the pair decide". Both 0 and 1 qualify. With C = 1 the rising threshold is lowest (for example 0.95 V), with C = 0 the falling threshold is highest (0.80 V), so the worst pair is 0.15 V, but C = 0 alone reports 0.35 V.
      - medium
@@ -97,17 +99,17 @@ Rows R19 to R23 come from a fourth reading, after the first cells had been drawn
      - The planted cut of XN2 leaves XP2 alone to give the hysteresis. With XP2 at 0.84 um the cut cell still holds 10.6 % at tt and 10.8 % at ss, above the 10 % floor, and ``size`` reaches that width in three steps. The spec half of the fault would then go unnoticed.
      - medium
      - XP2 is not capped, because a design is not made weaker to catch a fault. The size report prints the hysteresis of the cut variant. If the spec half of the fault is no longer caught, it is listed as a miss with that figure.
-     - The faults check in ``signoff run``, which applies ``tests/faults/cut_nfb.patch`` and must fail both ``lvs:dose_stinv_1`` and ``spec:dose_stinv_1_hysteresis``. The hysteresis figure in the size report waits for ``size``, which is not built yet.
+     - The faults check in ``signoff run``, which applies ``tests/faults/cut_nfb.patch`` and must fail both ``lvs:dose_stinv_1`` and ``spec:dose_stinv_1_hysteresis``. The cut variant's hysteresis at every corner in doc/sizing/dose_stinv_1.md, for the start and the result.
    * - R17
      - A Schmitt maj3 at the hs maj3_1 widths with 0.42 um feedback devices. At ss, 125 C, 1.6 V the AB pair rises at 0.926 V with C = 1 and falls at 0.787 V with C = 0, a worst pair of 8.6 % against the 10 % floor. ``size`` scored only the FoM at 1.8 V and did not see the locked rows.
      - medium
      - The locked rows are constraints on each accepted candidate, at every corner and at 0.4 V. A candidate that breaks a row it met is rejected, and a design that misses a row accepts only moves that improve it. The maj3 starts with wider feedback devices.
-     - The feedback widths in ``cells/dose_maj3_1.tcl`` (XP2 1.0 um and XN2 0.64 um, the stage widths), whose comment gives the schematic figure of 15.9 % against 8.4 % at 0.42 um, and the spec rows ``dose_maj3_1_hysteresis`` at ss, which the bench runs. The loop test with a planted candidate that improves the FoM but breaks a row waits for ``size``.
+     - The feedback widths in ``cells/dose_maj3_1.tcl`` (XP2 1.0 um and XN2 0.64 um, the stage widths), whose comment gives the schematic figure of 15.9 % against 8.4 % at 0.42 um, and the spec rows ``dose_maj3_1_hysteresis`` at ss, which the bench runs. ``size-row-broken`` in ``tests/size.test``, in which a candidate that improves the score but falls under a row's line is rejected.
    * - R18
      - A ``size`` pass on dose_stnand2_1 is 12 single moves and a combined move that waits for them, which makes three rounds on 8 cores. The run takes about twice the planned 40 to 75 minutes, and one maj3 evaluation takes minutes.
      - low
      - Budgets are counted in rounds and use measured evaluation times.
-     - Not written yet. The timing in the sizing report comes with ``size``, which is not built.
+     - The timing table of each size report in doc/sizing/, which gives the wall time, the worker count and the time of each evaluation on one core. The combined move is scored in the same round as the row benches of the improving single moves, so a pass takes two rounds.
    * - R19
      - The five central cells at the pfet's own balance (0.545 um) and nfet 0.15 um, extracted. At FO4, tt, 1.8 V, the four Schmitt gates took 1412 to 3607 ps, 3.4 to 5.2 times their delay with the pfet at 0.165 um in the same netlists. dose_stinv_1, dose_stnand2_1 and dose_stnor2_1 had no SNM left at 0.4 V, ff, -40 C, dose_maj3_1 missed the logic check at ss (X fell in 5.93 ns), and the 1.8 V SNM of dose_stinv_1 was no better (58.1 % against 60.1 %). The nfet limits the gate, so the longer pfet buys no margin.
      - high
@@ -133,3 +135,28 @@ Rows R19 to R23 come from a fourth reading, after the first cells had been drawn
      - medium
      - lsweep computes one pair from both sweeps. The limiting device is the one whose closest Vth lies farther from VDD/2. Both commands print the same pair.
      - ``lsweep-same-pair-ss-125C-1.6V`` and ``lsweep-same-pair-tt-27C-0.4V``, which run both commands, and the synthetic pair cases, each with the sweeps in both orders.
+   * - R24
+     - dose_stnand2_1 at commit 72e791a, 100 samples of the kit's mismatch, DC sweeps. At ss, 125 C, 1.6 V the hysteresis has a mean of 15.2 % of VDD, a sigma of 1.6 points and a least sample of 10.0 % against the 10 % floor. At ff, -40 C, 0.4 V the SNM has a mean of 23.5 %, a sigma of 3.0 points and a least sample of 15.9 % against the 15 % floor. A loop that holds the rows at nominal trades them down to the floor, where half of all samples miss.
+     - high
+     - Each row is held at its floor plus three sigmas, with the sigma taken from 30 samples of the start.
+     - The row table of each size report in doc/sizing/, which gives every row's floor, nominal, sigma and line at the start, and the result's own 30-sample bench.
+   * - R25
+     - With the sigma from 30 samples, the line of the ff 0.4 V SNM row lands anywhere from 22.0 to 25.9 %. The NAND2 start then meets its floor and may miss its line, and the plan did not say whether "meets a row" meant the floor or the line. A start under its line froze the loop on its own widths, a false convergence.
+     - high
+     - A row is met when its nominal reaches its line. A candidate must meet every row, or be no worse than the current design on a row that that design does not meet. The log and the report name every row that the start misses, with corner, nominal, sigma and shortfall.
+     - ``size-row-between``, ``size-row-between-run`` and ``size-row-line`` in ``tests/size.test``, and the miss lines of each size report.
+   * - R26
+     - The loop narrows devices, because a self-loaded FO4 delay barely moves while the power follows the widths, and the Vth sigma goes as one over the square root of W x L. The nfet from 0.74 to 0.36 um gives 1.43 times the sigma, and the pfet from 1.12 to 0.42 um 1.63 times. A result on a line taken at the start then sits only 1.8 to 2.1 sigmas above the floor.
+     - high
+     - Each row's sigma is scaled by the square root of the start's W x L over the candidate's, on the group that shrank most. The result is benched on 30 samples of its own before it is written back, and a row that does not hold its floor at three of those sigmas is listed.
+     - ``size-scale`` in ``tests/size.test``, and the result's 30-sample columns in each size report.
+   * - R27
+     - One bench sample with one copy of the cell per vector draws each copy's mismatch apart, so the worst over three or thirteen vectors is a minimum over independent gates (three equal vectors: mean 0.85 sigma low, spread 0.75 sigma), and the sigma behind the line is too narrow.
+     - medium
+     - One sample is one instance driven through every vector in turn in one ngspice run.
+     - ``tests/mismatch.test``, which checks that each sample's instance takes every vector's switching pins, and that with mismatch off one instance gives the thresholds and SNM of the VTC bench within 2 mV.
+   * - R28
+     - Sizing a _2 cell on a self-loaded FO4 bench shrinks it to the _1 drive, so dose_stbuf_2, the block's clock and repair buffer, would end near buf_1 strength under a _2 name. Row benches that ran one candidate at a time after each pass added up to an hour to a NAND2 run.
+     - medium
+     - ``size`` refuses _2 cells. dose_stinv_2, dose_maj3_2 and the stage of dose_stbuf_2 take their widths from the sized _1 tables, and the output fingers of dose_stbuf_2 keep the widths of buf_2. The row benches of all improving candidates run in one parallel round, and the budget counts the mismatch bench and that round.
+     - ``size-refuses-2`` in ``tests/size.test``, the ``widths dose_stinv_1`` line of ``cells/dose_stbuf_2.tcl`` with its tests in ``tests/table.test``, and the run times in each size report.

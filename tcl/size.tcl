@@ -961,8 +961,9 @@ proc dose::size::main {args} {
         set bottom [expr {$value eq {} ? {} : $value - $sigmas * $sigma}]
         dict set held $key [list $value $sigma $bottom]
         if {$bottom eq {} || $bottom < [dict get $row floor]} {
-            lappend misses [format "row %s at the result: nominal %s, sigma %.2f, nominal less three sigmas %s under the floor %s" \
-                $key [Percent $value] $sigma [Percent $bottom] [dict get $row floor]]
+            lappend misses [format "row %s at the result: nominal %s, sigma %.3f, so its line of %s over the floor %s lies above its nominal" \
+                $key [expr {$value eq {} ? "none" : [format %.3f $value]}] $sigma \
+                [format %.3f [line [dict get $row floor] $sigma 1.0]] [dict get $row floor]]
         }
     }
 
@@ -1229,18 +1230,20 @@ proc dose::size::Document {facts} {
     }
 
     lappend lines "" "## Rows" "" \
-        "Each row is held at its line, the floor plus [format %g $sigmas] sigmas of $samples mismatch samples of the start, with the sigma scaled as the candidate's narrowest group shrinks. The result's own samples give its sigma. Figures are in % of VDD." "" \
-        "| row | corner | floor | start | start sigma | start line | result | result sigma | result less 3 sigmas |" \
-        "|---|---|---|---|---|---|---|---|---|"
+        "Each row is held at its line, the floor plus [format %g $sigmas] sigmas of $samples mismatch samples of the start, with the sigma scaled by the root of the W x L ratio of the group that shrank most. The result's line takes the sigma of $samples samples of its own. Figures are in % of VDD." "" \
+        "| row | corner | floor | start | start sigma | start line | result | result sigma | result line | result holds its line |" \
+        "|---|---|---|---|---|---|---|---|---|---|"
     foreach row $rowpoints {
         set key [key $row]
         set bench [bench_key $row]
         set figure [dict get $row figure]
         set sigma [dict get $before $bench figures $figure sigma]
         lassign [dict get $held $key] value after_sigma bottom
-        lappend lines [format "| %s | %s | %s | %s | %.2f | %.2f | %s | %.2f | %s |" [dict get $row row] \
+        set mark [line [dict get $row floor] $after_sigma 1.0]
+        set holds [expr {$value ne {} && $value >= $mark ? "yes" : "no"}]
+        lappend lines [format "| %s | %s | %s | %s | %.2f | %.2f | %s | %.2f | %.3f | %s |" [dict get $row row] \
             [dict get $row corner] [dict get $row floor] [Percent [dict get $nominal values $key]] $sigma \
-            [line [dict get $row floor] $sigma 1.0] [Percent $value] $after_sigma [Percent $bottom]]
+            [line [dict get $row floor] $sigma 1.0] [Percent $value] $after_sigma $mark $holds]
     }
 
     lappend lines "" "## Start against result" "" \

@@ -243,6 +243,31 @@ test size-not-worse {a result that scores worse than its start on the common bas
         [dose::size::compare $still dose_x fom1]
 } -result {{the sized result scores worse than its start on the common base: FoM1 1.6000 at ss:125 against 1.5000 at tt:27} {} {the sized result does not switch at ss:125 on the common base}}
 
+# The pair of the report tests: quick has nPWR 3 and nDLY 1, frugal nPWR 1
+# and nDLY 3, at equal SNM, so FoM2 prefers frugal and FoM3 quick
+proc pair {start sized} {
+    set designs {}
+    foreach {name power delay} [list dose_x_start {*}$start dose_x_sized {*}$sized] {
+        dict set designs $name [dict create switching 1 reason {} snm 0.5 power $power delay $delay]
+    }
+    dose::fom::figures $designs
+}
+
+test size-ranks-as-report {size judges start and result of a planted pair as report ranks them, in both orders} -body {
+    set quick {3e-6 1e-10}
+    set frugal {1e-6 3e-10}
+    set result {}
+    foreach {start sized} [list $quick $frugal $frugal $quick] {
+        set figures [pair $start $sized]
+        foreach fom {fom2 fom3} {
+            set miss [dose::size::compare [dose::fom::worst [list tt:27 $figures]] dose_x $fom]
+            set first [lindex [dose::report::ranking $figures $fom] 0]
+            lappend result [expr {$miss eq {} ? "sized" : "start"}] [string range $first 7 end]
+        }
+    }
+    set result
+} -result {sized sized start start start start sized sized}
+
 test size-limits {the locked limits give every row point of a cell, and no stretch row} -body {
     set rows [dose::size::rows [dose::size::limits [file join $root signoff dose.limits.toml]] dose_stinv_1]
     list [llength $rows] [lsort -unique [lmap row $rows {dict get $row row}]] \

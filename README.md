@@ -35,6 +35,7 @@ Run every command from the repository root.
 | `tclsh dose.tcl bench -cell dose_maj3_1 -corner ss -temp 125 -vdd 1.6` | ramps every input vector of a Schmitt gate up and down on its extracted netlist and prints its worst-pair hysteresis and its SNM, then does the same for its hs reference and prints the SNM gain over it (doc/bench.md) |
 | `tclsh dose.tcl characterise -cells dose_stinv_1 -corners tt` | writes the Liberty of the named cells at the named corners from their extracted netlists into `build/lib/` |
 | `tclsh dose.tcl fo4` | prints each gate's delays at four of its own input capacitances beside those of its hs reference, from the tt libraries |
+| `tclsh dose.tcl size -cell dose_stnand2_1 -fom fom1 -corners {tt:27 ss:125}` | sizes a gate's width groups by coordinate descent on its extracted layout, holds the locked rows with a mismatch margin, and writes the widths back into its table with a report in doc/sizing/ (see Sizing a cell) |
 | `tclsh dose.tcl report -cell dose_maj3_1` | prints SNM, hysteresis, FO4 delay, power, PDP, area and FoM1 to FoM4 of every design of the cell's family at tt, 27 C, 1.8 V, or at `-corner`, `-temp` and `-vdd`; `-corners {tt:27 ss:125}` adds the worst point of each figure of merit (doc/report.md) |
 
 `tclsh dose.tcl -help` lists the commands, and `tclsh dose.tcl COMMAND -help` the options of one. A bad argument or a failed simulation exits with status 2. Each ngspice process runs on one thread in its own folder under `build/`, and as many run at once as `nproc` gives, or `DOSE_WORKERS` if you set it. A deck does not name the kit's model file in a `.lib` line. It takes the lines of its corner's section of `sky130.lib.spice` instead, with each `.include` given its full path. ngspice reads every section of a `.lib` file to find the one named. One operating point of one nfet at tt took 6.1 s with the `.lib` line and 0.31 s with the section's lines, on one core of the build machine. `tests/spice.test` runs the same devices both ways, nominal and with mismatch, and gets the same currents.
@@ -56,6 +57,16 @@ Supplies in their own band run straight to the rail in li1. A column with one ne
 
 A router must be able to land an mcon and a via1 on every pin. A pin whose net has a strap already has met1 in its LEF pin. A pin without one, such as D, GATE and Q of the latch, keeps one met1 track free over its li1, and the tracks on either side free over the width of a via1 pad, because that pad is taller than the gap between two straps. The plan takes these windows before it lays any strap, so a net that would cross them takes another track, and a plan that finds none is refused. Magic 8.3.629 writes LEF without cut layers, so `dose::write_views` adds every mcon of the cell to the OBS of its LEF, as the hs LEF lists them. Without them the router once landed its own mcon 0.01 um off one of dose_maj3_1's, and KLayout's DRC of the TMR block found the merged cut too long (ct.1_b).
 
+## Sizing a cell
+
+The sizing variables are the `width` lines of a device table. Devices drawn in one stack with a shared contact column use one group by name in their W field, so dose_stinv_1 and dose_stnand2_1 have four variables each: the p stack, the n stack and the two feedback devices. A table can take another table's groups with `widths CELL`, as dose_stbuf_2 takes dose_stinv_1's for its Schmitt stage, so a sized dose_stinv_1 carries over to it when you rebuild the views.
+
+`tclsh dose.tcl size -cell CELL -fom fom1 -corners {tt:27 ss:125}` starts from the table's widths. It measures the family (the hs reference and the start) once at each point, and that fixes the FO4 period and the normalisation base for the whole run. Each pass tries every group 1 step up and 1 step down, each candidate drawn, extracted by `signoff extract` and scored in its own folder `build/size/CELL/NNNN/` on one core, and then the combined move of every group that improved. The step starts at 0.16 um and halves after a pass without gain. A pass at 0.005 um without gain is convergence, and the cap is 48 passes (`-passes`). The score is the worst point's figure of merit.
+
+A candidate is rejected, with its reason in `build/size/CELL/run.log`, when it goes under its floor (0.36 um for an nfet up to L = 0.18 um, the special nfet, else 0.42 um), needs more sites than its table's `sites` line, fails to draw or extract, makes ngspice fail, or does not switch at a scored point.
+
+The locked rows of the cell bind the loop. The start is benched on 30 mismatch samples at every signed-off corner, at the corner supply and at 0.4 V. Each sample is one instance of the cell driven through every vector in turn (dose::mismatch). A row's line is its floor plus three sigmas, with the sigma scaled by the square root of the start's W x L over the candidate's on the group that shrank most. A candidate must reach every line at nominal, or be no worse than the current design on a row whose line that design misses. At the end the result is benched on 30 samples of its own, and start and result are scored again beside the hs reference on one common base. `size` refuses a _2 cell with exit status 2. With `-write 0` it leaves the table and doc/sizing/ alone and writes its report only to `build/size/CELL/report.md`.
+
 ## Cells
 
 Pin names, pin order and power pins (VGND, VNB, VPB, VPWR) follow the hs reference cell, so a netlist written for hs can swap cells by name.
@@ -75,23 +86,23 @@ Pin names, pin order and power pins (VGND, VNB, VPB, VPWR) follow the hs referen
 
 The device table of each cell gives its topology in a comment table, and the reasons for its starting widths. A latch has a `latch Q GATE D` line in place of a function: Q follows D while GATE is high.
 
-No cell has a datasheet yet. The command `size` and the target `make corners` do not exist yet. `signoff/pending` lists every open item.
+No cell has a datasheet yet. The target `make corners` does not exist yet. `signoff/pending` lists every open item.
 
 ## Repository layout
 
 | path | contents |
 |---|---|
-| `dose.tcl` | the command line (`lsweep`, `thresholds`, `bench`, `characterise`, `fo4`, `report`) |
-| `cells/` | one device table per cell (pins, function, site count, each device with its W and L) |
+| `dose.tcl` | the command line (`lsweep`, `thresholds`, `bench`, `characterise`, `fo4`, `report`, `size`) |
+| `cells/` | one device table per cell (pins, function, site count, width groups, each device with its W and L) |
 | `layout/` | `rules.tcl` (written by `make_rules.py`), `common.tcl`, the drawing script `draw.tcl`, one Magic procedure file per cell, and the reference extraction `extract_reference.tcl` with its netlist writer `reference.tcl` |
 | `bench/` | hand-written SPICE benches |
 | `block/` | the TMR register: structural Verilog, timing constraints, the flow's configuration and the scripts that it and `make block` run |
-| `tcl/` | the packages dose::table, dose::cdl, dose::verilog, the ngspice runner dose::spice, dose::cli, dose::lsweep, dose::vtc, dose::thresholds, dose::bench, the Liberty writer and reader dose::liberty, dose::characterise with its latch part dose::latch, dose::fo4, the fan-out-of-four bench dose::fanout, dose::family, the figures of merit dose::fom and dose::report |
+| `tcl/` | the packages dose::table, dose::cdl, dose::verilog, the ngspice runner dose::spice, dose::cli, dose::lsweep, dose::vtc, dose::thresholds, dose::bench, the Liberty writer and reader dose::liberty, dose::characterise with its latch part dose::latch, dose::fo4, the fan-out-of-four bench dose::fanout, dose::family, the figures of merit dose::fom, dose::report, the mismatch bench dose::mismatch and the sizing loop dose::size, whose candidates run in `candidate.tcl` |
 | `cdl/`, `mag/`, `lef/`, `verilog/` | committed views, rebuilt by `make views` |
 | `lib/` | committed Liberty, one file per corner, rebuilt by `make lib` |
 | `signoff/` | `dose.toml`, `dose.limits.toml` and `pending` |
 | `tests/` | tcltest suites (`all.tcl`), the numpy SNM check `snm_check.py`, own inputs in `cases/`, files taken from elsewhere in `fixtures/`, planted faults in `faults/`, and `misses`, the known failing cases, which do not fail CI |
-| `doc/` | the design review, the lsweep results, the VTC bench guide, the characterisation guide, the TMR block and the family report |
+| `doc/` | the design review, the lsweep results, the VTC bench guide, the characterisation guide, the TMR block, the family report and the sizing runs in `sizing/` |
 | `.ci/run` | the CI script, which calls `make test` |
 | `build/` | GDS, extractions and sign-off reports, never committed |
 
