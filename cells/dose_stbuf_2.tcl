@@ -3,7 +3,7 @@ cell dose_stbuf_2
 reference sky130_fd_sc_hs__buf_2
 pins A X VGND VNB VPB VPWR
 function X {A}
-sites 10
+sites 12
 # Top of the load grid in pF: buf_2's top table load (0.355 pF), because
 # the output inverter has buf_2's output widths.
 load 0.35
@@ -14,13 +14,15 @@ load 0.35
 #   outer    XN0  VGND-nfb        XP0  VPWR-pfb        XN2 nfb-VPWR
 #   inner    XN1  nfb-S           XP1  pfb-S           XP2 pfb-VGND
 #   output   XN3A, XN3B  X-VGND   XP3A, XP3B  X-VPWR
-# The stage takes dose_stinv_1's width groups (stacks p 1.12 um, n 0.74 um,
-# feedback 0.42 um today), so A loads like one hs input and the stage
-# follows the inverter's sizing. The output fingers keep their own widths,
-# p 1.12 um and n 0.74 um each, which together give buf_2's output widths.
-# While they equal the stage's stacks, the fingers share the stage's supply
-# contacts. This is the block's repair and clock buffer, and it drives
-# several latch GATE pins (p 1.12 um, n 0.74 um each on dose_dlxtp_st_1).
+# The stage takes dose_stinv_1's width groups (stacks p 1.17 um, n 0.75 um,
+# feedback 0.42 um since its sizing run), so A loads about like one hs
+# input and the stage follows the inverter's sizing. The output fingers
+# keep their own widths, p 1.12 um and n 0.74 um each, which together give
+# buf_2's output widths. Fingers that equal the stage's stacks share its
+# supply contacts. The sized stage no longer does, so the output sits in
+# an island of its own and the cell takes 12 sites, where it took 10.
+# This is the block's repair and clock buffer, and it drives several
+# latch GATE pins (p 1.12 um, n 0.74 um each on dose_dlxtp_st_1).
 # Lengths are the gate's pair from lsweep at tt, 27 C, 1.8 V, as in
 # dose_stinv_1 (nfet 0.15 um, the limiting device, and pfet 0.165 um, the
 # shortest length whose |Vth| reaches the nfet's).

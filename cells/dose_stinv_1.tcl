@@ -16,8 +16,8 @@ load 0.12
 # (Vth 0.598 V), and the pfet takes 0.165 um (|Vth| 0.609 V), the shortest
 # length on the 0.005 um grid whose |Vth| reaches the nfet's. The width
 # lines are the sizing loop's variables.
-width stack_p     1.12
-width stack_n     0.74
+width stack_p     1.17
+width stack_n     0.75
 width feedback_p  0.42
 width feedback_n  0.42
 

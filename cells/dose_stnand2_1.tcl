@@ -22,7 +22,7 @@ load 0.11
 # |Vth| reaches the nfet's). The width lines are the sizing loop's
 # variables. Each stack is drawn as one island of shared or bare diffusion,
 # so its four devices take one width.
-width stack_p     1.12
+width stack_p     1.14
 width stack_n     0.74
 width feedback_p  0.42
 width feedback_n  0.42

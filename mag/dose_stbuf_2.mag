@@ -5,202 +5,224 @@ timestamp 0
 << checkpaint >>
 rect -1260 -1260 1261 1261
 << nwell >>
-rect -38 332 998 704
+rect -38 332 1190 704
 << pwell >>
 rect 31 -17 65 17
 << nmos >>
-rect 108 55 138 203
-rect 245 55 275 203
-rect 382 55 412 203
-rect 519 55 549 203
-rect 760 55 790 139
+rect 151 55 181 205
+rect 288 55 318 205
+rect 529 55 559 203
+rect 666 55 696 203
+rect 907 55 937 139
 << pmos >>
-rect 107 387 140 611
-rect 244 387 277 611
-rect 381 387 414 611
-rect 518 387 551 611
-rect 759 527 792 611
+rect 150 377 183 611
+rect 287 377 320 611
+rect 528 387 561 611
+rect 665 387 698 611
+rect 906 527 939 611
 << ndiff >>
-rect 30 180 108 203
-rect 30 146 38 180
-rect 72 146 108 180
-rect 30 112 108 146
-rect 30 78 38 112
-rect 72 78 108 112
-rect 30 55 108 78
-rect 138 180 245 203
-rect 138 146 175 180
-rect 209 146 245 180
-rect 138 112 245 146
-rect 138 78 175 112
-rect 209 78 245 112
-rect 138 55 245 78
-rect 275 180 382 203
-rect 275 146 312 180
-rect 346 146 382 180
-rect 275 112 382 146
-rect 275 78 312 112
-rect 346 78 382 112
-rect 275 55 382 78
-rect 412 180 519 203
-rect 412 146 449 180
-rect 483 146 519 180
-rect 412 112 519 146
-rect 412 78 449 112
-rect 483 78 519 112
-rect 412 55 519 78
-rect 549 180 628 203
-rect 549 146 586 180
-rect 620 146 628 180
-rect 549 112 628 146
-rect 549 78 586 112
-rect 620 78 628 112
-rect 549 55 628 78
-rect 682 114 760 139
-rect 682 80 690 114
-rect 724 80 760 114
-rect 682 55 760 80
-rect 790 114 881 139
-rect 790 80 839 114
-rect 873 80 881 114
-rect 790 55 881 80
+rect 73 181 151 205
+rect 73 147 81 181
+rect 115 147 151 181
+rect 73 113 151 147
+rect 73 79 81 113
+rect 115 79 151 113
+rect 73 55 151 79
+rect 181 181 288 205
+rect 181 147 218 181
+rect 252 147 288 181
+rect 181 113 288 147
+rect 181 79 218 113
+rect 252 79 288 113
+rect 181 55 288 79
+rect 318 181 397 205
+rect 318 147 355 181
+rect 389 147 397 181
+rect 318 113 397 147
+rect 318 79 355 113
+rect 389 79 397 113
+rect 318 55 397 79
+rect 451 180 529 203
+rect 451 146 459 180
+rect 493 146 529 180
+rect 451 112 529 146
+rect 451 78 459 112
+rect 493 78 529 112
+rect 451 55 529 78
+rect 559 180 666 203
+rect 559 146 596 180
+rect 630 146 666 180
+rect 559 112 666 146
+rect 559 78 596 112
+rect 630 78 666 112
+rect 559 55 666 78
+rect 696 180 775 203
+rect 696 146 733 180
+rect 767 146 775 180
+rect 696 112 775 146
+rect 696 78 733 112
+rect 767 78 775 112
+rect 696 55 775 78
+rect 829 114 907 139
+rect 829 80 837 114
+rect 871 80 907 114
+rect 829 55 907 80
+rect 937 114 1028 139
+rect 937 80 986 114
+rect 1020 80 1028 114
+rect 937 55 1028 80
 << pdiff >>
-rect 30 584 107 611
-rect 30 550 38 584
-rect 72 550 107 584
-rect 30 516 107 550
-rect 30 482 38 516
-rect 72 482 107 516
-rect 30 448 107 482
-rect 30 414 38 448
-rect 72 414 107 448
-rect 30 387 107 414
-rect 140 584 244 611
-rect 140 550 175 584
-rect 209 550 244 584
-rect 140 516 244 550
-rect 140 482 175 516
-rect 209 482 244 516
-rect 140 448 244 482
-rect 140 414 175 448
-rect 209 414 244 448
-rect 140 387 244 414
-rect 277 584 381 611
-rect 277 550 312 584
-rect 346 550 381 584
-rect 277 516 381 550
-rect 277 482 312 516
-rect 346 482 381 516
-rect 277 448 381 482
-rect 277 414 312 448
-rect 346 414 381 448
-rect 277 387 381 414
-rect 414 584 518 611
-rect 414 550 449 584
-rect 483 550 518 584
-rect 414 516 518 550
-rect 414 482 449 516
-rect 483 482 518 516
-rect 414 448 518 482
-rect 414 414 449 448
-rect 483 414 518 448
-rect 414 387 518 414
-rect 551 584 628 611
-rect 551 550 586 584
-rect 620 550 628 584
-rect 551 516 628 550
-rect 682 586 759 611
-rect 682 552 690 586
-rect 724 552 759 586
-rect 682 527 759 552
-rect 792 586 881 611
-rect 792 552 839 586
-rect 873 552 881 586
-rect 792 527 881 552
-rect 551 482 586 516
-rect 620 482 628 516
-rect 551 448 628 482
-rect 551 414 586 448
-rect 620 414 628 448
-rect 551 387 628 414
+rect 73 584 150 611
+rect 73 550 81 584
+rect 115 550 150 584
+rect 73 516 150 550
+rect 73 482 81 516
+rect 115 482 150 516
+rect 73 448 150 482
+rect 73 414 81 448
+rect 115 414 150 448
+rect 73 377 150 414
+rect 183 584 287 611
+rect 183 550 218 584
+rect 252 550 287 584
+rect 183 516 287 550
+rect 183 482 218 516
+rect 252 482 287 516
+rect 183 448 287 482
+rect 183 414 218 448
+rect 252 414 287 448
+rect 183 377 287 414
+rect 320 584 397 611
+rect 320 550 355 584
+rect 389 550 397 584
+rect 320 516 397 550
+rect 320 482 355 516
+rect 389 482 397 516
+rect 320 448 397 482
+rect 320 414 355 448
+rect 389 414 397 448
+rect 320 377 397 414
+rect 451 584 528 611
+rect 451 550 459 584
+rect 493 550 528 584
+rect 451 516 528 550
+rect 451 482 459 516
+rect 493 482 528 516
+rect 451 448 528 482
+rect 451 414 459 448
+rect 493 414 528 448
+rect 451 387 528 414
+rect 561 584 665 611
+rect 561 550 596 584
+rect 630 550 665 584
+rect 561 516 665 550
+rect 561 482 596 516
+rect 630 482 665 516
+rect 561 448 665 482
+rect 561 414 596 448
+rect 630 414 665 448
+rect 561 387 665 414
+rect 698 584 775 611
+rect 698 550 733 584
+rect 767 550 775 584
+rect 698 516 775 550
+rect 829 586 906 611
+rect 829 552 837 586
+rect 871 552 906 586
+rect 829 527 906 552
+rect 939 586 1028 611
+rect 939 552 986 586
+rect 1020 552 1028 586
+rect 939 527 1028 552
+rect 698 482 733 516
+rect 767 482 775 516
+rect 698 448 775 482
+rect 698 414 733 448
+rect 767 414 775 448
+rect 698 387 775 414
 << ndiffc >>
-rect 38 146 72 180
-rect 38 78 72 112
-rect 175 146 209 180
-rect 175 78 209 112
-rect 312 146 346 180
-rect 312 78 346 112
-rect 449 146 483 180
-rect 449 78 483 112
-rect 586 146 620 180
-rect 586 78 620 112
-rect 690 80 724 114
-rect 839 80 873 114
+rect 81 147 115 181
+rect 81 79 115 113
+rect 218 147 252 181
+rect 218 79 252 113
+rect 355 147 389 181
+rect 355 79 389 113
+rect 459 146 493 180
+rect 459 78 493 112
+rect 596 146 630 180
+rect 596 78 630 112
+rect 733 146 767 180
+rect 733 78 767 112
+rect 837 80 871 114
+rect 986 80 1020 114
 << pdiffc >>
-rect 38 550 72 584
-rect 38 482 72 516
-rect 38 414 72 448
-rect 175 550 209 584
-rect 175 482 209 516
-rect 175 414 209 448
-rect 312 550 346 584
-rect 312 482 346 516
-rect 312 414 346 448
-rect 449 550 483 584
-rect 449 482 483 516
-rect 449 414 483 448
-rect 586 550 620 584
-rect 690 552 724 586
-rect 839 552 873 586
-rect 586 482 620 516
-rect 586 414 620 448
+rect 81 550 115 584
+rect 81 482 115 516
+rect 81 414 115 448
+rect 218 550 252 584
+rect 218 482 252 516
+rect 218 414 252 448
+rect 355 550 389 584
+rect 355 482 389 516
+rect 355 414 389 448
+rect 459 550 493 584
+rect 459 482 493 516
+rect 459 414 493 448
+rect 596 550 630 584
+rect 596 482 630 516
+rect 596 414 630 448
+rect 733 550 767 584
+rect 837 552 871 586
+rect 986 552 1020 586
+rect 733 482 767 516
+rect 733 414 767 448
 << poly >>
-rect 107 611 140 637
-rect 244 611 277 637
-rect 381 611 414 637
-rect 518 611 551 637
-rect 759 611 792 637
-rect 107 346 140 387
-rect 244 346 277 387
-rect 381 346 414 387
-rect 518 346 551 387
-rect 759 346 792 527
-rect 97 330 151 346
-rect 97 296 107 330
-rect 141 296 151 330
-rect 97 280 151 296
-rect 234 330 288 346
-rect 234 296 244 330
-rect 278 296 288 330
-rect 234 280 288 296
-rect 371 330 425 346
-rect 371 296 381 330
-rect 415 296 425 330
-rect 371 280 425 296
-rect 508 330 562 346
-rect 508 296 518 330
-rect 552 296 562 330
-rect 508 280 562 296
-rect 749 330 803 346
-rect 749 296 759 330
-rect 793 296 803 330
-rect 749 280 803 296
-rect 108 203 138 280
-rect 245 203 275 280
-rect 382 203 412 280
-rect 519 203 549 280
-rect 760 139 790 280
-rect 108 29 138 55
-rect 245 29 275 55
-rect 382 29 412 55
-rect 519 29 549 55
-rect 760 29 790 55
+rect 150 611 183 637
+rect 287 611 320 637
+rect 528 611 561 637
+rect 665 611 698 637
+rect 906 611 939 637
+rect 150 346 183 377
+rect 287 346 320 377
+rect 528 346 561 387
+rect 665 346 698 387
+rect 906 346 939 527
+rect 140 330 194 346
+rect 140 296 150 330
+rect 184 296 194 330
+rect 140 280 194 296
+rect 277 330 331 346
+rect 277 296 287 330
+rect 321 296 331 330
+rect 277 280 331 296
+rect 518 330 572 346
+rect 518 296 528 330
+rect 562 296 572 330
+rect 518 280 572 296
+rect 655 330 709 346
+rect 655 296 665 330
+rect 699 296 709 330
+rect 655 280 709 296
+rect 896 330 950 346
+rect 896 296 906 330
+rect 940 296 950 330
+rect 896 280 950 296
+rect 151 205 181 280
+rect 288 205 318 280
+rect 529 203 559 280
+rect 666 203 696 280
+rect 907 139 937 280
+rect 151 29 181 55
+rect 288 29 318 55
+rect 529 29 559 55
+rect 666 29 696 55
+rect 907 29 937 55
 << polycont >>
-rect 107 296 141 330
-rect 244 296 278 330
-rect 381 296 415 330
-rect 518 296 552 330
-rect 759 296 793 330
+rect 150 296 184 330
+rect 287 296 321 330
+rect 528 296 562 330
+rect 665 296 699 330
+rect 906 296 940 330
 << locali >>
 rect 0 649 31 683
 rect 65 649 127 683
@@ -212,58 +234,67 @@ rect 545 649 607 683
 rect 641 649 703 683
 rect 737 649 799 683
 rect 833 649 895 683
-rect 929 649 960 683
-rect 38 584 72 600
-rect 38 516 72 550
-rect 38 448 72 482
-rect 38 202 72 414
-rect 175 584 209 600
-rect 175 516 209 538
-rect 175 448 209 482
-rect 175 398 209 414
-rect 312 584 346 649
-rect 312 516 346 550
-rect 312 448 346 482
-rect 312 398 346 414
-rect 449 584 483 600
-rect 449 516 483 550
-rect 449 448 483 482
-rect 107 280 141 296
-rect 244 280 278 296
-rect 381 330 415 346
-rect 381 202 415 296
-rect 38 112 72 146
-rect 38 62 72 78
-rect 175 180 209 196
-rect 175 128 209 146
-rect 175 62 209 78
-rect 312 180 346 196
-rect 449 180 483 414
-rect 586 584 620 649
-rect 586 516 620 550
-rect 690 586 724 602
-rect 690 536 724 538
-rect 839 586 941 602
-rect 873 568 941 586
-rect 839 536 873 552
-rect 586 448 620 482
-rect 586 398 620 414
-rect 312 112 346 146
-rect 312 17 346 78
-rect 518 330 552 346
-rect 518 202 552 296
-rect 759 330 793 346
-rect 759 202 793 296
-rect 586 180 620 196
-rect 449 112 483 146
-rect 449 62 483 78
-rect 586 112 620 146
-rect 586 17 620 78
-rect 690 128 724 130
-rect 690 64 724 80
-rect 839 128 873 130
-rect 839 64 873 80
-rect 907 17 941 568
+rect 929 649 991 683
+rect 1025 649 1087 683
+rect 1121 649 1152 683
+rect 81 584 115 600
+rect 81 516 115 550
+rect 81 448 115 482
+rect 81 202 115 414
+rect 218 584 252 600
+rect 218 516 252 538
+rect 218 448 252 482
+rect 218 398 252 414
+rect 355 584 389 649
+rect 355 516 389 550
+rect 355 448 389 482
+rect 355 398 389 414
+rect 459 584 493 649
+rect 459 516 493 550
+rect 459 448 493 482
+rect 459 398 493 414
+rect 596 584 630 600
+rect 596 516 630 550
+rect 596 448 630 482
+rect 150 280 184 296
+rect 287 280 321 296
+rect 528 330 562 346
+rect 528 202 562 296
+rect 81 113 115 147
+rect 81 63 115 79
+rect 218 181 252 197
+rect 218 128 252 147
+rect 218 63 252 79
+rect 355 181 389 197
+rect 355 113 389 147
+rect 355 17 389 79
+rect 459 180 493 196
+rect 596 180 630 414
+rect 733 584 767 649
+rect 733 516 767 550
+rect 837 586 871 602
+rect 837 536 871 538
+rect 986 586 1088 602
+rect 1020 568 1088 586
+rect 986 536 1020 552
+rect 733 448 767 482
+rect 733 398 767 414
+rect 459 112 493 146
+rect 459 17 493 78
+rect 665 330 699 346
+rect 665 202 699 296
+rect 906 330 940 346
+rect 906 202 940 296
+rect 733 180 767 196
+rect 596 112 630 146
+rect 596 62 630 78
+rect 733 112 767 146
+rect 733 17 767 78
+rect 837 128 871 130
+rect 837 64 871 80
+rect 986 128 1020 130
+rect 986 64 1020 80
+rect 1054 17 1088 568
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -274,7 +305,9 @@ rect 545 -17 607 17
 rect 641 -17 703 17
 rect 737 -17 799 17
 rect 833 -17 895 17
-rect 929 -17 960 17
+rect 929 -17 991 17
+rect 1025 -17 1087 17
+rect 1121 -17 1152 17
 << viali >>
 rect 31 649 65 683
 rect 127 649 161 683
@@ -286,25 +319,27 @@ rect 607 649 641 683
 rect 703 649 737 683
 rect 799 649 833 683
 rect 895 649 929 683
-rect 175 550 209 572
-rect 175 538 209 550
-rect 107 330 141 350
-rect 107 316 141 330
-rect 244 330 278 350
-rect 244 316 278 330
-rect 38 180 72 202
-rect 38 168 72 180
-rect 175 112 209 128
-rect 175 94 209 112
-rect 381 168 415 202
-rect 690 552 724 572
-rect 690 538 724 552
-rect 518 168 552 202
-rect 759 168 793 202
-rect 690 114 724 128
-rect 690 94 724 114
-rect 839 114 873 128
-rect 839 94 873 114
+rect 991 649 1025 683
+rect 1087 649 1121 683
+rect 218 550 252 572
+rect 218 538 252 550
+rect 150 330 184 350
+rect 150 316 184 330
+rect 287 330 321 350
+rect 287 316 321 330
+rect 81 181 115 202
+rect 81 168 115 181
+rect 218 113 252 128
+rect 218 94 252 113
+rect 528 168 562 202
+rect 837 552 871 572
+rect 837 538 871 552
+rect 665 168 699 202
+rect 906 168 940 202
+rect 837 114 871 128
+rect 837 94 871 114
+rect 986 114 1020 128
+rect 986 94 1020 114
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -315,8 +350,10 @@ rect 607 -17 641 17
 rect 703 -17 737 17
 rect 799 -17 833 17
 rect 895 -17 929 17
+rect 991 -17 1025 17
+rect 1087 -17 1121 17
 << metal1 >>
-rect 0 683 960 715
+rect 0 683 1152 715
 rect 0 649 31 683
 rect 65 649 127 683
 rect 161 649 223 683
@@ -327,35 +364,37 @@ rect 545 649 607 683
 rect 641 649 703 683
 rect 737 649 799 683
 rect 833 649 895 683
-rect 929 649 960 683
-rect 0 617 960 649
-rect 163 572 736 578
-rect 163 538 175 572
-rect 209 538 690 572
-rect 724 538 736 572
-rect 163 532 736 538
-rect 95 350 290 356
-rect 95 316 107 350
-rect 141 316 244 350
-rect 278 316 290 350
-rect 95 310 290 316
-rect 26 202 805 208
-rect 26 168 38 202
-rect 72 168 381 202
-rect 415 168 518 202
-rect 552 168 759 202
-rect 793 168 805 202
-rect 26 162 805 168
-rect 163 128 736 134
-rect 163 94 175 128
-rect 209 94 690 128
-rect 724 94 736 128
-rect 163 88 736 94
-rect 833 128 879 617
-rect 833 94 839 128
-rect 873 94 879 128
-rect 833 82 879 94
-rect 0 17 960 49
+rect 929 649 991 683
+rect 1025 649 1087 683
+rect 1121 649 1152 683
+rect 0 617 1152 649
+rect 206 572 883 578
+rect 206 538 218 572
+rect 252 538 837 572
+rect 871 538 883 572
+rect 206 532 883 538
+rect 138 350 333 356
+rect 138 316 150 350
+rect 184 316 287 350
+rect 321 316 333 350
+rect 138 310 333 316
+rect 69 202 952 208
+rect 69 168 81 202
+rect 115 168 528 202
+rect 562 168 665 202
+rect 699 168 906 202
+rect 940 168 952 202
+rect 69 162 952 168
+rect 206 128 883 134
+rect 206 94 218 128
+rect 252 94 837 128
+rect 871 94 883 128
+rect 206 88 883 94
+rect 980 128 1026 617
+rect 980 94 986 128
+rect 1020 94 1026 128
+rect 980 82 1026 94
+rect 0 17 1152 49
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -366,23 +405,25 @@ rect 545 -17 607 17
 rect 641 -17 703 17
 rect 737 -17 799 17
 rect 833 -17 895 17
-rect 929 -17 960 17
-rect 0 -49 960 -17
+rect 929 -17 991 17
+rect 1025 -17 1087 17
+rect 1121 -17 1152 17
+rect 0 -49 1152 -17
 << labels >>
-flabel locali 107 280 141 296 0 FreeSans 160 0 0 0 A
+flabel locali 150 280 184 296 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel locali 449 62 483 600 0 FreeSans 160 0 0 0 X
+flabel locali 596 62 630 600 0 FreeSans 160 0 0 0 X
 port 2 nsew signal output
-flabel metal1 0 -49 960 49 0 FreeSans 160 0 0 0 VGND
+flabel metal1 0 -49 1152 49 0 FreeSans 160 0 0 0 VGND
 port 3 nsew ground bidirectional
-flabel metal1 0 617 960 715 0 FreeSans 160 0 0 0 VPWR
+flabel metal1 0 617 1152 715 0 FreeSans 160 0 0 0 VPWR
 port 6 nsew power bidirectional
 flabel pwell 31 -17 65 17 0 FreeSans 160 0 0 0 VNB
 port 4 nsew ground bidirectional
 flabel nwell 31 649 65 683 0 FreeSans 160 0 0 0 VPB
 port 5 nsew power bidirectional
 << properties >>
-string FIXED_BBOX 0 0 960 666
+string FIXED_BBOX 0 0 1152 666
 string LEFclass CORE
 string LEFsite unit
 string LEFsymmetry X Y

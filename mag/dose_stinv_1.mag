@@ -9,35 +9,35 @@ rect -38 332 614 704
 << pwell >>
 rect 31 -17 65 17
 << nmos >>
-rect 106 55 136 203
-rect 195 55 225 203
+rect 106 55 136 205
+rect 195 55 225 205
 rect 388 55 418 139
 << pmos >>
-rect 105 387 138 611
-rect 194 387 227 611
+rect 105 377 138 611
+rect 194 377 227 611
 rect 387 527 420 611
 << ndiff >>
-rect 52 180 106 203
-rect 52 146 60 180
-rect 94 146 106 180
-rect 52 112 106 146
-rect 52 78 60 112
-rect 94 78 106 112
-rect 52 55 106 78
-rect 136 180 195 203
-rect 136 146 149 180
-rect 183 146 195 180
-rect 136 112 195 146
-rect 136 78 149 112
-rect 183 78 195 112
-rect 136 55 195 78
-rect 225 180 280 203
-rect 225 146 238 180
-rect 272 146 280 180
-rect 225 112 280 146
-rect 225 78 238 112
-rect 272 78 280 112
-rect 225 55 280 78
+rect 52 181 106 205
+rect 52 147 60 181
+rect 94 147 106 181
+rect 52 113 106 147
+rect 52 79 60 113
+rect 94 79 106 113
+rect 52 55 106 79
+rect 136 181 195 205
+rect 136 147 149 181
+rect 183 147 195 181
+rect 136 113 195 147
+rect 136 79 149 113
+rect 183 79 195 113
+rect 136 55 195 79
+rect 225 181 280 205
+rect 225 147 238 181
+rect 272 147 280 181
+rect 225 113 280 147
+rect 225 79 238 113
+rect 272 79 280 113
+rect 225 55 280 79
 rect 334 114 388 139
 rect 334 80 342 114
 rect 376 80 388 114
@@ -56,7 +56,7 @@ rect 94 482 105 516
 rect 52 448 105 482
 rect 52 414 60 448
 rect 94 414 105 448
-rect 52 387 105 414
+rect 52 377 105 414
 rect 138 584 194 611
 rect 138 550 149 584
 rect 183 550 194 584
@@ -66,7 +66,7 @@ rect 183 482 194 516
 rect 138 448 194 482
 rect 138 414 149 448
 rect 183 414 194 448
-rect 138 387 194 414
+rect 138 377 194 414
 rect 227 584 280 611
 rect 227 550 238 584
 rect 272 550 280 584
@@ -84,14 +84,14 @@ rect 272 482 280 516
 rect 227 448 280 482
 rect 227 414 238 448
 rect 272 414 280 448
-rect 227 387 280 414
+rect 227 377 280 414
 << ndiffc >>
-rect 60 146 94 180
-rect 60 78 94 112
-rect 149 146 183 180
-rect 149 78 183 112
-rect 238 146 272 180
-rect 238 78 272 112
+rect 60 147 94 181
+rect 60 79 94 113
+rect 149 147 183 181
+rect 149 79 183 113
+rect 238 147 272 181
+rect 238 79 272 113
 rect 342 80 376 114
 rect 431 80 465 114
 << pdiffc >>
@@ -110,8 +110,8 @@ rect 238 414 272 448
 rect 105 611 138 637
 rect 194 611 227 637
 rect 387 611 420 637
-rect 105 340 138 387
-rect 194 340 227 387
+rect 105 340 138 377
+rect 194 340 227 377
 rect 387 346 420 527
 rect 105 330 227 340
 rect 105 296 149 330
@@ -120,8 +120,8 @@ rect 105 286 227 296
 rect 377 330 431 346
 rect 377 296 387 330
 rect 421 296 431 330
-rect 106 203 136 286
-rect 195 203 225 286
+rect 106 205 136 286
+rect 195 205 225 286
 rect 377 280 431 296
 rect 388 139 418 280
 rect 106 29 136 55
@@ -162,15 +162,15 @@ rect 238 346 272 414
 rect 238 330 421 346
 rect 238 296 387 330
 rect 238 280 421 296
-rect 60 180 94 196
-rect 60 112 94 146
-rect 60 17 94 78
-rect 149 180 183 196
-rect 149 128 183 146
-rect 149 62 183 78
-rect 238 180 272 280
-rect 238 112 272 146
-rect 238 62 272 78
+rect 60 181 94 197
+rect 60 113 94 147
+rect 60 17 94 79
+rect 149 181 183 197
+rect 149 128 183 147
+rect 149 63 183 79
+rect 238 181 272 280
+rect 238 113 272 147
+rect 238 63 272 79
 rect 342 128 376 130
 rect 342 64 376 80
 rect 431 128 465 130
@@ -194,8 +194,8 @@ rect 149 550 183 572
 rect 149 538 183 550
 rect 342 552 376 572
 rect 342 538 376 552
-rect 149 112 183 128
-rect 149 94 183 112
+rect 149 113 183 128
+rect 149 94 183 113
 rect 342 114 376 128
 rect 342 94 376 114
 rect 431 114 465 128

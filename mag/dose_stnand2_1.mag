@@ -15,10 +15,10 @@ rect 382 55 412 203
 rect 519 55 549 203
 rect 760 55 790 139
 << pmos >>
-rect 107 387 140 611
-rect 244 387 277 611
-rect 381 387 414 611
-rect 518 387 551 611
+rect 107 383 140 611
+rect 244 383 277 611
+rect 381 383 414 611
+rect 518 383 551 611
 rect 759 527 792 611
 << ndiff >>
 rect 30 180 108 203
@@ -62,7 +62,7 @@ rect 72 482 107 516
 rect 30 448 107 482
 rect 30 414 38 448
 rect 72 414 107 448
-rect 30 387 107 414
+rect 30 383 107 414
 rect 140 584 244 611
 rect 140 550 175 584
 rect 209 550 244 584
@@ -72,7 +72,7 @@ rect 209 482 244 516
 rect 140 448 244 482
 rect 140 414 175 448
 rect 209 414 244 448
-rect 140 387 244 414
+rect 140 383 244 414
 rect 277 584 381 611
 rect 277 550 312 584
 rect 346 550 381 584
@@ -82,7 +82,7 @@ rect 346 482 381 516
 rect 277 448 381 482
 rect 277 414 312 448
 rect 346 414 381 448
-rect 277 387 381 414
+rect 277 383 381 414
 rect 414 584 518 611
 rect 414 550 449 584
 rect 483 550 518 584
@@ -92,7 +92,7 @@ rect 483 482 518 516
 rect 414 448 518 482
 rect 414 414 449 448
 rect 483 414 518 448
-rect 414 387 518 414
+rect 414 383 518 414
 rect 551 584 628 611
 rect 551 550 586 584
 rect 620 550 628 584
@@ -110,7 +110,7 @@ rect 620 482 628 516
 rect 551 448 628 482
 rect 551 414 586 448
 rect 620 414 628 448
-rect 551 387 628 414
+rect 551 383 628 414
 << ndiffc >>
 rect 38 146 72 180
 rect 38 78 72 112
@@ -144,10 +144,10 @@ rect 244 611 277 637
 rect 381 611 414 637
 rect 518 611 551 637
 rect 759 611 792 637
-rect 107 346 140 387
-rect 244 346 277 387
-rect 381 346 414 387
-rect 518 346 551 387
+rect 107 346 140 383
+rect 244 346 277 383
+rect 381 346 414 383
+rect 518 346 551 383
 rect 759 346 792 527
 rect 97 330 151 346
 rect 97 296 107 330

@@ -442,7 +442,7 @@ proc dose::size::build {folder cell {extractor signoff}} {
             unset env($name)
         }
         array set env $saved
-        set log [Slurp draw.log]
+        set log [dose::spice::Slurp draw.log]
         if {[regexp {needs (\d+) sites \(([0-9.]+) um\), more than the (\d+) sites} $log -> sites width limit]} {
             return "more sites than the table allows: $sites sites ($width um) against $limit"
         }
@@ -476,16 +476,6 @@ proc dose::size::Kit {} {
         return $env(PDK)
     }
     return sky130A
-}
-
-proc dose::size::Slurp {path} {
-    if {![file isfile $path]} {
-        return {}
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # The last lines of a message, on one line
@@ -600,7 +590,7 @@ proc dose::size::samples {cell netlist table context key ramp folder} {
 # Run the kinds of one candidate in this process, writing KIND.result for
 # each: build, score, rows, mismatch:KEY or cut
 proc dose::size::task {contextfile folder kinds} {
-    set context [Slurp $contextfile]
+    set context [dose::spice::Slurp $contextfile]
     set cell [dict get $context cell]
     set folder [file normalize $folder]
     set netlist [file join $folder build extracted $cell.spice]
@@ -632,7 +622,7 @@ proc dose::size::task {contextfile folder kinds} {
                 }
                 mismatch:* {
                     set key [string range $kind 9 end]
-                    set rows [Slurp [file join $folder rows.result]]
+                    set rows [dose::spice::Slurp [file join $folder rows.result]]
                     if {![dict exists $rows ramps $key]} {
                         set result [dict create status rejected reason "no nominal ramp at $key to bench the samples on"]
                     } else {
@@ -746,10 +736,10 @@ proc dose::size::Reap {pipe log} {
 # The result of one kind of a candidate, or a rejection naming its log
 proc dose::size::result {folder kinds kind} {
     set path [file join $folder [string map {: -} $kind].result]
-    set text [Slurp $path]
+    set text [dose::spice::Slurp $path]
     if {$text eq {} || [catch {dict size $text}] || ![dict exists $text status]} {
         set log [file join $folder [string map {: -} [join $kinds +]].log]
-        return [dict create status rejected reason "the candidate process wrote no $kind result: [Tail [Slurp $log]]"]
+        return [dict create status rejected reason "the candidate process wrote no $kind result: [Tail [dose::spice::Slurp $log]]"]
     }
     return $text
 }
@@ -1006,7 +996,7 @@ proc dose::size::main {args} {
     dose::table::save [file join $folder report.md] $document
     if {$write} {
         set path [file join $root cells $cell.tcl]
-        dose::table::save $path [dose::table::rewrite [Slurp $path] $widths]
+        dose::table::save $path [dose::table::rewrite [dose::spice::Slurp $path] $widths]
         dose::table::save [file join $root doc sizing $cell.md] $document
         Log "wrote cells/$cell.tcl and doc/sizing/$cell.md"
     }
@@ -1102,7 +1092,7 @@ proc dose::size::Common {cell designs origin final points folder} {
         foreach {suffix source} [list start $origin sized $final] {
             set name ${cell}_$suffix
             set path [file join $folder common $name.spice]
-            set text [Slurp [file join $source build extracted $cell.spice]]
+            set text [dose::spice::Slurp [file join $source build extracted $cell.spice]]
             if {![regsub -line "^\\.subckt $cell " $text ".subckt $name " text]} {
                 error "size: [file tail $source] has no subcircuit $cell"
             }

@@ -81,8 +81,8 @@ test delay-hand-fo4 {dose_stinv_1 FO4-like delays, looked up between grid points
     set cell [lindex [dose::liberty::children $library cell dose_stinv_1] 0]
     lassign [dose::fo4::figures $cell 0.0647] load rise fall
     set hand [hand_delays dose_stinv_1_fo4.sp]
-    puts [format "  load: deck 23.04 fF, four input capacitances %.2f fF" [expr {$load * 1e3}]]
-    set checks [list [expr {abs($load / 0.02304 - 1) <= 0.01}]]
+    puts [format "  load: deck 23.59 fF, four input capacitances %.2f fF" [expr {$load * 1e3}]]
+    set checks [list [expr {abs($load / 0.02359 - 1) <= 0.01}]]
     foreach name {rise_delay fall_delay} value [list $rise $fall] {
         set error [expr {100.0 * ($value / [dict get $hand $name] - 1)}]
         puts [format "  %s: hand %.4f ns, lookup %.4f ns, %+.2f %%" $name [dict get $hand $name] $value $error]

@@ -323,15 +323,16 @@ test size-evaluation {one evaluation of dose_stinv_1 draws its widths, and its s
     set contextfile [file join $folder context.tcl]
     dose::table::save $contextfile [context]\n
     exec [info nameofexecutable] [file join $root tcl candidate.tcl] $contextfile $folder score 2>@1
-    set result [dose::size::Slurp [file join $folder score.result]]
+    set result [dose::spice::Slurp [file join $folder score.result]]
     set point [dict get $result points tt:27]
     set base [dict get [lindex [dict get [context] points] 0] base]
     set hand [expr {0.4 * [dict get $base snm] / [dict get $point snm] \
         + 0.3 * [dict get $point power] / [dict get $base power] \
         + 0.3 * [dict get $point delay] / [dict get $base delay]}]
-    set netlist [dose::size::Slurp [file join $folder build extracted dose_stinv_1.spice]]
+    set netlist [dose::spice::Slurp [file join $folder build extracted dose_stinv_1.spice]]
     list [dict get $result status] [expr {abs([dict get $result score] - $hand) < 1e-9 * $hand}] \
-        [regexp {w=1\.12 l=0\.165} $netlist] [regexp {w=0\.74 l=0\.15} $netlist] \
+        [regexp "w=[dict get $table widths stack_p] l=0.165" $netlist] \
+        [regexp "w=[dict get $table widths stack_n] l=0.15" $netlist] \
         [expr {[dict get $point delay] > 200e-12 && [dict get $point delay] < 400e-12}] \
         [format %.2f [dict get $result area]]
 } -result {ok 1 1 1 1 9.59}

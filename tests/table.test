@@ -168,7 +168,7 @@ test table-groups-real {dose_stnand2_1 has four groups over its ten devices} -bo
     lmap group [dose::table::groups [dose::table::load [file join $root cells dose_stnand2_1.tcl]]] {
         list [dict get $group name] [dict get $group w] [dict get $group devices]
     }
-} -result {{stack_p 1.12 {XP0A XP0B XP1A XP1B}} {stack_n 0.74 {XN0A XN0B XN1A XN1B}} {feedback_p 0.42 XP2} {feedback_n 0.42 XN2}}
+} -result {{stack_p 1.14 {XP0A XP0B XP1A XP1B}} {stack_n 0.74 {XN0A XN0B XN1A XN1B}} {feedback_p 0.42 XP2} {feedback_n 0.42 XN2}}
 
 # import width groups
 test table-import {imported groups size devices, and the table keeps its own lines around the import} -body {
@@ -190,7 +190,7 @@ test table-import-stbuf {dose_stbuf_2 takes the stage widths of dose_stinv_1 and
         [lmap device [dict get $table devices] {
             list [dict get $device name] [dict get $device w] [dict get $device group]
         }]
-} -result {{} {stack_p {dose_stinv_1 1.12} stack_n {dose_stinv_1 0.74} feedback_p {dose_stinv_1 0.42} feedback_n {dose_stinv_1 0.42}} {{XP0 1.12 stack_p} {XP1 1.12 stack_p} {XP2 0.42 feedback_p} {XN0 0.74 stack_n} {XN1 0.74 stack_n} {XN2 0.42 feedback_n} {XP3A 1.12 {}} {XP3B 1.12 {}} {XN3A 0.74 {}} {XN3B 0.74 {}}}}
+} -result {{} {stack_p {dose_stinv_1 1.17} stack_n {dose_stinv_1 0.75} feedback_p {dose_stinv_1 0.42} feedback_n {dose_stinv_1 0.42}} {{XP0 1.17 stack_p} {XP1 1.17 stack_p} {XP2 0.42 feedback_p} {XN0 0.75 stack_n} {XN1 0.75 stack_n} {XN2 0.42 feedback_n} {XP3A 1.12 {}} {XP3B 1.12 {}} {XN3A 0.74 {}} {XN3B 0.74 {}}}}
 
 # floors of a sizing move
 test table-floor-nfet {an nfet may go to 0.36 um up to L = 0.18 um, and to 0.42 um past it} -body {

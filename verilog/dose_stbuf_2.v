@@ -15,7 +15,7 @@ module dose_stbuf_2 (
     assign X = A;
 
     specify
-        (A => X) = (0.285, 0.335);
+        (A => X) = (0.283, 0.329);
     endspecify
 
 endmodule

@@ -15,7 +15,7 @@ module dose_stinv_1 (
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.310, 0.171);
+        (A => Y) = (0.300, 0.170);
     endspecify
 
 endmodule

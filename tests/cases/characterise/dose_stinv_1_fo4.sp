@@ -1,10 +1,10 @@
-* dose_stinv_1 delays at tt, 25 C, 1.8 V, input slew 0.0647 ns (20 % to 80 %), load 23.04 fF
+* dose_stinv_1 delays at tt, 25 C, 1.8 V, input slew 0.0647 ns (20 % to 80 %), load 23.59 fF
 .include models.spice
 .include netlist.spice
 
 * supply and four input capacitances of load
 Vpower vpwr 0 DC 1.8
-Cload y 0 23.04f
+Cload y 0 23.59f
 
 * straight ramps of 0.0647 ns / 0.6 = 0.10783 ns, full swing, 4 ns apart
 Vin a 0 PWL(0 0 1n 0 1.10783n 1.8 5n 1.8 5.10783n 0)

@@ -144,7 +144,7 @@ Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged
 
 ## Measured
 
-Areas are the LEF size, from `signoff run` in CI on a clean clone of commit 9846a73 (figure area_um2). DOSE cells use nfet_01v8 at 0.15 um and pfet_01v8 at 0.165 um, where the hs cells use nfet_01v8_lvt and pfet_01v8 at 0.15 um. The last column gives each cell as it was drawn with pfets at 0.545 um (commit a451785, and fc3189b for the latch). dose_stbuf_2 came later, so its area is from the drawn checks of `signoff run` on the change that added it, and it was never drawn at 0.545 um. dose_dlxtp_st_1 grew from 18 to 19 sites when the TMR block showed that a router could not reach its D pin (doc/block.md), so its area is from `signoff run` on the change that added the block.
+Areas are the LEF size, from `signoff run` in CI on a clean clone of commit 9846a73 (figure area_um2). DOSE cells use nfet_01v8 at 0.15 um and pfet_01v8 at 0.165 um, where the hs cells use nfet_01v8_lvt and pfet_01v8 at 0.15 um. The last column gives each cell as it was drawn with pfets at 0.545 um (commit a451785, and fc3189b for the latch). dose_stbuf_2 came later, so its area is from the drawn checks of `signoff run` on the change that added it, and it was never drawn at 0.545 um. dose_dlxtp_st_1 grew from 18 to 19 sites when the TMR block showed that a router could not reach its D pin (doc/block.md), so its area is from `signoff run` on the change that added the block. dose_stbuf_2 grew from 10 to 12 sites when its stage took the sized widths of dose_stinv_1, because its output fingers keep the widths of buf_2 and no longer share the stage's supply column. Its area is from `signoff run` in CI on the change that sized dose_stinv_1 and dose_stnand2_1. The sized widths left dose_stinv_1 and dose_stnand2_1 at 6 and 10 sites.
 
 | cell | size | area | hs reference | its area | ratio | at pfet 0.545 um |
 |---|---|---|---|---|---|--|---|
@@ -153,7 +153,7 @@ Areas are the LEF size, from `signoff run` in CI on a clean clone of commit 9846
 | dose_stnor2_1 | 10 sites, 4.80 by 3.33 um | 15.98 um2 | nor2_1, 3 sites | 4.80 um2 | 3.33 | 12 sites, 19.18 um2 |
 | dose_maj3_1 | 22 sites, 10.56 by 3.33 um | 35.16 um2 | maj3_1, 8 sites | 12.79 um2 | 2.75 | 27 sites, 43.16 um2 |
 | dose_dlxtp_st_1 | 19 sites, 9.12 by 3.33 um | 30.37 um2 | dlxtp_1, 16 sites | 25.57 um2 | 1.19 | 21 sites, 33.57 um2 |
-| dose_stbuf_2 | 10 sites, 4.80 by 3.33 um | 15.98 um2 | buf_2, 5 sites | 7.99 um2 | 2.00 | |
+| dose_stbuf_2 | 12 sites, 5.76 by 3.33 um | 19.18 um2 | buf_2, 5 sites | 7.99 um2 | 2.40 | |
 
 In the same run the write bench of dose_dlxtp_st_1 gave Q, in % of VDD, at each corner of the locked limits (extracted netlist, 2 fF on Q):
 

@@ -79,6 +79,10 @@ Another command can bench any design, a DOSE cell or an hs cell, through `dose::
 | results | each vector's thresholds, SNM and reason |
 | runs | each vector's rising and falling curves at the settled ramp |
 
+## Mismatch samples
+
+The bench gives each vector a copy of its own, which is right for nominal figures and wrong for mismatch, because each copy would draw its own Vth offsets. `dose::mismatch::figures CELL NETLIST VECTORS CORNER TEMP VDD RAMP COUNT SEED FOLDER` therefore writes one deck with COUNT instances on shared inputs, which take every vector in turn in windows of their own, with the corner's `_mm` section and `.option seed=SEED`. Each instance is one sample. The ramp is the one that the nominal bench settled on at that point. The result gives each sample's worst-pair hysteresis, SNM and the vector of that SNM, and the mean, sigma and least of each figure. A sample in which some vector does not switch counts as 0 hysteresis there, and `missing` counts such samples. `size` uses it for the lines of the locked rows. With mismatch off, one instance agrees with this bench within 0.4 mV on dose_stnand2_1 at tt, 25 C, 1.8 V (`tests/mismatch.test`).
+
 ## Results
 
 The figures come from `signoff run` in CI on a clean clone of commit 0629c5a under `taskset -c 0,1`, on the extracted netlists. Hysteresis and SNM are in % of VDD, at the corner supply and at 0.4 V. The locked rows ask for at least 10 % hysteresis and 45 % SNM at the corner supply, and 15 % SNM at 0.4 V, and every one is met. The specification has no hysteresis row at 0.4 V.
