@@ -64,6 +64,21 @@ proc dose::family::members {cell netlists references {tables {}}} {
     return $designs
 }
 
+# Give each design its device models and area, after checking that its
+# netlist exists. The caller names itself in the message.
+proc dose::family::describe {command designs} {
+    return [lmap design $designs {
+        set netlist [dict get $design netlist]
+        set name [dict get $design name]
+        if {![file isfile $netlist]} {
+            set hint [expr {[dict get $design kind] eq "reference" ? "make references" : "make lib, or signoff extract"}]
+            error "$command: netlist $netlist of $name does not exist; $hint writes it"
+        }
+        dict set design devices [devices $netlist $name]
+        dict set design area [area [dict get $design lef] $name]
+    }]
+}
+
 # Device models of a subcircuit, each without the kit's prefix
 proc dose::family::devices {netlist name} {
     if {[catch {dose::bench::subcircuit $netlist $name} found]} {

@@ -41,16 +41,7 @@ proc dose::report::main {args} {
     # the family, its netlists, devices and areas
     set netlists [file normalize [file join $root $netlists]]
     set references [file normalize [file join $root $references]]
-    set designs [lmap design [dose::family::members $cell $netlists $references] {
-        dict with design {
-            if {![file isfile $netlist]} {
-                set hint [expr {$kind eq "reference" ? "make references" : "make lib, or signoff extract"}]
-                error "report: netlist $netlist of $name does not exist; $hint writes it"
-            }
-        }
-        dict set design devices [dose::family::devices [dict get $design netlist] [dict get $design name]]
-        dict set design area [dose::family::area [dict get $design lef] [dict get $design name]]
-    }]
+    set designs [dose::family::describe report [dose::family::members $cell $netlists $references]]
 
     # every point, then the worst of them
     set measured {}

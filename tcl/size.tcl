@@ -404,10 +404,7 @@ proc dose::size::prepare {folder cell widths} {
         file copy [file join $root $name] [file join $folder $name]
     }
     set path [file join $folder cells $cell.tcl]
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    dose::table::save $path [dose::table::rewrite $text $widths]
+    dose::table::save $path [dose::table::rewrite [dose::spice::Slurp $path] $widths]
     dose::table::save [file join $folder signoff size.toml] [join [list \
         "# One-cell sign-off configuration of a sizing candidate, written by tclsh dose.tcl size" \
         {kind = "cells"} {kit = "sky130"} {} {[[corner]]} {name = "tt"} {process = "tt"} \
@@ -429,7 +426,7 @@ proc dose::size::build {folder cell {extractor signoff}} {
     set here [pwd]
     cd $folder
     try {
-        set magicrc [file join $env(PDK_ROOT) [Kit] libs.tech magic [Kit].magicrc]
+        set magicrc [file join $env(PDK_ROOT) [dose::spice::kit] libs.tech magic [dose::spice::kit].magicrc]
         if {[catch {exec [info nameofexecutable] tcl/views.tcl build/views $cell 2>@1} message]} {
             return "the CDL writer failed: [Tail $message]"
         }
@@ -468,14 +465,6 @@ proc dose::size::build {folder cell {extractor signoff}} {
         cd $here
     }
     return {}
-}
-
-proc dose::size::Kit {} {
-    global env
-    if {[info exists env(PDK)] && $env(PDK) ne {}} {
-        return $env(PDK)
-    }
-    return sky130A
 }
 
 # The last lines of a message, on one line
@@ -817,7 +806,6 @@ proc dose::size::main {args} {
     variable run
     variable first_step
     variable last_step
-    variable sigmas
 
     if {[dose::cli::asks_help $args]} {
         puts [dose::cli::help size $summary $spec]
@@ -933,27 +921,17 @@ proc dose::size::main {args} {
     Log "result: [join [lmap {name value} $widths {format "%s %.3f um" $name $value}] {, }]"
 
     # bench the result on samples of its own
+    # The accepted candidate was scored and benched in its pass.
     set after $before
     if {$final ne $origin} {
-        pool [dict get $run context] [list [list $final {score rows}]]
         set after [Samples $final [dict keys $benches]]
     }
     set last [result $final {score rows} score]
     set rows_after [result $final {score rows} rows]
-    set held {}
     foreach line [Rows $rowpoints [dict get $rows_after values] $after 1.0 result] {
         Log $line
-    }
-    foreach row $rowpoints {
-        set key [key $row]
-        set value [dict get $rows_after values $key]
-        set sigma [dict get $after [bench_key $row] figures [dict get $row figure] sigma]
-        set bottom [expr {$value eq {} ? {} : $value - $sigmas * $sigma}]
-        dict set held $key [list $value $sigma $bottom]
-        if {$bottom eq {} || $bottom < [dict get $row floor]} {
-            lappend misses [format "row %s at the result: nominal %s, sigma %.3f, so its line of %s over the floor %s lies above its nominal" \
-                $key [expr {$value eq {} ? "none" : [format %.3f $value]}] $sigma \
-                [format %.3f [line [dict get $row floor] $sigma 1.0]] [dict get $row floor]]
+        if {[string match "miss:*" $line]} {
+            lappend misses [string range $line 6 end]
         }
     }
 
@@ -972,7 +950,8 @@ proc dose::size::main {args} {
     # show the cut-XN2 variant of the inverter
     set cut {}
     if {$cell eq "dose_stinv_1"} {
-        pool [dict get $run context] [list [list $origin cut] [list $final cut]]
+        # A result on its start's widths shares its folder, so it runs once.
+        pool [dict get $run context] [lsort -unique [list [list $origin cut] [list $final cut]]]
         set cut [dict create start [result $origin cut cut] result [result $final cut cut]]
         set verdict [Cut $cut $limits]
         foreach line [dict get $verdict lines] {
@@ -991,7 +970,7 @@ proc dose::size::main {args} {
     set document [Document [dict create cell $cell fom $fom points $points vdd $vdd args $args \
         passes $passes samples $samples timings [dict get $run timings] \
         groups $groups start $start outcome $outcome first $first last $last common $common worst $worst \
-        rowpoints $rowpoints nominal $nominal before $before rows_after $rows_after after $after held $held \
+        rowpoints $rowpoints nominal $nominal before $before rows_after $rows_after after $after \
         cut $cut misses $misses seconds $seconds folder $folder]]
     dose::table::save [file join $folder report.md] $document
     if {$write} {
@@ -1041,7 +1020,6 @@ proc dose::size::Percent {value} {
 # Row table lines of one design: nominal, sigma and line of each row, and
 # a miss: line for each row whose nominal is under its line
 proc dose::size::Rows {rowpoints values samples scale label} {
-    variable sigmas
     set lines [list "$label rows, in % of VDD:" [format "  %-28s %-3s %6s %8s %6s %6s" row at floor nominal sigma line]]
     set misses {}
     foreach row $rowpoints {
@@ -1052,7 +1030,7 @@ proc dose::size::Rows {rowpoints values samples scale label} {
         lappend lines [format "  %-28s %-3s %6s %8s %6.2f %6.2f" [dict get $row row] [dict get $row corner] \
             [dict get $row floor] [Percent $value] $sigma $mark]
         if {$value eq {} || $value < $mark} {
-            set shortfall [expr {$value eq {} ? "all" : [format %.2f [expr {$mark - $value}]]}]
+            set shortfall [expr {$value eq {} ? "all" : [format %.3f [expr {$mark - $value}]]}]
             lappend misses [format "miss: the %s misses %s at %s: nominal %s, sigma %.2f, line %.2f, short by %s" \
                 $label [dict get $row row] [dict get $row corner] [Percent $value] $sigma $mark $shortfall]
         }
@@ -1062,22 +1040,15 @@ proc dose::size::Rows {rowpoints values samples scale label} {
 
 # The family of a cell, with the cell's own netlist and LEF given
 proc dose::size::Family {cell netlists references own} {
-    lassign $own own_name own_netlist own_lef
-    set designs {}
-    foreach design [dose::family::members $cell $netlists $references] {
-        if {[dict get $design name] eq $own_name} {
-            dict set design netlist $own_netlist
-            dict set design lef $own_lef
+    lassign $own name netlist lef
+    set designs [lmap design [dose::family::members $cell $netlists $references] {
+        if {[dict get $design name] eq $name} {
+            dict set design netlist $netlist
+            dict set design lef $lef
         }
-        if {![file isfile [dict get $design netlist]]} {
-            error "size: netlist [dict get $design netlist] of [dict get $design name] does not exist;\
-                make references or make lib writes it"
-        }
-        dict set design devices [dose::family::devices [dict get $design netlist] [dict get $design name]]
-        dict set design area [dose::family::area [dict get $design lef] [dict get $design name]]
-        lappend designs $design
-    }
-    return $designs
+        set design
+    }]
+    return [dose::family::describe size $designs]
 }
 
 # Measure the family, the start and the result at every point, the start
@@ -1228,7 +1199,8 @@ proc dose::size::Document {facts} {
         set bench [bench_key $row]
         set figure [dict get $row figure]
         set sigma [dict get $before $bench figures $figure sigma]
-        lassign [dict get $held $key] value after_sigma bottom
+        set value [dict get $rows_after values $key]
+        set after_sigma [dict get $after $bench figures $figure sigma]
         set mark [line [dict get $row floor] $after_sigma 1.0]
         set holds [expr {$value ne {} && $value >= $mark ? "yes" : "no"}]
         lappend lines [format "| %s | %s | %s | %s | %.2f | %.2f | %s | %.2f | %.3f | %s |" [dict get $row row] \

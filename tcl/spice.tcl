@@ -36,11 +36,17 @@ proc dose::spice::library {} {
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq {}} {
         error "PDK_ROOT is not set"
     }
-    set kit $pdk
+    return [file join $env(PDK_ROOT) [kit] libs.tech combined sky130.lib.spice]
+}
+
+# The kit's name under PDK_ROOT: PDK, else sky130A
+proc dose::spice::kit {} {
+    variable pdk
+    global env
     if {[info exists env(PDK)] && $env(PDK) ne {}} {
-        set kit $env(PDK)
+        return $env(PDK)
     }
-    return [file join $env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
+    return $pdk
 }
 
 # The lines of one section of a model library, without comments and blank
