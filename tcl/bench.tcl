@@ -10,6 +10,11 @@ package provide dose::bench 0.1
 namespace eval dose::bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable points 4000
+
+    # A mismatch sample below 0.5 V takes half the time points. There the
+    # curves have no sharp jump, and 2000 points agreed with 4000 within
+    # 0.4 mV on dose_stinv_1, dose_stnand2_1 and dose_maj3_1 at ss, 0.4 V.
+    variable low_points 2000
     variable settle 0.001
     variable longest 1000
     variable summary "hysteresis and SNM of a Schmitt cell from slow up and down ramps of every input vector"
@@ -22,6 +27,7 @@ namespace eval dose::bench {
         {ramp {} double "first ramp in s (default 1 s below 0.5 V, else 1 ms)"}
         {folder {} word "run folder (default SIGNOFF_DIR, else build/bench/CELL-CORNER-TEMP-VDD)"}
         {reference {} word "netlist with the hs reference's subcircuit (default build/reference/REFERENCE.spice)"}
+        {ramps bench/ramps.txt word "table of the fixed ramp of each cell and point, for mismatch samples"}
     }
 }
 
@@ -43,6 +49,13 @@ proc dose::bench::main {args} {
 
     # take the point from signoff, else from the options
     set signoff [expr {[info exists env(SIGNOFF_HEADER)] && $env(SIGNOFF_HEADER) ne {}}]
+    set sample {}
+    if {[info exists env(SIGNOFF_SEED)]} {
+        set sample $env(SIGNOFF_SEED)
+    }
+    if {$sample ne {} && !$signoff} {
+        error "bench: SIGNOFF_SEED is $sample but SIGNOFF_HEADER is not set, so the sample would run without its draw of mismatch"
+    }
     if {$signoff} {
         if {$corner ne {} || $temp ne {}} {
             dose::cli::usage bench "under signoff the corner and temperature come from SIGNOFF_HEADER"
@@ -66,6 +79,9 @@ proc dose::bench::main {args} {
         set header [dose::spice::header $corner $temp]
     }
     dose::cli::supply bench $vdd
+    if {$sample ne {} && $ramp ne {}} {
+        dose::cli::usage bench "a mismatch sample runs at the fixed ramp of [file tail $ramps], not at -ramp $ramp"
+    }
     if {$ramp eq {}} {
         set ramp [expr {$vdd < 0.5 ? 1.0 : 0.001}]
     }
@@ -78,10 +94,29 @@ proc dose::bench::main {args} {
     set folder [file normalize $folder]
     set netlist [file normalize $netlist]
 
-    # find the vectors, the cell's ports and its hs reference
+    # find the point's fixed ramp
+    set ramps [file normalize [file join $root $ramps]]
+    set fixed [fixed [read_ramps $ramps] $cell $corner $temp $vdd]
     set table [dose::table::load [file join $root cells $cell.tcl]]
     set vectors [vectors $table]
     set ports [ports $netlist $cell]
+
+    # a mismatch sample: the cell alone, one instance through every vector
+    if {$sample ne {}} {
+        if {$fixed eq {}} {
+            error "bench: $ramps has no fixed ramp for $cell at $corner, $temp C, VDD $vdd V, so the sample cannot run"
+        }
+        puts "bench: $cell at $corner, $temp C, VDD $vdd V, sample $sample, [llength $vectors] vectors on one instance"
+        puts "netlist: $netlist"
+        puts "run folder: $folder"
+        puts "fixed ramp: $fixed s"
+        flush stdout
+        set own [sample $cell $netlist $vectors $header $vdd $folder $fixed]
+        puts [join [report $vectors [dict get $own results] $vdd [dict get $own ramp]] \n]
+        return 0
+    }
+
+    # find the hs reference
     set hs [dict get $table reference]
     if {$reference eq {}} {
         set reference [file join $root build reference $hs.spice]
@@ -102,6 +137,7 @@ proc dose::bench::main {args} {
     # bench the cell
     set own [figures $cell $netlist $vectors $header $vdd $folder $ramp]
     puts [join [report $vectors [dict get $own results] $vdd [dict get $own ramp]] \n]
+    stale $ramps $fixed [dict get $own ramp]
 
     # bench the hs reference on the same vectors
     set hs_folder [file join $folder reference]
@@ -117,6 +153,90 @@ proc dose::bench::main {args} {
     set hs_pct [format %.2f [expr {100 * [dict get $theirs snm] / $vdd}]]
     puts [format "snm_gain_pct = %.2f" [expr {$own_pct - $hs_pct}]]
     return 0
+}
+
+# Fail when the ladder settled on a longer ramp than the fixed one, which
+# the point's mismatch samples would then run too fast
+proc dose::bench::stale {path fixed settled} {
+    if {$fixed eq {}} {
+        puts "fixed ramp: none in [file tail $path] for this point"
+        return
+    }
+    if {$settled > $fixed * (1.0 + 1e-9)} {
+        error "bench: the ladder settled on a ramp of $settled s, longer than the fixed ramp of $fixed s in $path, which the mismatch samples of this point take; raise it there"
+    }
+    puts "fixed ramp: $fixed s, not shorter than the settled ramp"
+}
+
+# Read the ramp table: a line each of cell, corner, temperature in C,
+# VDD in V and ramp in s
+proc dose::bench::read_ramps {path} {
+    if {![file isfile $path]} {
+        error "bench: ramp table $path does not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set entries {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 5} {
+            error "bench: $path line $number: expected cell, corner, temperature, VDD and ramp, got \"$line\""
+        }
+        lassign $fields cell corner temp vdd ramp
+        foreach {name value} [list temperature $temp VDD $vdd ramp $ramp] {
+            if {![string is double -strict $value]} {
+                error "bench: $path line $number: $name \"$value\" is not a number"
+            }
+        }
+        if {!($ramp > 0)} {
+            error "bench: $path line $number: ramp $ramp must be above 0"
+        }
+        if {[fixed $entries $cell $corner $temp $vdd] ne {}} {
+            error "bench: $path line $number: $cell at $corner, $temp C, VDD $vdd V is listed twice"
+        }
+        lappend entries [list $cell $corner $temp $vdd $ramp]
+    }
+    if {![llength $entries]} {
+        error "bench: ramp table $path holds no ramp"
+    }
+    return $entries
+}
+
+# The fixed ramp of a cell at a point, or {}
+proc dose::bench::fixed {entries cell corner temp vdd} {
+    foreach entry $entries {
+        lassign $entry name at degrees volts ramp
+        if {$name eq $cell && $at eq $corner && abs($degrees - $temp) < 1e-6 && abs($volts - $vdd) < 1e-6} {
+            return $ramp
+        }
+    }
+    return {}
+}
+
+# One mismatch sample: one instance of the cell driven through every
+# vector in turn at one ramp, in one ngspice run. The header carries the
+# draw, so the deck sets no seed.
+proc dose::bench::sample {name netlist vectors header vdd folder ramp} {
+    variable points
+    variable low_points
+    package require dose::mismatch 0.1
+    set netlist [file normalize $netlist]
+    set folder [file normalize $folder]
+    set ports [ports $netlist $name]
+    set count [expr {$vdd < 0.5 ? $low_points : $points}]
+    set deck [dose::mismatch::deck $name $ports $vectors $header $netlist $vdd $ramp 1 {} $count]
+    set run [file join $folder sample]
+    set measured [lindex [dose::spice::run [list [list $run $deck points]] 1] 0]
+    set runs [lindex [dose::mismatch::load [file join $run vtc.dat] $vectors $ramp 1 \
+        [expr {round([dict get $measured points])}]] 0]
+    return [Summarise $vectors $runs $vdd $ramp $folder]
 }
 
 # Ramp every vector of one design up and down until the ramp is
@@ -141,6 +261,11 @@ proc dose::bench::figures {name netlist vectors header vdd folder {ramp {}}} {
 
     # lengthen the ramp until it is quasi-static, then measure every vector
     lassign [ladder $name $ports $vectors $header $netlist $vdd $ramp $folder] settled runs
+    return [Summarise $vectors $runs $vdd $settled $folder]
+}
+
+# Measure every vector's curves, write the vtc folder and return the figures
+proc dose::bench::Summarise {vectors runs vdd settled folder} {
     set results {}
     foreach vector $vectors {
         set vector_name [lindex $vector 0]

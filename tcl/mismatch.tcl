@@ -80,8 +80,13 @@ proc dose::mismatch::Wave {pin vectors vdd ramp} {
 }
 
 # A deck with count instances of the cell on shared input sources, which
-# take every vector in turn, each in a window of its own
-proc dose::mismatch::deck {cell ports vectors header netlist vdd ramp count seed} {
+# take every vector in turn, each in a window of its own. An empty seed
+# writes no seed line, so that a header from signoff sets the draw.
+# Points is the count of time steps a ramp pair, by default the bench's.
+proc dose::mismatch::deck {cell ports vectors header netlist vdd ramp count seed {points {}}} {
+    if {$points eq {}} {
+        set points $::dose::bench::points
+    }
     if {![string is double -strict $vdd] || $vdd <= 0} {
         error "mismatch: supply $vdd must be a number above 0"
     }
@@ -91,7 +96,7 @@ proc dose::mismatch::deck {cell ports vectors header netlist vdd ramp count seed
     if {![string is integer -strict $count] || $count < 1} {
         error "mismatch: sample count $count must be a whole number above 0"
     }
-    if {![string is integer -strict $seed]} {
+    if {$seed ne {} && ![string is integer -strict $seed]} {
         error "mismatch: seed $seed must be a whole number"
     }
     if {![llength $vectors]} {
@@ -104,10 +109,16 @@ proc dose::mismatch::deck {cell ports vectors header netlist vdd ramp count seed
         }
     }
     set stop [lindex [window $ramp [expr {[llength $vectors] - 1}]] 3]
-    set step [expr {2.0 * $ramp / $::dose::bench::points}]
+    if {![string is integer -strict $points] || $points < 100} {
+        error "mismatch: $points time points a ramp pair are too few or not a whole number"
+    }
+    set step [expr {2.0 * $ramp / $points}]
 
-    set lines [list "* $cell mismatch VTC, $count samples, seed $seed,\
-        ramp $ramp s up and $ramp s down, VDD $vdd V" {*}$header ".option seed=$seed"]
+    set lines [list "* $cell mismatch VTC, $count samples, seed [expr {$seed eq {} ? "from the header" : $seed}],\
+        ramp $ramp s up and $ramp s down, VDD $vdd V" {*}$header]
+    if {$seed ne {}} {
+        lappend lines ".option seed=$seed"
+    }
     lappend lines ".include $netlist" "Vsupply VPWR 0 DC $vdd"
 
     # Gear integration, because trapezoidal steps as long as these ring

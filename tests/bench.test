@@ -141,6 +141,24 @@ test bench-snm-lobe-missing {a buffer whose output low of 0.5 V lies above its 0
         [near [lindex [dose::bench::Lobe {*}$rising {*}[lreverse $rising] -1 min 1] 0] 0.6 1e-9]
 } -result {0.0 {high lobe: the curves cross fewer than three times, so the pair is not bistable} 1}
 
+# unequal diagonal ranges, both orders
+set narrow {{1.0 1.125 1.0} {0.75 1.125 1.25}}
+set wide {{0.5 1.0 1.0 1.0 0.5} {0.0 0.75 1.0 1.25 1.0}}
+
+test bench-lobe-wide-b {curve A on the diagonals c = y - x from -0.25 to 0.25 V and curve B on -0.5 to 0.5 V have a lobe of 0.125 V at c = 0 from either end, not the 0.375 V of A carried straight on to B's ends} -body {
+    lmap outer {min max} {
+        lassign [dose::bench::Lobe {*}$narrow {*}$wide 1 $outer 1] side reason
+        list [near $side 0.125 1e-12] $reason
+    }
+} -result {{1 {}} {1 {}}}
+
+test bench-lobe-wide-a {curve A on the diagonals c = y - x from -0.5 to 0.5 V and curve B on -0.25 to 0.25 V have a lobe of 0.125 V at c = 0 from either end, not the 0.375 V of B carried straight on to A's ends} -body {
+    lmap outer {min max} {
+        lassign [dose::bench::Lobe {*}$wide {*}$narrow 1 $outer -1] side reason
+        list [near $side 0.125 1e-12] $reason
+    }
+} -result {{1 {}} {1 {}}}
+
 test bench-snm-sense {an unknown sense is refused} -body {
     dose::bench::snm [step 1.8 1.1 0 1.8] [step 1.8 0.7 0 1.8] sideways
 } -returnCodes error -result {snm: unknown sense sideways}
@@ -402,5 +420,179 @@ test bench-figures {figures returns the cell's figures in volts, with every key}
 } -cleanup {
     file delete -force $folder
 } -result {{falling hysteresis missing ramp reason results rising runs snm snm_vector switching} A 1 {} 0.001 1 1}
+
+# ramp table
+set ramps [file join $cases ramps]
+
+test bench-ramps-read {the committed table gives each cell's ramp at each point, matched by value} -body {
+    set entries [dose::bench::read_ramps [file join $root bench ramps.txt]]
+    list [dose::bench::fixed $entries dose_maj3_1 ff -40 0.4] [dose::bench::fixed $entries dose_maj3_1 ss 125.0 1.60] \
+        [dose::bench::fixed $entries dose_maj3_1 ss 125 1.7] [dose::bench::fixed $entries dose_unknown_1 tt 25 1.8]
+} -result {10 0.001 {} {}}
+
+foreach {name message} {
+    fields {line 2: expected cell, corner, temperature, VDD and ramp, got "dose_stinv_1 ss 125 1.6"}
+    number {line 1: ramp "1ms" is not a number}
+    zero {line 1: ramp 0 must be above 0}
+    twice {line 2: dose_stinv_1 at tt, 25.0 C, VDD 1.80 V is listed twice}
+} {
+    test bench-ramps-$name "a garbled ramp table ($name) fails with its line" -body {
+        set path [file join $ramps $name.txt]
+        string map [list $path TABLE] [catch {dose::bench::read_ramps $path} message][list $message]
+    } -result "1{bench: TABLE $message}"
+}
+
+test bench-ramps-empty {a table without a ramp fails} -body {
+    set path [file join $ramps empty.txt]
+    string map [list $path TABLE] [list [catch {dose::bench::read_ramps $path} message] $message]
+} -result {1 {bench: ramp table TABLE holds no ramp}}
+
+test bench-ramps-missing {a missing table fails} -body {
+    list [catch {dose::bench::read_ramps /nonexistent/ramps.txt} message] $message
+} -result {1 {bench: ramp table /nonexistent/ramps.txt does not exist}}
+
+test bench-stale-equal {a settled ramp equal to the fixed one passes} -body {
+    dose::bench::stale /x/ramps.txt 0.001 0.001
+} -output "fixed ramp: 0.001 s, not shorter than the settled ramp\n"
+
+test bench-stale-past {a settled ramp ten times the fixed one fails} -body {
+    dose::bench::stale /x/ramps.txt 0.001 0.01
+} -returnCodes error -result {bench: the ladder settled on a ramp of 0.01 s, longer than the fixed ramp of 0.001 s in /x/ramps.txt, which the mismatch samples of this point take; raise it there}
+
+test bench-stale-none {a point without a fixed ramp is named and passes} -body {
+    dose::bench::stale /x/ramps.txt {} 0.01
+} -output "fixed ramp: none in ramps.txt for this point\n"
+
+test bench-ramps-short {a nominal run whose ladder settles on a longer ramp than the table's fails} -body {
+    set folder [file join [temporaryDirectory] bench-short]
+    lassign [dose bench -cell dose_stinv_1 -netlist $schematic -corner tt -temp 25 -vdd 1.8 \
+        -folder $folder -ramps [file join $ramps short.txt]] status output
+    list $status [lindex [split $output \n] end] [dict exists [values $output] hysteresis_pct]
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {2 {bench: the ladder settled on a ramp of 0.001 s, longer than the fixed ramp of 0.0005 s in */short.txt, which the mismatch samples of this point take; raise it there} 1}
+
+test bench-ramps-equal {a nominal run whose ladder settles on the table's ramp passes} -body {
+    set folder [file join [temporaryDirectory] bench-equal]
+    lassign [dose bench -cell dose_stinv_1 -netlist $schematic -corner tt -temp 25 -vdd 1.8 \
+        -folder $folder -ramps [file join $ramps equal.txt]] status output
+    list $status [regexp {fixed ramp: 0.001 s, not shorter than the settled ramp} $output] \
+        [dict exists [values $output] snm_gain_pct]
+} -cleanup {
+    file delete -force $folder
+} -result {0 1 1}
+
+test bench-ramps-garbled-run {a garbled table fails a nominal run before any simulation} -body {
+    set folder [file join [temporaryDirectory] bench-garbled]
+    lassign [dose bench -cell dose_stinv_1 -netlist $schematic -corner tt -temp 25 -vdd 1.8 \
+        -folder $folder -ramps [file join $ramps number.txt]] status output
+    list $status [file exists $folder] [string match {bench: * line 1: ramp "1ms" is not a number} $output]
+} -result {2 0 1}
+
+# mismatch samples
+proc header_file {path corner temp {mismatch 0}} {
+    set channel [open $path w]
+    puts $channel [join [dose::spice::header $corner $temp $mismatch] \n]
+    close $channel
+    return $path
+}
+
+proc sample_variables {header corner temp vdd netlist folder {seed 1}} {
+    return [list SIGNOFF_HEADER=$header SIGNOFF_SEED=$seed SIGNOFF_CORNER=$corner SIGNOFF_TEMP=$temp \
+        SIGNOFF_VDD=$vdd SIGNOFF_NETLIST=$netlist SIGNOFF_DIR=$folder]
+}
+
+test bench-sample-no-header {a sample run without a header fails} -body {
+    signoff {SIGNOFF_SEED=3 SIGNOFF_CORNER=ss SIGNOFF_TEMP=125 SIGNOFF_VDD=1.6} -cell dose_stinv_1
+} -result {2 {bench: SIGNOFF_SEED is 3 but SIGNOFF_HEADER is not set, so the sample would run without its draw of mismatch}}
+
+test bench-sample-no-ramp {a sample at a point that the table lacks fails} -body {
+    signoff [sample_variables /x/header.spice ss 125 1.7 $schematic /x/folder] -cell dose_stinv_1
+} -match glob -result {2 {bench: */bench/ramps.txt has no fixed ramp for dose_stinv_1 at ss, 125 C, VDD 1.7 V, so the sample cannot run}}
+
+test bench-sample-own-ramp {a sample refuses a ramp of its own} -body {
+    signoff [sample_variables /x/header.spice ss 125 1.6 $schematic /x/folder] -cell dose_stinv_1 -ramp 0.01
+} -result {2 {bench: a mismatch sample runs at the fixed ramp of ramps.txt, not at -ramp 0.01}}
+
+# Thresholds of every vector from a run folder's vtc/vectors.txt
+proc thresholds_of {folder} {
+    set result {}
+    set channel [open [file join $folder vtc vectors.txt] r]
+    foreach line [split [read $channel] \n] {
+        if {[llength $line] == 5} {
+            lassign $line name sense rising falling
+            dict set result $name [list $rising $falling]
+        }
+    }
+    close $channel
+    return $result
+}
+
+# The one-instance form with mismatch off against the nominal bench
+foreach {cell corner temp vdd} {
+    dose_stinv_1 ss 125 1.6
+    dose_maj3_1 ss 125 1.6
+    dose_stinv_1 ss 125 0.4
+} {
+    test bench-sample-nominal-$cell-$vdd "one instance of $cell through every vector with mismatch off gives the nominal bench's thresholds within 1 mV at $corner, $temp C, $vdd V" -body {
+        set netlist [file join $root cdl $cell.cdl]
+        set folder [file join [temporaryDirectory] bench-sample-$cell-$vdd]
+        file mkdir $folder
+        set header [header_file [file join $folder header.spice] $corner $temp]
+        lassign [signoff [sample_variables $header $corner $temp $vdd $netlist [file join $folder sample]] \
+            -cell $cell] status output
+        lassign [dose bench -cell $cell -netlist $netlist -corner $corner -temp $temp -vdd $vdd \
+            -folder [file join $folder nominal]] nominal_status nominal_output
+        set one [thresholds_of [file join $folder sample]]
+        set nominal [thresholds_of [file join $folder nominal]]
+        set worst 0.0
+        dict for {name pair} $nominal {
+            foreach a $pair b [dict get $one $name] {
+                set worst [expr {max($worst, abs($a - $b))}]
+            }
+        }
+        puts [format "  %s: %d vectors, largest threshold difference %.3f mV" $cell [dict size $nominal] [expr {1000 * $worst}]]
+        list $status $nominal_status [expr {[dict size $one] == [dict size $nominal]}] [expr {$worst < 0.001}]
+    } -cleanup {
+        file delete -force $folder
+    } -result {0 0 1 1}
+}
+
+test bench-sample-deck {a sample deck takes the header, sets no seed, drives one instance and runs no reference} -body {
+    set folder [file join [temporaryDirectory] bench-sample-deck]
+    file mkdir $folder
+    set header [header_file [file join $folder header.spice] ss 125 1]
+    lassign [signoff [sample_variables $header ss 125 1.6 $schematic [file join $folder run] 7] \
+        -cell dose_stinv_1] status output
+    set deck [split [dose::spice::Slurp [file join $folder run sample deck.sp]] \n]
+    list $status [lsearch -all -inline -glob $deck .include*header.spice] \
+        [llength [lsearch -all -inline -regexp $deck {(?i)^\.option.*seed}]] \
+        [llength [lsearch -all -inline -glob $deck X*]] \
+        [file exists [file join $folder run reference]] [dict exists [values $output] reference_snm_pct] \
+        [dict exists [values $output] hysteresis_pct] [dict exists [values $output] snm_pct] \
+        [regexp {fixed ramp: 0.001 s} $output]
+} -cleanup {
+    file delete -force $folder
+} -match glob -result {0 {{.include */bench-sample-deck/header.spice}} 0 1 0 0 1 1 1}
+
+test bench-sample-draws {two samples with mismatch on and other seeds in the header differ} -body {
+    set folder [file join [temporaryDirectory] bench-sample-draws]
+    file mkdir $folder
+    set values {}
+    foreach seed {1 2} {
+        set header [file join $folder header-$seed.spice]
+        header_file $header ss 125 1
+        set channel [open $header a]
+        puts $channel ".option seed=$seed"
+        close $channel
+        lassign [signoff [sample_variables $header ss 125 1.6 $schematic [file join $folder run-$seed] $seed] \
+            -cell dose_stinv_1] status output
+        lappend values $status [dict get [values $output] rising_v]
+    }
+    puts "  rising_v: [lindex $values 1] and [lindex $values 3]"
+    list [lindex $values 0] [lindex $values 2] [expr {[lindex $values 1] != [lindex $values 3]}]
+} -cleanup {
+    file delete -force $folder
+} -result {0 0 1}
 
 cleanupTests

@@ -151,6 +151,17 @@ test mismatch-deck-seed {a garbled seed is refused} -body {
     dose::mismatch::deck dose_stnand2_1 $nand2_ports [vectors dose_stnand2_1] {} /x/cells.spice 1.8 0.001 3 1.5
 } -returnCodes error -result {mismatch: seed 1.5 must be a whole number}
 
+test mismatch-deck-no-seed {an empty seed leaves the draw to the header, and 2000 points a ramp pair double the step} -body {
+    set deck [dose::mismatch::deck dose_stnand2_1 $nand2_ports [vectors dose_stnand2_1] {{.include /x/header.spice}} \
+        /x/cells.spice 0.4 1 1 {} 2000]
+    lsearch -all -inline -regexp [split $deck \n] {^(\.option |\.include |tran |X)}
+} -result {{.include /x/header.spice} {.include /x/cells.spice} {Xsample1 in_a in_b out1 0 0 VPWR VPWR dose_stnand2_1} {tran 0.001 6.15 0 0.001}}
+
+test mismatch-deck-points {a garbled count of time points is refused} -body {
+    list [catch {dose::mismatch::deck dose_stnand2_1 $nand2_ports [vectors dose_stnand2_1] {} /x/cells.spice 1.8 0.001 1 {} 99} message] $message \
+        [catch {dose::mismatch::deck dose_stnand2_1 $nand2_ports [vectors dose_stnand2_1] {} /x/cells.spice 1.8 0.001 1 {} 2e3} message] $message
+} -result {1 {mismatch: 99 time points a ramp pair are too few or not a whole number} 1 {mismatch: 2e3 time points a ramp pair are too few or not a whole number}}
+
 test mismatch-deck-pin {a vector pin that is not a port is refused} -body {
     dose::mismatch::deck dose_stnand2_1 {A Y VGND VNB VPB VPWR} [vectors dose_stnand2_1] {} /x/cells.spice 1.8 0.001 3 7
 } -returnCodes error -result {mismatch: dose_stnand2_1 ports A Y VGND VNB VPB VPWR lack the input B}
