@@ -10,6 +10,7 @@ package require dose::family 0.1
 package require dose::fom 0.1
 package require dose::report 0.1
 package require dose::mismatch 0.1
+package require csv
 package provide dose::size 0.1
 
 namespace eval dose::size {
@@ -134,10 +135,11 @@ proc dose::size::TomlValue {text where} {
     error "size: $where: cannot read the value \"$text\""
 }
 
-# The locked rows of a cell as constraints: one row point for each row and
-# corner, {row corner process temp vdd figure floor}. Stretch rows bind
-# nothing. A row of any other form is refused, because the loop could not
-# hold it.
+# The nominal rows of a cell as constraints: one row point for each row
+# and corner, {row corner process temp vdd figure floor}. Stretch rows
+# bind nothing, and rows over mismatch samples are the command's to judge
+# (dose::size::judge). A row of any other form is refused, because the
+# loop could not hold it.
 proc dose::size::rows {limits cell} {
     set points {}
     foreach spec [dict get $limits specs] {
@@ -145,6 +147,9 @@ proc dose::size::rows {limits cell} {
             continue
         }
         if {[dict exists $spec stretch] && [dict get $spec stretch]} {
+            continue
+        }
+        if {[dict exists $spec samples]} {
             continue
         }
         set name [dict get $spec name]
@@ -164,6 +169,9 @@ proc dose::size::rows {limits cell} {
             }
         }
         foreach corner [dict get $limits corners] {
+            if {[dict exists $spec corners] && [dict get $corner name] ni [dict get $spec corners]} {
+                continue
+            }
             set vdd [dict get $corner vdd]
             if {[dict exists $at vdd]} {
                 set vdd [dict get $at vdd]
@@ -203,30 +211,43 @@ proc dose::size::scale {groups start widths} {
     return [expr {sqrt($worst)}]
 }
 
-# Line of a row: its floor plus the margin in sigmas, at a sigma scale
-proc dose::size::line {floor sigma scale} {
+# Line of a row: its floor plus the margin in sigmas at a sigma scale,
+# plus the nominal value less the sample mean. A least-lobe figure's mean
+# lies under its nominal value, because each sample's worst vector is
+# another one, so a nominal value on the line puts the mean three sigmas
+# over the floor.
+proc dose::size::line {floor sigma scale offset} {
     variable sigmas
-    return [expr {$floor + $sigmas * $sigma * $scale}]
+    return [expr {$floor + $sigmas * $sigma * $scale + $offset}]
 }
 
-# Whether a candidate holds every row: each row's nominal reaches its
-# line, or, on a row whose line the current design misses, the candidate
-# is no worse than the current design. Gives {1 {}} or {0 reason}.
+# Whether a candidate holds every row. Rows map a key to {floor sigma
+# offset}. Each row's nominal must reach its line, or, on a row whose
+# line the current design misses, the candidate must keep the current
+# margin, nominal less line, so that a narrower device pays for its larger
+# sigma. Gives {1 {}} or {0 reason}.
 proc dose::size::holds {rows current candidate} {
     foreach key [dict keys $rows] {
-        lassign [dict get $rows $key] floor sigma
+        if {[llength [dict get $rows $key]] != 3} {
+            error "size: row $key is \"[dict get $rows $key]\", not a floor, a sigma and an offset"
+        }
+        lassign [dict get $rows $key] floor sigma offset
         set value [dict get $candidate values $key]
-        set mine [line $floor $sigma [dict get $candidate scale]]
+        set mine [line $floor $sigma [dict get $candidate scale] $offset]
         if {$value ne {} && $value >= $mine} {
             continue
         }
         set held [dict get $current values $key]
-        set theirs [line $floor $sigma [dict get $current scale]]
-        if {$held ne {} && $held < $theirs && $value ne {} && $value >= $held} {
+        set theirs [line $floor $sigma [dict get $current scale] $offset]
+        if {$held ne {} && $held < $theirs && $value ne {} && $value - $mine >= $held - $theirs - 1e-9} {
             continue
         }
         if {$value eq {}} {
             return [list 0 "row $key: not measured, because a vector does not switch"]
+        }
+        if {$held ne {} && $held < $theirs} {
+            return [list 0 [format "row %s: margin %.2f under the current design's %.2f (%.2f against its line %.2f)" \
+                $key [expr {$value - $mine}] [expr {$held - $theirs}] $value $mine]]
         }
         return [list 0 [format "row %s: %.2f under its line %.2f" $key $value $mine]]
     }
@@ -671,6 +692,130 @@ proc dose::size::cut {cell folder context} {
     return [dict create status ok values $values]
 }
 
+# The rows of a cell that signoff judges over mismatch samples
+proc dose::size::sampled {limits cell} {
+    set names {}
+    foreach spec [dict get $limits specs] {
+        if {[dict exists $spec cell] && [dict get $spec cell] eq $cell && [dict exists $spec samples]} {
+            lappend names [dict get $spec name]
+        }
+    }
+    return $names
+}
+
+# Judge the sampled rows of a built candidate by signoff sim on a one-cell
+# configuration, with the command's own draws and statistic. Gives each
+# row's status and worst figure as signoff printed them, and at each point
+# the two figures that it wrote, mean less and plus the margin.
+proc dose::size::judge {folder cell limits_path names samples} {
+    variable root
+    set folder [file normalize $folder]
+    dose::table::save [file join $folder signoff judge.toml] [join [list \
+        "# One-cell configuration that judges a sizing candidate's mismatch rows, written by tclsh dose.tcl size" \
+        "include = \"[file normalize [file join $root $limits_path]]\"" {} {[library]} "cells = \[\"$cell\"\]" \
+        {layout = "build/gds/{cell}.gds"} {schematic = "build/views/cdl/{cell}.cdl"} \
+        {lef = ["build/views/lef/{cell}.lef"]} {} {[[bench]]} "name = \"$cell\"" "cell = \"$cell\"" \
+        "command = \"tclsh [file join $root dose.tcl] bench -cell $cell\""] \n]\n
+    set out [file join $folder build judge]
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec signoff sim signoff/judge.toml $cell --samples $samples \
+            -j [dose::spice::workers] --out build/judge 2>@1} output]
+    } finally {
+        cd $here
+    }
+    dose::table::save [file join $folder judge.log] $output\n
+    if {$status} {
+        error "size: signoff sim failed on [file tail $folder]: [Tail $output]"
+    }
+    return [verdicts $output [dose::spice::Slurp [file join $out spec values.csv]] $names]
+}
+
+# Read signoff sim's row lines and values.csv for the named rows
+proc dose::size::verdicts {output values names} {
+    set result {}
+    foreach line [split $output \n] {
+        if {![regexp {^row (\S+), (\w+): (\S+) % of VDD \(at least ([^)]+)\) at ([^;]+)} $line -> name status worst floor at]} {
+            continue
+        }
+        if {$name ni $names} {
+            continue
+        }
+        if {![dose::spice::finite $worst]} {
+            error "size: signoff printed \"$worst\" for row $name, not a number"
+        }
+        dict set result $name [dict create status $status worst $worst floor $floor at [string trim $at] points {}]
+    }
+    foreach name $names {
+        if {![dict exists $result $name]} {
+            error "size: signoff sim printed no line for row $name"
+        }
+    }
+    if {[string trim $values] eq {}} {
+        error "size: signoff sim wrote no values.csv"
+    }
+    set pairs {}
+    set number 0
+    foreach line [lrange [split [string trim $values] \n] 1 end] {
+        incr number
+        set fields [csv::split $line]
+        if {[llength $fields] != 5} {
+            error "size: values.csv row $number has [llength $fields] fields, expected 5: $line"
+        }
+        lassign $fields name where value
+        if {$name ni $names} {
+            continue
+        }
+        if {![dose::spice::finite $value]} {
+            error "size: values.csv row $number: \"$value\" is not a number"
+        }
+        dict lappend pairs $name|$where $value
+    }
+    dict for {key figures} $pairs {
+        lassign [split $key |] name where
+        if {[llength $figures] != 2} {
+            error "size: values.csv holds [llength $figures] figures of $name at $where, expected mean less and plus the margin"
+        }
+        lassign [lsort -real $figures] low high
+        dict set result $name points $where [dict create low $low high $high]
+    }
+    foreach name $names {
+        if {![dict size [dict get $result $name points]]} {
+            error "size: values.csv holds no figure of row $name"
+        }
+    }
+    return $result
+}
+
+# Lines of the judged rows, and a miss for each that is not met
+proc dose::size::Verdicts {verdicts label} {
+    set lines [list "$label rows over mismatch samples, judged by signoff sim, in % of VDD:"]
+    set misses {}
+    dict for {name verdict} $verdicts {
+        dict for {where pair} [dict get $verdict points] {
+            lappend lines [format "  %-30s %-30s mean less three sigmas %7.2f, mean %6.2f, sigma %5.2f" $name $where \
+                [dict get $pair low] [Mean $pair] [Sigma $pair]]
+        }
+        lappend lines "  $name: [dict get $verdict status], [dict get $verdict worst] at [dict get $verdict at]"
+        if {[dict get $verdict status] ne "met"} {
+            lappend misses [format "the %s misses %s: mean less three sigmas %s %% at %s against at least %s %%" \
+                $label $name [dict get $verdict worst] [dict get $verdict at] [dict get $verdict floor]]
+        }
+    }
+    return [list $lines $misses]
+}
+
+# Mean and sigma from the two figures of a 3sigma row point
+proc dose::size::Mean {pair} {
+    return [expr {([dict get $pair low] + [dict get $pair high]) / 2.0}]
+}
+
+proc dose::size::Sigma {pair} {
+    variable sigmas
+    return [expr {([dict get $pair high] - [dict get $pair low]) / (2.0 * $sigmas)}]
+}
+
 # Parent side
 
 # Run candidate processes on a pool of workers. A job is {folder kinds};
@@ -837,6 +982,7 @@ proc dose::size::main {args} {
         error "size: $cell has no width groups in its table"
     }
     set start [dict create {*}[concat {*}[lmap group $groups {list [dict get $group name] [dict get $group w]}]]]
+    set limits_path $limits
     set limits [limits [file join $root $limits]]
     set rowpoints [rows $limits $cell]
     set benches {}
@@ -901,14 +1047,28 @@ proc dose::size::main {args} {
     set lines {}
     foreach row $rowpoints {
         set key [key $row]
-        dict set lines $key [list [dict get $row floor] \
-            [dict get $before [bench_key $row] figures [dict get $row figure] sigma]]
+        set statistics [dict get $before [bench_key $row] figures [dict get $row figure]]
+        set value [dict get $nominal values $key]
+        if {$value eq {}} {
+            error "size: the start of $cell has no nominal [dict get $row figure] at [bench_key $row], so row $key has no line"
+        }
+        dict set lines $key [list [dict get $row floor] [dict get $statistics sigma] \
+            [expr {$value - [dict get $statistics mean]}]]
     }
     set misses {}
     foreach line [Rows $rowpoints [dict get $nominal values] $before 1.0 start] {
         Log $line
         if {[string match "miss:*" $line]} {
             lappend misses [string range $line 6 end]
+        }
+    }
+    set names [sampled $limits $cell]
+    set judged_before {}
+    if {[llength $names]} {
+        Log "start: signoff sim, $samples samples"
+        set judged_before [judge $origin $cell $limits_path $names $samples]
+        foreach line [lindex [Verdicts $judged_before start] 0] {
+            Log $line
         }
     }
 
@@ -933,6 +1093,18 @@ proc dose::size::main {args} {
         if {[string match "miss:*" $line]} {
             lappend misses [string range $line 6 end]
         }
+    }
+    set judged_after $judged_before
+    if {[llength $names] && $final ne $origin} {
+        Log "result: signoff sim, $samples samples"
+        set judged_after [judge $final $cell $limits_path $names $samples]
+    }
+    if {[llength $names]} {
+        lassign [Verdicts $judged_after result] lines judged_misses
+        foreach line $lines {
+            Log $line
+        }
+        lappend misses {*}$judged_misses
     }
 
     # score start and result on one common base
@@ -971,6 +1143,7 @@ proc dose::size::main {args} {
         passes $passes samples $samples timings [dict get $run timings] \
         groups $groups start $start outcome $outcome first $first last $last common $common worst $worst \
         rowpoints $rowpoints nominal $nominal before $before rows_after $rows_after after $after \
+        judged_before $judged_before judged_after $judged_after \
         cut $cut misses $misses seconds $seconds folder $folder]]
     dose::table::save [file join $folder report.md] $document
     if {$write} {
@@ -1017,20 +1190,27 @@ proc dose::size::Percent {value} {
     return [format %.2f $value]
 }
 
-# Row table lines of one design: nominal, sigma and line of each row, and
-# a miss: line for each row whose nominal is under its line
+# Row table lines of one design: nominal, mean, sigma and line of each
+# row, and a miss: line for each row whose nominal is under its line
 proc dose::size::Rows {rowpoints values samples scale label} {
-    set lines [list "$label rows, in % of VDD:" [format "  %-28s %-3s %6s %8s %6s %6s" row at floor nominal sigma line]]
+    set lines [list "$label rows, in % of VDD:" \
+        [format "  %-28s %-3s %6s %8s %6s %6s %6s" row at floor nominal mean sigma line]]
     set misses {}
     foreach row $rowpoints {
         set key [key $row]
         set value [dict get $values $key]
-        set sigma [dict get $samples [bench_key $row] figures [dict get $row figure] sigma]
-        set mark [line [dict get $row floor] $sigma $scale]
-        lappend lines [format "  %-28s %-3s %6s %8s %6.2f %6.2f" [dict get $row row] [dict get $row corner] \
-            [dict get $row floor] [Percent $value] $sigma $mark]
+        set statistics [dict get $samples [bench_key $row] figures [dict get $row figure]]
+        set sigma [dict get $statistics sigma]
+        set mean [dict get $statistics mean]
+        set offset [expr {$value eq {} ? 0.0 : $value - $mean}]
+        set mark [line [dict get $row floor] $sigma $scale $offset]
+        lappend lines [format "  %-28s %-3s %6s %8s %6.2f %6.2f %6.2f" [dict get $row row] [dict get $row corner] \
+            [dict get $row floor] [Percent $value] $mean $sigma $mark]
         if {$value eq {} || $value < $mark} {
-            set shortfall [expr {$value eq {} ? "all" : [format %.3f [expr {$mark - $value}]]}]
+            set shortfall all
+            if {$value ne {}} {
+                set shortfall [format %.3f [expr {$mark - $value}]]
+            }
             lappend misses [format "miss: the %s misses %s at %s: nominal %s, sigma %.2f, line %.2f, short by %s" \
                 $label [dict get $row row] [dict get $row corner] [Percent $value] $sigma $mark $shortfall]
         }
@@ -1191,21 +1371,40 @@ proc dose::size::Document {facts} {
     }
 
     lappend lines "" "## Rows" "" \
-        "Each row is held at its line, the floor plus [format %g $sigmas] sigmas of $samples mismatch samples of the start, with the sigma scaled by the root of the W x L ratio of the group that shrank most. The result's line takes the sigma of $samples samples of its own. Figures are in % of VDD." "" \
-        "| row | corner | floor | start | start sigma | start line | result | result sigma | result line | result holds its line |" \
-        "|---|---|---|---|---|---|---|---|---|---|"
+        "Each nominal row is held at its line: the floor, plus [format %g $sigmas] sigmas of $samples instances of the start in the loop's own mismatch deck, plus the start's nominal value less its sample mean. The sigma is scaled by the root of the W x L ratio of the group that shrank most. On a row that the current design misses, a candidate must keep the current margin, nominal less line. The result's line takes the mean and sigma of $samples instances of its own. These sigmas only steer the descent. Figures are in % of VDD." "" \
+        "| row | corner | floor | start | start mean | start sigma | start line | result | result mean | result sigma | result line | result holds its line |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach row $rowpoints {
         set key [key $row]
         set bench [bench_key $row]
         set figure [dict get $row figure]
+        set start_value [dict get $nominal values $key]
+        set start_mean [dict get $before $bench figures $figure mean]
         set sigma [dict get $before $bench figures $figure sigma]
         set value [dict get $rows_after values $key]
+        set after_mean [dict get $after $bench figures $figure mean]
         set after_sigma [dict get $after $bench figures $figure sigma]
-        set mark [line [dict get $row floor] $after_sigma 1.0]
+        set start_mark [line [dict get $row floor] $sigma 1.0 [expr {$start_value eq {} ? 0.0 : $start_value - $start_mean}]]
+        set mark [line [dict get $row floor] $after_sigma 1.0 [expr {$value eq {} ? 0.0 : $value - $after_mean}]]
         set holds [expr {$value ne {} && $value >= $mark ? "yes" : "no"}]
-        lappend lines [format "| %s | %s | %s | %s | %.2f | %.2f | %s | %.2f | %.3f | %s |" [dict get $row row] \
-            [dict get $row corner] [dict get $row floor] [Percent [dict get $nominal values $key]] $sigma \
-            [line [dict get $row floor] $sigma 1.0] [Percent $value] $after_sigma $mark $holds]
+        lappend lines [format "| %s | %s | %s | %s | %.2f | %.2f | %.2f | %s | %.2f | %.2f | %.2f | %s |" [dict get $row row] \
+            [dict get $row corner] [dict get $row floor] [Percent $start_value] $start_mean $sigma $start_mark \
+            [Percent $value] $after_mean $after_sigma $mark $holds]
+    }
+
+    if {[dict size $judged_after]} {
+        lappend lines "" "## Rows over mismatch samples" "" \
+            "`signoff sim` judges these rows on a one-cell configuration with `--samples $samples`, with its own draws and statistic, for the start and for the result. Mean and sigma come from the two figures that it writes at each point, the mean less and plus three sigmas. Figures are in % of VDD." "" \
+            "| row | point | start mean | start sigma | start mean less three sigmas | result mean | result sigma | result mean less three sigmas | result |" \
+            "|---|---|---|---|---|---|---|---|---|"
+        dict for {name verdict} $judged_after {
+            dict for {where pair} [dict get $verdict points] {
+                set start_pair [dict get $judged_before $name points $where]
+                lappend lines [format "| %s | %s | %.2f | %.2f | %.2f | %.2f | %.2f | %.2f | %s |" $name $where \
+                    [Mean $start_pair] [Sigma $start_pair] [dict get $start_pair low] \
+                    [Mean $pair] [Sigma $pair] [dict get $pair low] [dict get $verdict status]]
+            }
+        }
     }
 
     lappend lines "" "## Start against result" "" \
