@@ -142,6 +142,39 @@ foreach {name high expected} {past 1.619 0 at 1.621 1} {
     } -result [list $expected [expr {!$expected}]]
 }
 
+foreach {name low expected} {low-past 0.181 0 low-at 0.179 1} {
+    test fanout-swing-$name "an output that falls to $low V switches: $expected" -body {
+        set inputs {}
+        for {set cycle 0} {$cycle <= 10} {incr cycle} {
+            set edge [expr {$start + $cycle * $period + 50e-12}]
+            lappend inputs [expr {$edge + 30e-12}] [expr {$edge + $period / 2.0 + 90e-12}]
+        }
+        set wave [edges $inputs $vdd $stop $low $vdd]
+        lassign [synthetic noninverting 30e-12 90e-12 $wave] times input output supply
+        set result [dose::fanout::measure $times $input $output $supply noninverting $vdd $period 10]
+        list [dict get $result switching] \
+            [string match "the output reaches * not 10 % of VDD*" [dict get $result reason]]
+    } -result [list $expected [expr {!$expected}]]
+}
+
+# window edges of the extremes
+set pulse {{0.0 1e-10 2e-10 3e-10 4e-10 5e-10 6e-10} {0.0 0.4 1.2 1.8 1.4 0.6 0.0}}
+
+test fanout-extreme-rising {on a pulse's rising side, from 50 to 250 ps, the least value is 0.2 V at the start and the greatest 1.5 V at the end} -body {
+    list [near [dose::fanout::Extreme {*}$pulse 0.5e-10 2.5e-10 min] 0.2 1e-12] \
+        [near [dose::fanout::Extreme {*}$pulse 0.5e-10 2.5e-10 max] 1.5 1e-12]
+} -result {1 1}
+
+test fanout-extreme-falling {on a pulse's falling side, from 350 to 550 ps, the greatest value is 1.6 V at the start and the least 0.3 V at the end} -body {
+    list [near [dose::fanout::Extreme {*}$pulse 3.5e-10 5.5e-10 max] 1.6 1e-12] \
+        [near [dose::fanout::Extreme {*}$pulse 3.5e-10 5.5e-10 min] 0.3 1e-12]
+} -result {1 1}
+
+test fanout-extreme-step {a step at the window's start gives both its levels, and its zero width is not divided by} -body {
+    set step {{0.0 1e-10 1e-10 2e-10} {0.0 0.0 1.8 1.8}}
+    list [dose::fanout::Extreme {*}$step 1e-10 2e-10 min] [dose::fanout::Extreme {*}$step 1e-10 2e-10 max]
+} -result {0.0 1.8}
+
 test fanout-few-edges {an input that stops switching leaves the stage not switching} -body {
     lassign [synthetic inverting 70e-12 40e-12] times input output supply
     set flat [lmap t $times v $input {expr {$t > $start + 5 * $period ? 0.0 : $v}}]
@@ -219,6 +252,14 @@ test fanout-deck {a deck holds the driver, the cell under test on its own supply
         [llength [lsearch -all $lines Xload*]] [llength [lsearch -all $lines Xfar*]] \
         [lsearch -inline -glob $lines Xload1*]
 } -result {{Xdriver in VPWR a 0 0 VPWR VPWR dose_stnand2_1} {Xcut a VPWR y 0 0 cut cut dose_stnand2_1} 4 4 {Xload1 y VPWR z1 0 0 VPWR VPWR dose_stnand2_1}}
+
+test fanout-deck-step {the deck steps a two-hundredth of the period and stops eleven periods after the first rise at a quarter period} -body {
+    set table [dose::table::load [file join $root cells dose_stinv_1.tcl]]
+    set stage [lindex [dose::fanout::stages $table] 0]
+    set deck [dose::fanout::deck dose_stinv_1 {A Y VGND VNB VPB VPWR} $stage {} /x.spice 1.8 1e-9 10]
+    lassign [lsearch -inline -glob [split $deck \n] {tran *}] - step stop start limit
+    list [near $step 5e-12 1e-18] [near $stop 1.125e-8 1e-15] $start [near $limit 5e-12 1e-18]
+} -result {1 1 0 1}
 
 # simulations
 proc design {name netlist ports stages} {
