@@ -726,10 +726,23 @@ proc dose::size::judge {folder cell limits_path names samples} {
         cd $here
     }
     dose::table::save [file join $folder judge.log] $output\n
-    if {$status} {
-        error "size: signoff sim failed on [file tail $folder]: [Tail $output]"
+    set reason [failed $status $output]
+    if {$reason ne {}} {
+        error "size: signoff sim failed on [file tail $folder]: $reason"
     }
     return [verdicts $output [dose::spice::Slurp [file join $out spec values.csv]] $names]
+}
+
+# Why a signoff sim run failed, or {}. It exits non-zero when a row is
+# missed, which is a figure to read and not a failure.
+proc dose::size::failed {status output} {
+    if {!$status} {
+        return {}
+    }
+    if {[regexp -line {^row \S+, missed: } $output]} {
+        return {}
+    }
+    return [Tail $output]
 }
 
 # Read signoff sim's row lines and values.csv for the named rows

@@ -348,6 +348,13 @@ test size-verdicts {each sampled row's status and worst figure come from signoff
         [dict get $verdicts dose_stinv_1_hysteresis_3sigma points {ss, 3sigma of 3 samples} low]
 } -result {{dose_stinv_1_hysteresis_3sigma dose_stinv_1_snm_0v4_3sigma} missed 14.5 {ff vdd=0.4, 3sigma of 3 samples} 14.5 38.5 26.500 4.000 17.36985}
 
+test size-judge-status {signoff sim's non-zero exit is read as figures when a row was missed, and fails otherwise} -body {
+    set missed [dose::spice::Slurp [file join $judge output.txt]]
+    set met [dose::spice::Slurp [file join $judge lineless.txt]]
+    list [dose::size::failed 0 $met] [dose::size::failed 1 $missed] [dose::size::failed 1 $met] \
+        [dose::size::failed 2 "Traceback (most recent call last):\nKeyError: 'bench'"]
+} -result {{} {} {row dose_stinv_1_hysteresis, met: 19.39 % of VDD (at least 10) at ss / row dose_stinv_1_hysteresis_3sigma, met: 17.36985 % of VDD (at least 10) at ss, 3sigma of 3 samples; 2 values from 17.37 to 18.71 / Not a sign-off. Extracted netlists; runs in build/judge/spec} {Traceback (most recent call last): / KeyError: 'bench'}}
+
 test size-verdicts-miss {a row that signoff did not meet is a miss of the result with its figures} -body {
     set verdicts [dose::size::verdicts [dose::spice::Slurp [file join $judge output.txt]] \
         [dose::spice::Slurp [file join $judge values.csv]] $names]
