@@ -101,7 +101,7 @@ proc dose::bench::main {args} {
     set vectors [vectors $table]
     set ports [ports $netlist $cell]
 
-    # a mismatch sample: the cell alone, one instance through every vector
+    # run a mismatch sample: the cell alone, one instance through every vector
     if {$sample ne {}} {
         if {$fixed eq {}} {
             error "bench: $ramps has no fixed ramp for $cell at $corner, $temp C, VDD $vdd V, so the sample cannot run"

@@ -213,9 +213,9 @@ proc dose::size::scale {groups start widths} {
 
 # Line of a row: its floor plus the margin in sigmas at a sigma scale,
 # plus the nominal value less the sample mean. A least-lobe figure's mean
-# lies under its nominal value, because each sample's worst vector is
-# another one, so a nominal value on the line puts the mean three sigmas
-# over the floor.
+# lies under its nominal value, because each sample's worst vector can
+# be another vector, so a nominal value on the line puts the mean three
+# sigmas over the floor.
 proc dose::size::line {floor sigma scale offset} {
     variable sigmas
     return [expr {$floor + $sigmas * $sigma * $scale + $offset}]
