@@ -11,6 +11,8 @@ Rows R19 to R23 come from a fourth reading, after the first cells had been drawn
 
 Rows R24 to R28 come from a fifth reading. 100 mismatch samples of the extracted dose_stnand2_1 showed that its locked rows hold by a hair (R24), so the plan added a three-sigma margin to the loop's constraints. One reader who had only the requirements and the changed plan then worked cases against it (R25 to R28).
 
+Rows R29 to R32 come from a sixth reading. The sizing runs and separate DC sweeps of mismatch samples showed that the nominal rows hide the spread of the cells, so the specification now holds each floor under ``signoff``'s own mismatch sampling. One reader who had the requirements, the plan, the proposed rows and the project's code worked cases against it. Row R36 comes from a seventh reading, of a second voter circuit. Its other rows (R33 to R35 and R37) concern that circuit and the _2 drives, and come with those cells.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 8 32 20
@@ -154,9 +156,34 @@ Rows R24 to R28 come from a fifth reading. 100 mismatch samples of the extracted
      - One bench sample with one copy of the cell per vector draws each copy's mismatch apart, so the worst over three or thirteen vectors is a minimum over independent gates (three equal vectors: mean 0.85 sigma low, spread 0.75 sigma), and the sigma behind the line is too narrow.
      - medium
      - One sample is one instance driven through every vector in turn in one ngspice run.
-     - ``tests/mismatch.test``, which checks that each sample's instance takes every vector's switching pins, and that with mismatch off one instance gives the thresholds and SNM of the VTC bench within 2 mV.
+     - ``tests/mismatch.test``, which checks that each sample's instance takes every vector's switching pins, and that with mismatch off one instance gives the thresholds and SNM of the VTC bench within 2 mV. Under ``signoff`` the bench's own sample form drives one instance too (``bench-sample-deck`` and ``bench-sample-nominal-*`` in ``tests/bench.test``).
    * - R28
      - Sizing a _2 cell on a self-loaded FO4 bench shrinks it to the _1 drive, so dose_stbuf_2, the block's clock and repair buffer, would end near buf_1 strength under a _2 name. Row benches that ran one candidate at a time after each pass added up to an hour to a NAND2 run.
      - medium
      - ``size`` refuses _2 cells. dose_stinv_2, dose_maj3_2 and the stage of dose_stbuf_2 take their widths from the sized _1 tables, and the output fingers of dose_stbuf_2 keep the widths of buf_2. The row benches of all improving candidates run in one parallel round, and the budget counts the mismatch bench and that round.
      - ``size-refuses-2`` in ``tests/size.test``, the ``widths dose_stinv_1`` line of ``cells/dose_stbuf_2.tcl`` with its tests in ``tests/table.test``, and the run times in each size report.
+   * - R29
+     - The first proposal ran each 3sigma row with the nominal bench: the ramp ladder and the hs reference in every sample. One sample of dose_maj3_1 cost 50.5 s on 2 cores, 25 minutes for 30, and the seven Schmitt cells about 59 minutes against a budget of 15.
+     - high
+     - No supply SNM row under mismatch, and under a mismatch sample the bench runs the cell alone, one instance through every vector, at one fixed ramp a point from ``bench/ramps.txt``. The nominal run of the point fails when its ladder settles on a longer ramp than the table's. Below 0.5 V a sample takes 2000 time points a ramp pair, which agreed with 4000 within 0.4 mV.
+     - ``bench-sample-nominal-*`` (the sample form with mismatch off against the nominal bench, within 1 mV), ``bench-sample-deck``, ``bench-sample-no-header``, ``bench-ramps-short``, ``bench-ramps-equal`` and the garbled-table cases in ``tests/bench.test``, and the spec check's times on 2 cores in doc/bench.md (Run time).
+   * - R30
+     - On a row that the current design misses, the loop accepted a candidate with an equal nominal value and a larger sigma scale: stack_n of dose_stnand2_1 from 0.74 to 0.58 um keeps 15.39 % hysteresis and loses 0.75 points of mean less three sigmas, and the rule ratchets down to 0.36 um.
+     - high
+     - On a missed row a candidate must keep the current margin, nominal less line, so a narrower device must raise its nominal value by the growth of its three sigmas.
+     - ``size-row-margin`` and ``size-row-margin-run`` in ``tests/size.test``, and the sizing runs of dose_stinv_1 and dose_stnand2_1 at commit 15cd327 in doc/sizing/.
+   * - R31
+     - The loop judged its result on 30 instances in one deck with its own seed, while ``signoff`` draws 30 seeds, one instance each. Two nearly equal NAND2 designs gave sigmas of 2.14 and 2.71 points for the ff 0.4 V SNM, so mean less three sigmas moved by 1.7 points between draws, and a result that held in the loop could fail CI. The loop also read the 3sigma rows as extra nominal rows.
+     - high
+     - ``signoff sim --samples 30`` on a one-cell configuration judges the start and the result, and ``size`` reports the command's figures. The loop's own deck only estimates the sigmas that steer the descent, and a row's line adds the start's nominal value less its sample mean. The row reader skips rows with samples.
+     - ``size-judge``, ``size-verdicts`` and its refusal cases, ``size-limits-nominal``, ``size-line-offset`` and ``size-rows-report`` in ``tests/size.test``, and the table of rows over mismatch samples in each size report.
+   * - R32
+     - The rows fail at landing. dose_maj3_1's ff 0.4 V SNM has a mean of 17.9 and a sigma of 4.6 (about 4 against 15), which shrinking sigma alone would need about 20 times the device area to mend, and dose_stnand2_1's ss hysteresis lands at 9.4 to 9.8 against 10.
+     - high
+     - A missed row is repaired by widths, site count or structure, never by the lengths or by easing the row. Until then each unmet row stands in ``signoff/pending`` with its mean, sigma and mean less three sigmas.
+     - The table of 3sigma rows in doc/bench.md and the pending list. The repair of the cells is the next issue's.
+   * - R36
+     - The 0.4 V mismatch row of the voters ran at ff alone, because today's voter lies 6 points higher at ss, but the second voter circuit lies least at ss (34.2 against 41.9 %).
+     - medium
+     - Every Schmitt cell's 0.4 V 3sigma row runs at ss and at ff, and the voters' extra samples are counted in the 15-minute budget.
+     - The locked rows ``CELL_snm_0v4_3sigma`` with ``corners = ["ss", "ff"]``, and the 3sigma run times in doc/bench.md.

@@ -32,7 +32,7 @@ Run every command from the repository root.
 | `make rules` | rewrites `layout/rules.tcl` from the hs LEF and GDS |
 | `tclsh dose.tcl lsweep -dev nfet_01v8 -corner tt -temp 27` | prints mean and sigma of Vth against L for both devices, each device's own balanced length and the gate's pair of lengths; a second command with the same corner, temperature, supply, width, samples and seed reuses the stored sweeps (doc/lsweep.md) |
 | `tclsh dose.tcl thresholds -cell dose_stinv_1 -vdd 0.4` | prints the DC switching thresholds, up and down, of a single-input cell's schematic |
-| `tclsh dose.tcl bench -cell dose_maj3_1 -corner ss -temp 125 -vdd 1.6` | ramps every input vector of a Schmitt gate up and down on its extracted netlist and prints its worst-pair hysteresis and its SNM, then does the same for its hs reference and prints the SNM gain over it (doc/bench.md) |
+| `tclsh dose.tcl bench -cell dose_maj3_1 -corner ss -temp 125 -vdd 1.6` | ramps every input vector of a Schmitt gate up and down on its extracted netlist and prints its worst-pair hysteresis and its SNM, then does the same for its hs reference and prints the SNM gain over it; under a mismatch sample of `signoff` it runs the cell alone, one instance through every vector at the fixed ramp of `bench/ramps.txt` (doc/bench.md) |
 | `tclsh dose.tcl characterise -cells dose_stinv_1 -corners tt` | writes the Liberty of the named cells at the named corners from their extracted netlists into `build/lib/` |
 | `tclsh dose.tcl fo4` | prints each gate's delays at four of its own input capacitances beside those of its hs reference, from the tt libraries |
 | `tclsh dose.tcl size -cell dose_stnand2_1 -fom fom1 -corners {tt:27 ss:125}` | sizes a gate's width groups by coordinate descent on its extracted layout, holds the locked rows with a mismatch margin, and writes the widths back into its table with a report in doc/sizing/ (see Sizing a cell) |
@@ -65,7 +65,9 @@ The sizing variables are the `width` lines of a device table. Devices drawn in o
 
 A candidate is rejected, with its reason in `build/size/CELL/run.log`, when it goes under its floor (0.36 um for an nfet up to L = 0.18 um, the special nfet, else 0.42 um), needs more sites than its table's `sites` line, fails to draw or extract, makes ngspice fail, or does not switch at a scored point.
 
-The locked rows of the cell bind the loop. The start is benched on 30 mismatch samples at every signed-off corner, at the corner supply and at 0.4 V. Each sample is one instance of the cell driven through every vector in turn (dose::mismatch). A row's line is its floor plus three sigmas, with the sigma scaled by the square root of the start's W x L over the candidate's on the group that shrank most. A candidate must reach every line at nominal, or be no worse than the current design on a row whose line that design misses. At the end the result is benched on 30 samples of its own, and start and result are scored again beside the hs reference on one common base. `size` refuses a _2 cell with exit status 2. With `-write 0` it leaves the table and doc/sizing/ alone and writes its report only to `build/size/CELL/report.md`.
+The nominal rows of the lock bind the loop. The start is benched on 30 mismatch samples at every signed-off corner, at the corner supply and at 0.4 V, in one deck of 30 instances with its own seed (dose::mismatch). Each instance is driven through every vector in turn. A row's line is its floor, plus three sigmas, plus the start's nominal value less its sample mean, because the mean of a least-lobe figure lies under its nominal value. The sigma is scaled by the square root of the start's W x L over the candidate's on the group that shrank most. A candidate must reach every line at nominal. On a row whose line the current design misses, it must instead keep the current margin, nominal less line, so a narrower device has to raise its nominal value by the growth of its three sigmas. These sigmas only steer the descent.
+
+The 3sigma rows of the lock are `signoff`'s to judge. The start and the result are each run by `signoff sim` on a one-cell configuration (`signoff/judge.toml` in the candidate's folder) with `--samples 30`, and the report gives the command's figures for every 3sigma row. A row that the result misses is listed as a miss. At the end the result is also benched on 30 samples of the loop's own deck, and start and result are scored again beside the hs reference on one common base. `size` refuses a _2 cell with exit status 2. With `-write 0` it leaves the table and doc/sizing/ alone and writes its report only to `build/size/CELL/report.md`.
 
 ## Cells
 
@@ -95,7 +97,7 @@ No cell has a datasheet yet. The target `make corners` does not exist yet. `sign
 | `dose.tcl` | the command line (`lsweep`, `thresholds`, `bench`, `characterise`, `fo4`, `report`, `size`) |
 | `cells/` | one device table per cell (pins, function, site count, width groups, each device with its W and L) |
 | `layout/` | `rules.tcl` (written by `make_rules.py`), `common.tcl`, the drawing script `draw.tcl`, one Magic procedure file per cell, and the reference extraction `extract_reference.tcl` with its netlist writer `reference.tcl` |
-| `bench/` | hand-written SPICE benches |
+| `bench/` | hand-written SPICE benches, and `ramps.txt`, the fixed ramp of each cell and point for mismatch samples |
 | `block/` | the TMR register: structural Verilog, timing constraints, the flow's configuration and the scripts that it and `make block` run |
 | `tcl/` | the packages dose::table, dose::cdl, dose::verilog, the ngspice runner dose::spice, dose::cli, dose::lsweep, dose::vtc, dose::thresholds, dose::bench, the Liberty writer and reader dose::liberty, dose::characterise with its latch part dose::latch, dose::fo4, the fan-out-of-four bench dose::fanout, dose::family, the figures of merit dose::fom, dose::report, the mismatch bench dose::mismatch and the sizing loop dose::size, whose candidates run in `candidate.tcl` |
 | `cdl/`, `mag/`, `lef/`, `verilog/` | committed views, rebuilt by `make views` |
@@ -116,7 +118,7 @@ Sign-off is the `signoff` command. Run it from the repository root:
 
 A whole run takes minutes, so start it in the background. Its last line decides. Only SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. It exits 0, but the library is not signed off. SIGNOFF FAIL fails CI.
 
-`signoff/dose.toml` configures the command for kind cells on kit sky130 and includes `signoff/dose.limits.toml`. That file is the specification's locked copy and is never edited here. `signoff run` compares it with the lock and fails when they differ. It holds the corners below and, for every Schmitt cell, rows for hysteresis and SNM at the corner supply, SNM at 0.4 V and a stretch row for SNM against the hs reference, plus a single-node upset row for dose_dlxtp_dice_1.
+`signoff/dose.toml` configures the command for kind cells on kit sky130 and includes `signoff/dose.limits.toml`. That file is the specification's locked copy and is never edited here. `signoff run` compares it with the lock and fails when they differ. It holds the corners below and, for every Schmitt cell, rows for hysteresis and SNM at the corner supply, SNM at 0.4 V and a stretch row for SNM against the hs reference, plus a single-node upset row for dose_dlxtp_dice_1. Two more rows of every Schmitt cell hold its floors under mismatch: the hysteresis at ss and the SNM at 0.4 V at ss and at ff, each met when the mean less three sigmas of 30 samples that `signoff` draws itself reaches the floor.
 
 | corner | process | temperature | VDD |
 |---|---|---|---|
@@ -130,7 +132,7 @@ The planted fault `tests/faults/cut_nfb.patch` cuts the XN2 feedback node of dos
 
 `bench/dose_dlxtp_st_1_write.sp` drives the extracted latch as a user would: 1 ns GATE pulses that write a 1 and a 0, D changing while GATE is high, and D changing again after GATE falls. It prints Q after each step, and five rows of `signoff/dose.toml` (not of the locked file) judge it at every corner. By hand, run `signoff sim signoff/dose.toml dose_dlxtp_st_1_write --corner ss`.
 
-Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged by `signoff`. A row under which nothing fails makes the run fail, so remove a row as soon as its item passes. Rows with keys that start with `library:` are the project's own open work, which `signoff` does not judge. The routed check reads the TMR block that `make block` builds: the flow's final database and the GDS that Magic writes (doc/block.md). Each locked corner takes its Liberty file from `build/lib/` through a `[[corner]]` entry of the same name, and `[[rebuilt]]` compares `lib/` with it. Each Schmitt cell in the library has a `[[bench]]` of its own name that runs `tclsh dose.tcl bench` on the extracted netlist at every corner, and at 0.4 V for the SNM rows at 0.4 V. The bench also runs the cell's hs reference from `build/reference/`, so run `make references` before `signoff run`, as `make test` does. The spec rows of cells that are not drawn yet stand on the list. The logic check compares the transistors with the Verilog model, but it runs at every locked corner, and each corner names its Liberty file. After `make views` alone, `signoff run --only logic` therefore fails every cell with "lib of corner tt: there is no file build/lib/dose__tt_025C_1v80.lib" and the same for ss and ff. So before `signoff run --only logic`, run `make build-views` and then either `make build-lib`, which characterises the cells again, or `mkdir -p build/lib && cp lib/*.lib build/lib/`, which takes the committed libraries. On a clean clone of commit 72e791a, the second way passed logic, 37 of 37 items.
+Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged by `signoff`. A row under which nothing fails makes the run fail, so remove a row as soon as its item passes. Rows with keys that start with `library:` are the project's own open work, which `signoff` does not judge. The routed check reads the TMR block that `make block` builds: the flow's final database and the GDS that Magic writes (doc/block.md). Each locked corner takes its Liberty file from `build/lib/` through a `[[corner]]` entry of the same name, and `[[rebuilt]]` compares `lib/` with it. Each Schmitt cell in the library has a `[[bench]]` of its own name that runs `tclsh dose.tcl bench` on the extracted netlist at every corner, and at 0.4 V for the SNM rows at 0.4 V. The bench also runs the cell's hs reference from `build/reference/`, so run `make references` before `signoff run`, as `make test` does. For a 3sigma row `signoff` runs the same bench once a sample, with the sample's seed and the kit's mismatch sections in SIGNOFF_HEADER. The bench then drives one instance of the cell through every vector at the point's fixed ramp from `bench/ramps.txt`, without the reference, and the nominal run of each point fails when its ramp ladder settles on a longer ramp than the table's (doc/bench.md). The spec rows of cells that are not drawn yet stand on the list. The logic check compares the transistors with the Verilog model, but it runs at every locked corner, and each corner names its Liberty file. After `make views` alone, `signoff run --only logic` therefore fails every cell with "lib of corner tt: there is no file build/lib/dose__tt_025C_1v80.lib" and the same for ss and ff. So before `signoff run --only logic`, run `make build-views` and then either `make build-lib`, which characterises the cells again, or `mkdir -p build/lib && cp lib/*.lib build/lib/`, which takes the committed libraries. On a clean clone of commit 72e791a, the second way passed logic, 37 of 37 items.
 
 ## Deviations from the requirements
 

@@ -81,7 +81,30 @@ Another command can bench any design, a DOSE cell or an hs cell, through `dose::
 
 ## Mismatch samples
 
-The bench gives each vector a copy of its own, which is right for nominal figures and wrong for mismatch, because each copy would draw its own Vth offsets. `dose::mismatch::figures CELL NETLIST VECTORS CORNER TEMP VDD RAMP COUNT SEED FOLDER` therefore writes one deck with COUNT instances on shared inputs, which take every vector in turn in windows of their own, with the corner's `_mm` section and `.option seed=SEED`. Each instance is one sample. The ramp is the one that the nominal bench settled on at that point. The result gives each sample's worst-pair hysteresis, SNM and the vector of that SNM, and the mean, sigma and least of each figure. A sample in which some vector does not switch counts as 0 hysteresis there, and `missing` counts such samples. `size` uses it for the lines of the locked rows. With mismatch off, one instance agrees with this bench within 0.4 mV on dose_stnand2_1 at tt, 25 C, 1.8 V (`tests/mismatch.test`).
+The bench gives each vector a copy of its own, which is right for nominal figures and wrong for mismatch, because each copy would draw its own Vth offsets and the worst vector would be a minimum over several gates. A mismatch sample is therefore one instance of the cell on shared inputs, which take every vector in turn, each in a window of its own: a guard of 5 % of the ramp, in which held pins change level, then the ramp up and the ramp down.
+
+The 3sigma rows of the specification run this form. For each sample `signoff` runs the cell's `[[bench]]` with a non-empty SIGNOFF_SEED and the kit's mismatch sections and the sample's seed in SIGNOFF_HEADER. The bench then:
+
+- drives one instance through every vector in one ngspice run, with the header's model lines and no seed of its own;
+- runs the cell alone, because the hs reference's figures serve only the nominal stretch rows;
+- runs at the fixed ramp of the cell and point in `bench/ramps.txt`, with no ladder, and fails when the table has no such line;
+- takes 4000 time points a ramp pair at 0.5 V and above, as the nominal bench does, and 2000 below 0.5 V, where the curves have no sharp jump;
+- prints the same hysteresis and SNM lines as the nominal run, without the reference's.
+
+`bench/ramps.txt` gives one ramp for each cell at each corner and supply that `signoff` benches. The nominal run of a point still climbs its ladder, and fails when it settles on a longer ramp than the table's for that point, so the table cannot go stale. A garbled table (a short line, a ramp that is not a number above 0, a point listed twice) fails every run of the bench.
+
+| check | test |
+|---|---|
+| one instance with mismatch off against the nominal bench, every vector's thresholds within 1 mV | `bench-sample-nominal-*` in `tests/bench.test`: dose_stinv_1 and dose_maj3_1 at ss, 125 C, 1.6 V, and dose_stinv_1 at ss, 125 C, 0.4 V |
+| the deck takes the header, sets no seed, holds one instance and runs no reference | `bench-sample-deck` |
+| two seeds in the header give two draws | `bench-sample-draws` |
+| a sample without a header, at a point without a fixed ramp, or with a `-ramp` of its own fails | `bench-sample-no-header`, `bench-sample-no-ramp`, `bench-sample-own-ramp` |
+| a settled ramp longer than the table's fails the nominal run, an equal one passes | `bench-ramps-short`, `bench-ramps-equal`, `bench-stale-*` |
+| a garbled, empty or missing table fails | `bench-ramps-*`, `bench-ramps-garbled-run` |
+
+In `tests/bench.test` at commit 24b6927, on the committed schematics, the largest threshold difference between the two forms was 0.004 mV for dose_stinv_1 and 0.704 mV over the 13 vectors of dose_maj3_1 at ss, 1.6 V, and 0.087 mV for dose_stinv_1 at ss, 0.4 V. The point count below 0.5 V comes from a probe of the one-instance deck with mismatch off on the extracted netlists of commit 0eafa34 (the probe is not committed). With 2000 points a ramp pair at ss, 125 C, 0.4 V, every threshold of dose_stinv_1, dose_stnand2_1 and dose_maj3_1 lay within 0.4 mV of the 4000-point run, and halving the points halved the run time (dose_maj3_1 at ff, 0.4 V: 13.1 s against 6.0 s). At ss, 1.6 V, 2000 points moved a maj3 threshold by 0.8 mV and 1000 points by 1.4 mV, so the corner supply keeps 4000.
+
+The sizing loop keeps a deck of its own for its estimates, `dose::mismatch::figures CELL NETLIST VECTORS CORNER TEMP VDD RAMP COUNT SEED FOLDER`, which puts COUNT instances into one deck with the corner's `_mm` section and `.option seed=SEED`. The result gives each sample's worst-pair hysteresis, SNM and the vector of that SNM, and the mean, sigma and least of each figure. A sample in which some vector does not switch counts as 0 hysteresis there, and `missing` counts such samples. With mismatch off, one instance agrees with this bench within 0.4 mV on dose_stnand2_1 at tt, 25 C, 1.8 V (`tests/mismatch.test`). Its draws differ from `signoff`'s, so `size` judges nothing with it (README, Sizing a cell).
 
 ## Results
 
@@ -117,6 +140,30 @@ The SNM of each hs reference and the gain of the DOSE cell over it come from `si
 | dose_stbuf_2 | buf_2 | 42.46 | 47.30 | 38.96 | 18.40 | 10.52 | 20.98 |
 
 The bench prints the gain at 0.4 V too, which no row judges. At ff, -40 C, 0.4 V it is negative for dose_stinv_1 (-4.71), dose_stnand2_1 (-9.60), dose_stnor2_1 (-10.15) and dose_maj3_1 (-18.74), where the feedback devices of the DOSE cells have almost stopped working.
+
+## Rows over mismatch samples
+
+The 3sigma rows of the specification hold each floor as the mean less three sigmas of 30 samples that `signoff` draws itself, one instance of the cell each (Mismatch samples). The figures come from `signoff run signoff/dose.toml --only spec -j 2` under `taskset -c 0,1`, on the tree of commit 24b6927 with the extracted netlists of commit 0eafa34's widths. The row is judged on the mean less three sigmas, which `signoff` prints. The mean and sigma are read from the two figures that it writes to `spec/values.csv` at each point, the mean less and plus three sigmas. Figures are in % of VDD.
+
+| cell | row | corner | VDD | mean | sigma | mean less three sigmas | floor | met |
+|---|---|---|---|---|---|---|---|---|
+| dose_stinv_1 | hysteresis | ss, 125 C | 1.6 V | 19.03 | 1.25 | 15.29 | 10 | yes |
+| dose_stinv_1 | SNM | ss, 125 C | 0.4 V | 33.47 | 2.82 | 25.01 | 15 | yes |
+| dose_stinv_1 | SNM | ff, -40 C | 0.4 V | 31.40 | 2.92 | 22.62 | 15 | yes |
+| dose_stnand2_1 | hysteresis | ss, 125 C | 1.6 V | 14.83 | 1.29 | 10.97 | 10 | yes |
+| dose_stnand2_1 | SNM | ss, 125 C | 0.4 V | 24.11 | 2.33 | 17.11 | 15 | yes |
+| dose_stnand2_1 | SNM | ff, -40 C | 0.4 V | 23.86 | 2.96 | 14.97 | 15 | no |
+| dose_stnor2_1 | hysteresis | ss, 125 C | 1.6 V | 15.54 | 1.50 | 11.05 | 10 | yes |
+| dose_stnor2_1 | SNM | ss, 125 C | 0.4 V | 32.86 | 2.49 | 25.39 | 15 | yes |
+| dose_stnor2_1 | SNM | ff, -40 C | 0.4 V | 25.43 | 2.93 | 16.65 | 15 | yes |
+| dose_maj3_1 | hysteresis | ss, 125 C | 1.6 V | 15.32 | 0.97 | 12.42 | 10 | yes |
+| dose_maj3_1 | SNM | ss, 125 C | 0.4 V | 24.28 | 1.55 | 19.62 | 15 | yes |
+| dose_maj3_1 | SNM | ff, -40 C | 0.4 V | 17.79 | 4.26 | 5.02 | 15 | no |
+| dose_stbuf_2 | hysteresis | ss, 125 C | 1.6 V | 19.61 | 1.29 | 15.74 | 10 | yes |
+| dose_stbuf_2 | SNM | ss, 125 C | 0.4 V | 33.57 | 2.69 | 25.51 | 15 | yes |
+| dose_stbuf_2 | SNM | ff, -40 C | 0.4 V | 45.25 | 3.47 | 34.84 | 15 | yes |
+
+Two rows are not met, and each stands in `signoff/pending` with these figures: the 0.4 V SNM of dose_stnand2_1 at ff, short by 0.03 points, and that of dose_maj3_1 at ff, short by about 10 points. The rows of dose_stinv_2 and dose_maj3_2 wait for those cells. The mean lies under the nominal value on every row but the hysteresis of dose_stbuf_2 (0.25 points over), by 0.13 to 2.17 points, because each sample's worst vector can be another vector (dose_maj3_1 at ff, 0.4 V: nominal 19.96, mean 17.79).
 
 ## Run time
 
