@@ -106,11 +106,9 @@ proc dose::bench::main {args} {
         if {$fixed eq {}} {
             error "bench: $ramps has no fixed ramp for $cell at $corner, $temp C, VDD $vdd V, so the sample cannot run"
         }
-        puts "bench: $cell at $corner, $temp C, VDD $vdd V, sample $sample, [llength $vectors] vectors on one instance"
-        puts "netlist: $netlist"
-        puts "run folder: $folder"
+        Announce "$cell at $corner, $temp C, VDD $vdd V, sample $sample, [llength $vectors] vectors on one instance" \
+            $netlist $folder
         puts "fixed ramp: $fixed s"
-        flush stdout
         set own [sample $cell $netlist $vectors $header $vdd $folder $fixed]
         puts [join [report $vectors [dict get $own results] $vdd [dict get $own ramp]] \n]
         return 0
@@ -129,10 +127,7 @@ proc dose::bench::main {args} {
     if {[lsort $hs_ports] ne [lsort $ports]} {
         error "bench: $hs has the ports [join $hs_ports { }], but $cell has [join $ports { }]"
     }
-    puts "bench: $cell at $corner, $temp C, VDD $vdd V, [llength $vectors] vectors"
-    puts "netlist: $netlist"
-    puts "run folder: $folder"
-    flush stdout
+    Announce "$cell at $corner, $temp C, VDD $vdd V, [llength $vectors] vectors" $netlist $folder
 
     # bench the cell
     set own [figures $cell $netlist $vectors $header $vdd $folder $ramp]
@@ -155,6 +150,13 @@ proc dose::bench::main {args} {
     return 0
 }
 
+proc dose::bench::Announce {what netlist folder} {
+    puts "bench: $what"
+    puts "netlist: $netlist"
+    puts "run folder: $folder"
+    flush stdout
+}
+
 # Fail when the ladder settled on a longer ramp than the fixed one, which
 # the point's mismatch samples would then run too fast
 proc dose::bench::stale {path fixed settled} {
@@ -174,9 +176,7 @@ proc dose::bench::read_ramps {path} {
     if {![file isfile $path]} {
         error "bench: ramp table $path does not exist"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [dose::spice::Slurp $path]
     set entries {}
     set number 0
     foreach line [split $text \n] {
