@@ -1408,7 +1408,7 @@ proc dose::size::Document {facts} {
     if {[dict size $judged_after]} {
         lappend lines "" "## Rows over mismatch samples" "" \
             "`signoff sim` judges these rows on a one-cell configuration with `--samples $samples`, with its own draws and statistic, for the start and for the result. Mean and sigma come from the two figures that it writes at each point, the mean less and plus three sigmas. Figures are in % of VDD." "" \
-            "| row | point | start mean | start sigma | start mean less three sigmas | result mean | result sigma | result mean less three sigmas | result |" \
+            "| row | point | start mean | start sigma | start mean less three sigmas | result mean | result sigma | result mean less three sigmas | row at the result |" \
             "|---|---|---|---|---|---|---|---|---|"
         dict for {name verdict} $judged_after {
             dict for {where pair} [dict get $verdict points] {
