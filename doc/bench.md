@@ -6,7 +6,7 @@ Run it by hand from the repository root on the netlist that `signoff extract sig
 
     tclsh dose.tcl bench -cell dose_maj3_1 -corner ss -temp 125 -vdd 1.6
 
-`-netlist` takes another netlist (the committed CDL, for example), `-folder` another run folder, and `-ramp` another first ramp. Under `signoff` the corner, temperature, supply, netlist and folder come from its `SIGNOFF_*` variables, and the model lines from its header.
+`-netlist` takes another netlist (the committed CDL, for example), `-folder` another run folder, `-ramp` another first ramp, and `-ramps` another table of fixed ramps (Mismatch samples). Under `signoff` the corner, temperature, supply, netlist and folder come from its `SIGNOFF_*` variables, and the model lines from its header.
 
 The bench then runs the cell's hs reference, named on the `reference` line of its device table, on the same vectors, at the same point and with the same model lines. It reads the reference from `build/reference/`, which `make references` writes, and `-reference` takes another netlist. A missing reference netlist stops the bench before any simulation.
 
@@ -143,7 +143,7 @@ The bench prints the gain at 0.4 V too, which no row judges. At ff, -40 C, 0.4 V
 
 ## Rows over mismatch samples
 
-The 3sigma rows of the specification hold each floor as the mean less three sigmas of 30 samples that `signoff` draws itself, one instance of the cell each (Mismatch samples). The figures come from `signoff run signoff/dose.toml --only spec -j 2` under `taskset -c 0,1`, on the tree of commit 24b6927 with the extracted netlists of commit 0eafa34's widths. The row is judged on the mean less three sigmas, which `signoff` prints. The mean and sigma are read from the two figures that it writes to `spec/values.csv` at each point, the mean less and plus three sigmas. Figures are in % of VDD.
+The 3sigma rows of the specification hold each floor as the mean less three sigmas of 30 samples that `signoff` draws itself, one instance of the cell each (Mismatch samples). The figures come from `signoff run` in CI on a clean clone of commit 285b524 under `taskset -c 0,1`. `signoff run signoff/dose.toml --only spec -j 2` on the tree of commit 24b6927 gave the same figures, but for the SNM of dose_stbuf_2 at ff, 0.4 V, which ran there at a 10 s ramp that the nominal run then showed too short. The row is judged on the mean less three sigmas, which `signoff` prints. The mean and sigma are read from the two figures that it writes to `spec/values.csv` at each point, the mean less and plus three sigmas. Figures are in % of VDD.
 
 | cell | row | corner | VDD | mean | sigma | mean less three sigmas | floor | met |
 |---|---|---|---|---|---|---|---|---|
@@ -179,3 +179,12 @@ The spec check of that run took 88 s, with the whole sign-off at 94 s. Each cell
 dose_maj3_1 costs the most, because its 13 vectors share each process and its ramp settles at 10 ms at tt and ff, which takes a third run on the vector that moved most.
 
 Each bench also runs its reference, which is cheaper than the cell because an hs cell settles at the first ramp. `signoff run signoff/dose.toml --only spec` under `taskset -c 0,1`, with `-j 2` and DOSE_WORKERS=2, took 277 s on the change that added the references and 246 s on the commit before it, on the same build.
+
+The 3sigma rows add 450 sample runs, 30 at each of three points for each of the five built Schmitt cells. On 2 cores (`taskset`, `-j 2`) the spec check took:
+
+| run | spec check | of which mismatch samples |
+|---|---|---|
+| `signoff run --only spec` on a clone of commit 0eafa34, before the 3sigma rows (cores 4 and 5) | 350 s | none |
+| CI on a clean clone of commit 285b524 (cores 0 and 1) | 960 s | 597 s |
+
+Each sample run took, as wall time with two runs sharing the two cores, 0.64 s for dose_stinv_1, 1.65 s for dose_stnand2_1, 1.40 s for dose_stnor2_1, 8.56 s for dose_maj3_1 and 0.72 s for dose_stbuf_2 on average. The same rows with the nominal bench in every sample (ramp ladder and hs reference) took 2.35 s for dose_stinv_1, 6.60 s for dose_stnand2_1 and 6.19 s for dose_stnor2_1 a sample, and 97.0 s for dose_maj3_1, measured on 43 of its 90 samples before that run was stopped (`signoff run --only spec` on a clone of commit 0eafa34 with the new lock, cores 6 and 7). That puts dose_maj3_1's rows alone at about 73 minutes of the two cores.
