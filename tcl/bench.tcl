@@ -227,15 +227,9 @@ proc dose::bench::sample {name netlist vectors header vdd folder ramp} {
     variable points
     variable low_points
     package require dose::mismatch 0.1
-    set netlist [file normalize $netlist]
     set folder [file normalize $folder]
-    set ports [ports $netlist $name]
     set count [expr {$vdd < 0.5 ? $low_points : $points}]
-    set deck [dose::mismatch::deck $name $ports $vectors $header $netlist $vdd $ramp 1 {} $count]
-    set run [file join $folder sample]
-    set measured [lindex [dose::spice::run [list [list $run $deck points]] 1] 0]
-    set runs [lindex [dose::mismatch::load [file join $run vtc.dat] $vectors $ramp 1 \
-        [expr {round([dict get $measured points])}]] 0]
+    set runs [lindex [dose::mismatch::simulate $name $netlist $vectors $header $vdd $ramp 1 {} $folder $count] 0]
     return [Summarise $vectors $runs $vdd $ramp $folder]
 }
 

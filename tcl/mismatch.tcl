@@ -263,12 +263,13 @@ proc dose::mismatch::load {path vectors ramp count points} {
     return $result
 }
 
-# Simulate count samples in one ngspice process and return their curves
-proc dose::mismatch::simulate {cell netlist vectors header vdd ramp count seed folder} {
+# Simulate count samples in one ngspice process and return their curves.
+# A run with its draw from the header works in the folder sample.
+proc dose::mismatch::simulate {cell netlist vectors header vdd ramp count seed folder {points {}}} {
     set netlist [file normalize $netlist]
     set ports [dose::bench::ports $netlist $cell]
-    set deck [deck $cell $ports $vectors $header $netlist $vdd $ramp $count $seed]
-    set run [file join [file normalize $folder] seed-$seed]
+    set deck [deck $cell $ports $vectors $header $netlist $vdd $ramp $count $seed $points]
+    set run [file join [file normalize $folder] [expr {$seed eq {} ? "sample" : "seed-$seed"}]]
     set measured [lindex [dose::spice::run [list [list $run $deck points]] 1] 0]
     return [load [file join $run vtc.dat] $vectors $ramp $count \
         [expr {round([dict get $measured points])}]]

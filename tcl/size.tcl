@@ -1203,6 +1203,14 @@ proc dose::size::Percent {value} {
     return [format %.2f $value]
 }
 
+# Nominal less sample mean of a row, or 0 where no nominal value was measured
+proc dose::size::Offset {value mean} {
+    if {$value eq {}} {
+        return 0.0
+    }
+    return [expr {$value - $mean}]
+}
+
 # Row table lines of one design: nominal, mean, sigma and line of each
 # row, and a miss: line for each row whose nominal is under its line
 proc dose::size::Rows {rowpoints values samples scale label} {
@@ -1215,8 +1223,7 @@ proc dose::size::Rows {rowpoints values samples scale label} {
         set statistics [dict get $samples [bench_key $row] figures [dict get $row figure]]
         set sigma [dict get $statistics sigma]
         set mean [dict get $statistics mean]
-        set offset [expr {$value eq {} ? 0.0 : $value - $mean}]
-        set mark [line [dict get $row floor] $sigma $scale $offset]
+        set mark [line [dict get $row floor] $sigma $scale [Offset $value $mean]]
         lappend lines [format "  %-28s %-3s %6s %8s %6.2f %6.2f %6.2f" [dict get $row row] [dict get $row corner] \
             [dict get $row floor] [Percent $value] $mean $sigma $mark]
         if {$value eq {} || $value < $mark} {
@@ -1397,8 +1404,8 @@ proc dose::size::Document {facts} {
         set value [dict get $rows_after values $key]
         set after_mean [dict get $after $bench figures $figure mean]
         set after_sigma [dict get $after $bench figures $figure sigma]
-        set start_mark [line [dict get $row floor] $sigma 1.0 [expr {$start_value eq {} ? 0.0 : $start_value - $start_mean}]]
-        set mark [line [dict get $row floor] $after_sigma 1.0 [expr {$value eq {} ? 0.0 : $value - $after_mean}]]
+        set start_mark [line [dict get $row floor] $sigma 1.0 [Offset $start_value $start_mean]]
+        set mark [line [dict get $row floor] $after_sigma 1.0 [Offset $value $after_mean]]
         set holds [expr {$value ne {} && $value >= $mark ? "yes" : "no"}]
         lappend lines [format "| %s | %s | %s | %s | %.2f | %.2f | %.2f | %s | %.2f | %.2f | %.2f | %s |" [dict get $row row] \
             [dict get $row corner] [dict get $row floor] [Percent $start_value] $start_mean $sigma $start_mark \
