@@ -3,6 +3,12 @@ cell dose_dlxtp_st_1
 reference sky130_fd_sc_hs__dlxtp_1
 pins D GATE Q VGND VNB VPB VPWR
 latch Q GATE D
+# Storage nodes for the Qcrit bench: M holds !D and QI holds D. In the
+# extracted dlxtp_1, a_592_149 is driven from !D by a clocked inverter
+# while GATE is high and holds D, and a_386_326 is its inverse, which
+# drives Q.
+storage M QI
+reference_storage a_592_149 a_386_326
 # 19 sites: 18 held the devices, but the router could not reach D under
 # the straps there, and the plan that keeps a track free over each pin
 # needs one more supply column (layout/dose_dlxtp_st_1.tcl).

@@ -33,7 +33,8 @@ proc dose::table::load {path} {
 
     set state [dict create cell {} reference {} pins {} functions {} \
         latches {} devices {} sites {} load {} lines {} seen {} \
-        file [file normalize $path] widths {} imported {} sources {}]
+        file [file normalize $path] widths {} imported {} sources {} \
+        storage {} reference_storage {} upset {}]
     set child [Sandbox]
     lappend reading [file normalize $path]
     try {
@@ -101,6 +102,9 @@ proc dose::table::load {path} {
         CheckExpression $where $expression $signals
     }
 
+    # check the storage nodes and the latch that upsets are judged against
+    CheckStorage $path
+
     # check that each group has one type and length
     dict for {name w} [dict get $state widths] {
         try {
@@ -121,7 +125,55 @@ proc dose::table::load {path} {
         load [dict get $state load] \
         widths [dict get $state widths] \
         imported [dict get $state imported] \
+        storage [dict get $state storage] \
+        reference_storage [dict get $state reference_storage] \
+        upset [dict get $state upset] \
         file [file normalize $path]]
+}
+
+# Storage nodes must be nets of the devices and belong to a latch, the
+# reference's need a reference, and an upset line needs storage nodes
+proc dose::table::CheckStorage {path} {
+    variable state
+    variable supplies
+
+    set nets {}
+    foreach device [dict get $state devices] {
+        foreach role {drain gate source} {
+            lappend nets [dict get $device $role]
+        }
+    }
+    foreach key {storage reference_storage upset} {
+        if {[dict get $state $key] eq {}} {
+            continue
+        }
+        set where "$path line [dict get $state lines $key]: $key"
+        if {![llength [dict get $state latches]]} {
+            error "$where: [dict get $state cell] is not a latch"
+        }
+        switch -- $key {
+            storage {
+                foreach net [dict get $state storage] {
+                    if {$net in $supplies || $net ni $nets} {
+                        error "$where: $net is not a net of the devices"
+                    }
+                }
+            }
+            reference_storage {
+                if {[dict get $state reference] eq {}} {
+                    error "$where: the table names no hs reference"
+                }
+            }
+            upset {
+                if {[dict get $state storage] eq {}} {
+                    error "$where: the table has no storage nodes to pulse"
+                }
+                if {[dict get $state upset] eq [dict get $state cell]} {
+                    error "$where: a latch cannot be judged against itself"
+                }
+            }
+        }
+    }
 }
 
 # Build a child interpreter that knows only the table commands
@@ -137,7 +189,8 @@ proc dose::table::Sandbox {} {
     }
     interp eval $child {rename rename {}}
 
-    foreach command {cell reference pins function latch device sites load width widths} {
+    foreach command {cell reference pins function latch device sites load width widths \
+            storage reference_storage upset} {
         interp alias $child $command {} [namespace current]::Command $command
     }
     return $child
@@ -148,8 +201,8 @@ proc dose::table::Command {command args} {
     variable fields
     variable supplies
 
-    set once {cell reference pins sites load}
-    set counts {cell 1 reference 1 function 2 latch 3 device 8 sites 1 load 1 width 2 widths 1}
+    set once {cell reference pins sites load storage reference_storage upset}
+    set counts {cell 1 reference 1 function 2 latch 3 device 8 sites 1 load 1 width 2 widths 1 upset 1}
     if {$command in {device width widths} && [llength $args] > 0} {
         set prefix "$command [lindex $args 0]: "
     } else {
@@ -160,6 +213,10 @@ proc dose::table::Command {command args} {
     if {$command eq "pins"} {
         if {[llength $args] == 0} {
             error "${prefix}no pins given"
+        }
+    } elseif {$command in {storage reference_storage}} {
+        if {[llength $args] == 0} {
+            error "${prefix}no nodes given"
         }
     } elseif {[llength $args] != [dict get $counts $command]} {
         set expected [dict get $counts $command]
@@ -250,6 +307,36 @@ proc dose::table::Command {command args} {
         }
         widths {
             Import $prefix [lindex $args 0]
+        }
+        storage - reference_storage {
+            set seen {}
+            foreach net $args {
+                if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} {
+                    error "${prefix}$net is not a net name"
+                }
+                set earlier [lsearch -inline -nocase -exact $seen $net]
+                if {$earlier ne {}} {
+                    error "${prefix}$earlier and $net are one net in SPICE"
+                }
+                lappend seen $net
+            }
+            dict set state $command $args
+            dict set state lines $command [dict get $state line]
+        }
+        upset {
+            # the latch whose least Qcrit pulses this one
+            set cell [lindex $args 0]
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} {
+                error "${prefix}a cell name is a whole word"
+            }
+            if {$cell eq [dict get $state cell]} {
+                error "${prefix}a latch cannot be judged against itself"
+            }
+            if {![file isfile [file join [file dirname [dict get $state file]] $cell.tcl]]} {
+                error "${prefix}no table $cell.tcl beside this one"
+            }
+            dict set state upset $cell
+            dict set state lines upset [dict get $state line]
         }
     }
     return

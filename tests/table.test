@@ -112,6 +112,18 @@ foreach {name pattern} {
     bad_import_garbled   {*bad_import_garbled.tcl line 5: widths bad_group_unused: */bad_group_unused.tcl line 6: width spare: no device uses the group}
     bad_import_loop      {*bad_import_loop.tcl line 6: widths bad_import_loop_back: */bad_import_loop_back.tcl line 6: widths bad_import_loop: imports run in a loop through bad_import_loop}
     bad_import_path      {*bad_import_path.tcl line 5: widths ../tables/groups: a cell name is a whole word}
+    bad_storage_net      {*bad_storage_net.tcl line 10: storage: QI is not a net of the devices}
+    bad_storage_supply   {*bad_storage_supply.tcl line 10: storage: VPWR is not a net of the devices}
+    bad_storage_gate     {*bad_storage_gate.tcl line 5: storage: dose_case_1 is not a latch}
+    bad_storage_twice    {*bad_storage_twice.tcl line 11: storage: given twice}
+    bad_storage_repeat   {*bad_storage_repeat.tcl line 10: storage: M and m are one net in SPICE}
+    bad_storage_empty    {*bad_storage_empty.tcl line 10: storage: no nodes given}
+    bad_storage_name     {*bad_storage_name.tcl line 10: storage: x.y is not a net name}
+    bad_reference_storage_noref {*bad_reference_storage_noref.tcl line 6: reference_storage: the table names no hs reference}
+    bad_upset_missing    {*bad_upset_missing.tcl line 11: upset: no table dose_nothing.tcl beside this one}
+    bad_upset_self       {*bad_upset_self.tcl line 11: upset: a latch cannot be judged against itself}
+    bad_upset_nostorage  {*bad_upset_nostorage.tcl line 10: upset: the table has no storage nodes to pulse}
+    bad_upset_field      {*bad_upset_field.tcl line 11: upset: extra field, expected 1, got 2}
 } {
     test table-refuse-$name "[string map {_ { }} $name] is refused" -body {
         dose::table::load [case $name]
@@ -129,6 +141,22 @@ test table-sandbox {a table cannot reach ordinary Tcl commands} -setup {
 } -cleanup {
     removeFile sandbox.tcl
 } -returnCodes error -match glob -result {*sandbox.tcl line 2: unknown command "puts"}
+
+# storage nodes
+test table-storage {a latch gives its storage nodes, the reference's and the latch it is judged against} -body {
+    set table [dose::table::load [case storage]]
+    list [dict get $table storage] [dict get $table reference_storage] [dict get $table upset]
+} -result {{M Q} {a_592_149 a_386_326} bad_latch_twice}
+
+test table-storage-none {a table without storage lines gives none} -body {
+    set table [dose::table::load [case groups]]
+    list [dict get $table storage] [dict get $table reference_storage] [dict get $table upset]
+} -result {{} {} {}}
+
+test table-storage-latch {dose_dlxtp_st_1 stores on M and QI, and dlxtp_1 on a_592_149 and a_386_326} -body {
+    set table [dose::table::load [file join $root cells dose_dlxtp_st_1.tcl]]
+    list [dict get $table storage] [dict get $table reference_storage] [dict get $table upset]
+} -result {{M QI} {a_592_149 a_386_326} {}}
 
 # width groups
 test table-group-devices {a group gives its width to each of its devices} -body {
