@@ -10,7 +10,7 @@ set commands {
     fo4         {dose::fo4         "delays at four input capacitances and the hs FO4 slew, beside each cell's hs reference"}
     lsweep      {dose::lsweep      "mean and sigma of Vth against L, and the length that balances the failure margins"}
     qcrit       {dose::qcrit       "Qcrit of a latch's storage nodes by double-exponential injection and bisection"}
-    report      {dose::report      "SNM, hysteresis, FO4 delay, power, PDP, area and FoM1 to FoM4 of a cell's family"}
+    report      {dose::report      "SNM, hysteresis, FO4 delay, power, PDP, area and FoM1 to FoM4 of a cell's family, or a latch's delay, power, area and Qcrit"}
     size        {dose::size        "coordinate descent of a gate's width groups on its extracted layout, scored by a figure of merit"}
     thresholds  {dose::thresholds  "DC switching thresholds, up and down, of a cell's schematic"}
 }

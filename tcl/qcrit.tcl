@@ -281,7 +281,7 @@ proc dose::qcrit::deck {latch ports header vdd node value {charge {}}} {
     set condition [expr {$value ? "q < $half" : "q > $half"}]
     set level [expr {$value ? $vdd : 0}]
     set lines [list "* $name charge at $node with $value stored, VDD $vdd V" {*}$header \
-        ".include [dict get $latch netlist]" \
+        ".include [file normalize [dict get $latch netlist]]" \
         ".param inj_charge=0 inj_polarity=1 inj_rise=[format %g $rise] inj_fall=[format %g $fall]" \
         "Vsupply VPWR 0 DC $vdd" \
         "Vgate gate 0 PWL(0 $vdd ${close}n $vdd [format %.6f [expr {$close + $edge}]]n 0)" \

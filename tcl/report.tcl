@@ -7,11 +7,13 @@ package require dose::bench 0.1
 package require dose::fanout 0.1
 package require dose::family 0.1
 package require dose::fom 0.1
+package require dose::latch 0.1
+package require dose::qcrit 0.1
 package provide dose::report 0.1
 
 namespace eval dose::report {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable summary "SNM, hysteresis, FO4 delay, power, PDP, area and FoM1 to FoM4 of a cell's family"
+    variable summary "SNM, hysteresis, FO4 delay, power, PDP, area and FoM1 to FoM4 of a cell's family, or a latch's delay, power, area and Qcrit"
     variable spec [list \
         {cell {} word "cell name, read from cells/CELL.tcl"} \
         [list corner tt $dose::spice::corners "process corner"] \
@@ -128,6 +130,13 @@ proc dose::report::point {designs corner temp vdd folder} {
         dict set records $name fanout $result
         dict set records $name design [design [dict get $records $name] $latch]
     }
+
+    # Qcrit of each latch
+    if {$latch} {
+        dict for {name entries} [qcrit $designs $header $vdd [file join $folder qcrit]] {
+            dict set records $name qcrit $entries
+        }
+    }
     set result [dict create corner $corner temp $temp vdd $vdd latch $latch \
         period [dict get $measured period] designs $records]
     if {!$latch} {
@@ -135,6 +144,25 @@ proc dose::report::point {designs corner temp vdd folder} {
         dict set result figures [dose::fom::figures $inputs]
     }
     return $result
+}
+
+# Bisect Qcrit at the storage nodes of every latch of a family, those of
+# the hs reference being the reference_storage nodes of the cell's table
+proc dose::report::qcrit {designs header vdd folder} {
+    set latches {}
+    foreach design $designs {
+        set table [dict get $design table]
+        set line [expr {[dict get $design kind] eq "reference" ? "reference_storage" : "storage"}]
+        set name [dict get $design name]
+        if {![llength [dict get $table $line]]} {
+            error "report: [dose::table::origin $table] has no $line line, so $name has no storage nodes to pulse"
+        }
+        lappend latches [dict create name $name netlist [dict get $design netlist] \
+            pins [dose::latch::pins $table] storage [dict get $table $line]]
+    }
+    puts "Qcrit of [join [lmap latch $latches {dict get $latch name}] {, }]"
+    flush stdout
+    return [dose::qcrit::measure $latches $header $vdd $folder]
 }
 
 # One design as the figure-of-merit procedure takes it. A gate switches
@@ -259,7 +287,7 @@ proc dose::report::table {result} {
     }
     lappend lines "" {*}$notes
     if {$latch} {
-        lappend lines "Qcrit of each latch waits for the charge-injection bench, which is not built yet."
+        lappend lines "" {*}[qcrit_table $designs]
         return $lines
     }
     if {![dict size [dict get $figures base]]} {
@@ -269,6 +297,24 @@ proc dose::report::table {result} {
     foreach fom $foms {
         lappend lines "ranking by [string map {fom FoM} $fom]: [join [ranking $figures $fom] {, }]"
     }
+    return $lines
+}
+
+# The least Qcrit of each latch and the node and stored value that set it
+proc dose::report::qcrit_table {designs} {
+    set lines [list "| design | Qcrit | node | stored |" "|---|---|---|---|"]
+    dict for {name record} $designs {
+        set entry [dose::qcrit::least [dict get $record qcrit]]
+        set node [dict get $entry node]
+        set value [dict get $entry value]
+        if {[dict get $entry qcrit] eq "above"} {
+            set node -
+            set value -
+        }
+        lappend lines "| $name | [dose::qcrit::Text [dict get $entry qcrit]] | $node | $value |"
+    }
+    lappend lines "" "Qcrit is the least charge of a double-exponential pulse (tr 10 ps, tf 100 ps) at one storage node\
+        that leaves Q on the other side of VDD/2 2 ns later, over every storage node and both stored values."
     return $lines
 }
 

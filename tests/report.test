@@ -108,6 +108,40 @@ test report-si {values print with an SI prefix} -body {
     list [dose::report::si 2.5e-10 s] [dose::report::si 1.2e-3 s] [dose::report::si 1.5e-5 W] [dose::report::si {} s]
 } -result {{250 ps} {1.2 ms} {15 uW} -}
 
+# latches: the least Qcrit of each design, whichever order its entries come in
+proc latch_record {name kind entries} {
+    set fanout [dict create switching 1 reason {} delay 2e-10 rise 2e-10 fall 2e-10 power 2e-5 stage D]
+    dict create name $name kind $kind devices {nfet_01v8 pfet_01v8} area 30.37 fanout $fanout \
+        design [dict create switching 1 reason {} power 2e-5 delay 2e-10] qcrit $entries
+}
+
+proc qcrit_entry {node value qcrit} {
+    dict create node $node value $value holds $value qcrit $qcrit
+}
+
+test report-latch-qcrit {the Qcrit table gives each latch's least entry, in both orders, and never a number for the ends} -body {
+    set high [qcrit_entry QI 1 5.0758e-14]
+    set low [qcrit_entry M 0 2.3551e-14]
+    set rows {}
+    foreach order [list [list $high $low] [list $low $high]] {
+        set designs [dict create \
+            hs [latch_record hs reference [list [qcrit_entry a 0 above] [qcrit_entry a 1 above]]] \
+            own [latch_record own dose $order] \
+            leaky [latch_record leaky dose [list $high [qcrit_entry M 1 zero]]]]
+        set lines [dose::report::table [dict create corner tt temp 27 vdd 1.8 latch 1 period 5e-9 designs $designs]]
+        set start [lsearch -exact $lines "| design | Qcrit | node | stored |"]
+        lappend rows [lsearch -all -inline -regexp [lrange $lines $start end] {^\| (hs|own|leaky) \|}]
+    }
+    lsort -unique $rows
+} -result {{{| hs | above 1 pC | - | - |} {| own | 23.551 fC | M | 0 |} {| leaky | flips at 0 | M | 1 |}}}
+
+test report-latch-storage {a latch whose table has no storage line is refused} -body {
+    set table [dose::table::load [file join $root cells dose_dlxtp_st_1.tcl]]
+    dict set table storage {}
+    dose::report::qcrit [list [dict create name dose_dlxtp_st_1 kind dose netlist /nonexistent table $table]] \
+        {} 1.8 [file join [temporaryDirectory] nostorage]
+} -returnCodes error -result {report: cells/dose_dlxtp_st_1.tcl has no storage line, so dose_dlxtp_st_1 has no storage nodes to pulse}
+
 # command line
 test report-points {-corners gives each point in order} -body {
     dose::report::points {tt:27 ss:125} tt 27 {-corners {tt:27 ss:125}}
@@ -171,7 +205,25 @@ test report-inverter {the report of dose_stinv_1 at tt, 27 C, 1.8 V gives both d
     list $status [llength $rows] [has $lines "period: 10 ns, *"] $figures
 } -result {0 2 1 {15 15}}
 
-foreach name {broken inverter} {
+# one point of the latch and its hs reference, whose designs are listed
+# here so that every other latch table of cells/ stays out
+test report-latch {the report of dose_dlxtp_st_1 and dlxtp_1 at tt, 27 C, 1.8 V gives each a delay and a Qcrit} -body {
+    set own [dose::table::load [file join $root cells dose_dlxtp_st_1.tcl]]
+    set designs [dose::family::describe report [list \
+        [dict create name sky130_fd_sc_hs__dlxtp_1 kind reference table $own \
+            netlist [file join $root build reference sky130_fd_sc_hs__dlxtp_1.spice] \
+            lef [file join $env(FLOW_HOME) platforms sky130hs lef sky130_fd_sc_hs_merged.lef]] \
+        [dict create name dose_dlxtp_st_1 kind dose table $own \
+            netlist [file join $root build extracted dose_dlxtp_st_1.spice] \
+            lef [file join $root lef dose_dlxtp_st_1.lef]]]]
+    set lines [dose::report::table [dose::report::point $designs tt 27 1.8 [file join [temporaryDirectory] latch]]]
+    puts [join $lines \n]
+    list [llength [lsearch -all -regexp $lines {^\| (sky130_fd_sc_hs__dlxtp_1|dose_dlxtp_st_1) \| nfet.* ps \|}]] \
+        [lsearch -all -inline -regexp $lines {^\| (sky130_fd_sc_hs__dlxtp_1 \| [0-9.]+ fC \| a_(592_149|386_326)|dose_dlxtp_st_1 \| [0-9.]+ fC \| (M|QI)) \| [01] \|$}] \
+        [llength $lines]
+} -match glob -result {2 {{| sky130_fd_sc_hs__dlxtp_1 | * fC | a_* | ? |} {| dose_dlxtp_st_1 | * fC | * | ? |}} *}
+
+foreach name {broken inverter latch} {
     file delete -force [file join [temporaryDirectory] $name]
 }
 cleanupTests
