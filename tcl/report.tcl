@@ -94,11 +94,16 @@ proc dose::report::points {corners corner temp arguments} {
 }
 
 # Measure every design of a family at one point: the VTC bench of each
-# gate, then the fan-out-of-four bench of the family at its period
+# gate, then the fan-out-of-four bench of the family at its period, and
+# the Qcrit of each latch
 proc dose::report::point {designs corner temp vdd folder} {
     set header [dose::spice::header $corner $temp]
     set first [lindex $designs 0]
     set latch [expr {[lindex [dose::family::function [dict get $first table]] 0] eq "latch"}]
+    set latches {}
+    if {$latch} {
+        set latches [latches $designs]
+    }
     puts "report: [join [lmap design $designs {dict get $design name}] {, }] at $corner, $temp C, VDD $vdd V"
     flush stdout
 
@@ -131,9 +136,11 @@ proc dose::report::point {designs corner temp vdd folder} {
         dict set records $name design [design [dict get $records $name] $latch]
     }
 
-    # Qcrit of each latch
+    # bisect Qcrit of each latch
     if {$latch} {
-        dict for {name entries} [qcrit $designs $header $vdd [file join $folder qcrit]] {
+        puts "Qcrit of [join [lmap entry $latches {dict get $entry name}] {, }]"
+        flush stdout
+        dict for {name entries} [dose::qcrit::measure $latches $header $vdd [file join $folder qcrit]] {
             dict set records $name qcrit $entries
         }
     }
@@ -146,9 +153,9 @@ proc dose::report::point {designs corner temp vdd folder} {
     return $result
 }
 
-# Bisect Qcrit at the storage nodes of every latch of a family, those of
-# the hs reference being the reference_storage nodes of the cell's table
-proc dose::report::qcrit {designs header vdd folder} {
+# The latches of a family as the Qcrit bench takes them, those of the hs
+# reference on the reference_storage nodes of the cell's table
+proc dose::report::latches {designs} {
     set latches {}
     foreach design $designs {
         set table [dict get $design table]
@@ -157,12 +164,12 @@ proc dose::report::qcrit {designs header vdd folder} {
         if {![llength [dict get $table $line]]} {
             error "report: [dose::table::origin $table] has no $line line, so $name has no storage nodes to pulse"
         }
-        lappend latches [dict create name $name netlist [dict get $design netlist] \
+        set latch [dict create name $name netlist [dict get $design netlist] \
             pins [dose::latch::pins $table] storage [dict get $table $line]]
+        dose::qcrit::Check $latch
+        lappend latches $latch
     }
-    puts "Qcrit of [join [lmap latch $latches {dict get $latch name}] {, }]"
-    flush stdout
-    return [dose::qcrit::measure $latches $header $vdd $folder]
+    return $latches
 }
 
 # One design as the figure-of-merit procedure takes it. A gate switches

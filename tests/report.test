@@ -138,8 +138,7 @@ test report-latch-qcrit {the Qcrit table gives each latch's least entry, in both
 test report-latch-storage {a latch whose table has no storage line is refused} -body {
     set table [dose::table::load [file join $root cells dose_dlxtp_st_1.tcl]]
     dict set table storage {}
-    dose::report::qcrit [list [dict create name dose_dlxtp_st_1 kind dose netlist /nonexistent table $table]] \
-        {} 1.8 [file join [temporaryDirectory] nostorage]
+    dose::report::latches [list [dict create name dose_dlxtp_st_1 kind dose netlist /nonexistent table $table]]
 } -returnCodes error -result {report: cells/dose_dlxtp_st_1.tcl has no storage line, so dose_dlxtp_st_1 has no storage nodes to pulse}
 
 # command line

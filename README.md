@@ -37,6 +37,7 @@ Run every command from the repository root.
 | `tclsh dose.tcl fo4` | prints each gate's delays at four of its own input capacitances beside those of its hs reference, from the tt libraries |
 | `tclsh dose.tcl size -cell dose_stnand2_1 -fom fom1 -corners {tt:27 ss:125}` | sizes a gate's width groups by coordinate descent on its extracted layout, holds the locked rows with a mismatch margin, and writes the widths back into its table with a report in doc/sizing/ (see Sizing a cell) |
 | `tclsh dose.tcl report -cell dose_maj3_1` | prints SNM, hysteresis, FO4 delay, power, PDP, area and FoM1 to FoM4 of every design of the cell's family at tt, 27 C, 1.8 V, or at `-corner`, `-temp` and `-vdd`; `-corners {tt:27 ss:125}` adds the worst point of each figure of merit (doc/report.md) |
+| `tclsh dose.tcl qcrit -cell dose_dlxtp_st_1 -corner ss -temp 125 -vdd 1.6` | prints the Qcrit of every storage node of a latch's extracted netlist with 0 and with 1 stored, and the cell's Qcrit with the node that sets it; `-reference 1` runs the hs reference instead (see Qcrit) |
 
 `tclsh dose.tcl -help` lists the commands, and `tclsh dose.tcl COMMAND -help` the options of one. A bad argument or a failed simulation exits with status 2. Each ngspice process runs on one thread in its own folder under `build/`, and as many run at once as `nproc` gives, or `DOSE_WORKERS` if you set it. A deck does not name the kit's model file in a `.lib` line. It takes the lines of its corner's section of `sky130.lib.spice` instead, with each `.include` given its full path. ngspice reads every section of a `.lib` file to find the one named. One operating point of one nfet at tt took 6.1 s with the `.lib` line and 0.31 s with the section's lines, on one core of the build machine. `tests/spice.test` runs the same devices both ways, nominal and with mismatch, and gets the same currents.
 
@@ -86,7 +87,13 @@ Pin names, pin order and power pins (VGND, VNB, VPB, VPWR) follow the hs referen
 | dose_dlxtp_dice_1 | DICE latch | dlxtp_1 | not drawn yet |
 | dose_inv_opt_1 | long-L conventional inverter | inv_1 | not drawn yet |
 
-The device table of each cell gives its topology in a comment table, and the reasons for its starting widths. A latch has a `latch Q GATE D` line in place of a function: Q follows D while GATE is high.
+The device table of each cell gives its topology in a comment table, and the reasons for its starting widths. A latch has a `latch Q GATE D` line in place of a function: Q follows D while GATE is high. Its `storage` line names the nets of its loop, its `reference_storage` line names those of the hs reference's extracted netlist, and a hardened latch names the latch it is judged against in an `upset` line.
+
+## Qcrit
+
+`tclsh dose.tcl qcrit` writes a value into the latch through its pins, with GATE high and D set, and lowers GATE. It then injects a double-exponential current I(t) = Q / (tf - tr) x (exp(-t/tf) - exp(-t/tr)) at one storage node, with tr = 10 ps and tf = 100 ps. A node at 1 is discharged and a node at 0 is charged. The latch has flipped when Q stands on the other side of VDD/2 2 ns after the pulse starts. Each storage node and stored value runs in its own ngspice process, which bisects Q over 20 steps from 0 to 1 pC. The cell's Qcrit is the least over every node and stored value. A node that 1 pC does not flip is printed as above 1 pC, and one that flips without a pulse as flips at 0, because the latch does not hold that value.
+
+The command takes the point from `-corner`, `-temp` and `-vdd`, else tt, 25 C and 1.8 V, and the netlist from `build/extracted/CELL.spice`. Under `signoff` it takes SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_DIR, as the VTC bench does. For a table with an `upset` line, the command first finds the Qcrit of the named latch from the netlist of that name in the same folder. It then pulses every storage node of the cell with exactly that charge at both stored values, and prints the number of flips as `upsets = N`, which `signoff` reads as the figure CELL.upsets. It fails when that Qcrit is above 1 pC or the named latch does not hold a value. `report` prints the Qcrit of every latch of a latch family.
 
 No cell has a datasheet yet. The target `make corners` does not exist yet. `signoff/pending` lists every open item.
 
@@ -94,12 +101,12 @@ No cell has a datasheet yet. The target `make corners` does not exist yet. `sign
 
 | path | contents |
 |---|---|
-| `dose.tcl` | the command line (`lsweep`, `thresholds`, `bench`, `characterise`, `fo4`, `report`, `size`) |
+| `dose.tcl` | the command line (`lsweep`, `thresholds`, `bench`, `characterise`, `fo4`, `qcrit`, `report`, `size`) |
 | `cells/` | one device table per cell (pins, function, site count, width groups, each device with its W and L) |
 | `layout/` | `rules.tcl` (written by `make_rules.py`), `common.tcl`, the drawing script `draw.tcl`, one Magic procedure file per cell, and the reference extraction `extract_reference.tcl` with its netlist writer `reference.tcl` |
 | `bench/` | hand-written SPICE benches, and `ramps.txt`, the fixed ramp of each cell and point for mismatch samples |
 | `block/` | the TMR register: structural Verilog, timing constraints, the flow's configuration and the scripts that it and `make block` run |
-| `tcl/` | the packages dose::table, dose::cdl, dose::verilog, the ngspice runner dose::spice, dose::cli, dose::lsweep, dose::vtc, dose::thresholds, dose::bench, the Liberty writer and reader dose::liberty, dose::characterise with its latch part dose::latch, dose::fo4, the fan-out-of-four bench dose::fanout, dose::family, the figures of merit dose::fom, dose::report, the mismatch bench dose::mismatch and the sizing loop dose::size, whose candidates run in `candidate.tcl` |
+| `tcl/` | the packages dose::table, dose::cdl, dose::verilog, the ngspice runner dose::spice, dose::cli, dose::lsweep, dose::vtc, dose::thresholds, dose::bench, the Liberty writer and reader dose::liberty, dose::characterise with its latch part dose::latch, dose::fo4, the fan-out-of-four bench dose::fanout, dose::family, the figures of merit dose::fom, dose::report, the mismatch bench dose::mismatch, the Qcrit bench dose::qcrit and the sizing loop dose::size, whose candidates run in `candidate.tcl` |
 | `cdl/`, `mag/`, `lef/`, `verilog/` | committed views, rebuilt by `make views` |
 | `lib/` | committed Liberty, one file per corner, rebuilt by `make lib` |
 | `signoff/` | `dose.toml`, `dose.limits.toml` and `pending` |
@@ -168,6 +175,14 @@ In the same run the write bench of dose_dlxtp_st_1 gave Q, in % of VDD, at each 
 | 1 taken 1 ns before GATE fell, then held | 100.0 | 100.0 | 100.0 |
 
 By hand at ss, 125 C, 1.60 V on the netlist of the cell at commit 9846a73, a GATE pulse of 0.16 ns writes a 1 and one of 0.26 ns writes a 0, and pulses 0.01 ns shorter do not (the device table of dose_dlxtp_st_1 gives the settings; these decks are not committed, and the characteriser will measure the pulse width). So a 1 ns pulse has about 0.7 ns to spare.
+
+`tclsh dose.tcl qcrit` gave these Qcrit figures at the locked corners, on the netlist that `signoff extract` wrote and on dlxtp_1 from `make references`. Each is the least over both storage nodes and both stored values. The nfets of dlxtp_1 are low-Vt. Each run of dose_dlxtp_st_1 took 9.2 to 9.6 s under `taskset -c 0,1`.
+
+| corner | dose_dlxtp_st_1 | node, stored | dlxtp_1 | node, stored |
+|---|---|---|---|---|
+| tt, 25 C, 1.80 V | 23.551 fC | M, 0 | 12.395 fC | a_592_149, 1 |
+| ss, 125 C, 1.60 V | 19.620 fC | M, 0 | 9.661 fC | a_592_149, 1 |
+| ff, -40 C, 1.95 V | 27.218 fC | M, 0 | 15.348 fC | a_592_149, 1 |
 
 The CI times come from `.ci/run` on a clean clone with an empty HOME, on all 8 cores of the build machine and under `taskset -c 0,1`: at commit fc3189b, which added the latch, at commit 9846a73, which moved the cells to the gate's pair and added the pair runs of `tests/lsweep.test`, at commit 0629c5a, which added the VTC bench and its spec rows, at commit ea43b46, which added the characteriser and the liberty and arcs checks of the gates, at commit a5f5f63, which gave decks their model section line by line and made lsweep reuse stored sweeps, at commit 32352fd, which added the TMR block (under `taskset -c 2,3`, while `make block` ran on cores 0 and 1), and at commit 285b524, which added the 3sigma rows.
 
