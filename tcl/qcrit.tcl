@@ -11,22 +11,20 @@ package provide dose::qcrit 0.1
 namespace eval dose::qcrit {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # double-exponential pulse: time constants in s, and the bisection
-    # range in C with its step count
+    # pulse time constants in s, and the bisection range in C and its steps
     variable rise 10e-12
     variable fall 100e-12
     variable top 1e-12
     variable steps 20
 
-    # timeline in ns: GATE falls from high, the pulse starts, and Q is
-    # read when the pulse has had this long to settle
+    # GATE's fall and its edge, the strike, and the wait before Q is read, in ns
     variable close 0.5
     variable edge 0.05
     variable strike 1.5
     variable settle 2.0
 
-    # A 5 ps step put Qcrit of dose_dlxtp_st_1 at QI within 0.05 % of the
-    # figure at 1 ps, at tt, in less than half the time.
+    # A 5 ps step put Qcrit of dose_dlxtp_st_1 at QI with 1 stored within
+    # 0.05 % of the figure at 1 ps, at tt, in less than half the time.
     variable step 5
 
     # load on Q in F, as in the write bench
@@ -223,7 +221,7 @@ proc dose::qcrit::Nets {ports body} {
     return [lsort -unique $nets]
 }
 
-# Nodes of the cell's ports: the pins by role, then the supplies
+# Nodes of the cell's ports, by role or as supplies
 proc dose::qcrit::Connections {latch ports} {
     lassign [dict get $latch pins] output enable data
     return [lmap port $ports {
