@@ -526,8 +526,10 @@ proc dose::cell_width {cell table needed} {
     return [snap [expr {$sites * $site}]]
 }
 
-# Paint a cell from its column plan. Returns the cell width.
-proc dose::plan {cell table columns} {
+# Paint a cell from its column plan. Returns the cell width. Routes, if
+# given, pin nets to met1 tracks: NET {TRACK ...} gives the track of each
+# link between neighbouring points, counted from 1 at the bottom.
+proc dose::plan {cell table columns {routes {}}} {
     variable grid
     lassign [plan_read $cell $table $columns] devices contacted
     set half [expr {[r licon_size] / 2.0}]
@@ -859,8 +861,33 @@ proc dose::plan {cell table columns} {
         }
     }
 
+    # nets with routes of their own, link by link
+    dict for {net links} $routes {
+        if {![dict exists $nets $net]} {
+            error "$cell: routed net $net is not in the plan"
+        }
+        set points [dict get $nets $net]
+        if {[llength $links] != [llength $points] - 1} {
+            error "$cell: net $net has [llength $points] points, so [expr {[llength $points] - 1}] links, but its route gives [llength $links]"
+        }
+        foreach link $links at [lrange $points 1 end] before [lrange $points 0 end-1] {
+            if {![string is integer -strict $link] || $link < 1 || $link > [llength $tracks]} {
+                error "$cell: net $net: track $link is not one of 1 to [llength $tracks]"
+            }
+            set pair [list $before $at]
+            set best [StrapTrack $net $pair [list [lindex $tracks [expr {$link - 1}]]]]
+            if {$best eq {}} {
+                error "$cell: net $net: track $link is not free from column $before to column $at"
+            }
+            Strap $net $pair $best
+        }
+    }
+
     foreach entry $order {
         set net [lindex $entry 0]
+        if {[dict exists $routes $net]} {
+            continue
+        }
         set points [dict get $nets $net]
         set best [StrapTrack $net $points]
         if {$best ne {}} {

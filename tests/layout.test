@@ -231,6 +231,59 @@ test layout-plan-latch-contacts {dose_dlxtp_st_1 has 12 poly contacts: 8 gates a
     count pc
 } -result 12
 
+# the DICE latch: every net on the tracks that its plan gives
+test layout-plan-dice {dose_dlxtp_dice_1 is drawn 22 sites wide} -body {
+    format %.2f [plan_of dose_dlxtp_dice_1]
+} -result 10.56
+
+# Draw dose_dlxtp_dice_1 with its routes changed, or with none
+proc dice_with {changes} {
+    set ::route_changes $changes
+    rename dose::plan dose::drawn_plan
+    proc dose::plan {cell table columns {routes {}}} {
+        if {$::route_changes eq "none"} {
+            set routes {}
+        } else {
+            set routes [dict merge $routes $::route_changes]
+        }
+        dose::drawn_plan $cell $table $columns $routes
+    }
+    try {
+        plan_of dose_dlxtp_dice_1
+    } finally {
+        rename dose::plan {}
+        rename dose::drawn_plan dose::plan
+    }
+}
+
+test layout-route-none {without its routes the DICE plan finds no track for a storage net} -body {
+    dice_with none
+} -returnCodes error -match glob -result {dose_dlxtp_dice_1: no free met1 track for net S*}
+
+test layout-route-low {track 0 is refused} -body {
+    dice_with {GN {0}}
+} -returnCodes error -result {dose_dlxtp_dice_1: net GN: track 0 is not one of 1 to 7}
+
+test layout-route-high {track 8 is refused} -body {
+    dice_with {GP {8 8 8 8}}
+} -returnCodes error -result {dose_dlxtp_dice_1: net GP: track 8 is not one of 1 to 7}
+
+test layout-route-links {a route with one link too few is refused} -body {
+    dice_with {S1 {4}}
+} -returnCodes error -result {dose_dlxtp_dice_1: net S1 has 3 points, so 2 links, but its route gives 1}
+
+test layout-route-taken {a link on a track that another net holds is refused} -body {
+    dice_with {S2 {7 7}}
+} -returnCodes error -match glob -result {dose_dlxtp_dice_1: net S2: track 7 is not free from column * to column *}
+
+test layout-route-reach {a link that a node's li1 cannot reach is refused} -body {
+    dice_with {S1 {7 4}}
+} -returnCodes error -match glob -result {dose_dlxtp_dice_1: net S1: track 7 is not free from column * to column *}
+
+test layout-route-unknown {a route of a net that is not in the plan is refused} -body {
+    dice_with {nokit {1}}
+} -returnCodes error -result {dose_dlxtp_dice_1: routed net nokit is not in the plan}
+
 # Tracks over a pin's li1 where a router's mcon lands inside the pin and
 # its via1 pad keeps met1 spacing from every painted met1 shape
 proc landings {pin} {
@@ -265,16 +318,16 @@ proc landings {pin} {
 }
 
 # pins that have no strap of their own
-test layout-access-pins {D, GATE and Q of the latch and the outputs of dose_maj3_1 and dose_stbuf_2 each have a landing} -body {
+test layout-access-pins {D, GATE and Q of dose_dlxtp_st_1, GATE and Q of the DICE latch and the outputs of dose_maj3_1 and dose_stbuf_2 each have a landing} -body {
     set result {}
-    foreach {cell pins} {dose_dlxtp_st_1 {D GATE Q} dose_maj3_1 X dose_stbuf_2 X} {
+    foreach {cell pins} {dose_dlxtp_st_1 {D GATE Q} dose_dlxtp_dice_1 {GATE Q} dose_maj3_1 X dose_stbuf_2 X} {
         plan_of $cell
         foreach pin $pins {
             lappend result $pin [expr {[llength [landings $pin]] > 0}]
         }
     }
     set result
-} -result {D 1 GATE 1 Q 1 X 1 X 1}
+} -result {D 1 GATE 1 Q 1 GATE 1 Q 1 X 1 X 1}
 
 test layout-access-landing-check {the landing check finds none under a met1 shape across the pin} -body {
     plan_of dose_dlxtp_st_1
@@ -363,13 +416,13 @@ proc closest {layer} {
 }
 
 test layout-plan-spacing {short gates keep li.3, poly.2 and met1.2 in every column plan} -body {
-    lmap cell {dose_stnand2_1 dose_stnor2_1 dose_maj3_1 dose_dlxtp_st_1} {
+    lmap cell {dose_stnand2_1 dose_stnor2_1 dose_maj3_1 dose_dlxtp_st_1 dose_dlxtp_dice_1} {
         plan_of $cell
         lmap {layer space} {locali li1_space poly poly_space metal1 met1_space} {
             expr {[closest $layer] >= [dose::r $space]}
         }
     }
-} -result {{1 1 1} {1 1 1} {1 1 1} {1 1 1}}
+} -result {{1 1 1} {1 1 1} {1 1 1} {1 1 1} {1 1 1}}
 
 test layout-split-rows {a split gate at n 0.64 um and p 1.0 um puts its contacts at 1.19 and 1.735 um} -body {
     lmap y [dose::split_rows dose_case_1 3 0.64 1.0] {format %.3f $y}
