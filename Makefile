@@ -1,7 +1,7 @@
 # DOSE library build
 
-CELLS := dose_stinv_1 dose_stnand2_1 dose_stnor2_1 dose_maj3_1 dose_dlxtp_st_1 dose_stbuf_2
-LIB_CELLS := dose_stinv_1 dose_stnand2_1 dose_stnor2_1 dose_maj3_1 dose_stbuf_2 dose_dlxtp_st_1
+CELLS := dose_stinv_1 dose_stnand2_1 dose_stnor2_1 dose_maj3_1 dose_dlxtp_st_1 dose_stbuf_2 dose_dlxtp_dice_1
+LIB_CELLS := dose_stinv_1 dose_stnand2_1 dose_stnor2_1 dose_maj3_1 dose_stbuf_2 dose_dlxtp_st_1 dose_dlxtp_dice_1
 TYPICAL_LIB := lib/dose__tt_025C_1v80.lib
 PDK ?= sky130A
 PYTHON_EXE ?= python3

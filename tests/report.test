@@ -152,7 +152,7 @@ foreach {name arguments message} {
     corner    {-cell dose_stinv_1 -corners {nokit:27}} {report: unknown corner nokit in -corners, expected one of tt, ss, ff, sf, fs}
     twice     {-cell dose_stinv_1 -corners {tt:27 tt:27}} {report: -corners names tt:27 twice}
     temp      {-cell dose_stinv_1 -corners {tt:warm}} {report: temperature warm in -corners is not a number}
-    cell      {-cell nokit_inv_1} {report: unknown cell nokit_inv_1, expected one of dose_dlxtp_st_1, dose_maj3_1, dose_stbuf_2, dose_stinv_1, dose_stnand2_1, dose_stnor2_1}
+    cell      {-cell nokit_inv_1} {report: unknown cell nokit_inv_1, expected one of dose_dlxtp_dice_1, dose_dlxtp_st_1, dose_maj3_1, dose_stbuf_2, dose_stinv_1, dose_stnand2_1, dose_stnor2_1}
 } {
     test report-usage-$name "a bad command line ($name) exits 2" -body {
         dose {*}$arguments

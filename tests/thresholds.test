@@ -36,7 +36,7 @@ proc values {output} {
 # refuse bad options before any simulation
 test thresholds-unknown-cell {a made-up cell exits 2 and is named} -body {
     dose -cell dose_nocell_1
-} -result {2 {thresholds: unknown cell dose_nocell_1, expected one of dose_dlxtp_st_1, dose_maj3_1, dose_stbuf_2, dose_stinv_1, dose_stnand2_1, dose_stnor2_1}}
+} -result {2 {thresholds: unknown cell dose_nocell_1, expected one of dose_dlxtp_dice_1, dose_dlxtp_st_1, dose_maj3_1, dose_stbuf_2, dose_stinv_1, dose_stnand2_1, dose_stnor2_1}}
 
 test thresholds-unknown-corner {corner nokit exits 2 and lists the corners} -body {
     dose -cell dose_stinv_1 -corner nokit

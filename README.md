@@ -54,7 +54,7 @@ dose_stinv_1 has its own drawing code. Every later cell is a column plan, which 
 - **Feedback device.** A gate column whose outer node is VGND in the p band and VPWR in the n band. It must be the last column. VGND then reaches its rail on an li1 strip along the right edge, and VPWR reaches its rail on a met1 riser.
 - **Split gate.** A gate column whose net is a pair, `{gate {GN GP} XPT XNT}`: the p device is on the first net and the n device on the second. The poly is cut between the bands, and each half has its own poly contact beside its band. The two fingers must fit the contacts between them: p + n is at most 1.645 um.
 
-Supplies in their own band run straight to the rail in li1. A column with one net in both bands is joined in li1. Every other net with more than one point gets one of the seven hs met1 tracks, which it reaches in li1. Where no single track reaches every point, as for GN and GP of the latch, each of which is above the other in one split gate and below it in the next, the net gets one strap from its node column to each other point. W and L come from the device table, while the wiring comes only from the plan, so LVS still compares two separate descriptions. The table's `sites` line is the most the cell may take, and a plan that needs more sites is refused.
+Supplies in their own band run straight to the rail in li1. A column with one net in both bands is joined in li1. Every other net with more than one point gets one of the seven hs met1 tracks, which it reaches in li1. Where no single track reaches every point, as for GN and GP of the latch, each of which is above the other in one split gate and below it in the next, the net gets one strap from its node column to each other point. W and L come from the device table, while the wiring comes only from the plan, so LVS still compares two separate descriptions. The table's `sites` line is the most the cell may take, and a plan that needs more sites is refused. A plan can also give nets their tracks, as dose_dlxtp_dice_1 does for every net: `S3 {6 6 1}` puts the strap from S3's first point to its second on track 6, counted from 1 at the bottom, and so on from point to point. You need this where two nets each change band between the same two node columns in opposite directions, because no two straight straps can then reach both, and the greedy choice of tracks blocks the way. A route whose track is taken, or out of reach of a point's li1, is refused.
 
 A router must be able to land an mcon and a via1 on every pin. A pin whose net has a strap already has met1 in its LEF pin. A pin without one, such as D, GATE and Q of the latch, keeps one met1 track free over its li1, and the tracks on either side free over the width of a via1 pad, because that pad is taller than the gap between two straps. The plan takes these windows before it lays any strap, so a net that would cross them takes another track, and a plan that finds none is refused. Magic 8.3.629 writes LEF without cut layers, so `dose::write_views` adds every mcon of the cell to the OBS of its LEF, as the hs LEF lists them. Without them the router once landed its own mcon 0.01 um off one of dose_maj3_1's, and KLayout's DRC of the TMR block found the merged cut too long (ct.1_b).
 
@@ -84,7 +84,7 @@ Pin names, pin order and power pins (VGND, VNB, VPB, VPWR) follow the hs referen
 | dose_stinv_2 | Y = !A | inv_2 | not drawn yet |
 | dose_stbuf_2 | X = A, Schmitt inverter stage and output inverter in two fingers, 10T | buf_2 | drawn, with CDL, .mag, LEF, Verilog with specify and Liberty at tt, ss and ff; the repair and clock buffer of the TMR block |
 | dose_maj3_2 | X = maj(A, B, C) | maj3_2 | not drawn yet |
-| dose_dlxtp_dice_1 | DICE latch | dlxtp_1 | not drawn yet |
+| dose_dlxtp_dice_1 | Q follows D while GATE is high, DICE storage cell written on all four nodes through nfets, 20T | dlxtp_1 | drawn, with CDL, .mag, LEF, Verilog with specify and Liberty at tt, ss and ff |
 | dose_inv_opt_1 | long-L conventional inverter | inv_1 | not drawn yet |
 
 The device table of each cell gives its topology in a comment table, and the reasons for its starting widths. A latch has a `latch Q GATE D` line in place of a function: Q follows D while GATE is high. Its `storage` line names the nets of its loop, its `reference_storage` line names those of the hs reference's extracted netlist, and a hardened latch names the latch it is judged against in an `upset` line.
@@ -135,11 +135,11 @@ A whole run takes minutes, so start it in the background. Its last line decides.
 
 To get the extracted netlist of one cell, run `signoff extract signoff/dose.toml dose_stinv_1`, which writes `build/extracted/dose_stinv_1.spice`. Characterise and simulate only this netlist.
 
-The planted fault `tests/faults/cut_nfb.patch` cuts the XN2 feedback node of dose_stinv_1. It is planted twice, and must fail lvs and the row dose_stinv_1_hysteresis, because XP2 alone leaves too little hysteresis. The planted fault `tests/faults/swap_d_gate.patch` swaps D and GATE of dose_dlxtp_st_1 in both its device table and its layout, so LVS still passes, and must fail logic. The planted fault `tests/faults/fom_weights.patch` exchanges the nPWR and nDLY weights of the figure-of-merit procedure, and `tclsh tests/all.tcl -only fom.test` must fail on it.
+The planted fault `tests/faults/cut_nfb.patch` cuts the XN2 feedback node of dose_stinv_1. It is planted twice, and must fail lvs and the row dose_stinv_1_hysteresis, because XP2 alone leaves too little hysteresis. The planted fault `tests/faults/swap_d_gate.patch` swaps D and GATE of dose_dlxtp_st_1 in both its device table and its layout, so LVS still passes, and must fail logic. The planted fault `tests/faults/dice_coupling.patch` removes XNS3, one cross-coupling of the DICE latch, from its device table and its layout, so LVS still passes, and must fail the row dose_dlxtp_dice_1_upset: with D at 1, nothing holds S3 at 0, and the pulse at the Qcrit of dose_dlxtp_st_1 flips it. The planted fault `tests/faults/fom_weights.patch` exchanges the nPWR and nDLY weights of the figure-of-merit procedure, and `tclsh tests/all.tcl -only fom.test` must fail on it.
 
 `bench/dose_dlxtp_st_1_write.sp` drives the extracted latch as a user would: 1 ns GATE pulses that write a 1 and a 0, D changing while GATE is high, and D changing again after GATE falls. It prints Q after each step, and five rows of `signoff/dose.toml` (not of the locked file) judge it at every corner. By hand, run `signoff sim signoff/dose.toml dose_dlxtp_st_1_write --corner ss`.
 
-Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged by `signoff`. A row under which nothing fails makes the run fail, so remove a row as soon as its item passes. Rows with keys that start with `library:` are the project's own open work, which `signoff` does not judge. The routed check reads the TMR block that `make block` builds: the flow's final database and the GDS that Magic writes (doc/block.md). Each locked corner takes its Liberty file from `build/lib/` through a `[[corner]]` entry of the same name, and `[[rebuilt]]` compares `lib/` with it. Each Schmitt cell in the library has a `[[bench]]` of its own name that runs `tclsh dose.tcl bench` on the extracted netlist at every corner, and at 0.4 V for the SNM rows at 0.4 V. The bench also runs the cell's hs reference from `build/reference/`, so run `make references` before `signoff run`, as `make test` does. For a 3sigma row `signoff` runs the same bench once a sample, with the sample's seed and the kit's mismatch sections in SIGNOFF_HEADER. The bench then drives one instance of the cell through every vector at the point's fixed ramp from `bench/ramps.txt`, without the reference, and the nominal run of each point fails when its ramp ladder settles on a longer ramp than the table's (doc/bench.md). The spec rows of cells that are not drawn yet stand on the list. The logic check compares the transistors with the Verilog model, but it runs at every locked corner, and each corner names its Liberty file. After `make views` alone, `signoff run --only logic` therefore fails every cell with "lib of corner tt: there is no file build/lib/dose__tt_025C_1v80.lib" and the same for ss and ff. So before `signoff run --only logic`, run `make build-views` and then either `make build-lib`, which characterises the cells again, or `mkdir -p build/lib && cp lib/*.lib build/lib/`, which takes the committed libraries. On a clean clone of commit 72e791a, the second way passed logic, 37 of 37 items.
+Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged by `signoff`. A row under which nothing fails makes the run fail, so remove a row as soon as its item passes. Rows with keys that start with `library:` are the project's own open work, which `signoff` does not judge. The routed check reads the TMR block that `make block` builds: the flow's final database and the GDS that Magic writes (doc/block.md). Each locked corner takes its Liberty file from `build/lib/` through a `[[corner]]` entry of the same name, and `[[rebuilt]]` compares `lib/` with it. Each Schmitt cell in the library has a `[[bench]]` of its own name that runs `tclsh dose.tcl bench` on the extracted netlist at every corner, and at 0.4 V for the SNM rows at 0.4 V. dose_dlxtp_dice_1 has a `[[bench]]` of its own name that runs `tclsh dose.tcl qcrit` at every corner, and the row dose_dlxtp_dice_1_upset reads its `upsets`. The VTC bench also runs the cell's hs reference from `build/reference/`, so run `make references` before `signoff run`, as `make test` does. For a 3sigma row `signoff` runs the same bench once a sample, with the sample's seed and the kit's mismatch sections in SIGNOFF_HEADER. The bench then drives one instance of the cell through every vector at the point's fixed ramp from `bench/ramps.txt`, without the reference, and the nominal run of each point fails when its ramp ladder settles on a longer ramp than the table's (doc/bench.md). The spec rows of cells that are not drawn yet stand on the list. The logic check compares the transistors with the Verilog model, but it runs at every locked corner, and each corner names its Liberty file. After `make views` alone, `signoff run --only logic` therefore fails every cell with "lib of corner tt: there is no file build/lib/dose__tt_025C_1v80.lib" and the same for ss and ff. So before `signoff run --only logic`, run `make build-views` and then either `make build-lib`, which characterises the cells again, or `mkdir -p build/lib && cp lib/*.lib build/lib/`, which takes the committed libraries. On a clean clone of commit 72e791a, the second way passed logic, 37 of 37 items.
 
 ## Deviations from the requirements
 
