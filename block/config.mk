@@ -5,7 +5,7 @@
 
 DOSE_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 DOSE_BUILD ?= $(DOSE_ROOT)/build
-DOSE_CELLS := dose_stinv_1 dose_stnand2_1 dose_stnor2_1 dose_maj3_1 dose_dlxtp_st_1 dose_stbuf_2
+DOSE_CELLS := dose_stinv_1 dose_stnand2_1 dose_stnor2_1 dose_maj3_1 dose_dlxtp_st_1 dose_stbuf_2 dose_dlxtp_dice_1
 
 export DESIGN_NAME = tmr4
 export DESIGN_NICKNAME = tmr4

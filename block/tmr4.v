@@ -1,9 +1,9 @@
 // 4-bit triple-modular-redundant register of DOSE cells
 //
-// Each bit holds three dose_dlxtp_st_1 latches on the same D and one
-// dose_maj3_1 that votes their outputs onto Q, so that one upset latch
-// does not reach Q. ERR is high while the three latches of any bit
-// disagree. GATE reaches each bit's latches through its own dose_stbuf_2,
+// Each bit holds three latches on the same D and one dose_maj3_1 that
+// votes their outputs onto Q, so that one upset latch does not reach Q.
+// Bits 0 and 1 use dose_dlxtp_st_1 and bits 2 and 3 dose_dlxtp_dice_1.
+// ERR is high while the three latches of any bit disagree. GATE reaches each bit's latches through its own dose_stbuf_2,
 // which the flow keeps (block/dont_touch.tcl). The netlist is structural,
 // so synthesis maps nothing, and it uses every row cell of the library.
 // Inner wires are scalars, so that no net name needs escaping in the DEF.
@@ -71,9 +71,9 @@ module tmr4 (
     wire all_zeros_bit2;                        // !copy0 & !copy1 & !copy2
     wire disagree_bit2;                         // the latches disagree
     dose_stbuf_2    gate_buffer2 (.A(GATE), .X(gate_bit2));
-    dose_dlxtp_st_1 latch0_bit2 (.D(D[2]), .GATE(gate_bit2), .Q(copy0_bit2));
-    dose_dlxtp_st_1 latch1_bit2 (.D(D[2]), .GATE(gate_bit2), .Q(copy1_bit2));
-    dose_dlxtp_st_1 latch2_bit2 (.D(D[2]), .GATE(gate_bit2), .Q(copy2_bit2));
+    dose_dlxtp_dice_1 latch0_bit2 (.D(D[2]), .GATE(gate_bit2), .Q(copy0_bit2));
+    dose_dlxtp_dice_1 latch1_bit2 (.D(D[2]), .GATE(gate_bit2), .Q(copy1_bit2));
+    dose_dlxtp_dice_1 latch2_bit2 (.D(D[2]), .GATE(gate_bit2), .Q(copy2_bit2));
     dose_maj3_1     vote_bit2 (.A(copy0_bit2), .B(copy1_bit2), .C(copy2_bit2), .X(Q[2]));
     dose_stnand2_1  nand_both01_bit2 (.A(copy0_bit2), .B(copy1_bit2), .Y(not_both01_bit2));
     dose_stinv_1    inv_copy2_bit2 (.A(copy2_bit2), .Y(not_copy2_bit2));
@@ -94,9 +94,9 @@ module tmr4 (
     wire all_zeros_bit3;                        // !copy0 & !copy1 & !copy2
     wire disagree_bit3;                         // the latches disagree
     dose_stbuf_2    gate_buffer3 (.A(GATE), .X(gate_bit3));
-    dose_dlxtp_st_1 latch0_bit3 (.D(D[3]), .GATE(gate_bit3), .Q(copy0_bit3));
-    dose_dlxtp_st_1 latch1_bit3 (.D(D[3]), .GATE(gate_bit3), .Q(copy1_bit3));
-    dose_dlxtp_st_1 latch2_bit3 (.D(D[3]), .GATE(gate_bit3), .Q(copy2_bit3));
+    dose_dlxtp_dice_1 latch0_bit3 (.D(D[3]), .GATE(gate_bit3), .Q(copy0_bit3));
+    dose_dlxtp_dice_1 latch1_bit3 (.D(D[3]), .GATE(gate_bit3), .Q(copy1_bit3));
+    dose_dlxtp_dice_1 latch2_bit3 (.D(D[3]), .GATE(gate_bit3), .Q(copy2_bit3));
     dose_maj3_1     vote_bit3 (.A(copy0_bit3), .B(copy1_bit3), .C(copy2_bit3), .X(Q[3]));
     dose_stnand2_1  nand_both01_bit3 (.A(copy0_bit3), .B(copy1_bit3), .Y(not_both01_bit3));
     dose_stinv_1    inv_copy2_bit3 (.A(copy2_bit3), .Y(not_copy2_bit3));

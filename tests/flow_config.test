@@ -7,7 +7,7 @@ configure {*}$argv
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set config [file join $root block config.mk]
-set cells {dose_stinv_1 dose_stnand2_1 dose_stnor2_1 dose_maj3_1 dose_dlxtp_st_1 dose_stbuf_2}
+set cells {dose_stinv_1 dose_stnand2_1 dose_stnor2_1 dose_maj3_1 dose_dlxtp_st_1 dose_stbuf_2 dose_dlxtp_dice_1}
 
 # Make a stand-in build folder with every file the flow reads, less one
 proc build_folder {missing} {
@@ -53,7 +53,7 @@ test flow-config-complete {with every file in place the flow takes the library's
     lassign [flow_variable $folder ADDITIONAL_LEFS] status output
     list $status [llength [regexp -all -inline {dose_[a-z0-9_]+\.lef} $output]] \
         [lindex [flow_variable $folder ADDITIONAL_LIBS] 1]
-} -result [list 0 6 "ADDITIONAL_LIBS: [file join [temporaryDirectory] flow_config lib dose__tt_025C_1v80.lib]"]
+} -result [list 0 7 "ADDITIONAL_LIBS: [file join [temporaryDirectory] flow_config lib dose__tt_025C_1v80.lib]"]
 
 foreach {name missing message} {
     lef     views/lef/dose_maj3_1.lef   {the LEF */views/lef/dose_maj3_1.lef does not exist; run make build-views}

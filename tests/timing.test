@@ -389,7 +389,10 @@ test timing-hand-tt-setup {tt setup of a D port through its buffer to a latch D,
     set library [dose::liberty::read [file join $library_folder dose__tt_025C_1v80.lib]]
     set template [lindex [dose::liberty::children $library lu_table_template constraint_template3x3] 0]
     set axes [list [dose::liberty::attribute $template variable_1] [dose::liberty::attribute $template variable_2]]
-    set cell [lindex [dose::liberty::children $library cell dose_dlxtp_st_1] 0]
+    if {![regexp -line "$instance/D \\((\\S+)\\)\$" $report -> latch]} {
+        error "timing: the tt setup report does not name the cell of $instance"
+    }
+    set cell [lindex [dose::liberty::children $library cell $latch] 0]
     set pin [lindex [dose::liberty::children $cell pin D] 0]
     foreach timing [dose::liberty::children $pin timing] {
         if {[dose::liberty::attribute $timing timing_type] eq "setup_falling"} {
