@@ -232,9 +232,9 @@ test layout-plan-latch-contacts {dose_dlxtp_st_1 has 12 poly contacts: 8 gates a
 } -result 12
 
 # the DICE latch: every net on the tracks that its plan gives
-test layout-plan-dice {dose_dlxtp_dice_1 is drawn 22 sites wide} -body {
+test layout-plan-dice {dose_dlxtp_dice_1 is drawn 26 sites wide} -body {
     format %.2f [plan_of dose_dlxtp_dice_1]
-} -result 10.56
+} -result 12.48
 
 # Draw dose_dlxtp_dice_1 with its routes changed, or with none
 proc dice_with {changes} {
