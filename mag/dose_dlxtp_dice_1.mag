@@ -5,7 +5,7 @@ timestamp 0
 << checkpaint >>
 rect -1260 -1260 1261 1261
 << nwell >>
-rect -38 332 2150 704
+rect -38 332 2534 704
 << pwell >>
 rect 31 -17 65 17
 << nmos >>
@@ -13,23 +13,27 @@ rect 133 55 163 203
 rect 270 55 300 203
 rect 511 55 541 203
 rect 752 55 782 183
-rect 888 55 918 183
-rect 1025 55 1055 183
-rect 1162 55 1192 183
-rect 1402 55 1432 183
-rect 1539 55 1569 183
-rect 1675 55 1705 183
-rect 1812 55 1842 183
-rect 1949 55 1979 183
+rect 848 55 878 183
+rect 984 55 1014 183
+rect 1121 55 1151 183
+rect 1258 55 1288 183
+rect 1354 55 1384 183
+rect 1594 55 1624 183
+rect 1731 55 1761 183
+rect 1827 55 1857 183
+rect 1963 55 1993 183
+rect 2100 55 2130 183
+rect 2237 55 2267 183
+rect 2333 55 2363 183
 << pmos >>
 rect 132 387 165 611
 rect 269 387 302 611
 rect 510 387 543 611
-rect 887 527 920 611
-rect 1024 527 1057 611
-rect 1401 411 1434 611
-rect 1674 527 1707 611
-rect 1811 527 1844 611
+rect 983 527 1016 611
+rect 1120 527 1153 611
+rect 1593 411 1626 611
+rect 1962 527 1995 611
+rect 2099 527 2132 611
 << ndiff >>
 rect 55 180 133 203
 rect 55 146 63 180
@@ -73,76 +77,80 @@ rect 674 102 752 136
 rect 674 68 682 102
 rect 716 68 752 102
 rect 674 55 752 68
-rect 782 170 888 183
-rect 782 136 818 170
-rect 852 136 888 170
-rect 782 102 888 136
-rect 782 68 818 102
-rect 852 68 888 102
-rect 782 55 888 68
-rect 918 170 1025 183
-rect 918 136 955 170
-rect 989 136 1025 170
-rect 918 102 1025 136
-rect 918 68 955 102
-rect 989 68 1025 102
-rect 918 55 1025 68
-rect 1055 170 1162 183
-rect 1055 136 1092 170
-rect 1126 136 1162 170
-rect 1055 102 1162 136
-rect 1055 68 1092 102
-rect 1126 68 1162 102
-rect 1055 55 1162 68
-rect 1192 170 1270 183
-rect 1192 136 1228 170
-rect 1262 136 1270 170
-rect 1192 102 1270 136
-rect 1192 68 1228 102
-rect 1262 68 1270 102
-rect 1192 55 1270 68
-rect 1324 170 1402 183
-rect 1324 136 1332 170
-rect 1366 136 1402 170
-rect 1324 102 1402 136
-rect 1324 68 1332 102
-rect 1366 68 1402 102
-rect 1324 55 1402 68
-rect 1432 170 1539 183
-rect 1432 136 1469 170
-rect 1503 136 1539 170
-rect 1432 102 1539 136
-rect 1432 68 1469 102
-rect 1503 68 1539 102
-rect 1432 55 1539 68
-rect 1569 170 1675 183
-rect 1569 136 1605 170
-rect 1639 136 1675 170
-rect 1569 102 1675 136
-rect 1569 68 1605 102
-rect 1639 68 1675 102
-rect 1569 55 1675 68
-rect 1705 170 1812 183
-rect 1705 136 1742 170
-rect 1776 136 1812 170
-rect 1705 102 1812 136
-rect 1705 68 1742 102
-rect 1776 68 1812 102
-rect 1705 55 1812 68
-rect 1842 170 1949 183
-rect 1842 136 1879 170
-rect 1913 136 1949 170
-rect 1842 102 1949 136
-rect 1842 68 1879 102
-rect 1913 68 1949 102
-rect 1842 55 1949 68
-rect 1979 170 2057 183
-rect 1979 136 2015 170
-rect 2049 136 2057 170
-rect 1979 102 2057 136
-rect 1979 68 2015 102
-rect 2049 68 2057 102
-rect 1979 55 2057 68
+rect 782 55 848 183
+rect 878 170 984 183
+rect 878 136 914 170
+rect 948 136 984 170
+rect 878 102 984 136
+rect 878 68 914 102
+rect 948 68 984 102
+rect 878 55 984 68
+rect 1014 170 1121 183
+rect 1014 136 1051 170
+rect 1085 136 1121 170
+rect 1014 102 1121 136
+rect 1014 68 1051 102
+rect 1085 68 1121 102
+rect 1014 55 1121 68
+rect 1151 170 1258 183
+rect 1151 136 1188 170
+rect 1222 136 1258 170
+rect 1151 102 1258 136
+rect 1151 68 1188 102
+rect 1222 68 1258 102
+rect 1151 55 1258 68
+rect 1288 55 1354 183
+rect 1384 170 1462 183
+rect 1384 136 1420 170
+rect 1454 136 1462 170
+rect 1384 102 1462 136
+rect 1384 68 1420 102
+rect 1454 68 1462 102
+rect 1384 55 1462 68
+rect 1516 170 1594 183
+rect 1516 136 1524 170
+rect 1558 136 1594 170
+rect 1516 102 1594 136
+rect 1516 68 1524 102
+rect 1558 68 1594 102
+rect 1516 55 1594 68
+rect 1624 170 1731 183
+rect 1624 136 1661 170
+rect 1695 136 1731 170
+rect 1624 102 1731 136
+rect 1624 68 1661 102
+rect 1695 68 1731 102
+rect 1624 55 1731 68
+rect 1761 55 1827 183
+rect 1857 170 1963 183
+rect 1857 136 1893 170
+rect 1927 136 1963 170
+rect 1857 102 1963 136
+rect 1857 68 1893 102
+rect 1927 68 1963 102
+rect 1857 55 1963 68
+rect 1993 170 2100 183
+rect 1993 136 2030 170
+rect 2064 136 2100 170
+rect 1993 102 2100 136
+rect 1993 68 2030 102
+rect 2064 68 2100 102
+rect 1993 55 2100 68
+rect 2130 170 2237 183
+rect 2130 136 2167 170
+rect 2201 136 2237 170
+rect 2130 102 2237 136
+rect 2130 68 2167 102
+rect 2201 68 2237 102
+rect 2130 55 2237 68
+rect 2267 55 2333 183
+rect 2363 170 2441 183
+rect 2363 136 2399 170
+rect 2433 136 2441 170
+rect 2363 102 2441 136
+rect 2363 68 2399 102
+rect 2433 68 2441 102
+rect 2363 55 2441 68
 << pdiff >>
 rect 55 584 132 611
 rect 55 550 63 584
@@ -188,56 +196,56 @@ rect 543 584 620 611
 rect 543 550 578 584
 rect 612 550 620 584
 rect 543 516 620 550
-rect 810 586 887 611
-rect 810 552 818 586
-rect 852 552 887 586
-rect 810 527 887 552
-rect 920 586 1024 611
-rect 920 552 955 586
-rect 989 552 1024 586
-rect 920 527 1024 552
-rect 1057 586 1134 611
-rect 1057 552 1092 586
-rect 1126 552 1134 586
-rect 1057 527 1134 552
-rect 1324 596 1401 611
-rect 1324 562 1332 596
-rect 1366 562 1401 596
-rect 1324 528 1401 562
+rect 906 586 983 611
+rect 906 552 914 586
+rect 948 552 983 586
+rect 906 527 983 552
+rect 1016 586 1120 611
+rect 1016 552 1051 586
+rect 1085 552 1120 586
+rect 1016 527 1120 552
+rect 1153 586 1230 611
+rect 1153 552 1188 586
+rect 1222 552 1230 586
+rect 1153 527 1230 552
+rect 1516 596 1593 611
+rect 1516 562 1524 596
+rect 1558 562 1593 596
+rect 1516 528 1593 562
 rect 543 482 578 516
 rect 612 482 620 516
 rect 543 448 620 482
 rect 543 414 578 448
 rect 612 414 620 448
 rect 543 387 620 414
-rect 1324 494 1332 528
-rect 1366 494 1401 528
-rect 1324 460 1401 494
-rect 1324 426 1332 460
-rect 1366 426 1401 460
-rect 1324 411 1401 426
-rect 1434 596 1511 611
-rect 1434 562 1469 596
-rect 1503 562 1511 596
-rect 1434 528 1511 562
-rect 1434 494 1469 528
-rect 1503 494 1511 528
-rect 1597 586 1674 611
-rect 1597 552 1605 586
-rect 1639 552 1674 586
-rect 1597 527 1674 552
-rect 1707 586 1811 611
-rect 1707 552 1742 586
-rect 1776 552 1811 586
-rect 1707 527 1811 552
-rect 1844 586 1921 611
-rect 1844 552 1879 586
-rect 1913 552 1921 586
-rect 1844 527 1921 552
-rect 1434 460 1511 494
-rect 1434 426 1469 460
-rect 1503 426 1511 460
-rect 1434 411 1511 426
+rect 1516 494 1524 528
+rect 1558 494 1593 528
+rect 1516 460 1593 494
+rect 1516 426 1524 460
+rect 1558 426 1593 460
+rect 1516 411 1593 426
+rect 1626 596 1703 611
+rect 1626 562 1661 596
+rect 1695 562 1703 596
+rect 1626 528 1703 562
+rect 1626 494 1661 528
+rect 1695 494 1703 528
+rect 1885 586 1962 611
+rect 1885 552 1893 586
+rect 1927 552 1962 586
+rect 1885 527 1962 552
+rect 1995 586 2099 611
+rect 1995 552 2030 586
+rect 2064 552 2099 586
+rect 1995 527 2099 552
+rect 2132 586 2209 611
+rect 2132 552 2167 586
+rect 2201 552 2209 586
+rect 2132 527 2209 552
+rect 1626 460 1703 494
+rect 1626 426 1661 460
+rect 1695 426 1703 460
+rect 1626 411 1703 426
 << ndiffc >>
 rect 63 146 97 180
 rect 63 78 97 112
@@ -251,26 +259,26 @@ rect 578 146 612 180
 rect 578 78 612 112
 rect 682 136 716 170
 rect 682 68 716 102
-rect 818 136 852 170
-rect 818 68 852 102
-rect 955 136 989 170
-rect 955 68 989 102
-rect 1092 136 1126 170
-rect 1092 68 1126 102
-rect 1228 136 1262 170
-rect 1228 68 1262 102
-rect 1332 136 1366 170
-rect 1332 68 1366 102
-rect 1469 136 1503 170
-rect 1469 68 1503 102
-rect 1605 136 1639 170
-rect 1605 68 1639 102
-rect 1742 136 1776 170
-rect 1742 68 1776 102
-rect 1879 136 1913 170
-rect 1879 68 1913 102
-rect 2015 136 2049 170
-rect 2015 68 2049 102
+rect 914 136 948 170
+rect 914 68 948 102
+rect 1051 136 1085 170
+rect 1051 68 1085 102
+rect 1188 136 1222 170
+rect 1188 68 1222 102
+rect 1420 136 1454 170
+rect 1420 68 1454 102
+rect 1524 136 1558 170
+rect 1524 68 1558 102
+rect 1661 136 1695 170
+rect 1661 68 1695 102
+rect 1893 136 1927 170
+rect 1893 68 1927 102
+rect 2030 136 2064 170
+rect 2030 68 2064 102
+rect 2167 136 2201 170
+rect 2167 68 2201 102
+rect 2399 136 2433 170
+rect 2399 68 2433 102
 << pdiffc >>
 rect 63 550 97 584
 rect 63 482 97 516
@@ -285,37 +293,37 @@ rect 441 550 475 584
 rect 441 482 475 516
 rect 441 414 475 448
 rect 578 550 612 584
-rect 818 552 852 586
-rect 955 552 989 586
-rect 1092 552 1126 586
-rect 1332 562 1366 596
+rect 914 552 948 586
+rect 1051 552 1085 586
+rect 1188 552 1222 586
+rect 1524 562 1558 596
 rect 578 482 612 516
 rect 578 414 612 448
-rect 1332 494 1366 528
-rect 1332 426 1366 460
-rect 1469 562 1503 596
-rect 1469 494 1503 528
-rect 1605 552 1639 586
-rect 1742 552 1776 586
-rect 1879 552 1913 586
-rect 1469 426 1503 460
+rect 1524 494 1558 528
+rect 1524 426 1558 460
+rect 1661 562 1695 596
+rect 1661 494 1695 528
+rect 1893 552 1927 586
+rect 2030 552 2064 586
+rect 2167 552 2201 586
+rect 1661 426 1695 460
 << poly >>
 rect 132 611 165 637
 rect 269 611 302 637
 rect 510 611 543 637
-rect 887 611 920 637
-rect 1024 611 1057 637
-rect 1401 611 1434 637
-rect 1674 611 1707 637
-rect 1811 611 1844 637
+rect 983 611 1016 637
+rect 1120 611 1153 637
+rect 1593 611 1626 637
+rect 1962 611 1995 637
+rect 2099 611 2132 637
 rect 132 346 165 387
 rect 269 346 302 387
 rect 510 346 543 387
-rect 887 346 920 527
-rect 1024 346 1057 527
-rect 1401 346 1434 411
-rect 1674 346 1707 527
-rect 1811 346 1844 527
+rect 983 346 1016 527
+rect 1120 346 1153 527
+rect 1593 346 1626 411
+rect 1962 346 1995 527
+rect 2099 346 2132 527
 rect 122 330 176 346
 rect 122 296 132 330
 rect 166 296 176 330
@@ -332,75 +340,103 @@ rect 740 330 794 346
 rect 740 296 750 330
 rect 784 296 794 330
 rect 740 280 794 296
-rect 876 330 930 346
-rect 876 296 886 330
-rect 920 296 930 330
-rect 876 280 930 296
-rect 1014 330 1068 346
-rect 1014 296 1024 330
-rect 1058 296 1068 330
-rect 1014 280 1068 296
-rect 1150 330 1204 346
-rect 1150 296 1160 330
-rect 1194 296 1204 330
-rect 1150 280 1204 296
-rect 1390 330 1444 346
-rect 1390 296 1400 330
-rect 1434 296 1444 330
-rect 1390 280 1444 296
-rect 1527 330 1581 346
-rect 1527 296 1537 330
-rect 1571 296 1581 330
-rect 1527 280 1581 296
-rect 1664 330 1718 346
-rect 1664 296 1674 330
-rect 1708 296 1718 330
-rect 1664 280 1718 296
-rect 1801 330 1855 346
-rect 1801 296 1811 330
-rect 1845 296 1855 330
-rect 1801 280 1855 296
-rect 1937 330 1991 346
-rect 1937 296 1947 330
-rect 1981 296 1991 330
-rect 1937 280 1991 296
+rect 836 330 890 346
+rect 836 296 846 330
+rect 880 296 890 330
+rect 836 280 890 296
+rect 972 330 1026 346
+rect 972 296 982 330
+rect 1016 296 1026 330
+rect 972 280 1026 296
+rect 1109 330 1163 346
+rect 1109 296 1119 330
+rect 1153 296 1163 330
+rect 1109 280 1163 296
+rect 1246 330 1300 346
+rect 1246 296 1256 330
+rect 1290 296 1300 330
+rect 1246 280 1300 296
+rect 1342 330 1396 346
+rect 1342 296 1352 330
+rect 1386 296 1396 330
+rect 1342 280 1396 296
+rect 1582 330 1636 346
+rect 1582 296 1592 330
+rect 1626 296 1636 330
+rect 1582 280 1636 296
+rect 1719 330 1773 346
+rect 1719 296 1729 330
+rect 1763 296 1773 330
+rect 1719 280 1773 296
+rect 1815 330 1869 346
+rect 1815 296 1825 330
+rect 1859 296 1869 330
+rect 1815 280 1869 296
+rect 1952 330 2006 346
+rect 1952 296 1962 330
+rect 1996 296 2006 330
+rect 1952 280 2006 296
+rect 2089 330 2143 346
+rect 2089 296 2099 330
+rect 2133 296 2143 330
+rect 2089 280 2143 296
+rect 2225 330 2279 346
+rect 2225 296 2235 330
+rect 2269 296 2279 330
+rect 2225 280 2279 296
+rect 2321 330 2375 346
+rect 2321 296 2331 330
+rect 2365 296 2375 330
+rect 2321 280 2375 296
 rect 133 203 163 280
 rect 270 203 300 280
 rect 511 203 541 280
 rect 752 183 782 280
-rect 888 183 918 280
-rect 1025 183 1055 280
-rect 1162 183 1192 280
-rect 1402 183 1432 280
-rect 1539 183 1569 280
-rect 1675 183 1705 280
-rect 1812 183 1842 280
-rect 1949 183 1979 280
+rect 848 183 878 280
+rect 984 183 1014 280
+rect 1121 183 1151 280
+rect 1258 183 1288 280
+rect 1354 183 1384 280
+rect 1594 183 1624 280
+rect 1731 183 1761 280
+rect 1827 183 1857 280
+rect 1963 183 1993 280
+rect 2100 183 2130 280
+rect 2237 183 2267 280
+rect 2333 183 2363 280
 rect 133 29 163 55
 rect 270 29 300 55
 rect 511 29 541 55
 rect 752 29 782 55
-rect 888 29 918 55
-rect 1025 29 1055 55
-rect 1162 29 1192 55
-rect 1402 29 1432 55
-rect 1539 29 1569 55
-rect 1675 29 1705 55
-rect 1812 29 1842 55
-rect 1949 29 1979 55
+rect 848 29 878 55
+rect 984 29 1014 55
+rect 1121 29 1151 55
+rect 1258 29 1288 55
+rect 1354 29 1384 55
+rect 1594 29 1624 55
+rect 1731 29 1761 55
+rect 1827 29 1857 55
+rect 1963 29 1993 55
+rect 2100 29 2130 55
+rect 2237 29 2267 55
+rect 2333 29 2363 55
 << polycont >>
 rect 132 296 166 330
 rect 269 296 303 330
 rect 510 296 544 330
 rect 750 296 784 330
-rect 886 296 920 330
-rect 1024 296 1058 330
-rect 1160 296 1194 330
-rect 1400 296 1434 330
-rect 1537 296 1571 330
-rect 1674 296 1708 330
-rect 1811 296 1845 330
-rect 1947 296 1981 330
+rect 846 296 880 330
+rect 982 296 1016 330
+rect 1119 296 1153 330
+rect 1256 296 1290 330
+rect 1352 296 1386 330
+rect 1592 296 1626 330
+rect 1729 296 1763 330
+rect 1825 296 1859 330
+rect 1962 296 1996 330
+rect 2099 296 2133 330
+rect 2235 296 2269 330
+rect 2331 296 2365 330
 << locali >>
 rect 0 649 31 683
 rect 65 649 127 683
@@ -424,7 +460,11 @@ rect 1697 649 1759 683
 rect 1793 649 1855 683
 rect 1889 649 1951 683
 rect 1985 649 2047 683
-rect 2081 649 2112 683
+rect 2081 649 2143 683
+rect 2177 649 2239 683
+rect 2273 649 2335 683
+rect 2369 649 2431 683
+rect 2465 649 2496 683
 rect 63 584 97 600
 rect 63 516 97 538
 rect 63 448 97 482
@@ -451,7 +491,7 @@ rect 337 62 371 78
 rect 441 584 475 600
 rect 441 516 475 550
 rect 578 584 612 649
-rect 818 586 852 602
+rect 914 586 948 602
 rect 578 516 612 550
 rect 441 448 475 482
 rect 441 180 475 414
@@ -459,77 +499,86 @@ rect 510 330 544 464
 rect 578 448 612 482
 rect 578 398 612 414
 rect 510 280 544 296
-rect 750 330 784 538
-rect 818 498 852 552
-rect 955 586 989 649
-rect 955 536 989 552
-rect 1092 586 1126 602
-rect 1332 596 1366 649
-rect 750 280 784 296
+rect 750 330 784 346
+rect 750 202 784 296
+rect 846 330 880 538
+rect 914 498 948 552
+rect 1051 586 1085 649
+rect 1051 536 1085 552
+rect 1188 586 1222 602
+rect 1524 596 1558 612
+rect 846 280 880 296
 rect 441 112 475 146
 rect 441 62 475 78
 rect 578 180 612 196
 rect 578 112 612 146
 rect 578 17 612 78
+rect 682 170 716 186
+rect 914 170 948 316
+rect 982 330 1016 346
+rect 982 276 1016 296
+rect 1119 330 1153 464
+rect 1188 424 1222 552
 rect 682 102 716 136
-rect 682 52 716 68
-rect 818 170 852 316
-rect 886 330 920 346
-rect 886 276 920 296
-rect 1024 330 1058 464
-rect 1092 424 1126 552
-rect 818 102 852 136
-rect 818 52 852 68
-rect 955 170 989 186
-rect 955 102 989 136
-rect 1024 128 1058 296
-rect 1160 330 1194 538
-rect 1332 528 1366 562
-rect 1160 280 1194 296
-rect 1092 170 1126 242
-rect 1092 102 1126 136
-rect 955 17 989 68
-rect 1092 52 1126 68
-rect 1228 170 1262 464
-rect 1469 596 1503 612
-rect 1605 586 1639 602
-rect 1469 528 1503 562
-rect 1332 460 1366 494
-rect 1332 410 1366 426
-rect 1400 330 1434 464
-rect 1400 280 1434 296
-rect 1469 460 1503 494
-rect 1469 202 1503 426
-rect 1537 330 1571 538
-rect 1605 350 1639 552
-rect 1742 586 1776 649
-rect 1742 536 1776 552
-rect 1879 586 1913 602
-rect 1674 330 1708 390
-rect 1537 280 1571 296
-rect 1228 102 1262 136
-rect 1228 52 1262 68
-rect 1332 170 1366 186
-rect 1332 102 1366 136
-rect 1332 17 1366 68
-rect 1674 202 1708 296
-rect 1811 280 1845 296
-rect 1879 276 1913 552
-rect 1947 330 1981 538
-rect 1947 280 1981 296
-rect 1469 102 1503 136
-rect 1469 52 1503 68
-rect 1605 170 1639 186
-rect 1742 170 1776 186
-rect 1605 128 1639 136
-rect 1605 52 1639 68
-rect 1742 102 1776 136
-rect 1742 17 1776 68
-rect 1879 102 1913 136
-rect 1879 52 1913 68
-rect 2015 170 2049 464
-rect 2015 102 2049 136
-rect 2015 52 2049 68
+rect 682 17 716 68
+rect 914 102 948 136
+rect 914 52 948 68
+rect 1051 170 1085 186
+rect 1051 102 1085 136
+rect 1119 128 1153 296
+rect 1256 330 1290 538
+rect 1524 528 1558 562
+rect 1256 280 1290 296
+rect 1352 330 1386 464
+rect 1352 280 1386 296
+rect 1524 460 1558 464
+rect 1188 170 1222 242
+rect 1188 102 1222 136
+rect 1051 17 1085 68
+rect 1188 52 1222 68
+rect 1420 170 1454 186
+rect 1420 102 1454 136
+rect 1420 17 1454 68
+rect 1524 170 1558 426
+rect 1661 596 1695 649
+rect 1893 586 1927 602
+rect 1661 528 1695 562
+rect 1661 460 1695 494
+rect 1661 410 1695 426
+rect 1592 330 1626 346
+rect 1592 202 1626 296
+rect 1729 330 1763 346
+rect 1729 202 1763 296
+rect 1825 330 1859 538
+rect 1893 350 1927 552
+rect 2030 586 2064 649
+rect 2030 536 2064 552
+rect 2167 586 2201 602
+rect 1962 330 1996 390
+rect 1825 280 1859 296
+rect 1661 170 1695 186
+rect 1524 102 1558 136
+rect 1524 52 1558 68
+rect 1962 202 1996 296
+rect 2099 280 2133 296
+rect 2167 276 2201 552
+rect 2235 330 2269 538
+rect 2235 280 2269 296
+rect 2331 330 2365 464
+rect 2331 280 2365 296
+rect 1893 170 1927 186
+rect 1661 102 1695 136
+rect 1661 17 1695 68
+rect 2030 170 2064 186
+rect 1893 128 1927 136
+rect 1893 52 1927 68
+rect 2030 102 2064 136
+rect 2030 17 2064 68
+rect 2167 102 2201 136
+rect 2167 52 2201 68
+rect 2399 170 2433 186
+rect 2399 102 2433 136
+rect 2399 17 2433 68
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -552,7 +601,11 @@ rect 1697 -17 1759 17
 rect 1793 -17 1855 17
 rect 1889 -17 1951 17
 rect 1985 -17 2047 17
-rect 2081 -17 2112 17
+rect 2081 -17 2143 17
+rect 2177 -17 2239 17
+rect 2273 -17 2335 17
+rect 2369 -17 2431 17
+rect 2465 -17 2496 17
 << viali >>
 rect 31 649 65 683
 rect 127 649 161 683
@@ -576,40 +629,44 @@ rect 1759 649 1793 683
 rect 1855 649 1889 683
 rect 1951 649 1985 683
 rect 2047 649 2081 683
+rect 2143 649 2177 683
+rect 2239 649 2273 683
+rect 2335 649 2369 683
+rect 2431 649 2465 683
 rect 63 550 97 572
 rect 63 538 97 550
 rect 132 94 166 128
 rect 337 112 371 128
 rect 337 94 371 112
 rect 510 464 544 498
-rect 750 538 784 572
-rect 818 464 852 498
-rect 1024 464 1058 498
-rect 818 316 852 350
-rect 682 170 716 202
-rect 682 168 716 170
-rect 886 242 920 276
-rect 1092 390 1126 424
-rect 1160 538 1194 572
-rect 1228 464 1262 498
-rect 1024 94 1058 128
-rect 1092 242 1126 276
-rect 1400 464 1434 498
-rect 1537 538 1571 572
-rect 1605 316 1639 350
-rect 1674 390 1708 424
-rect 1469 170 1503 202
-rect 1811 330 1845 350
-rect 1811 316 1845 330
-rect 1947 538 1981 572
-rect 2015 464 2049 498
-rect 1879 242 1913 276
-rect 1469 168 1503 170
-rect 1674 168 1708 202
-rect 1605 102 1639 128
-rect 1605 94 1639 102
-rect 1879 170 1913 202
-rect 1879 168 1913 170
+rect 846 538 880 572
+rect 914 464 948 498
+rect 1119 464 1153 498
+rect 914 316 948 350
+rect 750 168 784 202
+rect 982 242 1016 276
+rect 1188 390 1222 424
+rect 1256 538 1290 572
+rect 1352 464 1386 498
+rect 1524 494 1558 498
+rect 1524 464 1558 494
+rect 1119 94 1153 128
+rect 1188 242 1222 276
+rect 1825 538 1859 572
+rect 1592 168 1626 202
+rect 1893 316 1927 350
+rect 1962 390 1996 424
+rect 1729 168 1763 202
+rect 2099 330 2133 350
+rect 2099 316 2133 330
+rect 2235 538 2269 572
+rect 2331 464 2365 498
+rect 2167 242 2201 276
+rect 1962 168 1996 202
+rect 1893 102 1927 128
+rect 1893 94 1927 102
+rect 2167 170 2201 202
+rect 2167 168 2201 170
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -632,8 +689,12 @@ rect 1759 -17 1793 17
 rect 1855 -17 1889 17
 rect 1951 -17 1985 17
 rect 2047 -17 2081 17
+rect 2143 -17 2177 17
+rect 2239 -17 2273 17
+rect 2335 -17 2369 17
+rect 2431 -17 2465 17
 << metal1 >>
-rect 0 683 2112 715
+rect 0 683 2496 715
 rect 0 649 31 683
 rect 65 649 127 683
 rect 161 649 223 683
@@ -656,66 +717,71 @@ rect 1697 649 1759 683
 rect 1793 649 1855 683
 rect 1889 649 1951 683
 rect 1985 649 2047 683
-rect 2081 649 2112 683
-rect 0 617 2112 649
-rect 51 572 1993 578
+rect 2081 649 2143 683
+rect 2177 649 2239 683
+rect 2273 649 2335 683
+rect 2369 649 2431 683
+rect 2465 649 2496 683
+rect 0 617 2496 649
+rect 51 572 2281 578
 rect 51 538 63 572
-rect 97 538 750 572
-rect 784 538 1160 572
-rect 1194 538 1537 572
-rect 1571 538 1947 572
-rect 1981 538 1993 572
-rect 51 532 1993 538
-rect 498 498 1070 504
+rect 97 538 846 572
+rect 880 538 1256 572
+rect 1290 538 1825 572
+rect 1859 538 2235 572
+rect 2269 538 2281 572
+rect 51 532 2281 538
+rect 498 498 1165 504
 rect 498 464 510 498
-rect 544 464 818 498
-rect 852 464 1024 498
-rect 1058 464 1070 498
-rect 498 458 1070 464
-rect 1216 498 2061 504
-rect 1216 464 1228 498
-rect 1262 464 1400 498
-rect 1434 464 2015 498
-rect 2049 464 2061 498
-rect 1216 458 2061 464
-rect 1080 424 1720 430
-rect 1080 390 1092 424
-rect 1126 390 1674 424
-rect 1708 390 1720 424
-rect 1080 384 1720 390
-rect 806 350 1857 356
-rect 806 316 818 350
-rect 852 316 1605 350
-rect 1639 316 1811 350
-rect 1845 316 1857 350
-rect 806 310 1857 316
-rect 874 276 1925 282
-rect 874 242 886 276
-rect 920 242 1092 276
-rect 1126 242 1879 276
-rect 1913 242 1925 276
-rect 874 236 1925 242
-rect 670 202 1515 208
-rect 670 168 682 202
-rect 716 168 1469 202
-rect 1503 168 1515 202
-rect 670 162 1515 168
-rect 1662 202 1925 208
-rect 1662 168 1674 202
-rect 1708 168 1879 202
-rect 1913 168 1925 202
-rect 1662 162 1925 168
+rect 544 464 914 498
+rect 948 464 1119 498
+rect 1153 464 1165 498
+rect 498 458 1165 464
+rect 1340 498 2377 504
+rect 1340 464 1352 498
+rect 1386 464 1524 498
+rect 1558 464 2331 498
+rect 2365 464 2377 498
+rect 1340 458 2377 464
+rect 1176 424 2008 430
+rect 1176 390 1188 424
+rect 1222 390 1962 424
+rect 1996 390 2008 424
+rect 1176 384 2008 390
+rect 902 350 2145 356
+rect 902 316 914 350
+rect 948 316 1893 350
+rect 1927 316 2099 350
+rect 2133 316 2145 350
+rect 902 310 2145 316
+rect 970 276 2213 282
+rect 970 242 982 276
+rect 1016 242 1188 276
+rect 1222 242 2167 276
+rect 2201 242 2213 276
+rect 970 236 2213 242
+rect 738 202 1775 208
+rect 738 168 750 202
+rect 784 168 1592 202
+rect 1626 168 1729 202
+rect 1763 168 1775 202
+rect 738 162 1775 168
+rect 1950 202 2213 208
+rect 1950 168 1962 202
+rect 1996 168 2167 202
+rect 2201 168 2213 202
+rect 1950 162 2213 168
 rect 120 128 383 134
 rect 120 94 132 128
 rect 166 94 337 128
 rect 371 94 383 128
 rect 120 88 383 94
-rect 1012 128 1651 134
-rect 1012 94 1024 128
-rect 1058 94 1605 128
-rect 1639 94 1651 128
-rect 1012 88 1651 94
-rect 0 17 2112 49
+rect 1107 128 1939 134
+rect 1107 94 1119 128
+rect 1153 94 1893 128
+rect 1927 94 1939 128
+rect 1107 88 1939 94
+rect 0 17 2496 49
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -738,25 +804,29 @@ rect 1697 -17 1759 17
 rect 1793 -17 1855 17
 rect 1889 -17 1951 17
 rect 1985 -17 2047 17
-rect 2081 -17 2112 17
-rect 0 -49 2112 -17
+rect 2081 -17 2143 17
+rect 2177 -17 2239 17
+rect 2273 -17 2335 17
+rect 2369 -17 2431 17
+rect 2465 -17 2496 17
+rect 0 -49 2496 -17
 << labels >>
-flabel locali 1228 52 1262 498 0 FreeSans 160 0 0 0 D
+flabel locali 750 168 784 346 0 FreeSans 160 0 0 0 D
 port 1 nsew signal input
 flabel locali 269 280 303 350 0 FreeSans 160 0 0 0 GATE
 port 2 nsew signal input
 flabel locali 441 62 475 600 0 FreeSans 160 0 0 0 Q
 port 3 nsew signal output
-flabel metal1 0 -49 2112 49 0 FreeSans 160 0 0 0 VGND
+flabel metal1 0 -49 2496 49 0 FreeSans 160 0 0 0 VGND
 port 4 nsew ground bidirectional
-flabel metal1 0 617 2112 715 0 FreeSans 160 0 0 0 VPWR
+flabel metal1 0 617 2496 715 0 FreeSans 160 0 0 0 VPWR
 port 7 nsew power bidirectional
 flabel pwell 31 -17 65 17 0 FreeSans 160 0 0 0 VNB
 port 5 nsew ground bidirectional
 flabel nwell 31 649 65 683 0 FreeSans 160 0 0 0 VPB
 port 6 nsew power bidirectional
 << properties >>
-string FIXED_BBOX 0 0 2112 666
+string FIXED_BBOX 0 0 2496 666
 string LEFclass CORE
 string LEFsite unit
 string LEFsymmetry X Y

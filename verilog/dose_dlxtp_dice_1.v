@@ -20,11 +20,11 @@ module dose_dlxtp_dice_1 (
     assign Q = Q_stored;
 
     specify
-        (D => Q) = (0.355, 0.325);
-        (posedge GATE => (Q +: D)) = (0.447, 0.401);
-        $setup(D, negedge GATE, 0.036);
-        $hold(negedge GATE, D, 0.001);
-        $width(posedge GATE, 0.143);
+        (D => Q) = (0.354, 0.538);
+        (posedge GATE => (Q +: D)) = (0.463, 0.575);
+        $setup(D, negedge GATE, 0.142);
+        $hold(negedge GATE, D, -0.046);
+        $width(posedge GATE, 0.200);
     endspecify
 
 endmodule

@@ -84,7 +84,7 @@ Pin names, pin order and power pins (VGND, VNB, VPB, VPWR) follow the hs referen
 | dose_stinv_2 | Y = !A | inv_2 | not drawn yet |
 | dose_stbuf_2 | X = A, Schmitt inverter stage and output inverter in two fingers, 10T | buf_2 | drawn, with CDL, .mag, LEF, Verilog with specify and Liberty at tt, ss and ff; the repair and clock buffer of the TMR block |
 | dose_maj3_2 | X = maj(A, B, C) | maj3_2 | not drawn yet |
-| dose_dlxtp_dice_1 | Q follows D while GATE is high, DICE storage cell written on all four nodes through nfets, 20T | dlxtp_1 | drawn, with CDL, .mag, LEF, Verilog with specify and Liberty at tt, ss and ff |
+| dose_dlxtp_dice_1 | Q follows D while GATE is high, DICE storage cell with a pull-down write stack on each of its four nodes, 24T | dlxtp_1 | drawn, with CDL, .mag, LEF, Verilog with specify and Liberty at tt, ss and ff |
 | dose_inv_opt_1 | long-L conventional inverter | inv_1 | not drawn yet |
 
 The device table of each cell gives its topology in a comment table, and the reasons for its starting widths. A latch has a `latch Q GATE D` line in place of a function: Q follows D while GATE is high. Its `storage` line names the nets of its loop, its `reference_storage` line names those of the hs reference's extracted netlist, and a hardened latch names the latch it is judged against in an `upset` line.
