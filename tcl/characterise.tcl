@@ -821,7 +821,7 @@ proc dose::characterise::Leakage_names {plans} {
 }
 
 # One deck a corner: a copy of each cell in each input state, each fed by
-# its own supply, solved in one operating point
+# its own supply, read at the end of one short transient
 proc dose::characterise::leakage_deck {plans header vdd {opening {}}} {
     set lines [list "* leakage of every input state, VDD $vdd V" {*}$header]
     set prints {}
@@ -841,21 +841,26 @@ proc dose::characterise::leakage_deck {plans header vdd {opening {}}} {
             set name [Leakage_name $cell $state]
             lappend lines "V$index $supply 0 DC $vdd" "X$index $nodes $cell"
 
-            # Start a closed latch from its open solution with the same data,
-            # because either stored value solves the operating point
+            # Hold a closed latch's storage nodes at its open solution with
+            # the same data while the transient's operating point is solved.
+            # A DICE latch has a stable point with every node at mid-rail,
+            # where an op with nodesets landed after gmin stepping.
             dict for {latched latch} [dict get $table latches] {
                 if {![dict get $state [dict get $latch enable]]} {
+                    if {[dict get $table storage] eq {}} {
+                        error "characterise: latch $cell has no storage line, so its closed states have no start"
+                    }
                     set copy open_${cell}_[dict get $state [dict get $latch data]]
-                    set values [list "v(out$index)=[dict get $opening [string tolower ${copy}_out]]"]
-                    foreach net [dose::latch::nets $table] {
+                    set values {}
+                    foreach net [dict get $table storage] {
                         lappend values "v(x$index.$net)=[dict get $opening [string tolower ${copy}_$net]]"
                     }
-                    lappend lines ".nodeset [join $values { }]"
+                    lappend lines ".ic [join $values { }]"
                 }
             }
-            lappend prints "let $name = -i(V$index)" "print $name"
+            lappend prints "let $name = -i(V$index)\[length(time) - 1\]" "print $name"
         }
     }
-    lappend lines .control op {*}$prints .endc .end
+    lappend lines .control "tran 10p 1n" {*}$prints .endc .end
     return [join $lines \n]\n
 }

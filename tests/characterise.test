@@ -251,6 +251,53 @@ test characterise-command-failed-run {a netlist on the model nokit_fet fails in 
     file delete -force $folder
 } -result {2 1 {}}
 
+# Leakage of the closed DICE latch in the deck of every library cell. An op
+# with nodesets once landed it there on its mid-rail point, 36.8 uA at tt,
+# where a held state draws about 100 pA.
+proc library_plans {} {
+    package require dose::table
+    set plans {}
+    foreach cell {dose_stinv_1 dose_stnand2_1 dose_stnor2_1 dose_maj3_1 dose_stbuf_2 dose_dlxtp_st_1 dose_dlxtp_dice_1} {
+        set table [dose::table::load [file join $::root cells $cell.tcl]]
+        set netlist [file join $::root build extracted $cell.spice]
+        if {![file isfile $netlist]} {
+            error "characterise test: $netlist does not exist; run signoff extract signoff/dose.toml $cell"
+        }
+        dict set plans $cell [dict create table $table netlist $netlist \
+            ports [dose::characterise::Ports $netlist $cell] latch [expr {[dict size [dict get $table latches]] > 0}]]
+    }
+    return $plans
+}
+
+test characterise-leakage-dice {every state of every library cell leaks under 1 nA at tt, the closed DICE latch included} -body {
+    set plans [library_plans]
+    set header [dose::spice::header tt 25]
+    set folder [file join [temporaryDirectory] characterise_leakage]
+    file delete -force $folder
+    puts "running ngspice: the open latches, then the leakage of every cell"
+    lassign [dose::latch::opening_deck $plans $header 1.8] deck names
+    set opening [lindex [dose::spice::run [list [list [file join $folder opening] $deck $names]]] 0]
+    set deck [dose::characterise::leakage_deck $plans $header 1.8 $opening]
+    set leaks [lindex [dose::spice::run [list [list [file join $folder leakage] $deck \
+        [dose::characterise::Leakage_names $plans]]]] 0]
+    dict for {name value} $leaks {
+        puts [format "  %s %.4g A" $name $value]
+    }
+    lsort -unique [dict values [dict map {name value} $leaks {expr {$value > 0 && $value < 1e-9}}]]
+} -result 1
+
+test characterise-leakage-no-storage {a latch without a storage line is refused for its closed states} -body {
+    set plans [dict filter [library_plans] key dose_dlxtp_dice_1]
+    dict set plans dose_dlxtp_dice_1 table storage {}
+    set opening {}
+    foreach level {0 1} {
+        foreach net [concat out [dose::latch::nets [dict get $plans dose_dlxtp_dice_1 table]]] {
+            dict set opening [string tolower open_dose_dlxtp_dice_1_${level}_$net] 0
+        }
+    }
+    dose::characterise::leakage_deck $plans {} 1.8 $opening
+} -returnCodes error -result {characterise: latch dose_dlxtp_dice_1 has no storage line, so its closed states have no start}
+
 test characterise-stop {a stop time lands after the time, half a step past a whole number of steps} -body {
     list [dose::characterise::Stop 7.42 10] [dose::characterise::Stop 7.4249 10] \
         [dose::characterise::Stop 7.425 10] [dose::characterise::Stop 7.4251 10]

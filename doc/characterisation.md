@@ -1,6 +1,6 @@
 # Characterisation
 
-The characteriser writes one Liberty file per signed-off corner for the Schmitt gates, dose_stbuf_2 and the latch dose_dlxtp_st_1. It simulates each cell on the netlist that `signoff extract` writes, with the kit's combined models, so the tables describe exactly the netlist that `signoff` simulates again in its liberty and arcs checks.
+The characteriser writes one Liberty file per signed-off corner for the Schmitt gates, dose_stbuf_2 and the latches dose_dlxtp_st_1 and dose_dlxtp_dice_1. It simulates each cell on the netlist that `signoff extract` writes, with the kit's combined models, so the tables describe exactly the netlist that `signoff` simulates again in its liberty and arcs checks.
 
 | corner | process | VDD | temperature | library |
 |---|---|---|---|---|
@@ -10,7 +10,7 @@ The characteriser writes one Liberty file per signed-off corner for the Schmitt 
 
 ## Running it
 
-Run `make lib` from the repository root. It rebuilds the views, extracts dose_stinv_1, dose_stnand2_1, dose_stnor2_1, dose_maj3_1, dose_stbuf_2 and dose_dlxtp_st_1, characterises them at the three corners into `build/lib/`, copies the libraries to `lib/` and rewrites the views, so that the Verilog specify delays follow the new tt library. Commit `lib/` and `verilog/` together.
+Run `make lib` from the repository root. It rebuilds the views, extracts dose_stinv_1, dose_stnand2_1, dose_stnor2_1, dose_maj3_1, dose_stbuf_2, dose_dlxtp_st_1 and dose_dlxtp_dice_1, characterises them at the three corners into `build/lib/`, copies the libraries to `lib/` and rewrites the views, so that the Verilog specify delays follow the new tt library. Commit `lib/` and `verilog/` together.
 
 To characterise by hand, extract first and then run the command:
 
@@ -48,7 +48,7 @@ After each ramp the transient waits for the output to settle before the next edg
 
 ## Latch
 
-dose_dlxtp_st_1 gets a latch group (IQ follows D while GATE is high) and these entries:
+Each latch gets a latch group (IQ follows D while GATE is high) and these entries:
 
 | entry | how it is measured |
 |---|---|
@@ -61,7 +61,7 @@ dose_dlxtp_st_1 gets a latch group (IQ follows D while GATE is high) and these e
 
 Each constraint table runs in one ngspice process. A bisection takes 14 steps over -1 to 1 ns, which resolves 0.12 ps. Both ends of the range are simulated first, and a range whose ends do not pass and fail as expected is an error, never a number. A setup passes when Q ends at the new level of D. A hold passes when Q stands at the old level, that is, when it never moves by half the swing, even if it recovers. The constraint and pulse decks load Q with the smallest load of the grid, where a disturbed storage node moves Q furthest. A first run at one eighth of the top load gave a hold at ff at which `signoff` still saw Q move by half its swing.
 
-Either stored value solves the operating point of a closed latch, so the leakage of a state with GATE low starts from the latch's open solution with the same D (a second operating point with every net of the cell as a nodeset). Without it, the state D = 1 with GATE low settled halfway and drew 57 uW.
+Either stored value solves the operating point of a closed latch, so the leakage deck holds each closed latch's storage nodes (its table's `storage` line) at the open solution with the same D while the operating point is solved, and reads every supply current at the end of a 1 ns transient. The state D = 1 with GATE low of dose_dlxtp_st_1 once settled halfway and drew 57 uW, and an operating point with every net as a nodeset, after gmin stepping, put the closed dose_dlxtp_dice_1 on its stable point with every storage node at mid-rail, where it drew 36.8 uA at tt against about 0.1 nA held.
 
 ## A simulator quirk
 
@@ -81,8 +81,9 @@ The loads are 1/64, 1/32, 1/16, 1/8, 1/4, 1/2 and 1 times a top load that each c
 | dose_maj3_1 | maj3_1 | 0.217 pF | 0.22 pF |
 | dose_stbuf_2 | buf_2 | 0.355 pF | 0.35 pF |
 | dose_dlxtp_st_1 | dlxtp_1 | 0.226 pF | 0.23 pF |
+| dose_dlxtp_dice_1 | dlxtp_1 | 0.226 pF | 0.23 pF |
 
-dose_stbuf_2 and the latch drive through an output inverter with the widths of their references, so they get the full range.
+dose_stbuf_2 and the latches drive through an output inverter with the widths of their references, so they get the full range.
 
 ## Verilog delays
 
