@@ -30,6 +30,12 @@ if {[catch {
     def read $env(DOSE_BLOCK_DEF)
     load $env(DOSE_BLOCK_TOP)
     select top cell
+
+    # Write no interaction shapes in the top cell. Magic's own nsdm there
+    # left a sliver beside the psdm of a tap that sits next to dose_stbuf_2
+    # over a flipped dose_dlxtp_dice_1 (nsdm.1), where the cells' own GDS
+    # abut cleanly.
+    cif *hier write disable
     gds write $env(DOSE_BLOCK_GDS)
     puts "gds: wrote $env(DOSE_BLOCK_TOP) to $env(DOSE_BLOCK_GDS)"
 } message]} {
