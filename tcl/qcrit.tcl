@@ -42,6 +42,7 @@ namespace eval dose::qcrit {
         {temp {} double "temperature in C (default SIGNOFF_TEMP, else 25)"}
         {vdd {} supply "supply in V, 0.2 to 1.95 (default SIGNOFF_VDD, else 1.8)"}
         {folder {} word "run folder (default SIGNOFF_DIR, else build/qcrit/CELL-CORNER-TEMP-VDD)"}
+        {config signoff/dose.toml word "configuration from which signoff extract writes the judged latch's netlist under signoff"}
     }
 }
 
@@ -130,8 +131,20 @@ proc dose::qcrit::main {args} {
     if {![llength [dict get $other latches]] || ![llength [dict get $other storage]]} {
         error "qcrit: $cell is judged against $judged, which is not a latch with storage nodes"
     }
-    set base [dict create name $judged \
-        netlist [file join [file dirname [dict get $latch netlist]] $judged.spice] \
+    # Extract the judged latch into the run folder under signoff, whose
+    # SIGNOFF_NETLIST holds this cell alone
+    if {$signoff} {
+        set extracted [file join $folder extracted]
+        file mkdir $extracted
+        puts "running signoff extract $config $judged"
+        if {[catch {exec signoff extract $config $judged --to $extracted --out [file join $folder extract] 2>@1} message]} {
+            error "qcrit: signoff extract $config $judged failed: $message"
+        }
+        set other_netlist [file join $extracted $judged.spice]
+    } else {
+        set other_netlist [file join [file dirname [dict get $latch netlist]] $judged.spice]
+    }
+    set base [dict create name $judged netlist $other_netlist \
         pins [dose::latch::pins $other] storage [dict get $other storage]]
     upset $latch $base $header $vdd $folder $point
     return 0
@@ -294,12 +307,24 @@ proc dose::qcrit::deck {latch ports header vdd node value {charge {}}} {
         lappend lines {*}[dose::latch::bisection qcrit 0 $top $steps $body $condition above]
     } else {
         set stop [format %.6f [expr {$strike + $settle}]]
+        set before [format %.6f [expr {$strike - 0.01}]]
+        lassign [Check $latch] - spelled
         foreach {run amount} [list zero 0 pulse $charge] {
             lappend lines "let mid = $amount" {*}$body \
                 "if $condition" "set $run = 1" else "set $run = 0" end
             if {$run eq "pulse"} {
                 lappend lines "meas tran flow INTEG i(vsense) FROM=${strike}n TO=${stop}n" \
-                    "echo \"injected = \$&flow\""
+                    "echo \"injected = \$&flow\"" "let wrong = 0"
+
+                # count the storage nodes left on the other side of VDD/2
+                set index 0
+                foreach other $spelled {
+                    lappend lines "meas tran was$index FIND v(xcell.$other) AT=${before}n" \
+                        "meas tran now$index FIND v(xcell.$other) AT=${stop}n" \
+                        "let wrong = wrong + abs((was$index gt $half) - (now$index gt $half))"
+                    incr index
+                }
+                lappend lines "echo \"wrong = \$&wrong\""
             }
             lappend lines "destroy all"
         }
@@ -457,7 +482,7 @@ proc dose::qcrit::lines {name entries} {
 # Run one charge at every storage node and stored value of a latch, and
 # no charge before it
 proc dose::qcrit::pulses {latch charge header vdd folder} {
-    lassign [Jobs [list $latch] $header $vdd $folder $charge {zero pulse injected level}] jobs keys
+    lassign [Jobs [list $latch] $header $vdd $folder $charge {zero pulse injected wrong level}] jobs keys
     set results [dose::spice::run $jobs [expr {min([llength $jobs], [dose::spice::workers])}]]
     set entries {}
     foreach key $keys result $results job $jobs {
@@ -483,15 +508,22 @@ proc dose::qcrit::pulse_outcome {values charge vdd node value what} {
         error "qcrit: $what: the pulse carried [format %.4g [expr {$carried * 1e15}]] fC toward\
             the other level, not [format %.4g [expr {$charge * 1e15}]] fC"
     }
+    set wrong [dict get $values wrong]
+    if {![string is integer -strict $wrong] || $wrong < 0} {
+        error "qcrit: $what: the count of storage nodes left over is $wrong, not a whole number"
+    }
     return [dict create node $node value $value holds $holds charge $charge carried $carried \
-        zero [dict get $values zero] flipped [dict get $values pulse]]
+        zero [dict get $values zero] flipped [dict get $values pulse] left $wrong]
 }
 
-# Pulses that flip the latch, counting one that flips without a pulse
+# Pulses that upset the latch: Q flipped, a storage node left on the
+# other side of VDD/2, or a value that flips without a pulse. A DICE
+# latch that keeps one wrong node holds Q, but a second pulse then
+# flips it.
 proc dose::qcrit::upsets {entries} {
     set count 0
     foreach entry $entries {
-        if {[dict get $entry zero] || [dict get $entry flipped]} {
+        if {[dict get $entry zero] || [dict get $entry flipped] || [dict get $entry left] > 0} {
             incr count
         }
     }
@@ -500,7 +532,8 @@ proc dose::qcrit::upsets {entries} {
 
 # The table of the pulses
 proc dose::qcrit::pulse_lines {entries} {
-    set lines [list "" "| node | stored | node holds | pulse | carried | flipped |" "|---|---|---|---|---|---|"]
+    set lines [list "" "| node | stored | node holds | pulse | carried | Q flipped | nodes left over |" \
+        "|---|---|---|---|---|---|---|"]
     foreach entry $entries {
         dict with entry {}
         set pulse [expr {$holds ? "discharge" : "charge"}]
@@ -509,7 +542,7 @@ proc dose::qcrit::pulse_lines {entries} {
         } else {
             set result [expr {$flipped ? "yes" : "no"}]
         }
-        lappend lines "| $node | $value | $holds | $pulse | [Text $carried] | $result |"
+        lappend lines "| $node | $value | $holds | $pulse | [Text $carried] | $result | $left |"
     }
     lappend lines ""
     return $lines

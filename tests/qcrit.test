@@ -90,7 +90,7 @@ test qcrit-lines-ends {above 1 pC and flips at 0 are never printed as numbers} -
 test qcrit-lines-figures {no line of the tables holds " = ", which signoff would read as a figure} -body {
     set lines [dose::qcrit::lines demo [list [entry M 0 3e-14 1] [entry QI 1 zero]]]
     lappend lines {*}[dose::qcrit::pulse_lines [list [dict create node M value 0 holds 1 charge 2e-14 \
-        carried 2.001e-14 zero 0 flipped 1]]]
+        carried 2.001e-14 zero 0 flipped 1 left 1]]]
     lsearch -all -inline $lines "* = *"
 } -result {}
 
@@ -135,7 +135,7 @@ test qcrit-unparsed {a level that ngspice never set is not a number, and a missi
 test qcrit-pulse-outcome {the carried charge may differ by 1 %, but not by more or with the wrong sign} -body {
     set result {}
     foreach {level injected} {1.8 1.0099e-14 0.0 -0.9901e-14 1.8 1.0101e-14 0.0 1e-14} {
-        set values [dict create zero 0 pulse 1 injected $injected level $level]
+        set values [dict create zero 0 pulse 1 injected $injected wrong 0 level $level]
         if {[catch {dose::qcrit::pulse_outcome $values 1e-14 1.8 M 0 demo} entry]} {
             lappend result $entry
         } else {
@@ -146,9 +146,25 @@ test qcrit-pulse-outcome {the carried charge may differ by 1 %, but not by more 
 } -result {1 1 0 1 {qcrit: demo: the pulse carried 10.1 fC toward the other level, not 10 fC} {qcrit: demo: the pulse carried -10 fC toward the other level, not 10 fC}}
 
 test qcrit-upsets {a pulse that flips and a value that is not held count, a held value does not} -body {
-    dose::qcrit::upsets [list [dict create zero 0 flipped 1] [dict create zero 1 flipped 1] \
-        [dict create zero 1 flipped 0] [dict create zero 0 flipped 0]]
+    dose::qcrit::upsets [list [dict create zero 0 flipped 1 left 0] [dict create zero 1 flipped 1 left 0] \
+        [dict create zero 1 flipped 0 left 0] [dict create zero 0 flipped 0 left 0]]
 } -result 3
+
+test qcrit-upsets-left {a pulse that leaves one storage node over counts though Q holds, and none left does not} -body {
+    list [dose::qcrit::upsets [list [dict create zero 0 flipped 0 left 1]]] \
+        [dose::qcrit::upsets [list [dict create zero 0 flipped 0 left 0]]]
+} -result {1 0}
+
+test qcrit-pulse-outcome-left {a count of nodes left over that is no whole number is refused} -body {
+    lmap wrong {2 -1 0.5 {}} {
+        set values [dict create zero 0 pulse 0 injected 1e-14 wrong $wrong level 1.8]
+        if {[catch {dose::qcrit::pulse_outcome $values 1e-14 1.8 M 0 demo} entry]} {
+            set entry
+        } else {
+            dict get $entry left
+        }
+    }
+} -result {2 {qcrit: demo: the count of storage nodes left over is -1, not a whole number} {qcrit: demo: the count of storage nodes left over is 0.5, not a whole number} {qcrit: demo: the count of storage nodes left over is , not a whole number}}
 
 test qcrit-nets {the nets of a subcircuit come from its ports and each element's nodes} -body {
     dose::qcrit::Nets {D Q VGND} {
@@ -338,6 +354,72 @@ test qcrit-signoff-netlist {under signoff the netlist is SIGNOFF_NETLIST} -body 
         unset env(SIGNOFF_$name)
     }
 } -result {2 {qcrit: netlist /nonexistent/signoff.spice of dose_dlxtp_st_1 does not exist}}
+
+# A DICE latch without XNS1, the nfet through which S2 pulls S1 down: with
+# 1 stored, a pulse on S0 leaves S0 low and S1 high while Q holds, so the
+# pulse counts as an upset.
+test qcrit-upset-node-left {the DICE latch without XNS1 keeps Q at ss but leaves nodes over, and that is an upset} -body {
+    set folder [file join [temporaryDirectory] qcrit_no_xns1]
+    file delete -force $folder
+    file mkdir $folder
+    set extracted [file join $::root build extracted]
+    file copy [file join $extracted dose_dlxtp_st_1.spice] $folder
+    set channel [open [file join $extracted dose_dlxtp_dice_1.spice] r]
+    set text [read $channel]
+    close $channel
+    set cut 0
+    set lines {}
+    foreach line [split $text \n] {
+        set fields [split $line " "]
+        if {[string match X* $line] && [lindex $fields 2] eq "s2" &&
+                [lsort [list [lindex $fields 1] [lindex $fields 3]]] eq {VGND s1}} {
+            lset fields 2 VGND
+            set line [join $fields " "]
+            incr cut
+        }
+        lappend lines $line
+    }
+    set channel [open [file join $folder dose_dlxtp_dice_1.spice] w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    puts "running dose.tcl qcrit on dose_dlxtp_dice_1 without XNS1 at ss"
+    lassign [dose qcrit -cell dose_dlxtp_dice_1 -corner ss -temp 125 -vdd 1.6 \
+        -netlist [file join $folder dose_dlxtp_dice_1.spice] -folder [file join $folder run]] status output
+    list $cut $status [regexp -line {^\| S0 \| 1 \| 1 \| discharge \| \S+ fC \| no \| [1-9] \|$} $output] \
+        [regexp -line {^upsets = [1-9]$} $output]
+} -result {1 0 1 1}
+
+# Under signoff the judged latch comes from signoff extract into the run folder
+proc signoff_upset {args} {
+    set folder [file join [temporaryDirectory] qcrit_signoff]
+    file delete -force $folder
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    puts $channel [join [dose::spice::header tt 25] \n]
+    close $channel
+    array set ::env [list SIGNOFF_HEADER $header SIGNOFF_CORNER tt SIGNOFF_TEMP 25 SIGNOFF_VDD 1.8 \
+        SIGNOFF_NETLIST [file join $::root build extracted dose_dlxtp_dice_1.spice] SIGNOFF_DIR $folder]
+    try {
+        puts "running dose.tcl qcrit -cell dose_dlxtp_dice_1 $args under a stand-in signoff"
+        return [dose qcrit -cell dose_dlxtp_dice_1 {*}$args]
+    } finally {
+        foreach name {HEADER CORNER TEMP VDD NETLIST DIR} {
+            unset ::env(SIGNOFF_$name)
+        }
+    }
+}
+
+test qcrit-signoff-upset {under signoff dose_dlxtp_st_1 is extracted into the run folder and the DICE latch takes its pulses} -body {
+    lassign [signoff_upset] status output
+    list $status [regexp {running signoff extract signoff/dose.toml dose_dlxtp_st_1} $output] \
+        [regexp -line {^upsets = 0$} $output] \
+        [file isfile [file join [temporaryDirectory] qcrit_signoff extracted dose_dlxtp_st_1.spice]]
+} -result {0 1 1 1}
+
+test qcrit-signoff-config {a configuration that signoff extract cannot read exits 2} -body {
+    signoff_upset -config nokit.toml
+} -match glob -result {2 {*qcrit: signoff extract nokit.toml dose_dlxtp_st_1 failed:*}}
 
 test qcrit-signoff-missing {under signoff a missing SIGNOFF_TEMP exits 2} -body {
     array set env {SIGNOFF_HEADER /nonexistent/header.spice SIGNOFF_CORNER tt}
