@@ -11,7 +11,7 @@ Rows R19 to R23 come from a fourth reading, after the first cells had been drawn
 
 Rows R24 to R28 come from a fifth reading. 100 mismatch samples of the extracted dose_stnand2_1 showed that its locked rows hold by a hair (R24), so the plan added a three-sigma margin to the loop's constraints. One reader who had only the requirements and the changed plan then worked cases against it (R25 to R28).
 
-Rows R29 to R32 come from a sixth reading. The sizing runs and separate DC sweeps of mismatch samples showed that the nominal rows hide the spread of the cells, so the specification now holds each floor under ``signoff``'s own mismatch sampling. One reader who had the requirements, the plan, the proposed rows and the project's code worked cases against it. Row R36 comes from a seventh reading, of a second voter circuit. Its other rows (R33 to R35 and R37) concern that circuit and the _2 drives, and come with those cells.
+Rows R29 to R32 come from a sixth reading. The sizing runs and separate DC sweeps of mismatch samples showed that the nominal rows hide the spread of the cells, so the specification now holds each floor under ``signoff``'s own mismatch sampling. One reader who had the requirements, the plan, the proposed rows and the project's code worked cases against it. Row R36 comes from a seventh reading, of a second voter circuit. Its other rows (R33 to R35 and R37) concern that circuit and the _2 drives, and come with those cells. Rows R38 to R40 come from drawing and characterising dose_dlxtp_dice_1, and R41 to R43 from an eighth reading, of that cell, by one reader who had the requirements, the plan, its device table, layout and extracted netlist, and the Qcrit bench.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,33 @@ Rows R29 to R32 come from a sixth reading. The sizing runs and separate DC sweep
      - medium
      - Every Schmitt cell's 0.4 V 3sigma row runs at ss and at ff, and the voters' extra samples are counted in the 15-minute budget.
      - The locked rows ``CELL_snm_0v4_3sigma`` with ``corners = ["ss", "ff"]``, and the 3sigma run times in doc/bench.md.
+   * - R38
+     - A DICE latch written through transmission gates puts GN, GP, D, DN and the four storage nets across the middle of its storage islands, eight nets against seven met1 tracks. Each storage net also changes band between its two node columns, and two nets that change band in opposite directions between the same two columns cannot both reach one track.
+     - medium
+     - The nodes are written through nfets alone, and the columns are ordered so that a gate of one of each such pair of nets lies between its node columns. The plan gives every net of the cell its tracks, link by link.
+     - ``layout-plan-dice``, ``layout-route-*`` in ``tests/layout.test``, and drc, lvs, lef, abutment and routed of dose_dlxtp_dice_1 in ``signoff run``.
+   * - R39
+     - With pass devices from D to two storage nodes, D feeds the storage nfet that holds each node until the other pair turns over. Its charge at tt grew with its slew from 25 fF at 0.01 ns to 224 fF at 1.5 ns, and ``signoff``'s arcs check refused the 42.6 fF that the Liberty gave. A DP = !DN line in its place could not write a 0, because DN, held low through the passes, never rose.
+     - high
+     - Each storage node is written by a stack that only pulls it down, on GP and on D or DN, and the nodes that fall turn on the pfets that pull their partners up. D drives three gates, 6.4 fF at tt.
+     - The capacitance items of dose_dlxtp_dice_1 in the arcs check of ``signoff run``, and its logic check at tt and ss.
+   * - R40
+     - The leakage deck solved every closed latch in one operating point with its open solution as nodesets. After gmin stepping it put the closed DICE latch on its stable point with every storage node at mid-rail, 36.8 uA at tt.
+     - medium
+     - The deck holds each closed latch's storage nodes at the open solution while the operating point is solved, and reads the currents after a 1 ns transient.
+     - ``characterise-leakage-dice`` (fails on the old deck) and ``characterise-leakage-no-storage`` in ``tests/characterise.test``, and the leakage items of the arcs check.
+   * - R41
+     - The upset row judged a pulse by Q alone, 2 ns after it. A DICE latch without XNS1 or XNS2 passed it at every corner: at ss with 1 stored, a 19.62 fC pulse on S0 left S0 at 0.13 V and S1 at 1.60 V for at least 1 us while Q held, and a second pulse 3 ns later on S2 or S3 flipped Q.
+     - high
+     - A pulse of the upset row also counts when any storage node stands on the other side of VDD/2 2 ns after it. The Qcrit bisection keeps the plan's criterion on Q.
+     - ``qcrit-upset-node-left`` (that latch at ss gives 2 upsets), ``qcrit-upsets-left`` and ``qcrit-pulse-outcome-left`` in ``tests/qcrit.test``, and the fault dice_coupling of ``signoff run``.
+   * - R42
+     - The clock nodes GN and GP of the DICE latch are single points. With D opposite the stored value while GATE is low, a pulse on GN flips it at 46.8, 56.6 and 52.0 fC at tt, ss and ff, and on GP at 85.2, 65.9 and 105.5 fC. The plan's Qcrit covers storage nodes only, so the cell reports above 1 pC.
+     - medium
+     - None in this cell. Those charges are 1.9 to 2.9 times the Qcrit of dose_dlxtp_st_1, so the requirement holds. A GP driver of its own for each pair of write stacks would take the single clock node away.
+     - None. The figures come from the reading's own decks.
+   * - R43
+     - A GATE pulse of 215 to 288 ps at ss, with 50 ps edges, takes Q across VDD/2 and back again without writing.
+     - low
+     - None needed: the ss Liberty gives the DICE latch a min_pulse_width_high of 0.337 ns, which covers it.
+     - ``min_pulse_width_high`` in ``lib/dose__ss_125C_1v60.lib``. ``signoff`` does not simulate that entry.

@@ -93,7 +93,7 @@ The device table of each cell gives its topology in a comment table, and the rea
 
 `tclsh dose.tcl qcrit` writes a value into the latch through its pins, with GATE high and D set, and lowers GATE. It then injects a double-exponential current I(t) = Q / (tf - tr) x (exp(-t/tf) - exp(-t/tr)) at one storage node, with tr = 10 ps and tf = 100 ps. A node at 1 is discharged and a node at 0 is charged. The latch has flipped when Q stands on the other side of VDD/2 2 ns after the pulse starts. Each storage node and stored value runs in its own ngspice process, which bisects Q over 20 steps from 0 to 1 pC. The cell's Qcrit is the least over every node and stored value. A node that 1 pC does not flip is printed as above 1 pC, and one that flips without a pulse as flips at 0, because the latch does not hold that value.
 
-The command takes the point from `-corner`, `-temp` and `-vdd`, else tt, 25 C and 1.8 V, and the netlist from `build/extracted/CELL.spice`. Under `signoff` it takes SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_DIR, as the VTC bench does. For a table with an `upset` line, the command first finds the Qcrit of the named latch from the netlist of that name in the same folder. It then pulses every storage node of the cell with exactly that charge at both stored values, and prints the number of flips as `upsets = N`, which `signoff` reads as the figure CELL.upsets. It fails when that Qcrit is above 1 pC or the named latch does not hold a value. `report` prints the Qcrit of every latch of a latch family.
+The command takes the point from `-corner`, `-temp` and `-vdd`, else tt, 25 C and 1.8 V, and the netlist from `build/extracted/CELL.spice`. Under `signoff` it takes SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_DIR, as the VTC bench does. For a table with an `upset` line, the command first finds the Qcrit of the named latch. Outside `signoff` it reads that latch's netlist from the same folder. Under `signoff`, whose SIGNOFF_NETLIST holds the cell alone, it runs `signoff extract` on the configuration that `-config` names (`signoff/dose.toml`) into the run folder. It then pulses every storage node of the cell with exactly that charge at both stored values. A pulse is an upset when Q has flipped, or when any storage node stands on the other side of VDD/2, 2 ns after it, because a DICE latch can hold Q with one pair of its nodes wrong, and a second pulse then flips it. The command prints the count as `upsets = N`, which `signoff` reads as the figure CELL.upsets. It fails when that Qcrit is above 1 pC or the named latch does not hold a value. `report` prints the Qcrit of every latch of a latch family.
 
 No cell has a datasheet yet. The target `make corners` does not exist yet. `signoff/pending` lists every open item.
 
@@ -153,7 +153,7 @@ Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged
 
 ## Measured
 
-Areas are the LEF size, from `signoff run` in CI on a clean clone of commit 9846a73 (figure area_um2). DOSE cells use nfet_01v8 at 0.15 um and pfet_01v8 at 0.165 um, where the hs cells use nfet_01v8_lvt and pfet_01v8 at 0.15 um. The last column gives each cell as it was drawn with pfets at 0.545 um (commit a451785, and fc3189b for the latch). dose_stbuf_2 came later, so its area is from the drawn checks of `signoff run` on the change that added it, and it was never drawn at 0.545 um. dose_dlxtp_st_1 grew from 18 to 19 sites when the TMR block showed that a router could not reach its D pin (doc/block.md), so its area is from `signoff run` on the change that added the block. dose_stbuf_2 grew from 10 to 12 sites when its stage took the sized widths of dose_stinv_1, because its output fingers keep the widths of buf_2 and no longer share the stage's supply column. Its area is from `signoff run` in CI on the change that sized dose_stinv_1 and dose_stnand2_1. The sized widths left dose_stinv_1 and dose_stnand2_1 at 6 and 10 sites.
+Areas are the LEF size, from `signoff run` in CI on a clean clone of commit 9846a73 (figure area_um2). DOSE cells use nfet_01v8 at 0.15 um and pfet_01v8 at 0.165 um, where the hs cells use nfet_01v8_lvt and pfet_01v8 at 0.15 um. The last column gives each cell as it was drawn with pfets at 0.545 um (commit a451785, and fc3189b for the latch). dose_stbuf_2 came later, so its area is from the drawn checks of `signoff run` on the change that added it, and it was never drawn at 0.545 um. dose_dlxtp_st_1 grew from 18 to 19 sites when the TMR block showed that a router could not reach its D pin (doc/block.md), so its area is from `signoff run` on the change that added the block. dose_stbuf_2 grew from 10 to 12 sites when its stage took the sized widths of dose_stinv_1, because its output fingers keep the widths of buf_2 and no longer share the stage's supply column. Its area is from `signoff run` in CI on the change that sized dose_stinv_1 and dose_stnand2_1. The sized widths left dose_stinv_1 and dose_stnand2_1 at 6 and 10 sites. dose_dlxtp_dice_1 came last, so its area is from the drawn checks of `signoff run` at commit 0f2b988.
 
 | cell | size | area | hs reference | its area | ratio | at pfet 0.545 um |
 |---|---|---|---|---|---|--|---|
@@ -163,6 +163,7 @@ Areas are the LEF size, from `signoff run` in CI on a clean clone of commit 9846
 | dose_maj3_1 | 22 sites, 10.56 by 3.33 um | 35.16 um2 | maj3_1, 8 sites | 12.79 um2 | 2.75 | 27 sites, 43.16 um2 |
 | dose_dlxtp_st_1 | 19 sites, 9.12 by 3.33 um | 30.37 um2 | dlxtp_1, 16 sites | 25.57 um2 | 1.19 | 21 sites, 33.57 um2 |
 | dose_stbuf_2 | 12 sites, 5.76 by 3.33 um | 19.18 um2 | buf_2, 5 sites | 7.99 um2 | 2.40 | |
+| dose_dlxtp_dice_1 | 26 sites, 12.48 by 3.33 um | 41.56 um2 | dlxtp_1, 16 sites | 25.57 um2 | 1.63 | |
 
 In the same run the write bench of dose_dlxtp_st_1 gave Q, in % of VDD, at each corner of the locked limits (extracted netlist, 2 fF on Q):
 

@@ -9,7 +9,7 @@
 | Q[3:0] | output | each bit's majority of its three latches |
 | ERR | output | high while the three latches of any bit disagree |
 
-Each bit holds three dose_dlxtp_st_1 latches on the same D and one dose_maj3_1 that votes their outputs onto Q, so one upset latch never reaches Q. ERR is built from dose_stnand2_1, dose_stnor2_1 and dose_stinv_1: a bit disagrees when its latches are neither all ones nor all zeros, and ERR is the OR of the four bits. GATE reaches each bit through a dose_stbuf_2 of its own. The netlist is structural, so synthesis maps nothing, and the block uses every row cell of the library.
+Each bit holds three latches on the same D and one dose_maj3_1 that votes their outputs onto Q, so one upset latch never reaches Q. Bits 0 and 1 hold dose_dlxtp_st_1 and bits 2 and 3 the DICE latch dose_dlxtp_dice_1. ERR is built from dose_stnand2_1, dose_stnor2_1 and dose_stinv_1: a bit disagrees when its latches are neither all ones nor all zeros, and ERR is the OR of the four bits. GATE reaches each bit through a dose_stbuf_2 of its own. The netlist is structural, so synthesis maps nothing, and the block uses every row cell of the library.
 
 ## Running it
 
@@ -32,7 +32,7 @@ dose_stbuf_2 is the only buffer, so the flow uses it for the port buffers, repai
 
 The core is 100 um on a side, 10 um inside the die, which the met4 and met5 straps of the platform's power grid need. OpenROAD warns that the DOSE LEF's VNB and VPB pins use layers (pwell, nwell) that the hs technology LEF does not define, and ignores those pins, which is harmless.
 
-The flow's own `6_final.gds` is not used. On sky130hs it puts every routing and via layer on GDS layers 1 to 12, so LVS of it sees no wires. Magic instead reads the hs and DOSE cell GDS as they are, the technology LEF for the vias, and the routed DEF, and writes the top cell over the cells' own GDS. `[routed]` in `signoff/dose.toml` names the flow's `6_final.odb` and this GDS.
+The flow's own `6_final.gds` is not used. On sky130hs it puts every routing and via layer on GDS layers 1 to 12, so LVS of it sees no wires. Magic instead reads the hs and DOSE cell GDS as they are, the technology LEF for the vias, and the routed DEF, and writes the top cell over the cells' own GDS. It writes no interaction shapes of its own in the top cell (`cif *hier write disable`): with them, Magic's nsdm left a sliver beside the psdm of a tap that sat next to dose_stbuf_2 over a flipped dose_dlxtp_dice_1, which KLayout's DRC found (nsdm.1), while the cells' own GDS abut cleanly. `[routed]` in `signoff/dose.toml` names the flow's `6_final.odb` and this GDS.
 
 ## Tests
 
@@ -46,36 +46,37 @@ Icarus does not enforce the latch model's `$setup`, `$hold` and `$width`, so the
 
 ## Results
 
-These figures come from `make block` on a clean clone of commit 32352fd under `taskset -c 0,1`, which took 395.1 s. The characteriser took 280.2 s of it, because a clean clone has no `build/lib/`, and the extraction, the flow and the stream-out took the rest. In `.ci/run` on a clean clone of the same commit under `taskset -c 2,3`, where the lib stage has already run, the block stage took 114.4 s. Another run of the flow on the same inputs, in another checkout, gave the same DEF byte for byte.
+These figures come from `make build-block` at commit 0f2b988, after `make lib`, on 8 cores, which took 133.6 s. The flow at commit 32352fd, before bits 2 and 3 took the DICE latch, gave a cell area of 1560 um2, 1381 um of wire, 369 vias and worst setup slacks of 6.442, 6.622 and 6.337 ns at tt, ss and ff.
 
 | figure | value |
 |---|---|
 | die | 120 by 120 um |
 | core | 99.84 by 96.57 um (208 sites, 29 rows), 9641.6 um2 |
-| cell area, taps included, fill excluded | 1560 um2, 16.2 % of the core |
-| wire length after detailed routing | 1381 um (met1 207, met2 699, met3 340, met4 133) |
-| vias | 369 |
+| cell area, taps included, fill excluded | 1707 um2, 17.7 % of the core |
+| wire length after detailed routing | 1477 um (met1 257, met2 706, met3 452, met4 61) |
+| vias | 370 |
 | detailed-route violations | 0 |
 
 | cell | count | where from |
 |---|---|---|
-| dose_dlxtp_st_1 | 12 | the netlist |
+| dose_dlxtp_st_1 | 6 | the netlist, bits 0 and 1 |
+| dose_dlxtp_dice_1 | 6 | the netlist, bits 2 and 3 |
 | dose_maj3_1 | 4 | the netlist |
 | dose_stnand2_1 | 5 | the netlist |
 | dose_stnor2_1 | 18 | the netlist |
 | dose_stinv_1 | 12 | 8 in the netlist, 4 dummy loads that the clock tree adds at its leaves |
 | dose_stbuf_2 | 25 | 4 GATE buffers in the netlist, 9 port buffers, 12 clock-tree buffers |
 | sky130_fd_sc_hs__tapvpwrvgnd_1 | 108 | taps |
-| sky130_fd_sc_hs__fill_1, fill_2, fill_4, fill_8 | 98, 49, 67, 574 | fill |
+| sky130_fd_sc_hs__fill_1, fill_2, fill_4, fill_8 | 108, 40, 68, 563 | fill |
 
 OpenSTA on the routed netlist and its SPEF, with the clock propagated through the GATE buffers and the clock tree (`sta -no_init -no_splash -exit block/timing.tcl` on the same build), gives these worst slacks. A latch whose D arrives while GATE is high borrows time, and OpenSTA then reports a slack of 0 at its D pin. The setup figure of such a path is therefore its margin to the closing GATE edge: the slack plus the largest borrow that the latch allows, less the borrow that the path takes.
 
 | corner | worst setup slack | path | worst hold slack | path |
 |---|---|---|---|---|
-| tt, 25 C, 1.80 V | 6.442 ns | D[1] to latch2_bit1/D | 5.741 ns | latch0_bit1/GATE to Q[1] |
-| ss, 125 C, 1.60 V | 6.622 ns | D[1] to latch2_bit1/D | 6.658 ns | latch2_bit1/GATE to Q[1] |
-| ff, -40 C, 1.95 V | 6.337 ns | D[1] to latch2_bit1/D | 5.256 ns | latch0_bit1/GATE to Q[1] |
+| tt, 25 C, 1.80 V | 6.358 ns | D[2] to latch1_bit2/D | 5.727 ns | latch0_bit0/GATE to Q[0] |
+| ss, 125 C, 1.60 V | 6.460 ns | D[2] to latch1_bit2/D | 6.642 ns | latch2_bit0/GATE to Q[0] |
+| ff, -40 C, 1.95 V | 6.279 ns | D[2] to latch1_bit2/D | 5.246 ns | latch0_bit0/GATE to Q[0] |
 
-No slack is negative. The worst setup margin is larger at ss than at tt because the slow GATE buffers and clock tree delay the closing edge more than they delay D. The GATE pulse width and unconstrained paths are not checked.
+The worst setup path now ends at a DICE latch. No slack is negative. The worst setup margin is larger at ss than at tt because the slow GATE buffers and clock tree delay the closing edge more than they delay D. The GATE pulse width and unconstrained paths are not checked.
 
-The routed check of `signoff run` passes: every row cell is used as now drawn, Magic's and KLayout's DRC find nothing in `build/block/tmr4.gds`, and LVS matches 904 devices.
+The routed check of `signoff run` passes: every row cell is used as now drawn, Magic's and KLayout's DRC find nothing in `build/block/tmr4.gds`, and LVS matches 928 devices (`signoff run` at commit 0f2b988).
