@@ -4,6 +4,7 @@ reference sky130_fd_sc_hs__dlxtp_1
 pins D GATE Q VGND VNB VPB VPWR
 latch Q GATE D
 storage S0 S1 S2 S3
+reference_storage a_592_149 a_386_326
 upset dose_dlxtp_st_1
 # 26 sites: the fewest that the plan's columns take.
 sites 26
