@@ -74,6 +74,24 @@ The report of dose_maj3_1 at tt, 27 C, 1.8 V took 87.8 s under `taskset -c 0,1` 
 
 The tables below were printed by `tclsh dose.tcl report -cell CELL` at 08336d9, with `-corner ss -temp 125 -vdd 1.6` for the second point. The hs rows use low-Vt nfets (nfet_01v8_lvt). A negative hysteresis means that the vectors' thresholds overlap, as they do in a plain NAND2, NOR2 and maj3.
 
+## Latches and Qcrit
+
+A latch family holds dose_dlxtp_st_1, dose_dlxtp_dice_1 and their hs reference dlxtp_1, and `report` adds a Qcrit table to it. These tables come from `tclsh dose.tcl report -cell dose_dlxtp_dice_1` at commit 830ac7d, once at each point. The D to Q delay is the fan-out-of-four delay with GATE held high, and the power is taken at the family's period of 10 ns.
+
+| point | design | area | D to Q delay | rise | fall | power | PDP | Qcrit | node, stored |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | dlxtp_1 | 25.57 um2 | 243.4 ps | 277.1 ps | 209.7 ps | 10.44 uW | 2.542 fJ | 12.405 fC | a_592_149, 1 |
+| | dose_dlxtp_st_1 | 30.37 um2 | 223.9 ps | 209.1 ps | 238.6 ps | 13.33 uW | 2.985 fJ | 23.563 fC | M, 0 |
+| | dose_dlxtp_dice_1 | 41.56 um2 | 414.6 ps | 319.1 ps | 510 ps | 28.37 uW | 11.76 fJ | above 1 pC | |
+| ss, 125 C, 1.6 V | dlxtp_1 | 25.57 um2 | 363 ps | 407.7 ps | 318.3 ps | 4.332 uW | 1.573 fJ | 9.661 fC | a_592_149, 1 |
+| | dose_dlxtp_st_1 | 30.37 um2 | 348.8 ps | 333.5 ps | 364.1 ps | 5.408 uW | 1.886 fJ | 19.620 fC | M, 0 |
+| | dose_dlxtp_dice_1 | 41.56 um2 | 648.6 ps | 505.1 ps | 792.1 ps | 11.83 uW | 7.673 fJ | above 1 pC | |
+| ff, -40 C, 1.95 V | dlxtp_1 | 25.57 um2 | 189.3 ps | 223.4 ps | 155.2 ps | 12.31 uW | 2.33 fJ | 15.348 fC | a_592_149, 1 |
+| | dose_dlxtp_st_1 | 30.37 um2 | 161.4 ps | 155.4 ps | 167.4 ps | 15.61 uW | 2.519 fJ | 27.218 fC | M, 0 |
+| | dose_dlxtp_dice_1 | 41.56 um2 | 289.4 ps | 228.8 ps | 349.9 ps | 31.5 uW | 9.115 fJ | above 1 pC | |
+
+The nfets of dlxtp_1 are low-Vt. No single pulse up to 1 pC at a storage node of the DICE latch leaves Q flipped 2 ns later. Its slow edge is Q falling, because S1 and S3 rise through storage pfets of 0.42 um, the least width, which every write must overcome. Its clock nodes GN and GP are not storage nodes and are not pulsed here (design review, R42).
+
 ## Results at tt, 27 C, 1.8 V
 
 dose_stinv_1 family, period 10 ns:
