@@ -44,40 +44,21 @@ proc dose::bench::main {args} {
 
     # check the options
     set options [dose::cli::options bench $spec $args]
-    dict with options {}
+    set cell [dict get $options cell]
     dose::cli::cell bench $root $cell
 
     # take the point from signoff, else from the options
-    set signoff [expr {[info exists env(SIGNOFF_HEADER)] && $env(SIGNOFF_HEADER) ne {}}]
     set sample {}
     if {[info exists env(SIGNOFF_SEED)]} {
         set sample $env(SIGNOFF_SEED)
     }
+    set signoff [expr {[info exists env(SIGNOFF_HEADER)] && $env(SIGNOFF_HEADER) ne {}}]
     if {$sample ne {} && !$signoff} {
         error "bench: SIGNOFF_SEED is $sample but SIGNOFF_HEADER is not set, so the sample would run without its draw of mismatch"
     }
-    if {$signoff} {
-        if {$corner ne {} || $temp ne {}} {
-            dose::cli::usage bench "under signoff the corner and temperature come from SIGNOFF_HEADER"
-        }
-        foreach {name variable} {corner SIGNOFF_CORNER temp SIGNOFF_TEMP} {
-            set $name [Environment $variable]
-        }
-        foreach {name variable} {vdd SIGNOFF_VDD netlist SIGNOFF_NETLIST folder SIGNOFF_DIR} {
-            if {[set $name] eq {}} {
-                set $name [Environment $variable]
-            }
-        }
-        set header [list ".include $env(SIGNOFF_HEADER)"]
-    } else {
-        foreach {name default} [list corner tt temp 25 vdd 1.8 \
-                netlist [file join $root build extracted $cell.spice]] {
-            if {[set $name] eq {}} {
-                set $name $default
-            }
-        }
-        set header [dose::spice::header $corner $temp]
-    }
+    set options [dose::cli::point bench $options [list corner tt temp 25 vdd 1.8 \
+        netlist [file join $root build extracted $cell.spice]]]
+    dict with options {}
     dose::cli::supply bench $vdd
     if {$sample ne {} && $ramp ne {}} {
         dose::cli::usage bench "a mismatch sample runs at the fixed ramp of [file tail $ramps], not at -ramp $ramp"
@@ -283,14 +264,6 @@ proc dose::bench::Summarise {vectors runs vdd settled folder} {
     return [dict create snm $snm snm_vector $snm_vector reason $reason \
         rising $rising falling $falling hysteresis $hysteresis missing $missing \
         ramp $settled switching $switching results $results runs $runs]
-}
-
-proc dose::bench::Environment {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq {}} {
-        error "bench: $name is not set, though SIGNOFF_HEADER is"
-    }
-    return $env($name)
 }
 
 # Evaluate a table's expression with 0 or 1 for each pin

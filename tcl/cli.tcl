@@ -96,6 +96,48 @@ proc dose::cli::rejoin {words} {
     return $result
 }
 
+# The operating point of a bench: under signoff (SIGNOFF_HEADER set) the
+# corner and temperature come from its environment, and the supply, netlist
+# and run folder too unless an option gives them; else the options, with
+# the defaults for those left empty. The result adds header, the deck's
+# model lines, and signoff, 1 under signoff.
+proc dose::cli::point {command values defaults} {
+    global env
+    set signoff [expr {[info exists env(SIGNOFF_HEADER)] && $env(SIGNOFF_HEADER) ne {}}]
+    if {$signoff} {
+        if {[dict get $values corner] ne {} || [dict get $values temp] ne {}} {
+            usage $command "under signoff the corner and temperature come from SIGNOFF_HEADER"
+        }
+        foreach {name variable} {corner SIGNOFF_CORNER temp SIGNOFF_TEMP} {
+            dict set values $name [Environment $command $variable]
+        }
+        foreach {name variable} {vdd SIGNOFF_VDD netlist SIGNOFF_NETLIST folder SIGNOFF_DIR} {
+            if {[dict get $values $name] eq {}} {
+                dict set values $name [Environment $command $variable]
+            }
+        }
+        dict set values header [list ".include $env(SIGNOFF_HEADER)"]
+    } else {
+        dict for {name default} $defaults {
+            if {[dict get $values $name] eq {}} {
+                dict set values $name $default
+            }
+        }
+        package require dose::spice
+        dict set values header [dose::spice::header [dict get $values corner] [dict get $values temp]]
+    }
+    dict set values signoff $signoff
+    return $values
+}
+
+proc dose::cli::Environment {command name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq {}} {
+        error "$command: $name is not set, though SIGNOFF_HEADER is"
+    }
+    return $env($name)
+}
+
 proc dose::cli::usage {command message} {
     return -code error -errorcode {DOSE USAGE} "$command: $message"
 }

@@ -59,7 +59,7 @@ proc dose::qcrit::main {args} {
 
     # check the options
     set options [dose::cli::options qcrit $spec $args]
-    dict with options {}
+    set cell [dict get $options cell]
     dose::cli::cell qcrit $root $cell
     set table [dose::table::load [file join $root cells $cell.tcl]]
     if {![llength [dict get $table latches]]} {
@@ -67,28 +67,8 @@ proc dose::qcrit::main {args} {
     }
 
     # take the point from signoff, else from the options
-    set signoff [expr {[info exists env(SIGNOFF_HEADER)] && $env(SIGNOFF_HEADER) ne {}}]
-    if {$signoff} {
-        if {$corner ne {} || $temp ne {}} {
-            dose::cli::usage qcrit "under signoff the corner and temperature come from SIGNOFF_HEADER"
-        }
-        foreach {name variable} {corner SIGNOFF_CORNER temp SIGNOFF_TEMP} {
-            set $name [Environment $variable]
-        }
-        foreach {name variable} {vdd SIGNOFF_VDD netlist SIGNOFF_NETLIST folder SIGNOFF_DIR} {
-            if {[set $name] eq {}} {
-                set $name [Environment $variable]
-            }
-        }
-        set header [list ".include $env(SIGNOFF_HEADER)"]
-    } else {
-        foreach {name default} {corner tt temp 25 vdd 1.8} {
-            if {[set $name] eq {}} {
-                set $name $default
-            }
-        }
-        set header [dose::spice::header $corner $temp]
-    }
+    set options [dose::cli::point qcrit $options {corner tt temp 25 vdd 1.8}]
+    dict with options {}
     dose::cli::supply qcrit $vdd
 
     # pick the design: the cell, or its hs reference
@@ -178,14 +158,6 @@ proc dose::qcrit::Announce {what netlist folder} {
     puts "netlist: $netlist"
     puts "run folder: $folder"
     flush stdout
-}
-
-proc dose::qcrit::Environment {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq {}} {
-        error "qcrit: $name is not set, though SIGNOFF_HEADER is"
-    }
-    return $env($name)
 }
 
 # Check a latch's netlist and give its ports and the netlist's spelling
