@@ -198,7 +198,7 @@ Rows R29 to R32 come from a sixth reading. The sizing runs and separate DC sweep
      - Each storage node is written by a stack that only pulls it down, on GP and on D or DN, and the nodes that fall turn on the pfets that pull their partners up. D drives three gates, 6.4 fF at tt.
      - The capacitance items of dose_dlxtp_dice_1 in the arcs check of ``signoff run``, and its logic check at tt and ss.
    * - R40
-     - The leakage deck solved every closed latch in one operating point with its open solution as nodesets. After gmin stepping it put the closed DICE latch on its stable point with every storage node at mid-rail, 36.8 uA at tt.
+     - The leakage deck solved every closed latch in one operating point with its open solution as nodesets. After gmin stepping it put the closed DICE latch on its equilibrium with every storage node at mid-rail, 36.8 uA at tt.
      - medium
      - The deck holds each closed latch's storage nodes at the open solution while the operating point is solved, and reads the currents after a 1 ns transient.
      - ``characterise-leakage-dice`` (fails on the old deck) and ``characterise-leakage-no-storage`` in ``tests/characterise.test``, and the leakage items of the arcs check.

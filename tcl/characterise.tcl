@@ -843,7 +843,7 @@ proc dose::characterise::leakage_deck {plans header vdd {opening {}}} {
 
             # Hold a closed latch's storage nodes at its open solution with
             # the same data while the transient's operating point is solved.
-            # A DICE latch has a stable point with every node at mid-rail,
+            # A DICE latch has an equilibrium with every node at mid-rail,
             # where an op with nodesets landed after gmin stepping.
             dict for {latched latch} [dict get $table latches] {
                 if {![dict get $state [dict get $latch enable]]} {
