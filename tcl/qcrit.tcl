@@ -247,8 +247,9 @@ proc dose::qcrit::Body {node vdd} {
 }
 
 # One deck for one storage node and stored value. With no charge it
-# bisects Qcrit, else it runs that charge and no charge, and measures
-# the charge that the pulse carried.
+# bisects Qcrit, else it runs that charge and no charge, measures the
+# charge that the pulse carried, and counts the storage nodes (the
+# latch's spelled list) left on the other side of VDD/2.
 proc dose::qcrit::deck {latch ports header vdd node value {charge {}}} {
     variable rise
     variable fall
@@ -280,7 +281,6 @@ proc dose::qcrit::deck {latch ports header vdd node value {charge {}}} {
     } else {
         set stop [format %.6f [expr {$strike + $settle}]]
         set before [format %.6f [expr {$strike - 0.01}]]
-        lassign [Check $latch] - spelled
         foreach {run amount} [list zero 0 pulse $charge] {
             lappend lines "let mid = $amount" {*}$body \
                 "if $condition" "set $run = 1" else "set $run = 0" end
@@ -290,7 +290,7 @@ proc dose::qcrit::deck {latch ports header vdd node value {charge {}}} {
 
                 # count the storage nodes left on the other side of VDD/2
                 set index 0
-                foreach other $spelled {
+                foreach other [dict get $latch spelled] {
                     lappend lines "meas tran was$index FIND v(xcell.$other) AT=${before}n" \
                         "meas tran now$index FIND v(xcell.$other) AT=${stop}n" \
                         "let wrong = wrong + abs((was$index gt $half) - (now$index gt $half))"
@@ -312,6 +312,7 @@ proc dose::qcrit::Jobs {latches header vdd folder charge names} {
     set keys {}
     foreach latch $latches {
         lassign [Check $latch] ports nodes
+        dict set latch spelled $nodes
         set name [dict get $latch name]
         foreach node [dict get $latch storage] spelled $nodes {
             foreach value {0 1} {
