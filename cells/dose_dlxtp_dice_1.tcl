@@ -28,11 +28,11 @@ load 0.23
 # on the storage pfets that pull their partners up. D and DN therefore
 # drive gates alone. Pass devices from D and DN were tried first: with D
 # on the diffusion of two of them, D fed the storage nfet that held each
-# node until the other pair turned over, and its charge grew with its
-# slew to 224 fF at 1.5 ns (tt). A DP = !DN line in place of D could not
-# write at all, because DN, held low through the passes, never rose to
-# turn DP over. Transmission gates put GN on the storage islands as well,
-# one net more than the seven met1 tracks.
+# node until the other pair turned over, and its charge grew with its slew
+# to 224 fF at 1.5 ns (tt, the cell of commit b48461e). A DP = !DN line in
+# place of D could not write at all, because DN, held low through the
+# passes, never rose to turn DP over. Transmission gates put GN on the
+# storage islands as well, one net more than the seven met1 tracks.
 #
 # Widths. XTk shares its node's contact with the storage nfet there, so
 # both take 0.64 um, and XDk takes the same. XNI shares its source with

@@ -193,17 +193,17 @@ Rows R29 to R32 come from a sixth reading. The sizing runs and separate DC sweep
      - The nodes are written through nfets alone, and the columns are ordered so that a gate of one of each such pair of nets lies between its node columns. The plan gives every net of the cell its tracks, link by link.
      - ``layout-plan-dice``, ``layout-route-*`` in ``tests/layout.test``, and drc, lvs, lef, abutment and routed of dose_dlxtp_dice_1 in ``signoff run``.
    * - R39
-     - With pass devices from D to two storage nodes, D feeds the storage nfet that holds each node until the other pair turns over. Its charge at tt grew with its slew from 25 fF at 0.01 ns to 224 fF at 1.5 ns, and ``signoff``'s arcs check refused the 42.6 fF that the Liberty gave. A DP = !DN line in its place could not write a 0, because DN, held low through the passes, never rose.
+     - With pass devices from D to two storage nodes, D feeds the storage nfet that holds each node until the other pair turns over. Its charge at tt grew with its slew from 25 fF at 0.01 ns to 224 fF at 1.5 ns, and ``signoff``'s arcs check refused the 42.6 fF that the Liberty gave (the characteriser and ``signoff run`` on the cell of commit b48461e). A DP = !DN line in its place could not write a 0, because DN, held low through the passes, never rose.
      - high
      - Each storage node is written by a stack that only pulls it down, on GP and on D or DN, and the nodes that fall turn on the pfets that pull their partners up. D drives three gates, 6.4 fF at tt.
      - The capacitance items of dose_dlxtp_dice_1 in the arcs check of ``signoff run``, and its logic check at tt and ss.
    * - R40
-     - The leakage deck solved every closed latch in one operating point with its open solution as nodesets. After gmin stepping it put the closed DICE latch on its equilibrium with every storage node at mid-rail, 36.8 uA at tt.
+     - The leakage deck solved every closed latch in one operating point with its open solution as nodesets. After gmin stepping it put the closed DICE latch on its equilibrium with every storage node at mid-rail, 36.8 uA at tt (``make build-lib`` on the cell of commit b48461e).
      - medium
      - The deck holds each closed latch's storage nodes at the open solution while the operating point is solved, and reads the currents after a 1 ns transient.
      - ``characterise-leakage-dice`` (fails on the old deck) and ``characterise-leakage-no-storage`` in ``tests/characterise.test``, and the leakage items of the arcs check.
    * - R41
-     - The upset row judged a pulse by Q alone, 2 ns after it. A DICE latch without XNS1 or XNS2 passed it at every corner: at ss with 1 stored, a 19.62 fC pulse on S0 left S0 at 0.13 V and S1 at 1.60 V for at least 1 us while Q held, and a second pulse 3 ns later on S2 or S3 flipped Q.
+     - The upset row judged a pulse by Q alone, 2 ns after it. A DICE latch without XNS1 or XNS2 passed it at every corner: at ss with 1 stored, a 19.62 fC pulse on S0 left S0 at 0.13 V and S1 at 1.60 V for at least 1 us while Q held, and a second pulse 3 ns later on S2 or S3 flipped Q (the reading's decks).
      - high
      - A pulse of the upset row also counts when any storage node stands on the other side of VDD/2 2 ns after it. The Qcrit bisection keeps the plan's criterion on Q.
      - ``qcrit-upset-node-left`` (that latch at ss gives 2 upsets), ``qcrit-upsets-left`` and ``qcrit-pulse-outcome-left`` in ``tests/qcrit.test``, and the fault dice_coupling of ``signoff run``.

@@ -61,7 +61,7 @@ Each latch gets a latch group (IQ follows D while GATE is high) and these entrie
 
 Each constraint table runs in one ngspice process. A bisection takes 14 steps over -1 to 1 ns, which resolves 0.12 ps. Both ends of the range are simulated first, and a range whose ends do not pass and fail as expected is an error, never a number. A setup passes when Q ends at the new level of D. A hold passes when Q stands at the old level, that is, when it never moves by half the swing, even if it recovers. The constraint and pulse decks load Q with the smallest load of the grid, where a disturbed storage node moves Q furthest. A first run at one eighth of the top load gave a hold at ff at which `signoff` still saw Q move by half its swing.
 
-Either stored value solves the operating point of a closed latch, so the leakage deck holds each closed latch's storage nodes (its table's `storage` line) at the open solution with the same D while the operating point is solved, and reads every supply current at the end of a 1 ns transient. The state D = 1 with GATE low of dose_dlxtp_st_1 once settled halfway and drew 57 uW, and an operating point with every net as a nodeset, after gmin stepping, put the closed dose_dlxtp_dice_1 on its equilibrium with every storage node at mid-rail, where it drew 36.8 uA at tt against about 0.1 nA held.
+Either stored value solves the operating point of a closed latch, so the leakage deck holds each closed latch's storage nodes (its table's `storage` line) at the open solution with the same D while the operating point is solved, and reads every supply current at the end of a 1 ns transient. The state D = 1 with GATE low of dose_dlxtp_st_1 once settled halfway and drew 57 uW, and an operating point with every net as a nodeset, after gmin stepping, put the closed dose_dlxtp_dice_1 on its equilibrium with every storage node at mid-rail, where it drew 36.8 uA at tt against about 0.1 nA held (`make build-lib` on the cell of commit b48461e).
 
 ## A simulator quirk
 
