@@ -275,7 +275,7 @@ foreach {name arguments pattern} {
 
 test lsweep-unknown-command {an unknown command exits 2} -body {
     dose nokit
-} -result {2 {dose: unknown command nokit, expected one of bench, characterise, fo4, lsweep, report, size, thresholds}}
+} -result {2 {dose: unknown command nokit, expected one of bench, characterise, fo4, lsweep, qcrit, report, size, thresholds}}
 
 test lsweep-help {-help lists the options and exits 0} -body {
     lassign [dose lsweep -help] status output
