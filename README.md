@@ -199,4 +199,4 @@ The CI times come from `.ci/run` on a clean clone with an empty HOME, on all 8 c
 | numpy | | | | 0.3 s | 1.2 s | 0.9 s | 0.8 s | 1.0 s | 1.4 s |
 | in all, with package installation | 112 s | 136 s | 238 s | 385 s | 1629 s | 638 s | 710 s | 1870 s | 2403 s |
 
-Until ea43b46, most of the unit stage was `tests/lsweep.test`, which runs seven lsweep commands: both commands of the requirements at tt, 27 C, both at ss, 125 C, 1.6 V and at 0.4 V, and the nfet one at tt, 125 C. Each swept both devices (20 ngspice processes) and bisected the partner's length (up to four more). At 0629c5a most of the sign-off stage was the spec check (88 s), which runs the VTC bench of the four gates at three corners and two supplies (doc/bench.md). At ea43b46 the lib stage was the characterisation of the four gates at three corners (doc/characterisation.md), and `tests/lsweep.test` alone took 829 s on two other cores of the same machine. Each ngspice process then spent about 6 s reading the kit's model library. At a5f5f63 a deck takes only its corner's section, and the second command at each corner reuses the stored sweeps, so `tests/lsweep.test` sweeps four corners once each and took 79.8 s of the 106.5 s unit stage. At 285b524 the spec check took 960 s of the sign-off stage, 597 s of it the 450 mismatch samples of the 3sigma rows (doc/bench.md, Run time), and `tests/bench.test` and `tests/lsweep.test` (102 s each) took most of the unit stage. At 079a6c9 CI took 2403 s, 3 s over the 40 minutes that the plan gives it on 2 cores. The lib stage took 262 s longer with the DICE latch to characterise, and the sign-off stage 274 s longer, where the latch's upset bench and its planted fault are new. The unit stage prints each test file's time, and CI prints them again, slowest first, after the stage times.
+Until ea43b46, most of the unit stage was `tests/lsweep.test`, which runs seven lsweep commands: both commands of the requirements at tt, 27 C, both at ss, 125 C, 1.6 V and at 0.4 V, and the nfet one at tt, 125 C. Each swept both devices (20 ngspice processes) and bisected the partner's length (up to four more). At 0629c5a most of the sign-off stage was the spec check (88 s), which runs the VTC bench of the four gates at three corners and two supplies (doc/bench.md). At ea43b46 the lib stage was the characterisation of the four gates at three corners (doc/characterisation.md), and `tests/lsweep.test` alone took 829 s on two other cores of the same machine. Each ngspice process then spent about 6 s reading the kit's model library. At a5f5f63 a deck takes only its corner's section, and the second command at each corner reuses the stored sweeps, so `tests/lsweep.test` sweeps four corners once each and took 79.8 s of the 106.5 s unit stage. At 285b524 the spec check took 960 s of the sign-off stage, 597 s of it the 450 mismatch samples of the 3sigma rows (doc/bench.md, Run time), and `tests/bench.test` and `tests/lsweep.test` (102 s each) took most of the unit stage. At 079a6c9 CI took 2403 s, within the plan's 50 minutes on 2 cores. The lib stage took 262 s longer with the DICE latch to characterise, 642.9 s against the plan's 10 minutes for characterisation, and the sign-off stage 274 s longer, where the latch's upset bench and its planted fault are new. The unit stage prints each test file's time, and CI prints them again, slowest first, after the stage times.
