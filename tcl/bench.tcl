@@ -48,17 +48,16 @@ proc dose::bench::main {args} {
     dose::cli::cell bench $root $cell
 
     # take the point from signoff, else from the options
+    set options [dose::cli::point bench $options [list corner tt temp 25 vdd 1.8 \
+        netlist [file join $root build extracted $cell.spice]]]
+    dict with options {}
     set sample {}
     if {[info exists env(SIGNOFF_SEED)]} {
         set sample $env(SIGNOFF_SEED)
     }
-    set signoff [expr {[info exists env(SIGNOFF_HEADER)] && $env(SIGNOFF_HEADER) ne {}}]
     if {$sample ne {} && !$signoff} {
         error "bench: SIGNOFF_SEED is $sample but SIGNOFF_HEADER is not set, so the sample would run without its draw of mismatch"
     }
-    set options [dose::cli::point bench $options [list corner tt temp 25 vdd 1.8 \
-        netlist [file join $root build extracted $cell.spice]]]
-    dict with options {}
     dose::cli::supply bench $vdd
     if {$sample ne {} && $ramp ne {}} {
         dose::cli::usage bench "a mismatch sample runs at the fixed ramp of [file tail $ramps], not at -ramp $ramp"

@@ -50,7 +50,6 @@ proc dose::qcrit::main {args} {
     variable root
     variable spec
     variable summary
-    global env
 
     if {[dose::cli::asks_help $args]} {
         puts [dose::cli::help qcrit $summary $spec]
@@ -105,14 +104,16 @@ proc dose::qcrit::main {args} {
         return 0
     }
 
-    # find the judged latch's Qcrit, from its netlist beside this one
+    # the latch that this one is judged against
     set judged [dict get $table upset]
     set other [dose::table::load [file join $root cells $judged.tcl]]
     if {![llength [dict get $other latches]] || ![llength [dict get $other storage]]} {
         error "qcrit: $cell is judged against $judged, which is not a latch with storage nodes"
     }
+
     # Extract the judged latch into the run folder under signoff, whose
-    # SIGNOFF_NETLIST holds this cell alone
+    # SIGNOFF_NETLIST holds this cell alone, else take its netlist from
+    # beside this one
     if {$signoff} {
         set extracted [file join $folder extracted]
         file mkdir $extracted
@@ -132,7 +133,7 @@ proc dose::qcrit::main {args} {
 
 # Find the judged latch's least Qcrit, then pulse every storage node of
 # the latch with exactly that charge at both stored values, and print
-# the count of flips as the figure upsets
+# the count of upsets as the figure upsets
 proc dose::qcrit::upset {latch judged header vdd folder point} {
     set name [dict get $latch name]
     set base [dict get $judged name]
