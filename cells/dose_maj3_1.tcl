@@ -3,60 +3,62 @@ cell dose_maj3_1
 reference sky130_fd_sc_hs__maj3_1
 pins A B C X VGND VNB VPB VPWR
 function X {(A & B) | (B & C) | (C & A)}
-sites 22
-# Top of the load grid in pF: maj3_1's top table load (0.217 pF), because
-# the output inverter has maj3_1's output widths.
-load 0.22
+sites 28
+# Top of the load grid in pF: half of maj3_1's top table load (0.217 pF),
+# because the output pulls up through two pfets in series.
+load 0.11
 
-# Topology: a Schmitt majority stage S = !maj(A, B, C) and an output
-# inverter X = !S. Each half of each stack is the hs maj3 network: three
-# series pairs (AB, BC, CA) in parallel, so every input has two devices in
-# each half, and every one of the 13 vectors sees hysteresis.
-#   half     pull-down                 pull-up                   feedback
-#   outer    XN0*  VGND-nfb, 3 pairs   XP0*  VPWR-pfb, 3 pairs   XN2 nfb-VPWR
-#   inner    XN1*  nfb-S, 3 pairs      XP1*  pfb-S, 3 pairs      XP2 pfb-VGND
-#   output   XN3 X-VGND                XP3 X-VPWR
-# Names end in the input and the pair: 1 = AB, 2 = BC, 3 = CA. The series
-# pairs need no shared node between them, which keeps the wiring to six
-# nets. The stage starts at the hs maj3_1 stage widths (p 1.0 um,
-# n 0.64 um) and the output inverter at its output widths (p 1.12 um,
-# n 0.74 um). The feedback devices share the last contact column of the
-# outer half, so they take the stage widths (p 1.0 um, n 0.64 um). That
-# is wider than the inverter's 0.42 um on purpose. On the schematic at ss,
-# 125 C, 1.6 V (DC sweeps up and down, decks not committed), the lowest
-# rising threshold less the highest falling one over the 13 vectors is
-# 15.9 % of VDD at the stage widths and 8.4 % at 0.42 um, under the 10 %
-# hysteresis floor. The worst vector is AB with
-# C = 1 rising against AB with C = 0 falling. Lengths are the gate's pair
-# from lsweep at tt, 27 C, 1.8 V, as in dose_stinv_1 (nfet 0.15 um, the
-# limiting device, and pfet 0.165 um, the shortest length whose |Vth|
-# reaches the nfet's).
-#      name   type       drain gate source bulk  w     l
-device XN0A1  nfet_01v8  n01   A    VGND   VNB   0.64  0.15
-device XN0B1  nfet_01v8  nfb   B    n01    VNB   0.64  0.15
-device XN0B2  nfet_01v8  n02   B    VGND   VNB   0.64  0.15
-device XN0C2  nfet_01v8  nfb   C    n02    VNB   0.64  0.15
-device XN0A3  nfet_01v8  n03   A    VGND   VNB   0.64  0.15
-device XN0C3  nfet_01v8  nfb   C    n03    VNB   0.64  0.15
-device XN1A1  nfet_01v8  n11   A    nfb    VNB   0.64  0.15
-device XN1B1  nfet_01v8  S     B    n11    VNB   0.64  0.15
-device XN1C2  nfet_01v8  n12   C    nfb    VNB   0.64  0.15
-device XN1B2  nfet_01v8  S     B    n12    VNB   0.64  0.15
-device XN1C3  nfet_01v8  n13   C    nfb    VNB   0.64  0.15
-device XN1A3  nfet_01v8  S     A    n13    VNB   0.64  0.15
-device XP0A1  pfet_01v8  p01   A    VPWR   VPB   1.0   0.165
-device XP0B1  pfet_01v8  pfb   B    p01    VPB   1.0   0.165
-device XP0B2  pfet_01v8  p02   B    VPWR   VPB   1.0   0.165
-device XP0C2  pfet_01v8  pfb   C    p02    VPB   1.0   0.165
-device XP0A3  pfet_01v8  p03   A    VPWR   VPB   1.0   0.165
-device XP0C3  pfet_01v8  pfb   C    p03    VPB   1.0   0.165
-device XP1A1  pfet_01v8  p11   A    pfb    VPB   1.0   0.165
-device XP1B1  pfet_01v8  S     B    p11    VPB   1.0   0.165
-device XP1C2  pfet_01v8  p12   C    pfb    VPB   1.0   0.165
-device XP1B2  pfet_01v8  S     B    p12    VPB   1.0   0.165
-device XP1C3  pfet_01v8  p13   C    pfb    VPB   1.0   0.165
-device XP1A3  pfet_01v8  S     A    p13    VPB   1.0   0.165
-device XP2    pfet_01v8  VGND  S    pfb    VPB   1.0   0.165
-device XN2    nfet_01v8  VPWR  S    nfb    VNB   0.64  0.15
-device XP3    pfet_01v8  X     S    VPWR   VPB   1.12  0.165
-device XN3    nfet_01v8  X     S    VGND   VNB   0.74  0.15
+# Topology: a Schmitt inverter on each input, AN = !A, BN = !B, CN = !C,
+# ahead of a plain minority gate X = !maj(AN, BN, CN) = maj(A, B, C).
+#   stage    pull-down               pull-up                 feedback
+#   A        XNA0 VGND-nfbA,         XPA0 VPWR-pfbA,         XNA2 nfbA-VPWR
+#            XNA1 nfbA-AN            XPA1 pfbA-AN            XPA2 pfbA-VGND
+#   B, C     the same on B and C
+#   minority XNM1 BN, XNM2 AN        XPM1 BN, XPM2 AN        (none)
+#            VGND-nm, XNM3 CN nm-X,  VPWR-pm, XPM3 CN pm-X,
+#            XNM4 AN, XNM5 BN        XPM4 AN, XPM5 BN
+#            in series X-VGND        in series X-VPWR
+# Each input switches at its own stage's thresholds whatever the other two
+# hold, where a split majority stage moves its thresholds with the vector.
+# The stages start at dose_stinv_1's widths (stacks p 1.17 um, n 0.75 um,
+# feedback 0.42 um) and the minority gate at the hs-like widths p 1.12 um
+# and n 0.74 um. Each stage needs two islands, because three devices meet
+# on its pfb and on its nfb, and each feedback island takes an li1 strip
+# for the other band's supply on either side.
+# Lengths are the gate's pair from lsweep at tt, 27 C, 1.8 V, as in
+# dose_stinv_1 (nfet 0.15 um, the limiting device, and pfet 0.165 um, the
+# shortest length whose |Vth| reaches the nfet's).
+width stage_p     1.17
+width stage_n     0.75
+width feedback_p  0.42
+width feedback_n  0.42
+
+#      name   type       drain gate source bulk  w           l
+device XPA0   pfet_01v8  pfbA  A    VPWR   VPB   stage_p     0.165
+device XPA1   pfet_01v8  AN    A    pfbA   VPB   stage_p     0.165
+device XPA2   pfet_01v8  VGND  AN   pfbA   VPB   feedback_p  0.165
+device XNA0   nfet_01v8  nfbA  A    VGND   VNB   stage_n     0.15
+device XNA1   nfet_01v8  AN    A    nfbA   VNB   stage_n     0.15
+device XNA2   nfet_01v8  VPWR  AN   nfbA   VNB   feedback_n  0.15
+device XPB0   pfet_01v8  pfbB  B    VPWR   VPB   stage_p     0.165
+device XPB1   pfet_01v8  BN    B    pfbB   VPB   stage_p     0.165
+device XPB2   pfet_01v8  VGND  BN   pfbB   VPB   feedback_p  0.165
+device XNB0   nfet_01v8  nfbB  B    VGND   VNB   stage_n     0.15
+device XNB1   nfet_01v8  BN    B    nfbB   VNB   stage_n     0.15
+device XNB2   nfet_01v8  VPWR  BN   nfbB   VNB   feedback_n  0.15
+device XPC0   pfet_01v8  pfbC  C    VPWR   VPB   stage_p     0.165
+device XPC1   pfet_01v8  CN    C    pfbC   VPB   stage_p     0.165
+device XPC2   pfet_01v8  VGND  CN   pfbC   VPB   feedback_p  0.165
+device XNC0   nfet_01v8  nfbC  C    VGND   VNB   stage_n     0.15
+device XNC1   nfet_01v8  CN    C    nfbC   VNB   stage_n     0.15
+device XNC2   nfet_01v8  VPWR  CN   nfbC   VNB   feedback_n  0.15
+device XPM1   pfet_01v8  pm    BN   VPWR   VPB   stage_p     0.165
+device XPM2   pfet_01v8  pm    AN   VPWR   VPB   stage_p     0.165
+device XPM3   pfet_01v8  X     CN   pm     VPB   stage_p     0.165
+device XPM4   pfet_01v8  X     AN   pk     VPB   stage_p     0.165
+device XPM5   pfet_01v8  pk    BN   VPWR   VPB   stage_p     0.165
+device XNM1   nfet_01v8  nm    BN   VGND   VNB   stage_n     0.15
+device XNM2   nfet_01v8  nm    AN   VGND   VNB   stage_n     0.15
+device XNM3   nfet_01v8  X     CN   nm     VNB   stage_n     0.15
+device XNM4   nfet_01v8  X     AN   nk     VNB   stage_n     0.15
+device XNM5   nfet_01v8  nk    BN   VGND   VNB   stage_n     0.15

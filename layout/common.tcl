@@ -182,6 +182,26 @@ proc dose::ground_strip {x y1} {
     rect locali $strip 0 [expr {$strip + [r li1_width]}] $y1
 }
 
+# An other band's supply from a contact column at x, whose li1 runs from
+# y0 to y1, to its rail on an li1 strip one li1 space to the side (-1 left,
+# 1 right): VGND of the p band down to the bottom rail, VPWR of the n band
+# up to the top rail
+proc dose::supply_strip {x side supply y0 y1} {
+    set half [expr {[r licon_size] / 2.0}]
+    set near [expr {$x + $side * ($half + [r li1_space])}]
+    set far [expr {$near + $side * [r li1_width]}]
+    set inner [expr {$x - $side * $half}]
+    if {$supply eq "VGND"} {
+        set jog [list [expr {$y1 - [r li1_width]}] $y1]
+        set run [list 0 $y1]
+    } else {
+        set jog [list $y0 [expr {$y0 + [r li1_width]}]]
+        set run [list $y0 [r row_height]]
+    }
+    rect locali [expr {min($inner, $far)}] [lindex $jog 0] [expr {max($inner, $far)}] [lindex $jog 1]
+    rect locali [expr {min($near, $far)}] [lindex $run 0] [expr {max($near, $far)}] [lindex $run 1]
+}
+
 # A contact column over diffusion from y0 to y1, kept on its side of the
 # contact limit: the highest contact edge in the n band, the lowest in the p band
 proc dose::band_contacts {region x y0 y1 limit} {
@@ -405,7 +425,9 @@ proc dose::strap_y {region spans} {
 # gates. A feedback device whose outer node is the other band's supply
 # (VGND in the p band, VPWR in the n band) goes last, at the right edge:
 # VGND reaches its rail on an li1 strip along the edge and VPWR on a met1
-# riser. A split gate cuts its poly between the bands, as the pass gate and
+# riser. Elsewhere a node column may hold one such supply when a gap or
+# the cell edge lies beside it, and that supply reaches its rail on an li1
+# strip there, so a cell can hold several feedback islands. A split gate cuts its poly between the bands, as the pass gate and
 # the clocked keeper of a latch need: the n contact sits just above the n
 # diffusion and the p contact just below the p diffusion. dose::plan paints
 # the devices, connects the supplies to their rails, joins each other net
@@ -591,9 +613,14 @@ proc dose::plan {cell table columns {routes {}}} {
     set cross_n [expr {$last_n eq "VPWR"}]
     set riser_clear [expr {$half + [r met1_mcon_enclosure_end] + [r met1_space] \
         + [r mcon_size] / 2.0 + [r met1_mcon_enclosure]}]
+    set count [llength $columns]
+    set strips [plan_strips $cell $columns]
+    set strip_step [expr {[r li1_width] + [r li1_space]}]
     set xs {}
     set x [snap [expr {[r diff_space] / 2.0 + $extent}]]
-    set count [llength $columns]
+    if {[dict exists $strips 0]} {
+        set x [Ceil [expr {max($x, [r li1_space] / 2.0 + $strip_step + $half)}]]
+    }
     for {set index 0} {$index < $count} {incr index} {
         set column [lindex $columns $index]
         switch -- [lindex $column 0] {
@@ -602,7 +629,20 @@ proc dose::plan {cell table columns {routes {}}} {
             }
             gap {
                 lappend xs {}
-                set x [snap [expr {$x + [island_gap]}]]
+                set crossing 0
+                set before [expr {$index - 1}]
+                set after [expr {$index + 1}]
+                if {[dict exists $strips $before] && [lindex [dict get $strips $before] 1] == 1} {
+                    incr crossing
+                }
+                if {[dict exists $strips $after] && [lindex [dict get $strips $after] 1] == -1} {
+                    incr crossing
+                }
+                set step [island_gap]
+                if {$crossing} {
+                    set step [expr {max($step, 2 * $half + $crossing * $strip_step + [r li1_space])}]
+                }
+                set x [Ceil [expr {$x + $step}]]
             }
             gate {
                 set length [dict get $lengths $index]
@@ -644,17 +684,6 @@ proc dose::plan {cell table columns {routes {}}} {
     }
     set xs $moved
     set last [lindex $xs end]
-
-    # the other band's supply may only appear in the last column
-    set index 0
-    foreach column $columns {
-        if {[lindex $column 0] eq "node" && $index != $count - 1} {
-            if {[lindex $column 1] eq "VGND" || [lindex $column 2] eq "VPWR"} {
-                error "$cell: column $index: VGND in the p band or VPWR in the n band must be the last column"
-            }
-        }
-        incr index
-    }
 
     template $cell $width
 
@@ -789,6 +818,17 @@ proc dose::plan {cell table columns {routes {}}} {
             dict set li1 $index [list [list [lindex $first 0] \
                 [expr {min([lindex $first 1], [lindex $second 1])}] \
                 [expr {max([lindex $first 2], [lindex $second 2])}]]]
+        }
+    }
+
+    # other bands' supplies before the last column, on li1 strips beside them
+    dict for {index entry} $strips {
+        lassign $entry supply side
+        foreach item [dict get $li1 $index] {
+            lassign $item net y0 y1
+            if {$net eq $supply} {
+                supply_strip [lindex $xs $index] $side $supply $y0 $y1
+            }
         }
     }
 
@@ -951,6 +991,43 @@ proc dose::plan {cell table columns {routes {}}} {
     }
     supply_ports $width $indices
     return $width
+}
+
+# Node columns before the last that hold the other band's supply, as a
+# dict index -> {supply side}, where side is -1 for a strip on the left
+# and 1 on the right. The strip takes a gap or the cell edge beside the
+# column.
+proc dose::plan_strips {cell columns} {
+    set strips {}
+    set last [expr {[llength $columns] - 1}]
+    for {set index 0} {$index < $last} {incr index} {
+        set column [lindex $columns $index]
+        if {[lindex $column 0] ne "node"} {
+            continue
+        }
+        set supplies {}
+        if {[lindex $column 1] eq "VGND"} {
+            lappend supplies VGND
+        }
+        if {[lindex $column 2] eq "VPWR"} {
+            lappend supplies VPWR
+        }
+        if {[llength $supplies] == 0} {
+            continue
+        }
+        if {[llength $supplies] == 2} {
+            error "$cell: column $index: VGND in the p band and VPWR in the n band share a column only at the right edge"
+        }
+        if {$index == 0 || [lindex $columns [expr {$index - 1}] 0] eq "gap"} {
+            set side -1
+        } elseif {[lindex $columns [expr {$index + 1}] 0] eq "gap"} {
+            set side 1
+        } else {
+            error "$cell: column $index: $supplies outside its own band needs a gap or the cell edge beside it"
+        }
+        dict set strips $index [list [lindex $supplies 0] $side]
+    }
+    return $strips
 }
 
 # The cheapest met1 track for a strap of net joining the points (column

@@ -56,24 +56,21 @@ test cdl-stnor2 {dose_stnor2_1: 10 devices on the nor nets} -body {
     summary dose_stnor2_1
 } -result {10 {A B VGND VPWR Y nfb p0 p1 pfb} {pfet_01v8 5 nfet_01v8 5}}
 
-test cdl-maj3 {dose_maj3_1: 28 devices, a pair node each, and the stage output S} -body {
+test cdl-maj3 {dose_maj3_1: 28 devices, a Schmitt stage on each input and the minority gate's nodes} -body {
     summary dose_maj3_1
-} -result {28 {A B C S VGND VPWR X n01 n02 n03 n11 n12 n13 nfb p01 p02 p03 p11 p12 p13 pfb} {nfet_01v8 14 pfet_01v8 14}}
+} -result {28 {A AN B BN C CN VGND VPWR X nfbA nfbB nfbC nk nm pfbA pfbB pfbC pk pm} {pfet_01v8 14 nfet_01v8 14}}
 
-# every series pair node joins exactly two devices of one pair
-test cdl-maj3-pairs {each pair node of dose_maj3_1 has two devices, on two inputs} -body {
+# each input drives its own stage alone, and each stage output its
+# feedback pair and two or four devices of the minority gate
+test cdl-maj3-stages {A, B and C drive four devices each, AN and BN six, and CN four} -body {
     set table [dose::table::load [file join $root cells dose_maj3_1.tcl]]
     set gates {}
     foreach line [lrange [split [string trim [dose::cdl::text $table $rules]] \n] 2 end-1] {
         lassign $line name drain gate source
-        foreach node [list $drain $source] {
-            if {[regexp {^[np][01][123]$} $node]} {
-                dict lappend gates $node $gate
-            }
-        }
+        dict incr gates $gate
     }
-    lmap {node inputs} $gates {list $node [lsort $inputs]}
-} -result {{n01 {A B}} {n02 {B C}} {n03 {A C}} {n11 {A B}} {n12 {B C}} {n13 {A C}} {p01 {A B}} {p02 {B C}} {p03 {A C}} {p11 {A B}} {p12 {B C}} {p13 {A C}}}
+    lmap gate [lsort [dict keys $gates]] {list $gate [dict get $gates $gate]}
+} -result {{A 4} {AN 6} {B 4} {BN 6} {C 4} {CN 4}}
 
 test cdl-latch {dose_dlxtp_st_1: 20 devices on the latch nets} -body {
     summary dose_dlxtp_st_1

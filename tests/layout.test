@@ -125,9 +125,30 @@ test layout-plan-contacts {dose_stnand2_1 has 5 poly contacts and a licon row un
     list [count pc] [expr {[count pdc] > 0}] [expr {[count ndc] > 0}]
 } -result {5 1 1}
 
-test layout-plan-maj3 {dose_maj3_1 is drawn 22 sites wide} -body {
+test layout-plan-maj3 {dose_maj3_1 is drawn 28 sites wide} -body {
     plan_of dose_maj3_1
-} -result 10.56
+} -result 13.44
+
+test layout-plan-maj3-strips {dose_maj3_1 has an li1 strip beside each other-band supply: four in its first two feedback islands and one at the right edge} -body {
+    plan_of dose_maj3_1
+    set contacts {}
+    foreach {layer box} $::stub::painted {
+        if {$layer in {pdc ndc}} {
+            lappend contacts [lindex $box 0]
+        }
+    }
+
+    # li1 that reaches a rail off every contact column
+    set strips {}
+    foreach {layer box} $::stub::painted {
+        lassign [lmap value $box {expr {$value * $dose::grid}}] x0 y0 x1 y1
+        if {$layer eq "locali" && [lindex $box 0] ni $contacts && $x1 - $x0 < 1
+                && ($y0 < 1e-9 || $y1 > [dose::r row_height] - 1e-9)} {
+            lappend strips [format %.3f $x0]
+        }
+    }
+    lsort -real $strips
+} -result {0.290 1.655 5.075 6.440 12.980}
 
 # the site count of the table is a hard limit
 test layout-sites-at {a table of exactly the drawn 10 sites is drawn} -body {
@@ -199,9 +220,19 @@ test layout-plan-ends {a plan that starts with a gate is refused} -body {
     nand2_plan [lrange $nand2 1 end]
 } -returnCodes error -result {dose_stnand2_1: a plan starts and ends with a node column}
 
-test layout-plan-cross {VPWR in the n band before the last column is refused} -body {
-    nand2_plan [lreplace $nand2 0 0 {node VPWR VPWR}]
-} -returnCodes error -result {dose_stnand2_1: column 0: VGND in the p band or VPWR in the n band must be the last column}
+test layout-plan-cross {VPWR in the n band between two gates is refused} -body {
+    nand2_plan [lreplace $nand2 2 2 {node pfb VPWR}]
+} -returnCodes error -result {dose_stnand2_1: column 2: VPWR outside its own band needs a gap or the cell edge beside it}
+
+test layout-plan-cross-both {VGND and VPWR outside their bands in one column before the last are refused} -body {
+    nand2_plan [lreplace $nand2 10 10 {node VGND VPWR}]
+} -returnCodes error -result {dose_stnand2_1: column 10: VGND in the p band and VPWR in the n band share a column only at the right edge}
+
+test layout-plan-cross-gap {the strip of VGND beside a gap widens the gap by one li1 width and space} -body {
+    set plain [dose::plan_strips dose_stnand2_1 $nand2]
+    set strips [dose::plan_strips dose_stnand2_1 [lreplace $nand2 10 10 {node VGND nfb}]]
+    list $plain $strips
+} -result {{} {10 {VGND -1}}}
 
 test layout-plan-widths {devices of unequal width on one contact are refused} -body {
     nand2_plan [lreplace $nand2 9 11 {gate Y XP2 XN2}]

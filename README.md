@@ -51,7 +51,7 @@ dose_stinv_1 has its own drawing code. Every later cell is a column plan, which 
 
 - **Series stack.** A run of gates whose nodes between them are used nowhere else. Those nodes are left as bare diffusion, and gates beside a bare node sit as close as poly spacing allows, both between the gates and between their poly contacts.
 - **Shared diffusion.** A node column between two gates. The two devices must have equal widths there.
-- **Feedback device.** A gate column whose outer node is VGND in the p band and VPWR in the n band. It must be the last column. VGND then reaches its rail on an li1 strip along the right edge, and VPWR reaches its rail on a met1 riser.
+- **Feedback device.** A gate column whose outer node is VGND in the p band and VPWR in the n band. As the last column, VGND reaches its rail on an li1 strip along the right edge, and VPWR reaches its rail on a met1 riser. Elsewhere the two outer nodes go in the two node columns of their own island, `{node pfb VPWR} {gate Y XP2 XN2} {node VGND nfb}`, with a gap or the cell edge on each side. Each supply then reaches its rail on an li1 strip in that gap, which widens the gap by one li1 width and space (0.68 um between contact columns, against 0.56 um). dose_maj3_1 draws two of its three feedback islands this way.
 - **Split gate.** A gate column whose net is a pair, `{gate {GN GP} XPT XNT}`: the p device is on the first net and the n device on the second. The poly is cut between the bands, and each half has its own poly contact beside its band. The two fingers must fit the contacts between them: p + n is at most 1.645 um.
 
 Supplies in their own band run straight to the rail in li1. A column with one net in both bands is joined in li1. Every other net with more than one point gets one of the seven hs met1 tracks, which it reaches in li1. Where no single track reaches every point, as for GN and GP of the latch, each of which is above the other in one split gate and below it in the next, the net gets one strap from its node column to each other point. W and L come from the device table, while the wiring comes only from the plan, so LVS still compares two separate descriptions. The table's `sites` line is the most the cell may take, and a plan that needs more sites is refused. A plan can also give nets their tracks, as dose_dlxtp_dice_1 does for every net: `S3 {6 6 1}` puts the strap from S3's first point to its second on track 6, counted from 1 at the bottom, and so on from point to point. You need this where two nets each change band between the same two node columns in opposite directions, because no two straight straps can then reach both, and the greedy choice of tracks blocks the way. A route whose track is taken, or out of reach of a point's li1, is refused.
@@ -79,7 +79,7 @@ Pin names, pin order and power pins (VGND, VNB, VPB, VPWR) follow the hs referen
 | dose_stinv_1 | Y = !A, 6T Schmitt inverter | inv_1 | drawn, with CDL, .mag, LEF, Verilog with specify and Liberty at tt, ss and ff |
 | dose_stnand2_1 | Y = !(A & B), 10T Schmitt NAND2 | nand2_1 | drawn, with CDL, .mag, LEF, Verilog with specify and Liberty at tt, ss and ff |
 | dose_stnor2_1 | Y = !(A \| B), 10T Schmitt NOR2 | nor2_1 | drawn, with CDL, .mag, LEF, Verilog with specify and Liberty at tt, ss and ff |
-| dose_maj3_1 | X = maj(A, B, C), Schmitt majority stage and output inverter, 28T | maj3_1 | drawn, with CDL, .mag, LEF, Verilog with specify and Liberty at tt, ss and ff |
+| dose_maj3_1 | X = maj(A, B, C), a Schmitt inverter on each input ahead of a minority gate, 28T | maj3_1 | drawn, with CDL, .mag, LEF, Verilog with specify and Liberty at tt, ss and ff |
 | dose_dlxtp_st_1 | Q follows D while GATE is high, pass-gate latch with a clocked Schmitt keeper, 20T | dlxtp_1 | drawn, with CDL, .mag, LEF, Verilog with specify and Liberty at tt, ss and ff |
 | dose_stinv_2 | Y = !A | inv_2 | not drawn yet |
 | dose_stbuf_2 | X = A, Schmitt inverter stage and output inverter in two fingers, 10T | buf_2 | drawn, with CDL, .mag, LEF, Verilog with specify and Liberty at tt, ss and ff; the repair and clock buffer of the TMR block |
@@ -153,14 +153,14 @@ Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged
 
 ## Measured
 
-Areas are the LEF size, from `signoff run` in CI on a clean clone of commit 9846a73 (figure area_um2). DOSE cells use nfet_01v8 at 0.15 um and pfet_01v8 at 0.165 um, where the hs cells use nfet_01v8_lvt and pfet_01v8 at 0.15 um. The last column gives each cell as it was drawn with pfets at 0.545 um (commit a451785, and fc3189b for the latch). dose_stbuf_2 came later, so its area is from the drawn checks of `signoff run` on the change that added it, and it was never drawn at 0.545 um. dose_dlxtp_st_1 grew from 18 to 19 sites when the TMR block showed that a router could not reach its D pin (doc/block.md), so its area is from `signoff run` on the change that added the block. dose_stbuf_2 grew from 10 to 12 sites when its stage took the sized widths of dose_stinv_1, because its output fingers keep the widths of buf_2 and no longer share the stage's supply column. Its area is from `signoff run` in CI on the change that sized dose_stinv_1 and dose_stnand2_1. The sized widths left dose_stinv_1 and dose_stnand2_1 at 6 and 10 sites. dose_dlxtp_dice_1 came last, so its area is from the drawn checks of `signoff run` at commit 0f2b988.
+Areas are the LEF size, from `signoff run` in CI on a clean clone of commit 9846a73 (figure area_um2). DOSE cells use nfet_01v8 at 0.15 um and pfet_01v8 at 0.165 um, where the hs cells use nfet_01v8_lvt and pfet_01v8 at 0.15 um. The last column gives each cell as it was drawn with pfets at 0.545 um (commit a451785, and fc3189b for the latch). dose_stbuf_2 came later, so its area is from the drawn checks of `signoff run` on the change that added it, and it was never drawn at 0.545 um. dose_dlxtp_st_1 grew from 18 to 19 sites when the TMR block showed that a router could not reach its D pin (doc/block.md), so its area is from `signoff run` on the change that added the block. dose_stbuf_2 grew from 10 to 12 sites when its stage took the sized widths of dose_stinv_1, because its output fingers keep the widths of buf_2 and no longer share the stage's supply column. Its area is from `signoff run` in CI on the change that sized dose_stinv_1 and dose_stnand2_1. The sized widths left dose_stinv_1 and dose_stnand2_1 at 6 and 10 sites. dose_dlxtp_dice_1 came later, so its area is from the drawn checks of `signoff run` at commit 0f2b988. dose_maj3_1 took its second circuit, a Schmitt inverter on each input ahead of a minority gate, after the split Schmitt majority stage of 22 sites (35.16 um2, and 27 sites at 0.545 um) missed its 0.4 V SNM over mismatch samples. Its area is from the drawn checks of `signoff run` on the change that drew it (doc/report.md, Voter circuits).
 
 | cell | size | area | hs reference | its area | ratio | at pfet 0.545 um |
 |---|---|---|---|---|---|--|---|
 | dose_stinv_1 | 6 sites, 2.88 by 3.33 um | 9.59 um2 | inv_1, 3 sites | 4.80 um2 | 2.00 | 8 sites, 12.79 um2 |
 | dose_stnand2_1 | 10 sites, 4.80 by 3.33 um | 15.98 um2 | nand2_1, 3 sites | 4.80 um2 | 3.33 | 12 sites, 19.18 um2 |
 | dose_stnor2_1 | 10 sites, 4.80 by 3.33 um | 15.98 um2 | nor2_1, 3 sites | 4.80 um2 | 3.33 | 12 sites, 19.18 um2 |
-| dose_maj3_1 | 22 sites, 10.56 by 3.33 um | 35.16 um2 | maj3_1, 8 sites | 12.79 um2 | 2.75 | 27 sites, 43.16 um2 |
+| dose_maj3_1 | 28 sites, 13.44 by 3.33 um | 44.76 um2 | maj3_1, 8 sites | 12.79 um2 | 3.50 | |
 | dose_dlxtp_st_1 | 19 sites, 9.12 by 3.33 um | 30.37 um2 | dlxtp_1, 16 sites | 25.57 um2 | 1.19 | 21 sites, 33.57 um2 |
 | dose_stbuf_2 | 12 sites, 5.76 by 3.33 um | 19.18 um2 | buf_2, 5 sites | 7.99 um2 | 2.40 | |
 | dose_dlxtp_dice_1 | 26 sites, 12.48 by 3.33 um | 41.56 um2 | dlxtp_1, 16 sites | 25.57 um2 | 1.63 | |
