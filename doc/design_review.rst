@@ -11,7 +11,7 @@ Rows R19 to R23 come from a fourth reading, after the first cells had been drawn
 
 Rows R24 to R28 come from a fifth reading. 100 mismatch samples of the extracted dose_stnand2_1 showed that its locked rows hold by a hair (R24), so the plan added a three-sigma margin to the loop's constraints. One reader who had only the requirements and the changed plan then worked cases against it (R25 to R28).
 
-Rows R29 to R32 come from a sixth reading. The sizing runs and separate DC sweeps of mismatch samples showed that the nominal rows hide the spread of the cells, so the specification now holds each floor under ``signoff``'s own mismatch sampling. One reader who had the requirements, the plan, the proposed rows and the project's code worked cases against it. Row R36 comes from a seventh reading, of a second voter circuit. Its other rows (R33 to R35 and R37) concern that circuit and the _2 drives, and come with those cells. Rows R38 to R40 come from drawing and characterising dose_dlxtp_dice_1, and R41 to R43 from an eighth reading, of that cell, by one reader who had the requirements, the plan, its device table, layout and extracted netlist, and the Qcrit bench.
+Rows R29 to R32 come from a sixth reading. The sizing runs and separate DC sweeps of mismatch samples showed that the nominal rows hide the spread of the cells, so the specification now holds each floor under ``signoff``'s own mismatch sampling. One reader who had the requirements, the plan, the proposed rows and the project's code worked cases against it. Rows R33 to R37 come from a seventh reading, of a second voter circuit. R33, R35 and R37 came with that circuit, which dose_maj3_1 now is, and R34 comes with the _2 drives. Rows R38 to R40 come from drawing and characterising dose_dlxtp_dice_1, and R41 to R43 from an eighth reading, of that cell, by one reader who had the requirements, the plan, its device table, layout and extracted netlist, and the Qcrit bench.
 
 .. list-table::
    :header-rows: 1
@@ -182,11 +182,26 @@ Rows R29 to R32 come from a sixth reading. The sizing runs and separate DC sweep
      - high
      - A missed row is repaired by widths, site count or structure, never by the lengths or by easing the row. Until then each unmet row stands in ``signoff/pending`` with its mean, sigma and mean less three sigmas.
      - The table of 3sigma rows in doc/bench.md and the pending list. The repair of the cells is the next issue's.
+   * - R33
+     - Self-loaded FO4 loads the new voter with about 24 fF and today's with about 48 fF, because today's inputs load twice as much. At fixed loads and tt the new voter is faster to about 0.09 pF (204 against 449 ps at 4 fF) and slower beyond (1926 against 1394 ps at 0.22 pF), because its output is two 1.12 um pfets in series.
+     - high
+     - The two circuits are compared after extraction at fixed loads on the Liberty grid and at the block's own load, and on area in drawn sites, never by self-loaded FO4 alone.
+     - The comparison in doc/report.md (Voter circuits), from the Liberty of both circuits and OpenSTA on both routed blocks.
+   * - R35
+     - The voter's load line of 0.22 pF (maj3_1's output widths) does not fit a series output: the new voter's rising slew passes 1.5 ns at about 0.09 pF at tt.
+     - medium
+     - The output's load line follows dose_stinv_1's rule for series outputs, half of the reference's top table load: ``load 0.11`` in the device table of dose_maj3_1.
+     - The Liberty of dose_maj3_1 from ``make lib``, whose worst rising transition at that top load and a 0.123 ns input slew is 1.76 ns at tt, against 1.90 ns for dose_stinv_1 at its own top load (doc/report.md, Voter circuits). No test checks the rule.
    * - R36
      - The 0.4 V mismatch row of the voters ran at ff alone, because today's voter lies 6 points higher at ss, but the second voter circuit lies least at ss (34.2 against 41.9 %).
      - medium
      - Every Schmitt cell's 0.4 V 3sigma row runs at ss and at ff, and the voters' extra samples are counted in the 15-minute budget.
      - The locked rows ``CELL_snm_0v4_3sigma`` with ``corners = ["ss", "ff"]``, and the 3sigma run times in doc/bench.md.
+   * - R37
+     - Three Schmitt stages at 6 sites and a minority island of 6 to 7 sites may take 24 to 25 sites against today's 22 (hs maj3_1: 8), because stages of different widths cannot share supply contacts.
+     - low
+     - The comparison counts drawn sites. Each stage needs a stack island and a feedback island, because three devices meet on its pfb and on its nfb. Two feedback islands take li1 strips for the other band's supply in the gaps beside them, and the cell is 28 sites.
+     - ``layout-plan-maj3`` and ``layout-plan-maj3-strips`` in ``tests/layout.test``, the drawn checks of dose_maj3_1 in ``signoff run``, and the area column of doc/report.md (Voter circuits).
    * - R38
      - A DICE latch written through transmission gates puts GN, GP, D, DN and the four storage nets across the middle of its storage islands, eight nets against seven met1 tracks. Each storage net also changes band between its two node columns, and two nets that change band in opposite directions between the same two columns cannot both reach one track.
      - medium

@@ -5,425 +5,497 @@ timestamp 0
 << checkpaint >>
 rect -1260 -1260 1261 1261
 << nwell >>
-rect -38 332 2150 704
+rect -38 332 2726 704
 << pwell >>
 rect 31 -17 65 17
 << nmos >>
-rect 135 55 165 203
-rect 376 55 406 183
-rect 473 55 503 183
-rect 610 55 640 183
-rect 707 55 737 183
-rect 844 55 874 183
-rect 941 55 971 183
-rect 1182 55 1212 183
-rect 1279 55 1309 183
-rect 1416 55 1446 183
-rect 1513 55 1543 183
-rect 1650 55 1680 183
-rect 1747 55 1777 183
-rect 1884 55 1914 183
+rect 196 55 226 139
+rect 469 55 499 205
+rect 606 55 636 205
+rect 743 55 773 205
+rect 880 55 910 205
+rect 1153 55 1183 139
+rect 1426 55 1456 205
+rect 1563 55 1593 205
+rect 1700 55 1730 205
+rect 1837 55 1867 205
+rect 1934 55 1964 205
+rect 2071 55 2101 205
+rect 2208 55 2238 205
+rect 2449 55 2479 139
 << pmos >>
-rect 134 387 167 611
-rect 375 411 408 611
-rect 472 411 505 611
-rect 609 411 642 611
-rect 706 411 739 611
-rect 843 411 876 611
-rect 940 411 973 611
-rect 1181 411 1214 611
-rect 1278 411 1311 611
-rect 1415 411 1448 611
-rect 1512 411 1545 611
-rect 1649 411 1682 611
-rect 1746 411 1779 611
-rect 1883 411 1916 611
+rect 195 527 228 611
+rect 468 377 501 611
+rect 605 377 638 611
+rect 742 377 775 611
+rect 879 377 912 611
+rect 1152 527 1185 611
+rect 1425 377 1458 611
+rect 1562 377 1595 611
+rect 1699 377 1732 611
+rect 1836 377 1869 611
+rect 1933 377 1966 611
+rect 2070 377 2103 611
+rect 2207 377 2240 611
+rect 2448 527 2481 611
 << ndiff >>
-rect 57 180 135 203
-rect 57 146 65 180
-rect 99 146 135 180
-rect 57 112 135 146
-rect 57 78 65 112
-rect 99 78 135 112
-rect 57 55 135 78
-rect 165 180 244 203
-rect 165 146 202 180
-rect 236 146 244 180
-rect 165 112 244 146
-rect 165 78 202 112
-rect 236 78 244 112
-rect 165 55 244 78
-rect 298 170 376 183
-rect 298 136 306 170
-rect 340 136 376 170
-rect 298 102 376 136
-rect 298 68 306 102
-rect 340 68 376 102
-rect 298 55 376 68
-rect 406 55 473 183
-rect 503 170 610 183
-rect 503 136 540 170
-rect 574 136 610 170
-rect 503 102 610 136
-rect 503 68 540 102
-rect 574 68 610 102
-rect 503 55 610 68
-rect 640 55 707 183
-rect 737 170 844 183
-rect 737 136 774 170
-rect 808 136 844 170
-rect 737 102 844 136
-rect 737 68 774 102
-rect 808 68 844 102
-rect 737 55 844 68
-rect 874 55 941 183
-rect 971 170 1050 183
-rect 971 136 1008 170
-rect 1042 136 1050 170
-rect 971 102 1050 136
-rect 971 68 1008 102
-rect 1042 68 1050 102
-rect 971 55 1050 68
-rect 1104 170 1182 183
-rect 1104 136 1112 170
-rect 1146 136 1182 170
-rect 1104 102 1182 136
-rect 1104 68 1112 102
-rect 1146 68 1182 102
-rect 1104 55 1182 68
-rect 1212 55 1279 183
-rect 1309 170 1416 183
-rect 1309 136 1346 170
-rect 1380 136 1416 170
-rect 1309 102 1416 136
-rect 1309 68 1346 102
-rect 1380 68 1416 102
-rect 1309 55 1416 68
-rect 1446 55 1513 183
-rect 1543 170 1650 183
-rect 1543 136 1580 170
-rect 1614 136 1650 170
-rect 1543 102 1650 136
-rect 1543 68 1580 102
-rect 1614 68 1650 102
-rect 1543 55 1650 68
-rect 1680 55 1747 183
-rect 1777 170 1884 183
-rect 1777 136 1814 170
-rect 1848 136 1884 170
-rect 1777 102 1884 136
-rect 1777 68 1814 102
-rect 1848 68 1884 102
-rect 1777 55 1884 68
-rect 1914 170 2005 183
-rect 1914 136 1963 170
-rect 1997 136 2005 170
-rect 1914 102 2005 136
-rect 1914 68 1963 102
-rect 1997 68 2005 102
-rect 1914 55 2005 68
+rect 391 181 469 205
+rect 391 147 399 181
+rect 433 147 469 181
+rect 118 114 196 139
+rect 118 80 126 114
+rect 160 80 196 114
+rect 118 55 196 80
+rect 226 114 305 139
+rect 226 80 263 114
+rect 297 80 305 114
+rect 226 55 305 80
+rect 391 113 469 147
+rect 391 79 399 113
+rect 433 79 469 113
+rect 391 55 469 79
+rect 499 181 606 205
+rect 499 147 536 181
+rect 570 147 606 181
+rect 499 113 606 147
+rect 499 79 536 113
+rect 570 79 606 113
+rect 499 55 606 79
+rect 636 181 743 205
+rect 636 147 673 181
+rect 707 147 743 181
+rect 636 113 743 147
+rect 636 79 673 113
+rect 707 79 743 113
+rect 636 55 743 79
+rect 773 181 880 205
+rect 773 147 810 181
+rect 844 147 880 181
+rect 773 113 880 147
+rect 773 79 810 113
+rect 844 79 880 113
+rect 773 55 880 79
+rect 910 181 989 205
+rect 910 147 947 181
+rect 981 147 989 181
+rect 910 113 989 147
+rect 1348 181 1426 205
+rect 1348 147 1356 181
+rect 1390 147 1426 181
+rect 910 79 947 113
+rect 981 79 989 113
+rect 910 55 989 79
+rect 1075 114 1153 139
+rect 1075 80 1083 114
+rect 1117 80 1153 114
+rect 1075 55 1153 80
+rect 1183 114 1262 139
+rect 1183 80 1220 114
+rect 1254 80 1262 114
+rect 1183 55 1262 80
+rect 1348 113 1426 147
+rect 1348 79 1356 113
+rect 1390 79 1426 113
+rect 1348 55 1426 79
+rect 1456 181 1563 205
+rect 1456 147 1493 181
+rect 1527 147 1563 181
+rect 1456 113 1563 147
+rect 1456 79 1493 113
+rect 1527 79 1563 113
+rect 1456 55 1563 79
+rect 1593 181 1700 205
+rect 1593 147 1630 181
+rect 1664 147 1700 181
+rect 1593 113 1700 147
+rect 1593 79 1630 113
+rect 1664 79 1700 113
+rect 1593 55 1700 79
+rect 1730 181 1837 205
+rect 1730 147 1767 181
+rect 1801 147 1837 181
+rect 1730 113 1837 147
+rect 1730 79 1767 113
+rect 1801 79 1837 113
+rect 1730 55 1837 79
+rect 1867 55 1934 205
+rect 1964 181 2071 205
+rect 1964 147 2001 181
+rect 2035 147 2071 181
+rect 1964 113 2071 147
+rect 1964 79 2001 113
+rect 2035 79 2071 113
+rect 1964 55 2071 79
+rect 2101 181 2208 205
+rect 2101 147 2138 181
+rect 2172 147 2208 181
+rect 2101 113 2208 147
+rect 2101 79 2138 113
+rect 2172 79 2208 113
+rect 2101 55 2208 79
+rect 2238 181 2317 205
+rect 2238 147 2275 181
+rect 2309 147 2317 181
+rect 2238 113 2317 147
+rect 2238 79 2275 113
+rect 2309 79 2317 113
+rect 2238 55 2317 79
+rect 2371 114 2449 139
+rect 2371 80 2379 114
+rect 2413 80 2449 114
+rect 2371 55 2449 80
+rect 2479 114 2570 139
+rect 2479 80 2528 114
+rect 2562 80 2570 114
+rect 2479 55 2570 80
 << pdiff >>
-rect 57 584 134 611
-rect 57 550 65 584
-rect 99 550 134 584
-rect 57 516 134 550
-rect 57 482 65 516
-rect 99 482 134 516
-rect 57 448 134 482
-rect 57 414 65 448
-rect 99 414 134 448
-rect 57 387 134 414
-rect 167 584 244 611
-rect 167 550 202 584
-rect 236 550 244 584
-rect 167 516 244 550
-rect 167 482 202 516
-rect 236 482 244 516
-rect 167 448 244 482
-rect 167 414 202 448
-rect 236 414 244 448
-rect 167 387 244 414
-rect 298 596 375 611
-rect 298 562 306 596
-rect 340 562 375 596
-rect 298 528 375 562
-rect 298 494 306 528
-rect 340 494 375 528
-rect 298 460 375 494
-rect 298 426 306 460
-rect 340 426 375 460
-rect 298 411 375 426
-rect 408 411 472 611
-rect 505 596 609 611
-rect 505 562 540 596
-rect 574 562 609 596
-rect 505 528 609 562
-rect 505 494 540 528
-rect 574 494 609 528
-rect 505 460 609 494
-rect 505 426 540 460
-rect 574 426 609 460
-rect 505 411 609 426
-rect 642 411 706 611
-rect 739 596 843 611
-rect 739 562 774 596
-rect 808 562 843 596
-rect 739 528 843 562
-rect 739 494 774 528
-rect 808 494 843 528
-rect 739 460 843 494
-rect 739 426 774 460
-rect 808 426 843 460
-rect 739 411 843 426
-rect 876 411 940 611
-rect 973 596 1050 611
-rect 973 562 1008 596
-rect 1042 562 1050 596
-rect 973 528 1050 562
-rect 973 494 1008 528
-rect 1042 494 1050 528
-rect 973 460 1050 494
-rect 973 426 1008 460
-rect 1042 426 1050 460
-rect 973 411 1050 426
-rect 1104 596 1181 611
-rect 1104 562 1112 596
-rect 1146 562 1181 596
-rect 1104 528 1181 562
-rect 1104 494 1112 528
-rect 1146 494 1181 528
-rect 1104 460 1181 494
-rect 1104 426 1112 460
-rect 1146 426 1181 460
-rect 1104 411 1181 426
-rect 1214 411 1278 611
-rect 1311 596 1415 611
-rect 1311 562 1346 596
-rect 1380 562 1415 596
-rect 1311 528 1415 562
-rect 1311 494 1346 528
-rect 1380 494 1415 528
-rect 1311 460 1415 494
-rect 1311 426 1346 460
-rect 1380 426 1415 460
-rect 1311 411 1415 426
-rect 1448 411 1512 611
-rect 1545 596 1649 611
-rect 1545 562 1580 596
-rect 1614 562 1649 596
-rect 1545 528 1649 562
-rect 1545 494 1580 528
-rect 1614 494 1649 528
-rect 1545 460 1649 494
-rect 1545 426 1580 460
-rect 1614 426 1649 460
-rect 1545 411 1649 426
-rect 1682 411 1746 611
-rect 1779 596 1883 611
-rect 1779 562 1814 596
-rect 1848 562 1883 596
-rect 1779 528 1883 562
-rect 1779 494 1814 528
-rect 1848 494 1883 528
-rect 1779 460 1883 494
-rect 1779 426 1814 460
-rect 1848 426 1883 460
-rect 1779 411 1883 426
-rect 1916 596 2005 611
-rect 1916 562 1963 596
-rect 1997 562 2005 596
-rect 1916 528 2005 562
-rect 1916 494 1963 528
-rect 1997 494 2005 528
-rect 1916 460 2005 494
-rect 1916 426 1963 460
-rect 1997 426 2005 460
-rect 1916 411 2005 426
+rect 118 586 195 611
+rect 118 552 126 586
+rect 160 552 195 586
+rect 118 527 195 552
+rect 228 586 305 611
+rect 228 552 263 586
+rect 297 552 305 586
+rect 228 527 305 552
+rect 391 584 468 611
+rect 391 550 399 584
+rect 433 550 468 584
+rect 391 516 468 550
+rect 391 482 399 516
+rect 433 482 468 516
+rect 391 448 468 482
+rect 391 414 399 448
+rect 433 414 468 448
+rect 391 377 468 414
+rect 501 584 605 611
+rect 501 550 536 584
+rect 570 550 605 584
+rect 501 516 605 550
+rect 501 482 536 516
+rect 570 482 605 516
+rect 501 448 605 482
+rect 501 414 536 448
+rect 570 414 605 448
+rect 501 377 605 414
+rect 638 584 742 611
+rect 638 550 673 584
+rect 707 550 742 584
+rect 638 516 742 550
+rect 638 482 673 516
+rect 707 482 742 516
+rect 638 448 742 482
+rect 638 414 673 448
+rect 707 414 742 448
+rect 638 377 742 414
+rect 775 584 879 611
+rect 775 550 810 584
+rect 844 550 879 584
+rect 775 516 879 550
+rect 775 482 810 516
+rect 844 482 879 516
+rect 775 448 879 482
+rect 775 414 810 448
+rect 844 414 879 448
+rect 775 377 879 414
+rect 912 584 989 611
+rect 912 550 947 584
+rect 981 550 989 584
+rect 912 516 989 550
+rect 1075 586 1152 611
+rect 1075 552 1083 586
+rect 1117 552 1152 586
+rect 1075 527 1152 552
+rect 1185 586 1262 611
+rect 1185 552 1220 586
+rect 1254 552 1262 586
+rect 1185 527 1262 552
+rect 1348 584 1425 611
+rect 1348 550 1356 584
+rect 1390 550 1425 584
+rect 912 482 947 516
+rect 981 482 989 516
+rect 912 448 989 482
+rect 912 414 947 448
+rect 981 414 989 448
+rect 912 377 989 414
+rect 1348 516 1425 550
+rect 1348 482 1356 516
+rect 1390 482 1425 516
+rect 1348 448 1425 482
+rect 1348 414 1356 448
+rect 1390 414 1425 448
+rect 1348 377 1425 414
+rect 1458 584 1562 611
+rect 1458 550 1493 584
+rect 1527 550 1562 584
+rect 1458 516 1562 550
+rect 1458 482 1493 516
+rect 1527 482 1562 516
+rect 1458 448 1562 482
+rect 1458 414 1493 448
+rect 1527 414 1562 448
+rect 1458 377 1562 414
+rect 1595 584 1699 611
+rect 1595 550 1630 584
+rect 1664 550 1699 584
+rect 1595 516 1699 550
+rect 1595 482 1630 516
+rect 1664 482 1699 516
+rect 1595 448 1699 482
+rect 1595 414 1630 448
+rect 1664 414 1699 448
+rect 1595 377 1699 414
+rect 1732 584 1836 611
+rect 1732 550 1767 584
+rect 1801 550 1836 584
+rect 1732 516 1836 550
+rect 1732 482 1767 516
+rect 1801 482 1836 516
+rect 1732 448 1836 482
+rect 1732 414 1767 448
+rect 1801 414 1836 448
+rect 1732 377 1836 414
+rect 1869 377 1933 611
+rect 1966 584 2070 611
+rect 1966 550 2001 584
+rect 2035 550 2070 584
+rect 1966 516 2070 550
+rect 1966 482 2001 516
+rect 2035 482 2070 516
+rect 1966 448 2070 482
+rect 1966 414 2001 448
+rect 2035 414 2070 448
+rect 1966 377 2070 414
+rect 2103 584 2207 611
+rect 2103 550 2138 584
+rect 2172 550 2207 584
+rect 2103 516 2207 550
+rect 2103 482 2138 516
+rect 2172 482 2207 516
+rect 2103 448 2207 482
+rect 2103 414 2138 448
+rect 2172 414 2207 448
+rect 2103 377 2207 414
+rect 2240 584 2317 611
+rect 2240 550 2275 584
+rect 2309 550 2317 584
+rect 2240 516 2317 550
+rect 2371 586 2448 611
+rect 2371 552 2379 586
+rect 2413 552 2448 586
+rect 2371 527 2448 552
+rect 2481 586 2570 611
+rect 2481 552 2528 586
+rect 2562 552 2570 586
+rect 2481 527 2570 552
+rect 2240 482 2275 516
+rect 2309 482 2317 516
+rect 2240 448 2317 482
+rect 2240 414 2275 448
+rect 2309 414 2317 448
+rect 2240 377 2317 414
 << ndiffc >>
-rect 65 146 99 180
-rect 65 78 99 112
-rect 202 146 236 180
-rect 202 78 236 112
-rect 306 136 340 170
-rect 306 68 340 102
-rect 540 136 574 170
-rect 540 68 574 102
-rect 774 136 808 170
-rect 774 68 808 102
-rect 1008 136 1042 170
-rect 1008 68 1042 102
-rect 1112 136 1146 170
-rect 1112 68 1146 102
-rect 1346 136 1380 170
-rect 1346 68 1380 102
-rect 1580 136 1614 170
-rect 1580 68 1614 102
-rect 1814 136 1848 170
-rect 1814 68 1848 102
-rect 1963 136 1997 170
-rect 1963 68 1997 102
+rect 399 147 433 181
+rect 126 80 160 114
+rect 263 80 297 114
+rect 399 79 433 113
+rect 536 147 570 181
+rect 536 79 570 113
+rect 673 147 707 181
+rect 673 79 707 113
+rect 810 147 844 181
+rect 810 79 844 113
+rect 947 147 981 181
+rect 1356 147 1390 181
+rect 947 79 981 113
+rect 1083 80 1117 114
+rect 1220 80 1254 114
+rect 1356 79 1390 113
+rect 1493 147 1527 181
+rect 1493 79 1527 113
+rect 1630 147 1664 181
+rect 1630 79 1664 113
+rect 1767 147 1801 181
+rect 1767 79 1801 113
+rect 2001 147 2035 181
+rect 2001 79 2035 113
+rect 2138 147 2172 181
+rect 2138 79 2172 113
+rect 2275 147 2309 181
+rect 2275 79 2309 113
+rect 2379 80 2413 114
+rect 2528 80 2562 114
 << pdiffc >>
-rect 65 550 99 584
-rect 65 482 99 516
-rect 65 414 99 448
-rect 202 550 236 584
-rect 202 482 236 516
-rect 202 414 236 448
-rect 306 562 340 596
-rect 306 494 340 528
-rect 306 426 340 460
-rect 540 562 574 596
-rect 540 494 574 528
-rect 540 426 574 460
-rect 774 562 808 596
-rect 774 494 808 528
-rect 774 426 808 460
-rect 1008 562 1042 596
-rect 1008 494 1042 528
-rect 1008 426 1042 460
-rect 1112 562 1146 596
-rect 1112 494 1146 528
-rect 1112 426 1146 460
-rect 1346 562 1380 596
-rect 1346 494 1380 528
-rect 1346 426 1380 460
-rect 1580 562 1614 596
-rect 1580 494 1614 528
-rect 1580 426 1614 460
-rect 1814 562 1848 596
-rect 1814 494 1848 528
-rect 1814 426 1848 460
-rect 1963 562 1997 596
-rect 1963 494 1997 528
-rect 1963 426 1997 460
+rect 126 552 160 586
+rect 263 552 297 586
+rect 399 550 433 584
+rect 399 482 433 516
+rect 399 414 433 448
+rect 536 550 570 584
+rect 536 482 570 516
+rect 536 414 570 448
+rect 673 550 707 584
+rect 673 482 707 516
+rect 673 414 707 448
+rect 810 550 844 584
+rect 810 482 844 516
+rect 810 414 844 448
+rect 947 550 981 584
+rect 1083 552 1117 586
+rect 1220 552 1254 586
+rect 1356 550 1390 584
+rect 947 482 981 516
+rect 947 414 981 448
+rect 1356 482 1390 516
+rect 1356 414 1390 448
+rect 1493 550 1527 584
+rect 1493 482 1527 516
+rect 1493 414 1527 448
+rect 1630 550 1664 584
+rect 1630 482 1664 516
+rect 1630 414 1664 448
+rect 1767 550 1801 584
+rect 1767 482 1801 516
+rect 1767 414 1801 448
+rect 2001 550 2035 584
+rect 2001 482 2035 516
+rect 2001 414 2035 448
+rect 2138 550 2172 584
+rect 2138 482 2172 516
+rect 2138 414 2172 448
+rect 2275 550 2309 584
+rect 2379 552 2413 586
+rect 2528 552 2562 586
+rect 2275 482 2309 516
+rect 2275 414 2309 448
 << poly >>
-rect 134 611 167 637
-rect 375 611 408 637
-rect 472 611 505 637
-rect 609 611 642 637
-rect 706 611 739 637
-rect 843 611 876 637
-rect 940 611 973 637
-rect 1181 611 1214 637
-rect 1278 611 1311 637
-rect 1415 611 1448 637
-rect 1512 611 1545 637
-rect 1649 611 1682 637
-rect 1746 611 1779 637
-rect 1883 611 1916 637
-rect 134 346 167 387
-rect 375 346 408 411
-rect 472 346 505 411
-rect 609 346 642 411
-rect 706 346 739 411
-rect 843 346 876 411
-rect 940 346 973 411
-rect 1181 346 1214 411
-rect 1278 346 1311 411
-rect 1415 346 1448 411
-rect 1512 346 1545 411
-rect 1649 346 1682 411
-rect 1746 346 1779 411
-rect 1883 346 1916 411
-rect 124 330 178 346
-rect 124 296 134 330
-rect 168 296 178 330
-rect 124 280 178 296
-rect 365 330 419 346
-rect 365 296 375 330
-rect 409 296 419 330
-rect 365 280 419 296
-rect 461 330 515 346
-rect 461 296 471 330
-rect 505 296 515 330
-rect 461 280 515 296
-rect 599 330 653 346
-rect 599 296 609 330
-rect 643 296 653 330
-rect 599 280 653 296
-rect 696 330 750 346
-rect 696 296 706 330
-rect 740 296 750 330
-rect 696 280 750 296
-rect 833 330 887 346
-rect 833 296 843 330
-rect 877 296 887 330
-rect 833 280 887 296
-rect 929 330 983 346
-rect 929 296 939 330
-rect 973 296 983 330
-rect 929 280 983 296
-rect 1171 330 1225 346
-rect 1171 296 1181 330
-rect 1215 296 1225 330
-rect 1171 280 1225 296
-rect 1268 330 1322 346
-rect 1268 296 1278 330
-rect 1312 296 1322 330
-rect 1268 280 1322 296
-rect 1405 330 1459 346
-rect 1405 296 1415 330
-rect 1449 296 1459 330
-rect 1405 280 1459 296
-rect 1502 330 1556 346
-rect 1502 296 1512 330
-rect 1546 296 1556 330
-rect 1502 280 1556 296
-rect 1639 330 1693 346
-rect 1639 296 1649 330
-rect 1683 296 1693 330
-rect 1639 280 1693 296
-rect 1736 330 1790 346
-rect 1736 296 1746 330
-rect 1780 296 1790 330
-rect 1736 280 1790 296
-rect 1873 330 1927 346
-rect 1873 296 1883 330
-rect 1917 296 1927 330
-rect 1873 280 1927 296
-rect 135 203 165 280
-rect 376 183 406 280
-rect 473 183 503 280
-rect 610 183 640 280
-rect 707 183 737 280
-rect 844 183 874 280
-rect 941 183 971 280
-rect 1182 183 1212 280
-rect 1279 183 1309 280
-rect 1416 183 1446 280
-rect 1513 183 1543 280
-rect 1650 183 1680 280
-rect 1747 183 1777 280
-rect 1884 183 1914 280
-rect 135 29 165 55
-rect 376 29 406 55
-rect 473 29 503 55
-rect 610 29 640 55
-rect 707 29 737 55
-rect 844 29 874 55
-rect 941 29 971 55
-rect 1182 29 1212 55
-rect 1279 29 1309 55
-rect 1416 29 1446 55
-rect 1513 29 1543 55
-rect 1650 29 1680 55
-rect 1747 29 1777 55
-rect 1884 29 1914 55
+rect 195 611 228 637
+rect 468 611 501 637
+rect 605 611 638 637
+rect 742 611 775 637
+rect 879 611 912 637
+rect 1152 611 1185 637
+rect 1425 611 1458 637
+rect 1562 611 1595 637
+rect 1699 611 1732 637
+rect 1836 611 1869 637
+rect 1933 611 1966 637
+rect 2070 611 2103 637
+rect 2207 611 2240 637
+rect 2448 611 2481 637
+rect 195 346 228 527
+rect 468 346 501 377
+rect 605 346 638 377
+rect 742 346 775 377
+rect 879 346 912 377
+rect 1152 346 1185 527
+rect 1425 346 1458 377
+rect 1562 346 1595 377
+rect 1699 346 1732 377
+rect 1836 346 1869 377
+rect 1933 346 1966 377
+rect 2070 346 2103 377
+rect 2207 346 2240 377
+rect 2448 346 2481 527
+rect 185 330 239 346
+rect 185 296 195 330
+rect 229 296 239 330
+rect 185 280 239 296
+rect 458 330 512 346
+rect 458 296 468 330
+rect 502 296 512 330
+rect 458 280 512 296
+rect 595 330 649 346
+rect 595 296 605 330
+rect 639 296 649 330
+rect 595 280 649 296
+rect 732 330 786 346
+rect 732 296 742 330
+rect 776 296 786 330
+rect 732 280 786 296
+rect 869 330 923 346
+rect 869 296 879 330
+rect 913 296 923 330
+rect 869 280 923 296
+rect 1141 330 1195 346
+rect 1141 296 1151 330
+rect 1185 296 1195 330
+rect 1141 280 1195 296
+rect 1414 330 1468 346
+rect 1414 296 1424 330
+rect 1458 296 1468 330
+rect 1414 280 1468 296
+rect 1552 330 1606 346
+rect 1552 296 1562 330
+rect 1596 296 1606 330
+rect 1552 280 1606 296
+rect 1689 330 1743 346
+rect 1689 296 1699 330
+rect 1733 296 1743 330
+rect 1689 280 1743 296
+rect 1825 330 1879 346
+rect 1825 296 1835 330
+rect 1869 296 1879 330
+rect 1825 280 1879 296
+rect 1923 330 1977 346
+rect 1923 296 1933 330
+rect 1967 296 1977 330
+rect 1923 280 1977 296
+rect 2060 330 2114 346
+rect 2060 296 2070 330
+rect 2104 296 2114 330
+rect 2060 280 2114 296
+rect 2197 330 2251 346
+rect 2197 296 2207 330
+rect 2241 296 2251 330
+rect 2197 280 2251 296
+rect 2438 330 2492 346
+rect 2438 296 2448 330
+rect 2482 296 2492 330
+rect 2438 280 2492 296
+rect 196 139 226 280
+rect 469 205 499 280
+rect 606 205 636 280
+rect 743 205 773 280
+rect 880 205 910 280
+rect 1153 139 1183 280
+rect 1426 205 1456 280
+rect 1563 205 1593 280
+rect 1700 205 1730 280
+rect 1837 205 1867 280
+rect 1934 205 1964 280
+rect 2071 205 2101 280
+rect 2208 205 2238 280
+rect 2449 139 2479 280
+rect 196 29 226 55
+rect 469 29 499 55
+rect 606 29 636 55
+rect 743 29 773 55
+rect 880 29 910 55
+rect 1153 29 1183 55
+rect 1426 29 1456 55
+rect 1563 29 1593 55
+rect 1700 29 1730 55
+rect 1837 29 1867 55
+rect 1934 29 1964 55
+rect 2071 29 2101 55
+rect 2208 29 2238 55
+rect 2449 29 2479 55
 << polycont >>
-rect 134 296 168 330
-rect 375 296 409 330
-rect 471 296 505 330
-rect 609 296 643 330
-rect 706 296 740 330
-rect 843 296 877 330
-rect 939 296 973 330
-rect 1181 296 1215 330
-rect 1278 296 1312 330
-rect 1415 296 1449 330
-rect 1512 296 1546 330
-rect 1649 296 1683 330
-rect 1746 296 1780 330
-rect 1883 296 1917 330
+rect 195 296 229 330
+rect 468 296 502 330
+rect 605 296 639 330
+rect 742 296 776 330
+rect 879 296 913 330
+rect 1151 296 1185 330
+rect 1424 296 1458 330
+rect 1562 296 1596 330
+rect 1699 296 1733 330
+rect 1835 296 1869 330
+rect 1933 296 1967 330
+rect 2070 296 2104 330
+rect 2207 296 2241 330
+rect 2448 296 2482 330
 << locali >>
 rect 0 649 31 683
 rect 65 649 127 683
@@ -447,107 +519,148 @@ rect 1697 649 1759 683
 rect 1793 649 1855 683
 rect 1889 649 1951 683
 rect 1985 649 2047 683
-rect 2081 649 2112 683
-rect 65 584 99 600
-rect 65 516 99 550
-rect 65 448 99 482
-rect 65 180 99 414
-rect 202 584 236 649
-rect 202 516 236 550
-rect 202 448 236 482
-rect 202 398 236 414
-rect 306 596 340 612
-rect 306 528 340 562
-rect 306 460 340 464
-rect 306 410 340 426
-rect 540 596 574 612
-rect 540 528 574 562
-rect 540 460 574 494
-rect 134 330 168 346
-rect 134 202 168 296
-rect 375 280 409 296
-rect 471 330 505 346
-rect 471 276 505 296
-rect 540 202 574 426
-rect 774 596 808 612
-rect 774 528 808 562
-rect 774 460 808 464
-rect 774 410 808 426
-rect 1008 596 1042 612
-rect 1008 528 1042 562
-rect 1008 460 1042 494
-rect 609 330 643 346
-rect 609 276 643 296
-rect 706 330 740 390
-rect 706 280 740 296
-rect 843 330 877 390
-rect 843 280 877 296
-rect 939 280 973 296
-rect 202 180 236 196
-rect 65 112 99 146
-rect 65 62 99 78
-rect 202 112 236 146
-rect 202 17 236 78
-rect 306 170 340 186
-rect 306 128 340 136
-rect 306 52 340 68
-rect 1008 202 1042 426
-rect 1112 596 1146 649
-rect 1112 528 1146 562
-rect 1112 460 1146 494
-rect 1112 410 1146 426
-rect 1346 596 1380 612
-rect 1346 528 1380 562
-rect 1346 460 1380 464
-rect 1346 410 1380 426
-rect 1580 596 1614 649
-rect 1580 528 1614 562
-rect 1580 460 1614 494
-rect 1181 280 1215 296
-rect 1278 330 1312 390
-rect 1278 280 1312 296
-rect 1580 410 1614 426
-rect 1814 596 1848 612
-rect 1814 528 1848 562
-rect 1814 460 1848 464
-rect 1814 410 1848 426
-rect 1963 596 2065 612
-rect 1997 578 2065 596
-rect 1963 528 1997 562
-rect 1963 460 1997 494
-rect 1963 410 1997 426
-rect 1415 330 1449 390
-rect 1415 280 1449 296
-rect 1512 330 1546 346
-rect 1512 276 1546 296
-rect 1649 280 1683 296
-rect 1746 330 1780 346
-rect 1746 276 1780 296
-rect 1883 330 1917 346
-rect 540 102 574 136
-rect 540 52 574 68
-rect 774 170 808 186
-rect 774 128 808 136
-rect 774 52 808 68
-rect 1883 202 1917 296
-rect 1008 102 1042 136
-rect 1008 52 1042 68
-rect 1112 170 1146 186
-rect 1112 102 1146 136
-rect 1112 17 1146 68
-rect 1346 170 1380 186
-rect 1346 128 1380 136
-rect 1346 52 1380 68
-rect 1580 170 1614 186
-rect 1580 102 1614 136
-rect 1580 17 1614 68
-rect 1814 170 1848 186
-rect 1963 170 1997 186
-rect 1814 128 1848 136
-rect 1814 52 1848 68
-rect 1963 128 1997 136
-rect 1963 52 1997 68
-rect 2031 17 2065 578
+rect 2081 649 2143 683
+rect 2177 649 2239 683
+rect 2273 649 2335 683
+rect 2369 649 2431 683
+rect 2465 649 2527 683
+rect 2561 649 2623 683
+rect 2657 649 2688 683
+rect 58 98 92 649
+rect 126 586 160 602
+rect 126 536 160 538
+rect 263 586 365 602
+rect 297 568 365 586
+rect 263 536 297 552
+rect 195 330 229 346
+rect 195 202 229 296
+rect 126 114 160 130
+rect 58 80 126 98
+rect 58 64 160 80
+rect 263 128 297 130
+rect 263 64 297 80
+rect 331 17 365 568
+rect 399 584 433 600
+rect 399 516 433 550
+rect 399 448 433 482
+rect 399 202 433 414
+rect 536 584 570 600
+rect 536 516 570 538
+rect 536 448 570 482
+rect 536 398 570 414
+rect 673 584 707 649
+rect 673 516 707 550
+rect 673 448 707 482
+rect 673 398 707 414
+rect 810 584 844 600
+rect 810 516 844 538
+rect 810 448 844 482
+rect 810 398 844 414
+rect 947 584 981 600
+rect 947 516 981 550
+rect 947 448 981 464
+rect 468 280 502 296
+rect 605 280 639 296
+rect 742 280 776 296
+rect 879 280 913 296
+rect 399 113 433 147
+rect 399 63 433 79
+rect 536 181 570 197
+rect 536 128 570 147
+rect 536 63 570 79
+rect 673 181 707 197
+rect 673 113 707 147
+rect 673 17 707 79
+rect 810 181 844 197
+rect 810 128 844 147
+rect 810 63 844 79
+rect 947 181 981 414
+rect 947 113 981 147
+rect 947 63 981 79
+rect 1015 98 1049 649
+rect 1083 586 1117 602
+rect 1083 536 1117 538
+rect 1220 586 1322 602
+rect 1254 568 1322 586
+rect 1220 536 1254 552
+rect 1151 330 1185 464
+rect 1151 280 1185 296
+rect 1083 114 1117 130
+rect 1015 80 1083 98
+rect 1015 64 1117 80
+rect 1220 128 1254 130
+rect 1220 64 1254 80
+rect 1288 17 1322 568
+rect 1356 584 1390 600
+rect 1356 516 1390 538
+rect 1493 584 1527 649
+rect 1493 516 1527 550
+rect 1356 448 1390 482
+rect 1356 398 1390 414
+rect 1424 330 1458 464
+rect 1493 448 1527 482
+rect 1493 398 1527 414
+rect 1630 584 1664 600
+rect 1630 516 1664 538
+rect 1630 448 1664 482
+rect 1630 398 1664 414
+rect 1767 584 1801 600
+rect 1767 516 1801 550
+rect 2001 584 2035 649
+rect 2001 516 2035 550
+rect 1767 448 1801 482
+rect 1424 280 1458 296
+rect 1562 330 1596 346
+rect 1356 181 1390 242
+rect 1562 202 1596 296
+rect 1699 330 1733 346
+rect 1356 113 1390 147
+rect 1356 63 1390 79
+rect 1493 181 1527 197
+rect 1630 181 1664 242
+rect 1493 113 1527 147
+rect 1493 17 1527 79
+rect 1630 113 1664 147
+rect 1699 128 1733 296
+rect 1767 181 1801 414
+rect 1835 330 1869 346
+rect 1835 202 1869 296
+rect 1933 330 1967 464
+rect 2001 448 2035 482
+rect 2001 398 2035 414
+rect 2138 584 2172 600
+rect 2138 516 2172 538
+rect 2138 448 2172 482
+rect 2138 398 2172 414
+rect 2275 584 2309 600
+rect 2275 516 2309 550
+rect 2379 586 2413 602
+rect 2379 536 2413 538
+rect 2528 586 2630 602
+rect 2562 568 2630 586
+rect 2528 536 2562 552
+rect 2275 448 2309 482
+rect 1933 280 1967 296
+rect 2070 280 2104 296
+rect 2207 280 2241 296
+rect 2001 181 2035 197
+rect 1767 113 1801 147
+rect 1630 63 1664 79
+rect 1767 63 1801 79
+rect 2001 113 2035 147
+rect 2001 17 2035 79
+rect 2138 113 2172 147
+rect 2138 63 2172 79
+rect 2275 181 2309 414
+rect 2448 330 2482 346
+rect 2275 128 2309 147
+rect 2275 63 2309 79
+rect 2379 114 2413 168
+rect 2448 128 2482 296
+rect 2528 128 2562 130
+rect 2379 64 2413 80
+rect 2528 64 2562 80
+rect 2596 17 2630 568
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -570,7 +683,13 @@ rect 1697 -17 1759 17
 rect 1793 -17 1855 17
 rect 1889 -17 1951 17
 rect 1985 -17 2047 17
-rect 2081 -17 2112 17
+rect 2081 -17 2143 17
+rect 2177 -17 2239 17
+rect 2273 -17 2335 17
+rect 2369 -17 2431 17
+rect 2465 -17 2527 17
+rect 2561 -17 2623 17
+rect 2657 -17 2688 17
 << viali >>
 rect 31 649 65 683
 rect 127 649 161 683
@@ -594,46 +713,69 @@ rect 1759 649 1793 683
 rect 1855 649 1889 683
 rect 1951 649 1985 683
 rect 2047 649 2081 683
-rect 306 494 340 498
-rect 306 464 340 494
-rect 375 330 409 350
-rect 375 316 409 330
-rect 471 242 505 276
-rect 134 168 168 202
-rect 774 494 808 498
-rect 774 464 808 494
-rect 706 390 740 424
-rect 843 390 877 424
-rect 939 330 973 350
-rect 939 316 973 330
-rect 609 242 643 276
-rect 306 102 340 128
-rect 306 94 340 102
-rect 540 170 574 202
-rect 1346 494 1380 498
-rect 1346 464 1380 494
-rect 1278 390 1312 424
-rect 1181 330 1215 350
-rect 1181 316 1215 330
-rect 1415 390 1449 424
-rect 1814 494 1848 498
-rect 1814 464 1848 494
-rect 1649 330 1683 350
-rect 1649 316 1683 330
-rect 1512 242 1546 276
-rect 1746 242 1780 276
-rect 540 168 574 170
-rect 774 102 808 128
-rect 774 94 808 102
-rect 1008 170 1042 202
-rect 1008 168 1042 170
-rect 1346 102 1380 128
-rect 1346 94 1380 102
-rect 1883 168 1917 202
-rect 1814 102 1848 128
-rect 1814 94 1848 102
-rect 1963 102 1997 128
-rect 1963 94 1997 102
+rect 2143 649 2177 683
+rect 2239 649 2273 683
+rect 2335 649 2369 683
+rect 2431 649 2465 683
+rect 2527 649 2561 683
+rect 2623 649 2657 683
+rect 126 552 160 572
+rect 126 538 160 552
+rect 195 168 229 202
+rect 263 114 297 128
+rect 263 94 297 114
+rect 536 550 570 572
+rect 536 538 570 550
+rect 810 550 844 572
+rect 810 538 844 550
+rect 947 482 981 498
+rect 947 464 981 482
+rect 468 330 502 350
+rect 468 316 502 330
+rect 605 330 639 350
+rect 605 316 639 330
+rect 742 330 776 350
+rect 742 316 776 330
+rect 879 330 913 350
+rect 879 316 913 330
+rect 399 181 433 202
+rect 399 168 433 181
+rect 536 113 570 128
+rect 536 94 570 113
+rect 810 113 844 128
+rect 810 94 844 113
+rect 1083 552 1117 572
+rect 1083 538 1117 552
+rect 1151 464 1185 498
+rect 1220 114 1254 128
+rect 1220 94 1254 114
+rect 1356 550 1390 572
+rect 1356 538 1390 550
+rect 1424 464 1458 498
+rect 1630 550 1664 572
+rect 1630 538 1664 550
+rect 1356 242 1390 276
+rect 1562 168 1596 202
+rect 1630 242 1664 276
+rect 1699 94 1733 128
+rect 1933 464 1967 498
+rect 2138 550 2172 572
+rect 2138 538 2172 550
+rect 2379 552 2413 572
+rect 2379 538 2413 552
+rect 2070 330 2104 350
+rect 2070 316 2104 330
+rect 2207 330 2241 350
+rect 2207 316 2241 330
+rect 1835 168 1869 202
+rect 2138 181 2172 202
+rect 2138 168 2172 181
+rect 2275 113 2309 128
+rect 2275 94 2309 113
+rect 2379 168 2413 202
+rect 2448 94 2482 128
+rect 2528 114 2562 128
+rect 2528 94 2562 114
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -656,8 +798,14 @@ rect 1759 -17 1793 17
 rect 1855 -17 1889 17
 rect 1951 -17 1985 17
 rect 2047 -17 2081 17
+rect 2143 -17 2177 17
+rect 2239 -17 2273 17
+rect 2335 -17 2369 17
+rect 2431 -17 2465 17
+rect 2527 -17 2561 17
+rect 2623 -17 2657 17
 << metal1 >>
-rect 0 683 2112 715
+rect 0 683 2688 715
 rect 0 649 31 683
 rect 65 649 127 683
 rect 161 649 223 683
@@ -680,55 +828,94 @@ rect 1697 649 1759 683
 rect 1793 649 1855 683
 rect 1889 649 1951 683
 rect 1985 649 2047 683
-rect 2081 649 2112 683
-rect 0 617 2112 649
-rect 294 498 1860 504
-rect 294 464 306 498
-rect 340 464 774 498
-rect 808 464 1346 498
-rect 1380 464 1814 498
-rect 1848 464 1860 498
-rect 294 458 1860 464
-rect 694 424 1461 430
-rect 694 390 706 424
-rect 740 390 843 424
-rect 877 390 1278 424
-rect 1312 390 1415 424
-rect 1449 390 1461 424
-rect 694 384 1461 390
-rect 363 350 1695 356
-rect 363 316 375 350
-rect 409 316 939 350
-rect 973 316 1181 350
-rect 1215 316 1649 350
-rect 1683 316 1695 350
-rect 363 310 1695 316
-rect 459 276 1792 282
-rect 459 242 471 276
-rect 505 242 609 276
-rect 643 242 1512 276
-rect 1546 242 1746 276
-rect 1780 242 1792 276
-rect 459 236 1792 242
-rect 122 202 1929 208
-rect 122 168 134 202
-rect 168 168 540 202
-rect 574 168 1008 202
-rect 1042 168 1883 202
-rect 1917 168 1929 202
-rect 122 162 1929 168
-rect 294 128 1860 134
-rect 294 94 306 128
-rect 340 94 774 128
-rect 808 94 1346 128
-rect 1380 94 1814 128
-rect 1848 94 1860 128
-rect 294 88 1860 94
-rect 1957 128 2003 617
-rect 1957 94 1963 128
-rect 1997 94 2003 128
-rect 1957 82 2003 94
-rect 0 17 2112 49
+rect 2081 649 2143 683
+rect 2177 649 2239 683
+rect 2273 649 2335 683
+rect 2369 649 2431 683
+rect 2465 649 2527 683
+rect 2561 649 2623 683
+rect 2657 649 2688 683
+rect 0 617 2688 649
+rect 114 572 582 578
+rect 114 538 126 572
+rect 160 538 536 572
+rect 570 538 582 572
+rect 114 532 582 538
+rect 798 572 1129 578
+rect 798 538 810 572
+rect 844 538 1083 572
+rect 1117 538 1129 572
+rect 798 532 1129 538
+rect 1344 572 1676 578
+rect 1344 538 1356 572
+rect 1390 538 1630 572
+rect 1664 538 1676 572
+rect 1344 532 1676 538
+rect 2126 572 2425 578
+rect 2126 538 2138 572
+rect 2172 538 2379 572
+rect 2413 538 2425 572
+rect 2126 532 2425 538
+rect 935 498 1979 504
+rect 935 464 947 498
+rect 981 464 1151 498
+rect 1185 464 1424 498
+rect 1458 464 1933 498
+rect 1967 464 1979 498
+rect 935 458 1979 464
+rect 456 350 651 356
+rect 456 316 468 350
+rect 502 316 605 350
+rect 639 316 651 350
+rect 456 310 651 316
+rect 730 350 925 356
+rect 730 316 742 350
+rect 776 316 879 350
+rect 913 316 925 350
+rect 730 310 925 316
+rect 2058 350 2253 356
+rect 2058 316 2070 350
+rect 2104 316 2207 350
+rect 2241 316 2253 350
+rect 2058 310 2253 316
+rect 1344 276 1676 282
+rect 1344 242 1356 276
+rect 1390 242 1630 276
+rect 1664 242 1676 276
+rect 1344 236 1676 242
+rect 183 202 1881 208
+rect 183 168 195 202
+rect 229 168 399 202
+rect 433 168 1562 202
+rect 1596 168 1835 202
+rect 1869 168 1881 202
+rect 183 162 1881 168
+rect 2126 202 2425 208
+rect 2126 168 2138 202
+rect 2172 168 2379 202
+rect 2413 168 2425 202
+rect 2126 162 2425 168
+rect 251 128 582 134
+rect 251 94 263 128
+rect 297 94 536 128
+rect 570 94 582 128
+rect 251 88 582 94
+rect 798 128 1266 134
+rect 798 94 810 128
+rect 844 94 1220 128
+rect 1254 94 1266 128
+rect 798 88 1266 94
+rect 1687 128 2494 134
+rect 1687 94 1699 128
+rect 1733 94 2275 128
+rect 2309 94 2448 128
+rect 2482 94 2494 128
+rect 1687 88 2494 94
+rect 2522 128 2568 617
+rect 2522 94 2528 128
+rect 2562 94 2568 128
+rect 2522 82 2568 94
+rect 0 17 2688 49
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -751,27 +938,33 @@ rect 1697 -17 1759 17
 rect 1793 -17 1855 17
 rect 1889 -17 1951 17
 rect 1985 -17 2047 17
-rect 2081 -17 2112 17
-rect 0 -49 2112 -17
+rect 2081 -17 2143 17
+rect 2177 -17 2239 17
+rect 2273 -17 2335 17
+rect 2369 -17 2431 17
+rect 2465 -17 2527 17
+rect 2561 -17 2623 17
+rect 2657 -17 2688 17
+rect 0 -49 2688 -17
 << labels >>
-flabel locali 375 280 409 296 0 FreeSans 160 0 0 0 A
+flabel locali 468 280 502 296 0 FreeSans 160 0 0 0 A
 port 1 nsew signal input
-flabel locali 471 242 505 346 0 FreeSans 160 0 0 0 B
+flabel locali 742 280 776 296 0 FreeSans 160 0 0 0 B
 port 2 nsew signal input
-flabel locali 706 280 740 424 0 FreeSans 160 0 0 0 C
+flabel locali 2070 280 2104 296 0 FreeSans 160 0 0 0 C
 port 3 nsew signal input
-flabel locali 65 62 99 600 0 FreeSans 160 0 0 0 X
+flabel locali 1767 63 1801 600 0 FreeSans 160 0 0 0 X
 port 4 nsew signal output
-flabel metal1 0 -49 2112 49 0 FreeSans 160 0 0 0 VGND
+flabel metal1 0 -49 2688 49 0 FreeSans 160 0 0 0 VGND
 port 5 nsew ground bidirectional
-flabel metal1 0 617 2112 715 0 FreeSans 160 0 0 0 VPWR
+flabel metal1 0 617 2688 715 0 FreeSans 160 0 0 0 VPWR
 port 8 nsew power bidirectional
 flabel pwell 31 -17 65 17 0 FreeSans 160 0 0 0 VNB
 port 6 nsew ground bidirectional
 flabel nwell 31 649 65 683 0 FreeSans 160 0 0 0 VPB
 port 7 nsew power bidirectional
 << properties >>
-string FIXED_BBOX 0 0 2112 666
+string FIXED_BBOX 0 0 2688 666
 string LEFclass CORE
 string LEFsite unit
 string LEFsymmetry X Y

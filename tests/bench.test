@@ -428,7 +428,7 @@ test bench-ramps-read {the committed table gives each cell's ramp at each point,
     set entries [dose::bench::read_ramps [file join $root bench ramps.txt]]
     list [dose::bench::fixed $entries dose_maj3_1 ff -40 0.4] [dose::bench::fixed $entries dose_maj3_1 ss 125.0 1.60] \
         [dose::bench::fixed $entries dose_maj3_1 ss 125 1.7] [dose::bench::fixed $entries dose_unknown_1 tt 25 1.8]
-} -result {10 0.001 {} {}}
+} -result {100 0.001 {} {}}
 
 foreach {name message} {
     fields {line 2: expected cell, corner, temperature, VDD and ramp, got "dose_stinv_1 ss 125 1.6"}
