@@ -72,7 +72,7 @@ The time step was checked on dose_stinv_1 and dose_stnand2_1 at tt, 27 C, 1.8 V,
 
 The report of dose_maj3_1 at tt, 27 C, 1.8 V took 87.8 s under `taskset -c 0,1` (154 s of CPU) at aeaabae. Most of it is the fan-out bench of dose_maj3_1, whose six stages each simulate ten copies of a 28-device cell. Every other family takes under 10 s at a point on four cores.
 
-The tables below were printed by `tclsh dose.tcl report -cell CELL` at 08336d9, with `-corner ss -temp 125 -vdd 1.6` for the second point. The hs rows use low-Vt nfets (nfet_01v8_lvt). A negative hysteresis means that the vectors' thresholds overlap, as they do in a plain NAND2, NOR2 and maj3.
+The tables below were printed by `tclsh dose.tcl report -cell CELL` at 08336d9, with `-corner ss -temp 125 -vdd 1.6` for the second point. The dose_maj3_1 family is from commit fb59041, where the voter took its second circuit (Voter circuits). The hs rows use low-Vt nfets (nfet_01v8_lvt). A negative hysteresis means that the vectors' thresholds overlap, as they do in a plain NAND2, NOR2 and maj3.
 
 ## Latches and Qcrit
 
@@ -91,6 +91,56 @@ A latch family holds dose_dlxtp_st_1, dose_dlxtp_dice_1 and their hs reference d
 | | dose_dlxtp_dice_1 | 41.56 um2 | 289.4 ps | 228.8 ps | 349.9 ps | 31.5 uW | 9.115 fJ | above 1 pC | |
 
 The nfets of dlxtp_1 are low-Vt. No single pulse up to 1 pC at a storage node of the DICE latch leaves Q flipped 2 ns later. Its slow edge is Q falling, because S1 and S3 rise through storage pfets of 0.42 um, the least width, which every write must overcome. Its clock nodes GN and GP are not storage nodes and are not pulsed here (design review, R42).
+
+## Voter circuits
+
+dose_maj3_1 was first drawn as a split Schmitt majority stage and an output inverter (22 sites). Its SNM at ff, -40 C, 0.4 V missed the 3sigma row by about 10 points, and shrinking its sigma alone would have taken about 20 times its device area. The cell now holds the second circuit of the plan: a Schmitt inverter on each input ahead of a plain minority gate, X = !maj(!A, !B, !C), with 28 devices in 28 sites. Each input then switches at its own stage's thresholds, whatever the other two hold. The stages take dose_stinv_1's widths (stacks p 1.17 um and n 0.75 um, feedback 0.42 um), and the minority gate takes the stage widths, with which it shares supply contacts.
+
+Both circuits are extracted and compared below. The split stage's figures come from commit ca8cff7, and the new circuit's from commit fb59041. The rows are in % of VDD, from `signoff sim signoff/dose.toml dose_maj3_1 --samples 30` for the new circuit and from `signoff run` in CI at commit 285b524 for the split stage (doc/bench.md). The 3sigma figure is the mean less three sigmas of `signoff`'s 30 samples.
+
+| row | floor | split stage | new circuit |
+|---|---|---|---|
+| hysteresis, tt / ss / ff | 10 | 19.16 / 15.84 / 20.00 | 22.24 / 19.31 / 23.04 |
+| SNM at the corner supply, tt / ss / ff | 45 | 58.57 / 56.02 / 57.32 | 60.76 / 57.62 / 59.81 |
+| SNM at 0.4 V, tt / ss / ff | 15 | 33.72 / 26.09 / 19.96 | 47.36 / 34.06 / 41.62 |
+| hysteresis at ss, 1.6 V, 3sigma (mean, sigma) | 10 | 12.42 (15.32, 0.97) | 13.87 (17.64, 1.26) |
+| SNM at ss, 0.4 V, 3sigma (mean, sigma) | 15 | 19.62 (24.28, 1.55) | 23.11 (31.20, 2.70) |
+| SNM at ff, 0.4 V, 3sigma (mean, sigma) | 15 | 5.02 (17.79, 4.26), missed | 25.66 (37.25, 3.87) |
+| gain in SNM over hs maj3_1, tt / ss / ff | 0 | 21.17 / 14.47 / 23.37 | 23.37 / 16.06 / 25.86 |
+
+The delays below are the worst over the arcs of A, B and C, at an input slew of 0.123 ns, read from each circuit's Liberty (`lib/dose__tt_025C_1v80.lib` and `lib/dose__ss_125C_1v60.lib`), in ns. hs maj3_1 is timed by OpenSTA from the kit's tt Liberty at the same points. The new circuit's table stops at its load line of 0.11 pF.
+
+| point | load | split stage, rise / fall | new circuit, rise / fall | hs maj3_1, rise / fall |
+|---|---|---|---|---|
+| tt, 25 C, 1.8 V | 4 fF | 0.478 / 0.937 | 0.286 / 0.323 | 0.137 / 0.199 |
+| | 20 fF | 0.592 / 1.051 | 0.469 / 0.412 | 0.217 / 0.265 |
+| | 50 fF | 0.764 / 1.197 | 0.801 / 0.554 | 0.357 / 0.355 |
+| | 0.11 pF | 1.090 / 1.418 | 1.458 / 0.826 | 0.635 / 0.518 |
+| | 0.22 pF | 1.683 / 1.759 | | 1.141 / 0.803 |
+| ss, 125 C, 1.6 V | 4 fF | 0.830 / 1.286 | 0.392 / 0.447 | |
+| | 20 fF | 0.996 / 1.465 | 0.626 / 0.590 | |
+| | 50 fF | 1.229 / 1.686 | 1.051 / 0.828 | |
+| | 0.11 pF | 1.650 / 2.026 | 1.892 / 1.290 | |
+
+The new circuit's worst edge is faster up to its load line at both corners, but for the rising edge at 0.11 pF and tt, which is 0.04 ns slower than the split stage's falling edge there (1.458 against 1.418 ns). Its rising edge pulls up through two pfets in series, so its rising transition at 0.11 pF is 1.763 ns at tt, against 1.898 ns for dose_stinv_1 at its own top load. The split stage's slow edge was X falling at every load, 0.94 ns even at 4 fF.
+
+In the routed TMR block each voter drives one dose_stbuf_2 pin and its wire. OpenSTA on each circuit's routed block (`make build-block`, its netlist, SPEF and Liberty) gives the worst voter arc:
+
+| corner | split stage, load 6.7 fF | new circuit, load 8.3 fF |
+|---|---|---|
+| tt, 25 C, 1.80 V | 0.977 ns, A falling | 0.371 ns, B rising |
+| ss, 125 C, 1.60 V | 1.352 ns, B falling | 0.527 ns, A rising |
+| ff, -40 C, 1.95 V | 0.737 ns, B falling | 0.278 ns, B rising |
+
+The internal energy of an output edge, from the same Liberty at 6.7 fF and a 0.123 ns slew (the mean over the arcs), is 30.7 fJ rising and 43.3 fJ falling for the new circuit at tt, against 46.5 and 95.5 fJ for the split stage. The family report above gives the new circuit's self-loaded FO4 figures, where the split stage gave 932.9 ps, 16.22 uW at a 20 ns period and 15.13 fJ at tt (commit 08336d9).
+
+| figure | split stage | new circuit |
+|---|---|---|
+| sites | 22 | 28 |
+| area | 35.16 um2 | 44.76 um2 |
+| input capacitance at tt, A / B / C | 11.8 / 12.9 / 11.3 fF | 6.05 / 5.98 / 6.02 fF |
+
+The new circuit is kept. It holds every row and the split stage missed one, it is faster at every load up to its load line but 0.11 pF at tt, its inputs load half as much, and it takes less energy an edge. It is 6 sites wider, because each stage needs a stack island and a feedback island (three devices meet on each feedback node), and two of its three feedback islands take li1 strips for the other band's supply in the gaps beside them (README, Drawing a cell).
 
 ## Results at tt, 27 C, 1.8 V
 
@@ -115,12 +165,12 @@ dose_stnor2_1 family, period 20 ns:
 | sky130_fd_sc_hs__nor2_1 | nfet_01v8_lvt, pfet_01v8 | 4.80 um2 | 638.0 mV | 35.44 | -84.6 mV | A_B0 | 117.4 ps | 2.503 uW | 293.9 aJ | 1.575 | 1.000 | 1.000 | 1.000 | 1.230 | 1.230 | 1.230 | 1.230 |
 | dose_stnor2_1 | nfet_01v8, pfet_01v8 | 15.98 um2 | 1004.8 mV | 55.82 | 340.3 mV | B_A0 | 630 ps | 8.378 uW | 5.278 fJ | 1.000 | 3.348 | 5.364 | 17.957 | 3.014 | 2.610 | 3.417 | 11.174 |
 
-dose_maj3_1 family, period 20 ns:
+dose_maj3_1 family, period 10 ns (commit fb59041):
 
 | design | devices | area | SNM | SNM (% of VDD) | hysteresis | slowest input | delay | power | PDP | nSNM | nPWR | nDLY | nPDP | FoM1 | FoM2 | FoM3 | FoM4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hs__maj3_1 | nfet_01v8_lvt, pfet_01v8 | 12.79 um2 | 672.8 mV | 37.38 | -226.3 mV | A_B1C0 | 220.7 ps | 5.349 uW | 1.181 fJ | 1.566 | 1.000 | 1.000 | 1.000 | 1.226 | 1.226 | 1.226 | 1.226 |
-| dose_maj3_1 | nfet_01v8, pfet_01v8 | 35.16 um2 | 1053.7 mV | 58.54 | 342.6 mV | B_A1C0 | 932.9 ps | 16.22 uW | 15.13 fJ | 1.000 | 3.032 | 4.227 | 12.815 | 2.578 | 2.339 | 2.817 | 8.089 |
+| sky130_fd_sc_hs__maj3_1 | nfet_01v8_lvt, pfet_01v8 | 12.79 um2 | 672.8 mV | 37.38 | -226.3 mV | A_B0C1 | 219.1 ps | 10.66 uW | 2.335 fJ | 1.626 | 1.000 | 1.000 | 1.000 | 1.250 | 1.250 | 1.250 | 1.250 |
+| dose_maj3_1 | nfet_01v8, pfet_01v8 | 44.76 um2 | 1093.8 mV | 60.76 | 399.4 mV | A_B1C0 | 451.7 ps | 16.36 uW | 7.39 fJ | 1.000 | 1.535 | 2.062 | 3.165 | 1.479 | 1.374 | 1.585 | 2.299 |
 
 dose_stbuf_2 family, period 5 ns:
 
@@ -159,12 +209,12 @@ dose_stnor2_1 family, period 20 ns:
 | sky130_fd_sc_hs__nor2_1 | nfet_01v8_lvt, pfet_01v8 | 4.80 um2 | 608.9 mV | 38.06 | -86.4 mV | A_B0 | 153.8 ps | 1.97 uW | 303 aJ | 1.487 | 1.000 | 1.000 | 1.000 | 1.195 | 1.195 | 1.195 | 1.195 |
 | dose_stnor2_1 | nfet_01v8, pfet_01v8 | 15.98 um2 | 905.7 mV | 56.60 | 250.7 mV | A_B0 | 864.2 ps | 6.31 uW | 5.453 fJ | 1.000 | 3.203 | 5.618 | 17.997 | 3.046 | 2.563 | 3.529 | 11.198 |
 
-dose_maj3_1 family, period 50 ns:
+dose_maj3_1 family, period 20 ns (commit fb59041):
 
 | design | devices | area | SNM | SNM (% of VDD) | hysteresis | slowest input | delay | power | PDP | nSNM | nPWR | nDLY | nPDP | FoM1 | FoM2 | FoM3 | FoM4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hs__maj3_1 | nfet_01v8_lvt, pfet_01v8 | 12.79 um2 | 665.0 mV | 41.56 | -222.6 mV | A_B0C1 | 333.8 ps | 1.739 uW | 580.5 aJ | 1.348 | 1.000 | 1.000 | 1.000 | 1.139 | 1.139 | 1.139 | 1.139 |
-| dose_maj3_1 | nfet_01v8, pfet_01v8 | 35.16 um2 | 896.4 mV | 56.03 | 253.9 mV | B_A1C0 | 1.368 ns | 5.072 uW | 6.939 fJ | 1.000 | 2.916 | 4.099 | 11.953 | 2.504 | 2.268 | 2.741 | 7.572 |
+| sky130_fd_sc_hs__maj3_1 | nfet_01v8_lvt, pfet_01v8 | 12.79 um2 | 665.0 mV | 41.56 | -222.6 mV | A_B0C1 | 323 ps | 4.352 uW | 1.406 fJ | 1.386 | 1.000 | 1.000 | 1.000 | 1.155 | 1.155 | 1.155 | 1.155 |
+| dose_maj3_1 | nfet_01v8, pfet_01v8 | 44.76 um2 | 922.0 mV | 57.62 | 309.0 mV | A_B0C1 | 651.5 ps | 6.526 uW | 4.252 fJ | 1.000 | 1.500 | 2.017 | 3.024 | 1.455 | 1.351 | 1.558 | 2.215 |
 
 dose_stbuf_2 family, period 10 ns:
 
