@@ -7,7 +7,7 @@
 # slew of 0.0647 ns and a load of four of each cell's own inputs:
 #   GATE buffer, dose_stbuf_2                   0.37 ns
 #   latch GATE to Q, dose_dlxtp_st_1            0.44 ns
-#   voter, dose_maj3_1                          1.81 ns
+#   voter, dose_maj3_1 (commit 8a1f860)         0.65 ns
 #   ERR: NOR2, INV, NOR2, NOR2, NOR2, NAND2     6.2 ns with every NOR2 rising
 #   latch setup 0.18 ns, GATE high pulse 0.25 ns
 # GATE's rise reaches ERR in about 7 ns. A 20 ns period (50 MHz), with

@@ -71,14 +71,14 @@ ngspice 45 sometimes gives up a transient with "Timestep too small" 1e-23 s shor
 
 The input slews are the same for every cell, 7 points from 0.01 to 1.5 ns, which is the range of the hs tables: 0.01, 0.023, 0.053, 0.123, 0.283, 0.652 and 1.5 ns.
 
-The loads are 1/64, 1/32, 1/16, 1/8, 1/4, 1/2 and 1 times a top load that each cell's device table gives in its `load` line. The top load follows the cell's drive. It is the top load of the hs reference's own tables, scaled by the drive of the output stage against that reference. The output stack of a 6T or 10T Schmitt gate has twice the devices in series of its hs reference at the same widths, so it gets half the hs range. dose_maj3_1 drives through an output inverter with the widths of maj3_1, so it gets the full range. The top load is also each output's `max_capacitance`.
+The loads are 1/64, 1/32, 1/16, 1/8, 1/4, 1/2 and 1 times a top load that each cell's device table gives in its `load` line. The top load follows the cell's drive. It is the top load of the hs reference's own tables, scaled by the drive of the output stage against that reference. The output stack of a 6T or 10T Schmitt gate has twice the devices in series of its hs reference at the same widths, so it gets half the hs range. dose_maj3_1 drives from its minority gate, whose output pulls up through two pfets in series where maj3_1 drives through an output inverter, so it gets half the range too. The top load is also each output's `max_capacitance`.
 
 | cell | hs reference | its top load | top load |
 |---|---|---|---|
 | dose_stinv_1 | inv_1 | 0.238 pF | 0.12 pF |
 | dose_stnand2_1 | nand2_1 | 0.225 pF | 0.11 pF |
 | dose_stnor2_1 | nor2_1 | 0.118 pF | 0.06 pF |
-| dose_maj3_1 | maj3_1 | 0.217 pF | 0.22 pF |
+| dose_maj3_1 | maj3_1 | 0.217 pF | 0.11 pF |
 | dose_stbuf_2 | buf_2 | 0.355 pF | 0.35 pF |
 | dose_dlxtp_st_1 | dlxtp_1 | 0.226 pF | 0.23 pF |
 | dose_dlxtp_dice_1 | dlxtp_1 | 0.226 pF | 0.23 pF |
@@ -98,7 +98,7 @@ dose_stbuf_2 and the latches drive through an output inverter with the widths of
 | dose_stinv_1 | 23.04 fF | 0.380 ns | 0.179 ns | inv_1 | 11.80 fF | 0.084 ns | 0.060 ns | 3.88 |
 | dose_stnand2_1 | 26.33 fF | 0.447 ns | 0.378 ns | nand2_1 | 11.44 fF | 0.091 ns | 0.078 ns | 4.90 |
 | dose_stnor2_1 | 26.01 fF | 0.982 ns | 0.207 ns | nor2_1 | 12.12 fF | 0.159 ns | 0.066 ns | 5.29 |
-| dose_maj3_1 | 54.24 fF | 0.834 ns | 1.327 ns | maj3_1 | 21.56 fF | 0.208 ns | 0.251 ns | 4.71 |
+| dose_maj3_1 | 24.20 fF | 0.485 ns | 0.405 ns | maj3_1 | 21.56 fF | 0.208 ns | 0.251 ns | 1.94 |
 | dose_stbuf_2 | 24.56 fF | 0.203 ns | 0.268 ns | buf_2 | 10.92 fF | 0.098 ns | 0.108 ns | 2.29 |
 | dose_dlxtp_st_1, D to Q | 10.59 fF | 0.210 ns | 0.251 ns | dlxtp_1, D to Q | 8.40 fF | 0.260 ns | 0.214 ns | 0.97 |
 
@@ -108,7 +108,7 @@ For the latch the table gives the D to Q arc at four times the capacitance of D.
 |---|---|---|---|---|---|---|---|
 | dose_dlxtp_st_1 | 0.123 ns | -0.006 ns | 0.167 ns | dlxtp_1 | 0.177 ns | 0.028 ns | 0.087 ns |
 
-These tables come from `tclsh dose.tcl fo4 -liberty lib/dose__tt_025C_1v80.lib` at commit c96b6fa, at tt, 25 C, 1.8 V. Each Schmitt gate presents about twice the input capacitance of its reference, because every input drives a device in both halves of each stack, and its output stack has twice the devices in series. Its FO4-like load is therefore twice as large and its drive about half, so the delays come out four to five times longer. The NOR2 rise is the slowest edge of the three simple gates, through four pfets in series. dose_stbuf_2 and the latch drive through output inverters with their references' widths, so they come closer. The latch's GATE pulse is twice dlxtp_1's, because its pass gate and input inverter are narrower (device table of dose_dlxtp_st_1).
+These tables come from `tclsh dose.tcl fo4 -liberty lib/dose__tt_025C_1v80.lib` at commit c96b6fa, at tt, 25 C, 1.8 V. The dose_maj3_1 row comes from the same command at commit 8a1f860, after the voter took its second circuit, whose inputs load half as much (doc/report.md, Voter circuits). The split stage gave 54.24 fF, 0.834 ns and 1.327 ns there. Each Schmitt gate presents about twice the input capacitance of its reference, because every input drives a device in both halves of each stack, and its output stack has twice the devices in series. Its FO4-like load is therefore twice as large and its drive about half, so the delays come out four to five times longer. The NOR2 rise is the slowest edge of the three simple gates, through four pfets in series. dose_stbuf_2 and the latch drive through output inverters with their references' widths, so they come closer. The latch's GATE pulse is twice dlxtp_1's, because its pass gate and input inverter are narrower (device table of dose_dlxtp_st_1).
 
 ## Run time
 
