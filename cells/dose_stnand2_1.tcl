@@ -22,8 +22,13 @@ load 0.11
 # |Vth| reaches the nfet's). The width lines are the sizing loop's
 # variables. Each stack is drawn as one island of shared or bare diffusion,
 # so its four devices take one width.
+# The n stack is 0.10 um wider than nand2_1's, because with 0.74 um the
+# 0.4 V SNM at ff, -40 C fell just under 15 % at three sigmas: the four
+# series nfets held the threshold over VDD/2. The wider stack lowers the
+# threshold and the nfet mismatch, and costs about 0.5 points of the
+# hysteresis at ss, 125 C, 1.6 V at three sigmas.
 width stack_p     1.14
-width stack_n     0.74
+width stack_n     0.84
 width feedback_p  0.42
 width feedback_n  0.42
 

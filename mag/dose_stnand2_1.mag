@@ -9,10 +9,10 @@ rect -38 332 998 704
 << pwell >>
 rect 31 -17 65 17
 << nmos >>
-rect 108 55 138 203
-rect 245 55 275 203
-rect 382 55 412 203
-rect 519 55 549 203
+rect 108 55 138 223
+rect 245 55 275 223
+rect 382 55 412 223
+rect 519 55 549 223
 rect 760 55 790 139
 << pmos >>
 rect 107 383 140 611
@@ -21,29 +21,29 @@ rect 381 383 414 611
 rect 518 383 551 611
 rect 759 527 792 611
 << ndiff >>
-rect 30 180 108 203
-rect 30 146 38 180
-rect 72 146 108 180
-rect 30 112 108 146
-rect 30 78 38 112
-rect 72 78 108 112
-rect 30 55 108 78
-rect 138 55 245 203
-rect 275 180 382 203
-rect 275 146 312 180
-rect 346 146 382 180
-rect 275 112 382 146
-rect 275 78 312 112
-rect 346 78 382 112
-rect 275 55 382 78
-rect 412 55 519 203
-rect 549 180 628 203
-rect 549 146 586 180
-rect 620 146 628 180
-rect 549 112 628 146
-rect 549 78 586 112
-rect 620 78 628 112
-rect 549 55 628 78
+rect 30 190 108 223
+rect 30 156 38 190
+rect 72 156 108 190
+rect 30 122 108 156
+rect 30 88 38 122
+rect 72 88 108 122
+rect 30 55 108 88
+rect 138 55 245 223
+rect 275 190 382 223
+rect 275 156 312 190
+rect 346 156 382 190
+rect 275 122 382 156
+rect 275 88 312 122
+rect 346 88 382 122
+rect 275 55 382 88
+rect 412 55 519 223
+rect 549 190 628 223
+rect 549 156 586 190
+rect 620 156 628 190
+rect 549 122 628 156
+rect 549 88 586 122
+rect 620 88 628 122
+rect 549 55 628 88
 rect 682 114 760 139
 rect 682 80 690 114
 rect 724 80 760 114
@@ -112,12 +112,12 @@ rect 551 414 586 448
 rect 620 414 628 448
 rect 551 383 628 414
 << ndiffc >>
-rect 38 146 72 180
-rect 38 78 72 112
-rect 312 146 346 180
-rect 312 78 346 112
-rect 586 146 620 180
-rect 586 78 620 112
+rect 38 156 72 190
+rect 38 88 72 122
+rect 312 156 346 190
+rect 312 88 346 122
+rect 586 156 620 190
+rect 586 88 620 122
 rect 690 80 724 114
 rect 839 80 873 114
 << pdiffc >>
@@ -169,10 +169,10 @@ rect 749 330 803 346
 rect 749 296 759 330
 rect 793 296 803 330
 rect 749 280 803 296
-rect 108 203 138 280
-rect 245 203 275 280
-rect 382 203 412 280
-rect 519 203 549 280
+rect 108 223 138 280
+rect 245 223 275 280
+rect 382 223 412 280
+rect 519 223 549 280
 rect 760 139 790 280
 rect 108 29 138 55
 rect 245 29 275 55
@@ -230,16 +230,16 @@ rect 244 280 278 296
 rect 381 276 415 296
 rect 518 330 552 390
 rect 518 280 552 296
-rect 38 180 72 196
-rect 38 112 72 146
-rect 38 17 72 78
-rect 312 180 346 196
-rect 312 128 346 146
-rect 312 62 346 78
-rect 586 180 620 316
+rect 38 190 72 206
+rect 38 122 72 156
+rect 38 17 72 88
+rect 312 190 346 206
+rect 312 128 346 156
+rect 312 72 346 88
+rect 586 190 620 316
 rect 759 280 793 296
-rect 586 112 620 146
-rect 586 62 620 78
+rect 586 122 620 156
+rect 586 72 620 88
 rect 690 128 724 130
 rect 690 64 724 80
 rect 839 128 873 130
@@ -279,8 +279,8 @@ rect 518 390 552 424
 rect 107 242 141 276
 rect 586 316 620 350
 rect 381 242 415 276
-rect 312 112 346 128
-rect 312 94 346 112
+rect 312 122 346 128
+rect 312 94 346 122
 rect 759 330 793 350
 rect 759 316 793 330
 rect 690 114 724 128

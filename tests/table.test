@@ -196,7 +196,7 @@ test table-groups-real {dose_stnand2_1 has four groups over its ten devices} -bo
     lmap group [dose::table::groups [dose::table::load [file join $root cells dose_stnand2_1.tcl]]] {
         list [dict get $group name] [dict get $group w] [dict get $group devices]
     }
-} -result {{stack_p 1.14 {XP0A XP0B XP1A XP1B}} {stack_n 0.74 {XN0A XN0B XN1A XN1B}} {feedback_p 0.42 XP2} {feedback_n 0.42 XN2}}
+} -result {{stack_p 1.14 {XP0A XP0B XP1A XP1B}} {stack_n 0.84 {XN0A XN0B XN1A XN1B}} {feedback_p 0.42 XP2} {feedback_n 0.42 XN2}}
 
 # import width groups
 test table-import {imported groups size devices, and the table keeps its own lines around the import} -body {

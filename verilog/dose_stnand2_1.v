@@ -16,8 +16,8 @@ module dose_stnand2_1 (
     assign Y = ~(A & B);
 
     specify
-        (A => Y) = (0.331, 0.283);
-        (B => Y) = (0.316, 0.283);
+        (A => Y) = (0.336, 0.250);
+        (B => Y) = (0.318, 0.249);
     endspecify
 
 endmodule
