@@ -163,7 +163,15 @@ The 3sigma rows of the specification hold each floor as the mean less three sigm
 | dose_stbuf_2 | SNM | ss, 125 C | 0.4 V | 33.57 | 2.69 | 25.51 | 15 | yes |
 | dose_stbuf_2 | SNM | ff, -40 C | 0.4 V | 45.25 | 3.47 | 34.84 | 15 | yes |
 
-Two rows are not met, and each stands in `signoff/pending` with these figures: the 0.4 V SNM of dose_stnand2_1 at ff, short by 0.03 points, and that of dose_maj3_1 at ff, short by about 10 points. The rows of dose_stinv_2 and dose_maj3_2 wait for those cells. The mean lies under the nominal value on every row but the hysteresis of dose_stbuf_2 (0.25 points over), by 0.13 to 2.17 points, because each sample's worst vector can be another vector (dose_maj3_1 at ff, 0.4 V: nominal 19.96, mean 17.79).
+Two rows were not met in that run: the 0.4 V SNM of dose_stnand2_1 at ff, short by 0.03 points, and that of dose_maj3_1 at ff, short by about 10 points, which stands in `signoff/pending` with these figures. The rows of dose_stinv_2 and dose_maj3_2 wait for those cells. The mean lies under the nominal value on every row but the hysteresis of dose_stbuf_2 (0.25 points over), by 0.13 to 2.17 points, because each sample's worst vector can be another vector (dose_maj3_1 at ff, 0.4 V: nominal 19.96, mean 17.79).
+
+Commit 5a3de43 widened the n stack of dose_stnand2_1 from 0.74 to 0.84 um, which lowers its threshold at 0.4 V towards VDD/2 and its nfet mismatch. `signoff run --only spec -j 3` on a one-cell configuration of signoff/dose.toml gave the rows of that cell below, and gave the figures of the table above for 0.74 um. Its nominal hysteresis at ss, 125 C, 1.6 V fell from 15.41 to 14.63, and its nominal SNM at 0.4 V rose from 24.89 to 25.19 at ss and from 25.30 to 27.13 at ff.
+
+| row | corner | VDD | mean | sigma | mean less three sigmas | floor | met |
+|---|---|---|---|---|---|---|---|
+| hysteresis | ss, 125 C | 1.6 V | 14.13 | 1.22 | 10.47 | 10 | yes |
+| SNM | ss, 125 C | 0.4 V | 24.50 | 2.21 | 17.86 | 15 | yes |
+| SNM | ff, -40 C | 0.4 V | 25.92 | 2.46 | 18.55 | 15 | yes |
 
 ## Run time
 
