@@ -181,7 +181,7 @@ Rows R29 to R32 come from a sixth reading. The sizing runs and separate DC sweep
      - The rows fail at landing. dose_maj3_1's ff 0.4 V SNM has a mean of 17.9 and a sigma of 4.6 (about 4 against 15), which shrinking sigma alone would need about 20 times the device area to mend, and dose_stnand2_1's ss hysteresis lands at 9.4 to 9.8 against 10.
      - high
      - A missed row is repaired by widths, site count or structure, never by the lengths or by easing the row. Until then each unmet row stands in ``signoff/pending`` with its mean, sigma and mean less three sigmas.
-     - The table of 3sigma rows in doc/bench.md and the pending list. The repair of the cells is the next issue's.
+     - The table of 3sigma rows in doc/bench.md. The repair widened the n stack of dose_stnand2_1 from 0.74 to 0.84 um and gave dose_maj3_1 its second circuit (R33 to R37), and every built Schmitt cell now holds its 3sigma rows.
    * - R33
      - Self-loaded FO4 loads the new voter with about 24 fF and today's with about 48 fF, because today's inputs load twice as much. At fixed loads and tt the new voter is faster to about 0.09 pF (204 against 449 ps at 4 fF) and slower beyond (1926 against 1394 ps at 0.22 pF), because its output is two 1.12 um pfets in series.
      - high
