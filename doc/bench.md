@@ -108,24 +108,24 @@ The sizing loop keeps a deck of its own for its estimates, `dose::mismatch::figu
 
 ## Results
 
-The figures come from `signoff run` in CI on a clean clone of commit 0629c5a under `taskset -c 0,1`, on the extracted netlists. Hysteresis and SNM are in % of VDD, at the corner supply and at 0.4 V. The locked rows ask for at least 10 % hysteresis and 45 % SNM at the corner supply, and 15 % SNM at 0.4 V, and every one is met. The specification has no hysteresis row at 0.4 V.
+The figures come from `signoff run` in CI on a clean clone of commit 0629c5a under `taskset -c 0,1`, on the extracted netlists. The rows of dose_stnand2_1, whose n stack has since grown to 0.84 um, and of dose_maj3_1, which has since taken its second circuit, come from `signoff run signoff/dose.toml -v` on 8 cores at commit 2028a86. Hysteresis and SNM are in % of VDD, at the corner supply and at 0.4 V. The locked rows ask for at least 10 % hysteresis and 45 % SNM at the corner supply, and 15 % SNM at 0.4 V, and every one is met. The specification has no hysteresis row at 0.4 V.
 
 | cell | corner | hysteresis | SNM | ramp | hysteresis at 0.4 V | SNM at 0.4 V | ramp at 0.4 V |
 |---|---|---|---|---|---|---|---|
 | dose_stinv_1 | tt | 22.54 | 60.11 | 1 ms | 15.72 | 46.84 | 1 s |
 | dose_stinv_1 | ss | 19.61 | 57.43 | 1 ms | 10.43 | 33.67 | 1 s |
 | dose_stinv_1 | ff | 23.36 | 59.88 | 1 ms | 2.00 | 32.29 | 10 s |
-| dose_stnand2_1 | tt | 19.01 | 57.22 | 1 ms | 8.54 | 39.36 | 1 s |
-| dose_stnand2_1 | ss | 15.39 | 52.45 | 1 ms | 3.86 | 24.78 | 1 s |
-| dose_stnand2_1 | ff | 19.92 | 59.07 | 1 ms | -12.19 | 25.32 | 10 s |
+| dose_stnand2_1 | tt | 18.07 | 57.27 | 1 ms | 8.28 | 40.06 | 1 s |
+| dose_stnand2_1 | ss | 14.63 | 52.62 | 1 ms | 3.63 | 25.19 | 1 s |
+| dose_stnand2_1 | ff | 18.86 | 59.08 | 1 ms | -11.00 | 27.13 | 10 s |
 | dose_stnor2_1 | tt | 18.97 | 55.82 | 1 ms | 7.85 | 45.60 | 1 s |
 | dose_stnor2_1 | ss | 15.67 | 56.60 | 1 ms | 1.43 | 33.74 | 1 s |
 | dose_stnor2_1 | ff | 20.05 | 54.60 | 1 ms | -12.61 | 26.57 | 10 s |
-| dose_maj3_1 | tt | 19.16 | 58.57 | 10 ms | -1.78 | 33.72 | 10 s |
-| dose_maj3_1 | ss | 15.84 | 56.02 | 1 ms | -3.00 | 26.09 | 1 s |
-| dose_maj3_1 | ff | 20.00 | 57.32 | 10 ms | -34.13 | 19.96 | 10 s |
+| dose_maj3_1 | tt | 22.24 | 60.76 | 1 ms | 15.59 | 47.36 | 10 s |
+| dose_maj3_1 | ss | 19.31 | 57.62 | 1 ms | 9.38 | 34.06 | 1 s |
+| dose_maj3_1 | ff | 23.04 | 59.81 | 1 ms | 1.81 | 41.62 | 100 s |
 
-The worst pair of dose_maj3_1 is AB with C = 1 rising against AB or AC with the third input at 0 falling, at every corner and supply. At ff, -40 C, 0.4 V the feedback devices have almost stopped working. Each vector's own loop of dose_stnand2_1 and dose_maj3_1 is under 3 mV wide there, while the thresholds of the vectors lie up to 137 mV apart, so the worst pair is negative. Every vector still switches and keeps its lobes, so the SNM rows hold.
+At ff, -40 C, 0.4 V the feedback devices have almost stopped working. Each vector's own loop of dose_stnand2_1 is under 3 mV wide there, while the thresholds of its vectors lie far apart, so the worst pair is negative. Every vector still switches and keeps its lobes, so the SNM rows hold. dose_maj3_1 switches each input at its own stage's thresholds, so its vectors' thresholds lie within 0.2 mV of each other at that point and its worst pair stays positive (1.81 %). The split Schmitt majority stage that it replaced gave -34.13 % there and an SNM of 19.96 %.
 
 In the same run `tests/snm_check.py` agreed with every SNM of dose_stinv_1 and of the 13 vectors of dose_maj3_1 at tt within 0.03 mV. The hysteresis of dose_stinv_1 at tt, 25 C, 1.8 V on the committed schematic is 405.8 mV on the settled ramp against 406.0 mV from a DC sweep up and down (`bench-dc-tt`).
 
@@ -143,35 +143,40 @@ The bench prints the gain at 0.4 V too, which no row judges. At ff, -40 C, 0.4 V
 
 ## Rows over mismatch samples
 
-The 3sigma rows of the specification hold each floor as the mean less three sigmas of 30 samples that `signoff` draws itself, one instance of the cell each (Mismatch samples). The figures come from `signoff run` in CI on a clean clone of commit 285b524 under `taskset -c 0,1`. `signoff run signoff/dose.toml --only spec -j 2` on the tree of commit 24b6927 gave the same figures, but for the SNM of dose_stbuf_2 at ff, 0.4 V, which ran there at a 10 s ramp that the nominal run then showed too short. The row is judged on the mean less three sigmas, which `signoff` prints. The mean and sigma are read from the two figures that it writes to `spec/values.csv` at each point, the mean less and plus three sigmas. Figures are in % of VDD.
+The 3sigma rows of the specification hold each floor as the mean less three sigmas of 30 samples that `signoff` draws itself, one instance of the cell each (Mismatch samples). The figures come from `signoff run signoff/dose.toml -v` on 8 cores at commit 2028a86. The row is judged on the mean less three sigmas, which `signoff` prints. The mean and sigma are read from the two figures that it writes to `spec/values.csv` at each point, the mean less and plus three sigmas. Figures are in % of VDD.
 
 | cell | row | corner | VDD | mean | sigma | mean less three sigmas | floor | met |
 |---|---|---|---|---|---|---|---|---|
 | dose_stinv_1 | hysteresis | ss, 125 C | 1.6 V | 19.03 | 1.25 | 15.29 | 10 | yes |
 | dose_stinv_1 | SNM | ss, 125 C | 0.4 V | 33.47 | 2.82 | 25.01 | 15 | yes |
 | dose_stinv_1 | SNM | ff, -40 C | 0.4 V | 31.40 | 2.92 | 22.62 | 15 | yes |
-| dose_stnand2_1 | hysteresis | ss, 125 C | 1.6 V | 14.83 | 1.29 | 10.97 | 10 | yes |
-| dose_stnand2_1 | SNM | ss, 125 C | 0.4 V | 24.11 | 2.33 | 17.11 | 15 | yes |
-| dose_stnand2_1 | SNM | ff, -40 C | 0.4 V | 23.86 | 2.96 | 14.97 | 15 | no |
+| dose_stnand2_1 | hysteresis | ss, 125 C | 1.6 V | 14.13 | 1.22 | 10.47 | 10 | yes |
+| dose_stnand2_1 | SNM | ss, 125 C | 0.4 V | 24.50 | 2.21 | 17.86 | 15 | yes |
+| dose_stnand2_1 | SNM | ff, -40 C | 0.4 V | 25.92 | 2.46 | 18.55 | 15 | yes |
 | dose_stnor2_1 | hysteresis | ss, 125 C | 1.6 V | 15.54 | 1.50 | 11.05 | 10 | yes |
 | dose_stnor2_1 | SNM | ss, 125 C | 0.4 V | 32.86 | 2.49 | 25.39 | 15 | yes |
 | dose_stnor2_1 | SNM | ff, -40 C | 0.4 V | 25.43 | 2.93 | 16.65 | 15 | yes |
-| dose_maj3_1 | hysteresis | ss, 125 C | 1.6 V | 15.32 | 0.97 | 12.42 | 10 | yes |
-| dose_maj3_1 | SNM | ss, 125 C | 0.4 V | 24.28 | 1.55 | 19.62 | 15 | yes |
-| dose_maj3_1 | SNM | ff, -40 C | 0.4 V | 17.79 | 4.26 | 5.02 | 15 | no |
+| dose_maj3_1 | hysteresis | ss, 125 C | 1.6 V | 17.64 | 1.26 | 13.87 | 10 | yes |
+| dose_maj3_1 | SNM | ss, 125 C | 0.4 V | 31.20 | 2.70 | 23.11 | 15 | yes |
+| dose_maj3_1 | SNM | ff, -40 C | 0.4 V | 37.25 | 3.87 | 25.66 | 15 | yes |
 | dose_stbuf_2 | hysteresis | ss, 125 C | 1.6 V | 19.61 | 1.29 | 15.74 | 10 | yes |
 | dose_stbuf_2 | SNM | ss, 125 C | 0.4 V | 33.57 | 2.69 | 25.51 | 15 | yes |
 | dose_stbuf_2 | SNM | ff, -40 C | 0.4 V | 45.25 | 3.47 | 34.84 | 15 | yes |
 
-Two rows were not met in that run: the 0.4 V SNM of dose_stnand2_1 at ff, short by 0.03 points, and that of dose_maj3_1 at ff, short by about 10 points, which stands in `signoff/pending` with these figures. The rows of dose_stinv_2 and dose_maj3_2 wait for those cells. The mean lies under the nominal value on every row but the hysteresis of dose_stbuf_2 (0.25 points over), by 0.13 to 2.17 points, because each sample's worst vector can be another vector (dose_maj3_1 at ff, 0.4 V: nominal 19.96, mean 17.79).
+Every row of the built cells is met. The rows of dose_stinv_2 and dose_maj3_2 wait for those cells. The rows of dose_stinv_1, dose_stnor2_1 and dose_stbuf_2 equal those of CI at commit 285b524, because their netlists and `signoff`'s seeds have not changed.
 
-Commit 5a3de43 widened the n stack of dose_stnand2_1 from 0.74 to 0.84 um, which lowers its threshold at 0.4 V towards VDD/2 and its nfet mismatch. `signoff run --only spec -j 3` on a one-cell configuration of signoff/dose.toml gave the rows of that cell below, and gave the figures of the table above for 0.74 um. Its nominal hysteresis at ss, 125 C, 1.6 V fell from 15.41 to 14.63, and its nominal SNM at 0.4 V rose from 24.89 to 25.19 at ss and from 25.30 to 27.13 at ff.
+Two cells were repaired to reach these rows. CI at commit 285b524 gave these figures for them:
 
-| row | corner | VDD | mean | sigma | mean less three sigmas | floor | met |
+| cell, as it was then | row | corner | VDD | mean | sigma | mean less three sigmas | met |
 |---|---|---|---|---|---|---|---|
-| hysteresis | ss, 125 C | 1.6 V | 14.13 | 1.22 | 10.47 | 10 | yes |
-| SNM | ss, 125 C | 0.4 V | 24.50 | 2.21 | 17.86 | 15 | yes |
-| SNM | ff, -40 C | 0.4 V | 25.92 | 2.46 | 18.55 | 15 | yes |
+| dose_stnand2_1, n stack 0.74 um | hysteresis | ss, 125 C | 1.6 V | 14.83 | 1.29 | 10.97 | yes |
+| | SNM | ss, 125 C | 0.4 V | 24.11 | 2.33 | 17.11 | yes |
+| | SNM | ff, -40 C | 0.4 V | 23.86 | 2.96 | 14.97 | no |
+| dose_maj3_1, split Schmitt majority stage | hysteresis | ss, 125 C | 1.6 V | 15.32 | 0.97 | 12.42 | yes |
+| | SNM | ss, 125 C | 0.4 V | 24.28 | 1.55 | 19.62 | yes |
+| | SNM | ff, -40 C | 0.4 V | 17.79 | 4.26 | 5.02 | no |
+
+The NAND2's four series nfets held its threshold above VDD/2 at ff, 0.4 V (0.253 V for A and B together, and up to 0.29 V in the worst samples). Its n stack grew from 0.74 to 0.84 um at commit 5a3de43, which lowers that threshold and the nfets' mismatch. This was the first attempt, and it met the row. It costs margin on the hysteresis row, 10.47 against 10.97, because its nominal hysteresis at ss, 125 C, 1.6 V fell from 15.41 to 14.63. The voter took its second circuit (doc/report.md, Voter circuits), whose nominal SNM at ff, 0.4 V is 41.62 against 19.96. The mean lies under the nominal value on every row but the hysteresis of dose_stbuf_2, because each sample's worst vector can be another vector.
 
 ## Run time
 

@@ -46,15 +46,15 @@ Icarus does not enforce the latch model's `$setup`, `$hold` and `$width`, so the
 
 ## Results
 
-These figures come from `make build-block` at commit 0f2b988, after `make lib`, on 8 cores, which took 133.6 s. The flow at commit 32352fd, before bits 2 and 3 took the DICE latch, gave a cell area of 1560 um2, 1381 um of wire, 369 vias and worst setup slacks of 6.442, 6.622 and 6.337 ns at tt, ss and ff.
+These figures come from `make build-block` at commit 2028a86, after `make lib`, on 8 cores, which took 106.4 s. There dose_maj3_1 is the second voter circuit (28 sites, against 22 for the split Schmitt majority stage) and dose_stnand2_1 has its 0.84 um n stack. The flow at commit 0f2b988, with the split stage, gave a cell area of 1707 um2, 1477 um of wire, 370 vias and worst setup slacks of 6.358, 6.460 and 6.279 ns at tt, ss and ff. At commit 32352fd, before bits 2 and 3 took the DICE latch, it gave 1560 um2, 1381 um of wire and 369 vias.
 
 | figure | value |
 |---|---|
 | die | 120 by 120 um |
 | core | 99.84 by 96.57 um (208 sites, 29 rows), 9641.6 um2 |
-| cell area, taps included, fill excluded | 1707 um2, 17.7 % of the core |
-| wire length after detailed routing | 1477 um (met1 257, met2 706, met3 452, met4 61) |
-| vias | 370 |
+| cell area, taps included, fill excluded | 1745 um2, 18.1 % of the core |
+| wire length after detailed routing | 1407 um (met1 333, met2 668, met3 299, met4 107) |
+| vias | 353 |
 | detailed-route violations | 0 |
 
 | cell | count | where from |
@@ -67,16 +67,16 @@ These figures come from `make build-block` at commit 0f2b988, after `make lib`, 
 | dose_stinv_1 | 12 | 8 in the netlist, 4 dummy loads that the clock tree adds at its leaves |
 | dose_stbuf_2 | 25 | 4 GATE buffers in the netlist, 9 port buffers, 12 clock-tree buffers |
 | sky130_fd_sc_hs__tapvpwrvgnd_1 | 108 | taps |
-| sky130_fd_sc_hs__fill_1, fill_2, fill_4, fill_8 | 108, 40, 68, 563 | fill |
+| sky130_fd_sc_hs__fill_1, fill_2, fill_4, fill_8 | 104, 46, 74, 556 | fill |
 
 OpenSTA on the routed netlist and its SPEF, with the clock propagated through the GATE buffers and the clock tree (`sta -no_init -no_splash -exit block/timing.tcl` on the same build), gives these worst slacks. A latch whose D arrives while GATE is high borrows time, and OpenSTA then reports a slack of 0 at its D pin. The setup figure of such a path is therefore its margin to the closing GATE edge: the slack plus the largest borrow that the latch allows, less the borrow that the path takes.
 
 | corner | worst setup slack | path | worst hold slack | path |
 |---|---|---|---|---|
-| tt, 25 C, 1.80 V | 6.358 ns | D[2] to latch1_bit2/D | 5.727 ns | latch0_bit0/GATE to Q[0] |
-| ss, 125 C, 1.60 V | 6.460 ns | D[2] to latch1_bit2/D | 6.642 ns | latch2_bit0/GATE to Q[0] |
-| ff, -40 C, 1.95 V | 6.279 ns | D[2] to latch1_bit2/D | 5.246 ns | latch0_bit0/GATE to Q[0] |
+| tt, 25 C, 1.80 V | 6.381 ns | D[3] to latch2_bit3/D | 5.516 ns | latch2_bit0/GATE to Q[0] |
+| ss, 125 C, 1.60 V | 6.496 ns | D[3] to latch2_bit3/D | 6.199 ns | latch2_bit0/GATE to Q[0] |
+| ff, -40 C, 1.95 V | 6.296 ns | D[3] to latch2_bit3/D | 5.110 ns | latch2_bit0/GATE to Q[0] |
 
-The worst setup path now ends at a DICE latch. No slack is negative. The worst setup margin is larger at ss than at tt because the slow GATE buffers and clock tree delay the closing edge more than they delay D. The GATE pulse width and unconstrained paths are not checked.
+The worst setup path ends at a DICE latch. No slack is negative. The hold paths run from a latch through the voter to Q, and the new voter, faster at the block's load (doc/report.md, Voter circuits), takes 0.14 to 0.44 ns off their slack. The worst setup margin is larger at ss than at tt because the slow GATE buffers and clock tree delay the closing edge more than they delay D. The GATE pulse width and unconstrained paths are not checked.
 
 The routed check of `signoff run` passes: every row cell is used as now drawn, Magic's and KLayout's DRC find nothing in `build/block/tmr4.gds`, and LVS matches 928 devices (`signoff run` at commit 0f2b988).

@@ -72,7 +72,7 @@ The time step was checked on dose_stinv_1 and dose_stnand2_1 at tt, 27 C, 1.8 V,
 
 The report of dose_maj3_1 at tt, 27 C, 1.8 V took 87.8 s under `taskset -c 0,1` (154 s of CPU) at aeaabae. Most of it is the fan-out bench of dose_maj3_1, whose six stages each simulate ten copies of a 28-device cell. Every other family takes under 10 s at a point on four cores.
 
-The tables below were printed by `tclsh dose.tcl report -cell CELL` at 08336d9, with `-corner ss -temp 125 -vdd 1.6` for the second point. The dose_maj3_1 family is from commit fb59041, where the voter took its second circuit (Voter circuits). The hs rows use low-Vt nfets (nfet_01v8_lvt). A negative hysteresis means that the vectors' thresholds overlap, as they do in a plain NAND2, NOR2 and maj3.
+The tables below were printed by `tclsh dose.tcl report -cell CELL` at 08336d9, with `-corner ss -temp 125 -vdd 1.6` for the second point. The dose_maj3_1 family is from commit fb59041, where the voter took its second circuit (Voter circuits), and the dose_stnand2_1 family from commit 2028a86, where its n stack grew from 0.74 to 0.84 um so that its 0.4 V SNM holds over mismatch samples (doc/bench.md, Rows over mismatch samples). At 0.74 um, at commit ca8cff7, dose_stnand2_1 gave a delay of 420.2 ps, 15.34 uW and 6.447 fJ at tt. The hs rows use low-Vt nfets (nfet_01v8_lvt). A negative hysteresis means that the vectors' thresholds overlap, as they do in a plain NAND2, NOR2 and maj3.
 
 ## Latches and Qcrit
 
@@ -151,12 +151,12 @@ dose_stinv_1 family, period 10 ns:
 | sky130_fd_sc_hs__inv_1 | nfet_01v8_lvt, pfet_01v8 | 4.80 um2 | 663.2 mV | 36.84 | 0.0 mV | A | 62.94 ps | 4.523 uW | 284.7 aJ | 1.630 | 1.000 | 1.000 | 1.000 | 1.252 | 1.252 | 1.252 | 1.252 |
 | dose_stinv_1 | nfet_01v8, pfet_01v8 | 9.59 um2 | 1081.2 mV | 60.07 | 404.5 mV | A | 283.5 ps | 11.8 uW | 3.345 fJ | 1.000 | 2.608 | 4.505 | 11.750 | 2.534 | 2.155 | 2.913 | 7.450 |
 
-dose_stnand2_1 family, period 10 ns:
+dose_stnand2_1 family, period 10 ns (commit 2028a86):
 
 | design | devices | area | SNM | SNM (% of VDD) | hysteresis | slowest input | delay | power | PDP | nSNM | nPWR | nDLY | nPDP | FoM1 | FoM2 | FoM3 | FoM4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hs__nand2_1 | nfet_01v8_lvt, pfet_01v8 | 4.80 um2 | 661.5 mV | 36.75 | -118.8 mV | B_A1 | 76.26 ps | 4.688 uW | 357.5 aJ | 1.554 | 1.000 | 1.000 | 1.000 | 1.221 | 1.221 | 1.221 | 1.221 |
-| dose_stnand2_1 | nfet_01v8, pfet_01v8 | 15.98 um2 | 1027.7 mV | 57.09 | 340.6 mV | B_A1 | 422.1 ps | 15.28 uW | 6.45 fJ | 1.000 | 3.260 | 5.535 | 18.043 | 3.038 | 2.583 | 3.493 | 11.226 |
+| sky130_fd_sc_hs__nand2_1 | nfet_01v8_lvt, pfet_01v8 | 4.80 um2 | 661.5 mV | 36.75 | -118.8 mV | B_A1 | 76.26 ps | 4.688 uW | 357.5 aJ | 1.554 | 1.000 | 1.000 | 1.000 | 1.222 | 1.222 | 1.222 | 1.222 |
+| dose_stnand2_1 | nfet_01v8, pfet_01v8 | 15.98 um2 | 1028.1 mV | 57.12 | 323.3 mV | B_A1 | 402.3 ps | 15.72 uW | 6.324 fJ | 1.000 | 3.353 | 5.275 | 17.689 | 2.989 | 2.604 | 3.373 | 11.013 |
 
 dose_stnor2_1 family, period 20 ns:
 
@@ -195,12 +195,12 @@ dose_stinv_1 family, period 10 ns:
 | sky130_fd_sc_hs__inv_1 | nfet_01v8_lvt, pfet_01v8 | 4.80 um2 | 614.8 mV | 38.43 | 0.0 mV | A | 82.71 ps | 3.591 uW | 297 aJ | 1.494 | 1.000 | 1.000 | 1.000 | 1.198 | 1.198 | 1.198 | 1.198 |
 | dose_stinv_1 | nfet_01v8, pfet_01v8 | 9.59 um2 | 918.8 mV | 57.43 | 313.7 mV | A | 395.4 ps | 9.065 uW | 3.584 fJ | 1.000 | 2.525 | 4.780 | 12.067 | 2.591 | 2.140 | 3.042 | 7.640 |
 
-dose_stnand2_1 family, period 20 ns:
+dose_stnand2_1 family, period 20 ns (commit 2028a86):
 
 | design | devices | area | SNM | SNM (% of VDD) | hysteresis | slowest input | delay | power | PDP | nSNM | nPWR | nDLY | nPDP | FoM1 | FoM2 | FoM3 | FoM4 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hs__nand2_1 | nfet_01v8_lvt, pfet_01v8 | 4.80 um2 | 602.0 mV | 37.63 | -109.6 mV | B_A1 | 113.5 ps | 1.874 uW | 212.8 aJ | 1.394 | 1.000 | 1.000 | 1.000 | 1.158 | 1.158 | 1.158 | 1.158 |
-| dose_stnand2_1 | nfet_01v8, pfet_01v8 | 15.98 um2 | 839.2 mV | 52.45 | 246.2 mV | B_A1 | 630.6 ps | 5.86 uW | 3.695 fJ | 1.000 | 3.127 | 5.555 | 17.370 | 3.005 | 2.519 | 3.490 | 10.822 |
+| sky130_fd_sc_hs__nand2_1 | nfet_01v8_lvt, pfet_01v8 | 4.80 um2 | 602.0 mV | 37.63 | -109.6 mV | B_A1 | 113.5 ps | 1.874 uW | 212.8 aJ | 1.399 | 1.000 | 1.000 | 1.000 | 1.159 | 1.159 | 1.159 | 1.159 |
+| dose_stnand2_1 | nfet_01v8, pfet_01v8 | 15.98 um2 | 842.0 mV | 52.62 | 234.1 mV | B_A1 | 598.5 ps | 6.043 uW | 3.617 fJ | 1.000 | 3.224 | 5.273 | 17.002 | 2.949 | 2.539 | 3.359 | 10.601 |
 
 dose_stnor2_1 family, period 20 ns:
 
