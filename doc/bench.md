@@ -176,7 +176,7 @@ Two cells were repaired to reach these rows. CI at commit 285b524 gave these fig
 | | SNM | ss, 125 C | 0.4 V | 24.28 | 1.55 | 19.62 | yes |
 | | SNM | ff, -40 C | 0.4 V | 17.79 | 4.26 | 5.02 | no |
 
-The NAND2's four series nfets held its threshold above VDD/2 at ff, 0.4 V (0.253 V for A and B together, and up to 0.29 V in the worst samples). Its n stack grew from 0.74 to 0.84 um at commit 5a3de43, which lowers that threshold and the nfets' mismatch. This was the first attempt, and it met the row. It costs margin on the hysteresis row, 10.47 against 10.97, because its nominal hysteresis at ss, 125 C, 1.6 V fell from 15.41 to 14.63. The voter took its second circuit (doc/report.md, Voter circuits), whose nominal SNM at ff, 0.4 V is 41.62 against 19.96. The mean lies under the nominal value on every row but the hysteresis of dose_stbuf_2, because each sample's worst vector can be another vector.
+The NAND2's four series nfets held its threshold above VDD/2 at ff, 0.4 V (0.253 V for A and B together, and up to 0.29 V in the worst samples). Its n stack grew from 0.74 to 0.84 um at commit 5a3de43, which lowers that threshold and the nfets' mismatch. This was the first attempt, and it met the row. The cell keeps its 10 sites (15.98 um2), and its FO4 delay at tt, 27 C, 1.8 V went from 420.2 to 402.3 ps (doc/report.md). It costs margin on the hysteresis row, 10.47 against 10.97, because its nominal hysteresis at ss, 125 C, 1.6 V fell from 15.41 to 14.63. The voter took its second circuit (doc/report.md, Voter circuits), whose nominal SNM at ff, 0.4 V is 41.62 against 19.96. It takes 28 sites (44.76 um2) against 22 (35.16 um2), and its FO4 delay at tt, 27 C, 1.8 V is 451.7 against 932.9 ps. The mean lies under the nominal value on every row but the hysteresis of dose_stbuf_2, because each sample's worst vector can be another vector.
 
 ## Run time
 
