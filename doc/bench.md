@@ -189,7 +189,7 @@ The spec check of that run took 88 s, with the whole sign-off at 94 s. Each cell
 | dose_stnor2_1 | 5.8 s | 4.1 s |
 | dose_maj3_1 | 74.8 s | 38.4 s |
 
-dose_maj3_1 costs the most, because its 13 vectors share each process and its ramp settles at 10 ms at tt and ff, which takes a third run on the vector that moved most.
+dose_maj3_1 costs the most, because its 13 vectors share each process. The figures above are of the split Schmitt majority stage. The second circuit, at commit 2028a86 under `taskset -c 0,1`, took 217.0 s for `signoff sim signoff/dose.toml dose_maj3_1 --samples 0 -j 2` (every nominal row at every corner, at the corner supply and at 0.4 V) and 137.2 s for the same command with `--at vdd=0.4` (every row at 0.4 V). Its ladder at ff, -40 C, 0.4 V climbs to a 1000 s ramp before it settles on 100 s, which the mismatch samples of that point then take.
 
 Each bench also runs its reference, which is cheaper than the cell because an hs cell settles at the first ramp. `signoff run signoff/dose.toml --only spec` under `taskset -c 0,1`, with `-j 2` and DOSE_WORKERS=2, took 277 s on the change that added the references and 246 s on the commit before it, on the same build.
 
