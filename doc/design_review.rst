@@ -191,7 +191,7 @@ Rows R29 to R32 come from a sixth reading. The sizing runs and separate DC sweep
      - The voter's load line of 0.22 pF (maj3_1's output widths) does not fit a series output: the new voter's rising slew passes 1.5 ns at about 0.09 pF at tt.
      - medium
      - The output's load line follows dose_stinv_1's rule for series outputs, half of the reference's top table load: ``load 0.11`` in the device table of dose_maj3_1.
-     - The Liberty of dose_maj3_1 from ``make lib``, whose worst rising transition at that top load and a 0.123 ns input slew is 1.76 ns at tt, against 1.90 ns for dose_stinv_1 at its own top load (doc/report.md, Voter circuits). No test checks the rule.
+     - The Liberty of dose_maj3_1 from ``make lib`` at commit 2028a86, whose worst rising transition at that top load and a 0.123 ns input slew is 1.76 ns at tt, against 1.90 ns for dose_stinv_1 at its own top load (doc/report.md, Voter circuits). No test checks the rule.
    * - R36
      - The 0.4 V mismatch row of the voters ran at ff alone, because today's voter lies 6 points higher at ss, but the second voter circuit lies least at ss (34.2 against 41.9 %).
      - medium
@@ -201,7 +201,7 @@ Rows R29 to R32 come from a sixth reading. The sizing runs and separate DC sweep
      - Three Schmitt stages at 6 sites and a minority island of 6 to 7 sites may take 24 to 25 sites against today's 22 (hs maj3_1: 8), because stages of different widths cannot share supply contacts.
      - low
      - The comparison counts drawn sites. Each stage needs a stack island and a feedback island, because three devices meet on its pfb and on its nfb. Two feedback islands take li1 strips for the other band's supply in the gaps beside them, and the cell is 28 sites.
-     - ``layout-plan-maj3`` and ``layout-plan-maj3-strips`` in ``tests/layout.test``, the drawn checks of dose_maj3_1 in ``signoff run``, and the area column of doc/report.md (Voter circuits).
+     - ``layout-plan-maj3`` and ``layout-plan-maj3-strips`` in ``tests/layout.test``, the drawn checks of dose_maj3_1 in ``signoff run`` at commit 2028a86, and the sites table of doc/report.md (Voter circuits).
    * - R38
      - A DICE latch written through transmission gates puts GN, GP, D, DN and the four storage nets across the middle of its storage islands, eight nets against seven met1 tracks. Each storage net also changes band between its two node columns, and two nets that change band in opposite directions between the same two columns cannot both reach one track.
      - medium

@@ -153,7 +153,7 @@ Rows of `signoff/pending` with keys `dose:CHECK` or `dose:CHECK:ITEM` are judged
 
 ## Measured
 
-Areas are the LEF size, from `signoff run` in CI on a clean clone of commit 9846a73 (figure area_um2). DOSE cells use nfet_01v8 at 0.15 um and pfet_01v8 at 0.165 um, where the hs cells use nfet_01v8_lvt and pfet_01v8 at 0.15 um. The last column gives each cell as it was drawn with pfets at 0.545 um (commit a451785, and fc3189b for the latch). dose_stbuf_2 came later, so its area is from the drawn checks of `signoff run` on the change that added it, and it was never drawn at 0.545 um. dose_dlxtp_st_1 grew from 18 to 19 sites when the TMR block showed that a router could not reach its D pin (doc/block.md), so its area is from `signoff run` on the change that added the block. dose_stbuf_2 grew from 10 to 12 sites when its stage took the sized widths of dose_stinv_1, because its output fingers keep the widths of buf_2 and no longer share the stage's supply column. Its area is from `signoff run` in CI on the change that sized dose_stinv_1 and dose_stnand2_1. The sized widths left dose_stinv_1 and dose_stnand2_1 at 6 and 10 sites. dose_dlxtp_dice_1 came later, so its area is from the drawn checks of `signoff run` at commit 0f2b988. dose_maj3_1 took its second circuit, a Schmitt inverter on each input ahead of a minority gate, after the split Schmitt majority stage of 22 sites (35.16 um2, and 27 sites at 0.545 um) missed its 0.4 V SNM over mismatch samples. Its area is from the drawn checks of `signoff run` on the change that drew it (doc/report.md, Voter circuits).
+Areas are the LEF size, from `signoff run` in CI on a clean clone of commit 9846a73 (figure area_um2). DOSE cells use nfet_01v8 at 0.15 um and pfet_01v8 at 0.165 um, where the hs cells use nfet_01v8_lvt and pfet_01v8 at 0.15 um. The last column gives each cell as it was drawn with pfets at 0.545 um (commit a451785, and fc3189b for the latch). dose_stbuf_2 came later, so its area is from the drawn checks of `signoff run` on the change that added it, and it was never drawn at 0.545 um. dose_dlxtp_st_1 grew from 18 to 19 sites when the TMR block showed that a router could not reach its D pin (doc/block.md), so its area is from `signoff run` on the change that added the block. dose_stbuf_2 grew from 10 to 12 sites when its stage took the sized widths of dose_stinv_1, because its output fingers keep the widths of buf_2 and no longer share the stage's supply column. Its area is from `signoff run` in CI on the change that sized dose_stinv_1 and dose_stnand2_1. The sized widths left dose_stinv_1 and dose_stnand2_1 at 6 and 10 sites. dose_dlxtp_dice_1 came later, so its area is from the drawn checks of `signoff run` at commit 0f2b988. dose_maj3_1 took its second circuit, a Schmitt inverter on each input ahead of a minority gate, after the split Schmitt majority stage of 22 sites (35.16 um2, and 27 sites at 0.545 um) missed its 0.4 V SNM over mismatch samples. Its area is from the drawn checks of `signoff run` at commit 2028a86 (doc/report.md, Voter circuits).
 
 | cell | size | area | hs reference | its area | ratio | at pfet 0.545 um |
 |---|---|---|---|---|---|--|---|
