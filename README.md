@@ -185,18 +185,18 @@ By hand at ss, 125 C, 1.60 V on the netlist of the cell at commit 9846a73, a GAT
 | ss, 125 C, 1.60 V | 19.620 fC | M, 0 | 9.661 fC | a_592_149, 1 |
 | ff, -40 C, 1.95 V | 27.218 fC | M, 0 | 15.348 fC | a_592_149, 1 |
 
-The CI times come from `.ci/run` on a clean clone with an empty HOME, on all 8 cores of the build machine and under `taskset -c 0,1`: at commit fc3189b, which added the latch, at commit 9846a73, which moved the cells to the gate's pair and added the pair runs of `tests/lsweep.test`, at commit 0629c5a, which added the VTC bench and its spec rows, at commit ea43b46, which added the characteriser and the liberty and arcs checks of the gates, at commit a5f5f63, which gave decks their model section line by line and made lsweep reuse stored sweeps, at commit 32352fd, which added the TMR block (under `taskset -c 2,3`, while `make block` ran on cores 0 and 1), at commit 285b524, which added the 3sigma rows, and at commit 079a6c9, which added dose_dlxtp_dice_1 and its upset bench.
+The CI times come from `.ci/run` on a clean clone with an empty HOME, on all 8 cores of the build machine and under `taskset -c 0,1`: at commit fc3189b, which added the latch, at commit 9846a73, which moved the cells to the gate's pair and added the pair runs of `tests/lsweep.test`, at commit 0629c5a, which added the VTC bench and its spec rows, at commit ea43b46, which added the characteriser and the liberty and arcs checks of the gates, at commit a5f5f63, which gave decks their model section line by line and made lsweep reuse stored sweeps, at commit 32352fd, which added the TMR block (under `taskset -c 2,3`, while `make block` ran on cores 0 and 1), at commit 285b524, which added the 3sigma rows, at commit 079a6c9, which added dose_dlxtp_dice_1 and its upset bench, and at commit 6f5723a, which repaired dose_stnand2_1 and gave dose_maj3_1 its second circuit.
 
-| CI stage | fc3189b, 8 cores | 9846a73, 8 cores | 9846a73, 2 cores | 0629c5a, 2 cores | ea43b46, 2 cores | a5f5f63, 2 cores | 32352fd, 2 cores | 285b524, 2 cores | 079a6c9, 2 cores |
-|---|---|---|---|---|---|---|---|---|---|
-| rules | 0.3 s | 0.2 s | 0.1 s | 0.2 s | 0.4 s | 0.3 s | 0.4 s | 0.3 s | 0.3 s |
-| views | 0.8 s | 0.4 s | 0.2 s | 0.4 s | 0.8 s | 0.9 s | 0.7 s | 0.8 s | 1.0 s |
-| references | | | | | | | | 3.8 s | 5.5 s |
-| lib | | | | | 414.1 s | 311.4 s | 282.9 s | 380.7 s | 642.9 s |
-| block | | | | | | | 114.4 s | 174.8 s | 127.7 s |
-| unit | 79.6 s | 123.9 s | 220.0 s | 287.0 s | 878.8 s | 106.5 s | 97.4 s | 325.8 s | 369.0 s |
-| signoff | 27.1 s | 8.6 s | 15.6 s | 94.4 s | 328.7 s | 214.1 s | 209.9 s | 977.1 s | 1250.9 s |
-| numpy | | | | 0.3 s | 1.2 s | 0.9 s | 0.8 s | 1.0 s | 1.4 s |
-| in all, with package installation | 112 s | 136 s | 238 s | 385 s | 1629 s | 638 s | 710 s | 1870 s | 2403 s |
+| CI stage | fc3189b, 8 cores | 9846a73, 8 cores | 9846a73, 2 cores | 0629c5a, 2 cores | ea43b46, 2 cores | a5f5f63, 2 cores | 32352fd, 2 cores | 285b524, 2 cores | 079a6c9, 2 cores | 6f5723a, 2 cores |
+|---|---|---|---|---|---|---|---|---|---|---|
+| rules | 0.3 s | 0.2 s | 0.1 s | 0.2 s | 0.4 s | 0.3 s | 0.4 s | 0.3 s | 0.3 s | 0.3 s |
+| views | 0.8 s | 0.4 s | 0.2 s | 0.4 s | 0.8 s | 0.9 s | 0.7 s | 0.8 s | 1.0 s | 1.1 s |
+| references | | | | | | | | 3.8 s | 5.5 s | 3.7 s |
+| lib | | | | | 414.1 s | 311.4 s | 282.9 s | 380.7 s | 642.9 s | 646.4 s |
+| block | | | | | | | 114.4 s | 174.8 s | 127.7 s | 135.4 s |
+| unit | 79.6 s | 123.9 s | 220.0 s | 287.0 s | 878.8 s | 106.5 s | 97.4 s | 325.8 s | 369.0 s | 384.8 s |
+| signoff | 27.1 s | 8.6 s | 15.6 s | 94.4 s | 328.7 s | 214.1 s | 209.9 s | 977.1 s | 1250.9 s | 1133.3 s |
+| numpy | | | | 0.3 s | 1.2 s | 0.9 s | 0.8 s | 1.0 s | 1.4 s | 1.0 s |
+| in all, with package installation | 112 s | 136 s | 238 s | 385 s | 1629 s | 638 s | 710 s | 1870 s | 2403 s | 2310 s |
 
-Until ea43b46, most of the unit stage was `tests/lsweep.test`, which runs seven lsweep commands: both commands of the requirements at tt, 27 C, both at ss, 125 C, 1.6 V and at 0.4 V, and the nfet one at tt, 125 C. Each swept both devices (20 ngspice processes) and bisected the partner's length (up to four more). At 0629c5a most of the sign-off stage was the spec check (88 s), which runs the VTC bench of the four gates at three corners and two supplies (doc/bench.md). At ea43b46 the lib stage was the characterisation of the four gates at three corners (doc/characterisation.md), and `tests/lsweep.test` alone took 829 s on two other cores of the same machine. Each ngspice process then spent about 6 s reading the kit's model library. At a5f5f63 a deck takes only its corner's section, and the second command at each corner reuses the stored sweeps, so `tests/lsweep.test` sweeps four corners once each and took 79.8 s of the 106.5 s unit stage. At 285b524 the spec check took 960 s of the sign-off stage, 597 s of it the 450 mismatch samples of the 3sigma rows (doc/bench.md, Run time), and `tests/bench.test` and `tests/lsweep.test` (102 s each) took most of the unit stage. At 079a6c9 CI took 2403 s, within the plan's 50 minutes on 2 cores. The lib stage took 262 s longer with the DICE latch to characterise, 642.9 s against the plan's 10 minutes for characterisation, and the sign-off stage 274 s longer, where the latch's upset bench and its planted fault are new. The unit stage prints each test file's time, and CI prints them again, slowest first, after the stage times.
+Until ea43b46, most of the unit stage was `tests/lsweep.test`, which runs seven lsweep commands: both commands of the requirements at tt, 27 C, both at ss, 125 C, 1.6 V and at 0.4 V, and the nfet one at tt, 125 C. Each swept both devices (20 ngspice processes) and bisected the partner's length (up to four more). At 0629c5a most of the sign-off stage was the spec check (88 s), which runs the VTC bench of the four gates at three corners and two supplies (doc/bench.md). At ea43b46 the lib stage was the characterisation of the four gates at three corners (doc/characterisation.md), and `tests/lsweep.test` alone took 829 s on two other cores of the same machine. Each ngspice process then spent about 6 s reading the kit's model library. At a5f5f63 a deck takes only its corner's section, and the second command at each corner reuses the stored sweeps, so `tests/lsweep.test` sweeps four corners once each and took 79.8 s of the 106.5 s unit stage. At 285b524 the spec check took 960 s of the sign-off stage, 597 s of it the 450 mismatch samples of the 3sigma rows (doc/bench.md, Run time), and `tests/bench.test` and `tests/lsweep.test` (102 s each) took most of the unit stage. At 079a6c9 CI took 2403 s, within the plan's 50 minutes on 2 cores. At 6f5723a it took 2310 s. The spec check took 1032 s of the sign-off stage, where the second voter's samples at ff, 0.4 V take a 100 s ramp. The lib stage took 262 s longer with the DICE latch to characterise, 642.9 s against the plan's 10 minutes for characterisation, and the sign-off stage 274 s longer, where the latch's upset bench and its planted fault are new. The unit stage prints each test file's time, and CI prints them again, slowest first, after the stage times.

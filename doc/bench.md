@@ -199,5 +199,6 @@ The 3sigma rows add 450 sample runs, 30 at each of three points for each of the 
 |---|---|---|
 | `signoff run --only spec` on a clone of commit 0eafa34, before the 3sigma rows (cores 4 and 5) | 350 s | none |
 | CI on a clean clone of commit 285b524 (cores 0 and 1) | 960 s | 597 s |
+| CI on a clean clone of commit 6f5723a, with the repaired NAND2 and the second voter circuit (cores 0 and 1) | 1032 s | not timed apart |
 
 Each sample run took, as wall time with two runs sharing the two cores, 0.64 s for dose_stinv_1, 1.65 s for dose_stnand2_1, 1.40 s for dose_stnor2_1, 8.56 s for dose_maj3_1 and 0.72 s for dose_stbuf_2 on average. The same rows with the nominal bench in every sample (ramp ladder and hs reference) took 2.35 s for dose_stinv_1, 6.60 s for dose_stnand2_1 and 6.19 s for dose_stnor2_1 a sample, and 97.0 s for dose_maj3_1, measured on 43 of its 90 samples before that run was stopped (`signoff run --only spec` on a clone of commit 0eafa34 with the new lock, cores 6 and 7). That puts dose_maj3_1's rows alone at about 73 minutes of the two cores.
