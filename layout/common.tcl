@@ -173,16 +173,7 @@ proc dose::riser {x y} {
     return $side
 }
 
-# VGND from a p-band contact column at x, whose li1 tops out at y1, to the
-# bottom rail on an li1 strip one li1 space right of the column
-proc dose::ground_strip {x y1} {
-    set half [expr {[r licon_size] / 2.0}]
-    set strip [expr {$x + $half + [r li1_space]}]
-    rect locali [expr {$x - $half}] [expr {$y1 - [r li1_width]}] [expr {$strip + [r li1_width]}] $y1
-    rect locali $strip 0 [expr {$strip + [r li1_width]}] $y1
-}
-
-# An other band's supply from a contact column at x, whose li1 runs from
+# The other band's supply from a contact column at x, whose li1 runs from
 # y0 to y1, to its rail on an li1 strip one li1 space to the side (-1 left,
 # 1 right): VGND of the p band down to the bottom rail, VPWR of the n band
 # up to the top rail
@@ -427,8 +418,9 @@ proc dose::strap_y {region spans} {
 # VGND reaches its rail on an li1 strip along the edge and VPWR on a met1
 # riser. Elsewhere a node column may hold one such supply when a gap or
 # the cell edge lies beside it, and that supply reaches its rail on an li1
-# strip there, so a cell can hold several feedback islands. A split gate cuts its poly between the bands, as the pass gate and
-# the clocked keeper of a latch need: the n contact sits just above the n
+# strip there, so a cell can hold several feedback islands. A split gate
+# cuts its poly between the bands, as the pass gate and the clocked keeper
+# of a latch need: the n contact sits just above the n
 # diffusion and the p contact just below the p diffusion. dose::plan paints
 # the devices, connects the supplies to their rails, joins each other net
 # with one met1 track, and labels the pins.
@@ -839,7 +831,7 @@ proc dose::plan {cell table columns {routes {}}} {
         foreach item [dict get $li1 $last_index] {
             lassign $item net y0 y1
             if {$net eq "VGND" && $y0 > $y} {
-                ground_strip $last $y1
+                supply_strip $last 1 VGND $y0 $y1
             }
         }
     }

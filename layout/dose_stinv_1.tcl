@@ -168,7 +168,7 @@ proc dose_stinv_1 {table} {
 
     # VGND to the p band of the outer column, on li1 along the right edge
     lassign [dict get $feedback_li_p 2] y0 y1
-    dose::ground_strip $outer $y1
+    dose::supply_strip $outer 1 VGND $y0 $y1
 
     # ports in the hs order
     set indices {}
