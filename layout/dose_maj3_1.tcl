@@ -1,11 +1,12 @@
 # dose_maj3_1 layout
 #
-# Left to right: stages A and B mirrored, the minority gate, and stage C.
-# A stage is a stack island, AN pfbA VPWR over AN nfbA VGND, and a
-# feedback island, VGND nfbA over pfbA VPWR, whose other bands' supplies
-# reach their rails on li1 strips in the gaps beside it. The minority gate
-# is one island, pm VPWR pm X pk VPWR over nm VGND nm X nk VGND, with the
-# inputs BN AN CN AN BN.
+# Left to right: the feedback island of stage A, the stacks of A and B on
+# one island with a shared supply column, the feedback island of B, the
+# minority gate and the stack of C on one island, and the feedback island
+# of C at the right edge. The first two feedback islands run pfb VGND over
+# VPWR nfb, and their other bands' supplies reach the rails on li1 strips
+# in the gaps and at the left edge. The minority gate runs pm VPWR pm X pk
+# VPWR over nm VGND nm X nk VGND, on the inputs BN AN CN AN BN.
 proc dose_maj3_1 {table} {
     return [dose::plan dose_maj3_1 $table {
         {node pfbA VPWR}
