@@ -21,10 +21,12 @@ load 0.11
 # Each input switches at its own stage's thresholds whatever the other two
 # hold, where a split majority stage moves its thresholds with the vector.
 # The stages start at dose_stinv_1's widths (stacks p 1.17 um, n 0.75 um,
-# feedback 0.42 um) and the minority gate at the hs-like widths p 1.12 um
-# and n 0.74 um. Each stage needs two islands, because three devices meet
-# on its pfb and on its nfb, and each feedback island takes an li1 strip
-# for the other band's supply on either side.
+# feedback 0.42 um). The minority gate takes the stage widths rather than
+# the hs-like p 1.12 um and n 0.74 um, so that it shares a supply column
+# with stage C. Each stage needs two islands, because three devices meet
+# on its pfb and on its nfb, and a feedback island before the right edge
+# takes an li1 strip for the other band's supply on either side. That
+# makes 28 sites, where the split majority stage took 22.
 # Lengths are the gate's pair from lsweep at tt, 27 C, 1.8 V, as in
 # dose_stinv_1 (nfet 0.15 um, the limiting device, and pfet 0.165 um, the
 # shortest length whose |Vth| reaches the nfet's).
