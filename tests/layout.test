@@ -228,7 +228,7 @@ test layout-plan-cross-both {VGND and VPWR outside their bands in one column bef
     nand2_plan [lreplace $nand2 10 10 {node VGND VPWR}]
 } -returnCodes error -result {dose_stnand2_1: column 10: VGND in the p band and VPWR in the n band share a column only at the right edge}
 
-test layout-plan-cross-gap {the strip of VGND beside a gap widens the gap by one li1 width and space} -body {
+test layout-plan-cross-gap {VGND in the p band after a gap takes its strip on the left, and a plan without such a column takes none} -body {
     set plain [dose::plan_strips dose_stnand2_1 $nand2]
     set strips [dose::plan_strips dose_stnand2_1 [lreplace $nand2 10 10 {node VGND nfb}]]
     list $plain $strips
