@@ -177,7 +177,7 @@ In the same run the write bench of dose_dlxtp_st_1 gave Q, in % of VDD, at each 
 
 By hand at ss, 125 C, 1.60 V on the netlist of the cell at commit 9846a73, a GATE pulse of 0.16 ns writes a 1 and one of 0.26 ns writes a 0, and pulses 0.01 ns shorter do not (the device table of dose_dlxtp_st_1 gives the settings; these decks are not committed, and the characteriser will measure the pulse width). So a 1 ns pulse has about 0.7 ns to spare.
 
-`tclsh dose.tcl qcrit` gave these Qcrit figures at the locked corners at commit 2e62681, on the netlist that `signoff extract` wrote and on dlxtp_1 from `make references`. Each is the least over both storage nodes and both stored values. The nfets of dlxtp_1 are low-Vt. Under `taskset -c 0,1` with 2 workers, a run of dose_dlxtp_st_1 took 9.5 to 10.5 s and one of dlxtp_1 7.8 to 9.3 s. The upset bench of dose_dlxtp_dice_1, which finds the Qcrit of dose_dlxtp_st_1 and then sends its 8 pulses, took 12.8 to 13.1 s a corner, and `signoff sim signoff/dose.toml dose_dlxtp_dice_1` took 62.8 s for the three corners with their extractions. It counted no upset at any corner, and dose_dlxtp_dice_1 holds above 1 pC at every storage node (doc/report.md, Latches and Qcrit).
+`tclsh dose.tcl qcrit` gave these Qcrit figures at the locked corners at commit 2e62681, on the netlist that `signoff extract` wrote and on dlxtp_1 from `make references`. Each is the least over both storage nodes and both stored values. The nfets of dlxtp_1 are low-Vt. Under `taskset -c 0,1` with 2 workers, a run of dose_dlxtp_st_1 took 9.5 to 10.5 s and one of dlxtp_1 7.8 to 9.3 s. The upset bench of dose_dlxtp_dice_1, which finds the Qcrit of dose_dlxtp_st_1 and then sends its 8 pulses, took 12.8 to 13.1 s a corner, and `signoff sim signoff/dose.toml dose_dlxtp_dice_1` took 62.8 s for the three corners with their extractions. It counted no upset at any corner, and dose_dlxtp_dice_1 holds above 1 pC at every storage node (family report, Latches and Qcrit). A pulse on its clock node GN flips it at 46.8 fC at tt (design review, R42).
 
 | corner | dose_dlxtp_st_1 | node, stored | dlxtp_1 | node, stored |
 |---|---|---|---|---|

@@ -90,7 +90,7 @@ A latch family holds dose_dlxtp_st_1, dose_dlxtp_dice_1 and their hs reference d
 | | dose_dlxtp_st_1 | 30.37 um2 | 161.4 ps | 155.4 ps | 167.4 ps | 15.61 uW | 2.519 fJ | 27.218 fC | M, 0 |
 | | dose_dlxtp_dice_1 | 41.56 um2 | 289.4 ps | 228.8 ps | 349.9 ps | 31.5 uW | 9.115 fJ | above 1 pC | |
 
-The nfets of dlxtp_1 are low-Vt. No single pulse up to 1 pC at a storage node of the DICE latch leaves Q flipped 2 ns later. Its slow edge is Q falling, because S1 and S3 rise through storage pfets of 0.42 um, the least width, which every write must overcome. Its clock nodes GN and GP are not storage nodes and are not pulsed here (design review, R42).
+The nfets of dlxtp_1 are low-Vt. No single pulse up to 1 pC at a storage node of the DICE latch leaves Q flipped 2 ns later. Its slow edge is Q falling, because S1 and S3 rise through storage pfets of 0.42 um, the least width, which every write must overcome. The Qcrit column covers the storage nodes alone. The clock nodes GN and GP are single points: with GATE low and D opposite the stored value, a pulse on GN flips the latch at 46.8, 56.6 and 52.0 fC at tt, ss and ff, and one on GP at 85.2, 65.9 and 105.5 fC (design review, R42).
 
 ## Voter circuits
 
